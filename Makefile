@@ -1,0 +1,46 @@
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON_SETUP ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+DESIGN := designs/rxfe.toml
+GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp
+
+.PHONY: all run test netlist layout pex signoff clean
+
+all: run
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_SETUP) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# NETLIST AND BENCHES
+$(GENERATED) &: $(DESIGN) lulgm/netlist.py lulgm/design.py $(VENV)/installed
+	$(PY) -m lulgm.cli netlist --design $(DESIGN)
+
+netlist: $(GENERATED)
+
+run: $(VENV)/installed
+	$(PY) -m lulgm.cli run --design $(DESIGN)
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q
+
+include build_layout.mk
+
+signoff: $(GENERATED) layout pex
+	signoff run signoff/rxfe.toml
+
+clean:
+	rm -rf build
+
+# EXTRACTION
+.venv-kpex/bin/kpex: scripts/setup-kpex
+	scripts/setup-kpex
+
+build/pex/lnta_pair.spice: build/gds/lnta_pair.gds lulgm/pex.py .venv-kpex/bin/kpex
+	$(PY) -m lulgm.pex lnta_pair
+
+pex: build/pex/lnta_pair.spice

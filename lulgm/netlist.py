@@ -1,0 +1,224 @@
+import os
+from pathlib import Path
+
+from . import design as design_module
+
+PORTS = "RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD VSS"
+LNTA_PORTS = "GNI GNQ PGI PGQ OUTI OUTQ VDD VSS"
+BRANCHES = (("IP", "OUTI", "LOIP", "IOUTP"), ("IN", "OUTI", "LOIN", "IOUTN"),
+            ("QP", "OUTQ", "LOQP", "QOUTP"), ("QN", "OUTQ", "LOQN", "QOUTN"))
+FLO = 2.44e9
+FIF = 2e6
+EDGE = 25e-12
+
+
+def _um(value):
+    return f"{value:g}u"
+
+
+def mos(name, d, g, s, b, device):
+    return [f"X{name}_{k} {d} {g} {s} {b} sg13_lv_{device.kind} w={_um(device.w)} l={_um(device.l)} ng={device.ng}"
+            for k in range(1, device.count + 1)]
+
+
+def mos_one(name, d, g, s, b, device):
+    return [f"X{name} {d} {g} {s} {b} sg13_lv_{device.kind} w={_um(device.w)} l={_um(device.l)} ng={device.ng}"]
+
+
+def resistor(name, a, b, device, series=False):
+    if not series or device.count == 1:
+        return [f"X{name}_{k} {a} {b} VSS rppd w={_um(device.w)} l={_um(device.l)}" for k in range(1, device.count + 1)]
+    nodes = [a] + [f"{name}_{k}" for k in range(1, device.count)] + [b]
+    return [f"X{name}_{k} {nodes[k - 1]} {nodes[k]} VSS rppd w={_um(device.w)} l={_um(device.l)}" for k in range(1, device.count + 1)]
+
+
+def capacitor(name, plus, minus, device):
+    return [f"X{name}_{k} {plus} {minus} cap_cmim w={_um(device.w)} l={_um(device.l)}" for k in range(1, device.count + 1)]
+
+
+def lnta_pair(point):
+    lines = [f".subckt lnta_pair {LNTA_PORTS}"]
+    for path, out, nmos_gate, pmos_gate in (("1", "OUTI", "GNI", "PGI"), ("2", "OUTQ", "GNQ", "PGQ")):
+        lines += mos(f"MN{path}", out, nmos_gate, "VSS", "VSS", point["lnta.nmos"])
+        lines += mos(f"MP{path}", out, pmos_gate, "VDD", "VDD", point["lnta.pmos"])
+        lines += resistor(f"RF{path}", out, nmos_gate, point["lnta.rf"], series=True)
+    return lines + [".ends lnta_pair"]
+
+
+def rxfe(point):
+    lines = [f".subckt rxfe {PORTS}"]
+    # LNTA PAIR
+    lines += [f"XLNTA {LNTA_PORTS} lnta_pair"]
+    for path in ("I", "Q"):
+        # Each inverter biases itself through its own RF, so a trip-point mismatch between the
+        # two does not reach the outputs multiplied by their gain, as it would on a shared gate.
+        lines += capacitor(f"CCN{path}", f"GN{path}", "RFIN", point["lnta.ccn"])
+        # The pmos sets the current from VBP, so no header sits in series with the inverter.
+        lines += capacitor(f"CCP{path}", f"PG{path}", "RFIN", point["lnta.ccp"])
+        lines += resistor(f"RB{path}", "VBP", f"PG{path}", point["lnta.rb"], series=True)
+    lines += capacitor("CIN", "RFIN", "VSS", point["lnta.cin"])
+    lines += resistor("RDC", "RFIN", "VSS", point["lnta.rdc"], series=True)
+    # MIXER AND TIA
+    for branch, source, lo, out in BRANCHES:
+        lines += mos(f"MS{branch}", source, lo, f"X{branch}", "VSS", point["mixer.switch"])
+        lines += mos(f"MCG{branch}", out, "VCG", f"X{branch}", "VSS", point["tia.cg"])
+        lines += mos(f"MB{branch}", f"X{branch}", "VBN", "VSS", "VSS", point["tia.sink"])
+        lines += resistor(f"RL{branch}", "VDD", out, point["tia.rl"], series=True)
+        lines += capacitor(f"CM{branch}", f"X{branch}", "VSS", point["tia.cm"])
+    lines += capacitor("C1I", "XIP", "XIN", point["tia.c1"])
+    lines += capacitor("C1Q", "XQP", "XQN", point["tia.c1"])
+    # REFERENCE
+    bias = lambda name: point[f"bias.{name}"]
+    lines += mos("MR1", "VBN", "VBN", "VSS", "VSS", bias("reference"))
+    lines += mos("MR2", "P1", "VBN", "NS", "VSS", bias("degenerated"))
+    lines += resistor("RS", "NS", "VSS", bias("rs"), series=True)
+    lines += mos("MR3", "P1", "P1", "VDD", "VDD", bias("mirror"))
+    lines += mos("MR4", "VBN", "P1", "VDD", "VDD", bias("mirror"))
+    # START-UP
+    lines += mos("MSU1", "SX", "VSS", "VDD", "VDD", bias("startup_load"))
+    lines += mos("MSU2", "SX", "VBN", "VSS", "VSS", bias("startup_sense"))
+    lines += mos("MSU3", "P1", "SX", "VBN", "VSS", bias("startup_kick"))
+    # LNTA PMOS BIAS
+    lines += mos("MBF", "VBP", "VBN", "VSS", "VSS", bias("lnta_feed"))
+    lines += mos("MPB", "VBP", "VBP", "VDD", "VDD", bias("lnta_diode"))
+    # COMMON-GATE GATE VOLTAGE
+    lines += mos("MRF", "VCG", "P1", "VDD", "VDD", bias("replica_feed"))
+    lines += mos("MRC", "VCG", "VCG", "VCMR", "VSS", bias("replica_cg"))
+    lines += mos("MRL", "VCMR", "VCMR", "VSS", "VSS", bias("replica_lnta"))
+    lines += capacitor("CDG", "VCG", "VSS", bias("decouple"))
+    lines += capacitor("CDN", "VBN", "VSS", bias("decouple"))
+    lines += capacitor("CDP", "VDD", "VBP", bias("decouple"))
+    return lines + [".ends rxfe"]
+
+
+def write_netlist(point, path):
+    text = [f"* rxfe schematic, written by lulgm netlist from {point.source}", ""]
+    text += lnta_pair(point) + [""] + rxfe(point)
+    Path(path).write_text("\n".join(text) + "\n")
+
+
+# BENCHES
+MODELS = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
+
+
+def _source(point, dbm):
+    return [
+        f".param prf={dbm:g}",
+        ".param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}",
+        f"VRF src 0 dc 0 sin(0 {{vemf}} {FLO + FIF:.6g})",
+        "RS src rs_out 50",
+        # Board coupling capacitor and bondwire: ideal, bench only.
+        "CBLOCK rs_out blk 100p",
+        f"LBW blk RFIN {point.bench['lbw_nh']:g}n",
+    ]
+
+
+def _lo():
+    # Trapezoids from the time variable: a pulse source's eight breakpoints a period cut
+    # ngspice's step to 2.5 ps, which made the conv bench four times slower for the same waveform.
+    period = 1 / FLO
+    lines = []
+    for name, delay in (("LOIP", 0), ("LOIN", period / 2), ("LOQP", period / 4), ("LOQN", 3 * period / 4)):
+        shifted = f"(time+{period - delay:.6e})"
+        phase = f"({shifted}-{period:.6e}*floor({shifted}/{period:.6e}))"
+        lines.append(f"B{name} {name} 0 v={{vdd}}*min(1,max(0,min({phase}/{EDGE:g},({period / 2 + EDGE:.6e}-{phase})/{EDGE:g})))")
+    return lines
+
+
+def _dut():
+    return ["VDD VDD 0 {vdd}", f"XDUT RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD 0 rxfe"] + [
+        f"CL{name} {name} 0 1p" for name in ("IOUTP", "IOUTN", "QOUTP", "QOUTN")]
+
+
+def conv_bench(point, netlist):
+    return "\n".join([
+        f"* conv bench of rxfe, written by lulgm netlist from {point.source}",
+        *MODELS, f".include {netlist}", ".param vdd=1.2", "",
+        *_source(point, -60), *_lo(), *_dut(), "",
+        ".option method=gear",
+        ".tran 5p 0.75u 0 10p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "wrdata conv.dat v(IOUTP,IOUTN) v(QOUTP,QOUTN)",
+        ".endc",
+        ".end", ""])
+
+
+def supply_bench(point, netlist):
+    period = 1 / FLO
+    stop = 20e-9
+    return "\n".join([
+        f"* supply bench of rxfe, written by lulgm netlist from {point.source}",
+        *MODELS, f".include {netlist}", ".param vdd=1.2", "",
+        *_source(point, -200), *_lo(), *_dut(), "",
+        f".tran 5p {stop:.6e} 0 20p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"meas tran idd_avg avg i(VDD) from={stop - 10 * period:.6e} to={stop:.6e}",
+        "let idd_ma = -idd_avg*1000",
+        "print idd_ma",
+        ".endc",
+        ".end", ""])
+
+
+def startup_bench(point, netlist):
+    # Every node starts at 0 V (uic) and VDD ramps, so a reference that can rest at zero current shows it here.
+    lines = [
+        f"* startup bench of rxfe, written by lulgm netlist from {point.source}",
+        *MODELS, f".include {netlist}", ".param vdd=1.2", "",
+        "VRAMP VDD 0 pwl(0 {vstart} {tramp} {vdd})", ".param tramp=1u vstart={vdd}",
+        "XDUT RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD 0 rxfe",
+        "RSRC RFIN blk 50", "CBLOCK blk 0 100p",
+        *[f"V{name} {name} 0 0" for name in ("LOIP", "LOIN", "LOQP", "LOQN")],
+        *[f"CL{name} {name} 0 1p" for name in ("IOUTP", "IOUTN", "QOUTP", "QOUTN")],
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let idd_op = -i(vramp)",
+        "let tia_op = v(vdd) - v(ioutp)",
+        "set idd_op = $&idd_op",
+        "set tia_op = $&tia_op",
+    ]
+    ratios = []
+    for label, ramp in (("fast", 1e-6), ("slow", 1e-4)):
+        stop = 3 * ramp + 2e-6
+        window = f"from={stop - 1e-6:g} to={stop:g}"
+        lines += [
+            f"alterparam tramp={ramp:g}",
+            "alterparam vstart=0",
+            "reset",
+            f"tran 1e-8 {stop:g} 0 1e-7 uic",
+            f"meas tran idd_{label} avg i(vramp) {window}",
+            f"meas tran out_{label} avg v(ioutp) {window}",
+            f"meas tran vdd_{label} avg v(vdd) {window}",
+            f"let ratio = -idd_{label}/$idd_op",
+            f"set {label}_idd = $&ratio",
+            f"let ratio = (vdd_{label} - out_{label})/$tia_op",
+            f"set {label}_tia = $&ratio",
+        ]
+        ratios += [f"${label}_idd", f"${label}_tia"]
+    lines += [
+        f"compose ratios values {' '.join(ratios)}",
+        "let ratio_min = vecmin(ratios)",
+        "let ratio_max = vecmax(ratios)",
+        "print ratio_min ratio_max",
+        ".endc",
+        ".end", ""]
+    return "\n".join(lines)
+
+
+BENCHES = {"conv": conv_bench, "supply": supply_bench, "startup": startup_bench}
+
+
+def write_all(design_path, netlist_path, bench_folder):
+    point = design_module.load(design_path)
+    write_netlist(point, netlist_path)
+    folder = Path(bench_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    include = Path(os.path.relpath(Path(netlist_path).resolve(), folder.resolve()))
+    for name, maker in BENCHES.items():
+        (folder / f"{name}.sp").write_text(maker(point, include.as_posix()))
+    return point

@@ -1,0 +1,327 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KPEX = ROOT / ".venv-kpex" / "bin" / "kpex"
+KIT = "ihp-sg13g2"
+SCHEMATIC = ROOT / "netlist" / "rxfe.spice"
+TIMEOUT_SECONDS = 1800
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+TIE_MODELS = {"ptap1", "ntap1"}
+SUBSTRATE = "sub!"
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+PLAIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+class PexError(RuntimeError):
+    pass
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str = ""
+    value: float = 0.0
+    params: list = field(default_factory=list)
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    elements: list
+
+
+# SPICE READING
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise PexError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def spice_number(token):
+    match = NUMBER.fullmatch(token)
+    if not match:
+        raise ValueError(token)
+    number = float(match.group(1) + (match.group(2) or ""))
+    return number * SCALE.get((match.group(3) or "").lower(), 1.0)
+
+
+def subcircuit_ports(text, cell):
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise PexError(f"no subcircuit {cell} in the schematic")
+
+
+def parse_element(line):
+    words = line.split()
+    name = words[0]
+    letter = name[0].upper()
+    if letter in "CR":
+        if len(words) < 4:
+            raise PexError(f"short element line: {line}")
+        value = words[3]
+        # The 2.5D engine has written resistor values with a trailing R, which ngspice can't read.
+        if letter == "R":
+            value = re.sub(r"(?i)(ohm|Ω|r)$", "", value)
+        else:
+            value = re.sub(r"(?i)(?<=[tgkmunpfa])f$", "", value)
+        try:
+            number = spice_number(value)
+        except ValueError:
+            raise PexError(f"unreadable value {words[3]!r} in: {line}") from None
+        return Element(name, words[1:3], value=number, params=words[4:])
+    if letter == "X":
+        position = next((k for k, word in enumerate(words) if "=" in word), len(words))
+        if position < 3:
+            raise PexError(f"subcircuit call without nodes or model: {line}")
+        return Element(name, words[1:position - 1], model=words[position - 1], params=words[position:])
+    raise PexError(f"unexpected element {name!r} in: {line}")
+
+
+def read_netlist(text, cell):
+    found = None
+    current = None
+    defined = set()
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise PexError(f"misplaced .subckt: {line}")
+            defined.add(words[1].lower())
+            current = Subcircuit(words[1], words[2:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise PexError(".ends without .subckt")
+            if current.name.lower() == cell.lower():
+                found = current
+            current = None
+        elif keyword in (".end", ".include", ".lib", ".param", ".global", ".option", ".options"):
+            continue
+        elif current is None:
+            raise PexError(f"line outside any subcircuit: {line}")
+        else:
+            current.elements.append(parse_element(line))
+    if current is not None:
+        raise PexError(f"subcircuit {current.name} has no .ends")
+    if found is None:
+        raise PexError(f"no subcircuit {cell} in the extracted netlist")
+    for element in found.elements:
+        if element.model and element.model.lower() in defined:
+            raise PexError(f"{element.name} calls {element.model}, a subcircuit of the layout: flatten it first")
+    return found
+
+
+# CLEANING
+
+def plain_name(net, taken):
+    name = net.replace("\\", "")
+    if not PLAIN_NAME.fullmatch(name):
+        name = "net_" + re.sub(r"[^A-Za-z0-9_]+", "_", name).strip("_")
+    base, count = name, 1
+    while name.lower() in taken:
+        count += 1
+        name = f"{base}_{count}"
+    taken.add(name.lower())
+    return name
+
+
+def clean(text, cell, ports):
+    circuit = read_netlist(text, cell)
+    wanted = {port.lower(): port for port in ports}
+
+    # Tap ties
+    # The kit's deck draws ptap1 and ntap1 as resistors to the substrate and well, which the
+    # schematic treats as wires, so their two nets become one.
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    def rank(net):
+        return (net.lower() in wanted, net != SUBSTRATE, net)
+
+    devices = []
+    for element in circuit.elements:
+        if element.model.lower() in TIE_MODELS:
+            first, second = (find(node) for node in element.nodes[:2])
+            if first != second:
+                if first.lower() in wanted and second.lower() in wanted:
+                    raise PexError(f"{element.model} {element.name} joins ports {first} and {second}")
+                keep, drop = sorted((first, second), key=rank, reverse=True)
+                parent[drop] = keep
+        else:
+            devices.append(element)
+    for port in circuit.ports:
+        find(port)
+
+    # Net names
+    taken = set(wanted)
+    names = {find(net): wanted[net.lower()] for net in list(parent) if net.lower() in wanted}
+
+    def renamed(node):
+        root = find(node)
+        if root not in names:
+            names[root] = plain_name(root, taken)
+        return names[root]
+
+    # Ports
+    # KLayout names a net that carries several labels by joining them with '|'
+    for net in circuit.ports:
+        labels = [label for label in net.split("|") if label.lower() in wanted]
+        if len(labels) > 1:
+            raise PexError(f"{cell}: ports {' '.join(labels)} are one net in the layout")
+    extracted = {renamed(port) for port in circuit.ports}
+    missing = [port for port in ports if port not in extracted]
+    extra = sorted(extracted - set(ports))
+    if missing:
+        raise PexError(f"{cell}: ports {' '.join(missing)} missing from the extracted netlist"
+                       " (kpex leaves out the ports of nets that reach no device)")
+    if extra:
+        raise PexError(f"{cell}: extracted ports {' '.join(extra)} are not in the schematic"
+                       + (" (the substrate reaches no ptap1)" if names.get(find(SUBSTRATE)) in extra else ""))
+
+    # Devices and capacitances
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    capacitance = {}
+    count = {"X": 0, "R": 0}
+    for element in devices:
+        nodes = [renamed(node) for node in element.nodes]
+        letter = element.name[0].upper()
+        if letter in "CR" and nodes[0] == nodes[1]:
+            continue
+        if letter == "C":
+            pair = tuple(sorted(nodes))
+            capacitance[pair] = capacitance.get(pair, 0.0) + element.value
+            continue
+        count[letter] += 1
+        if letter == "R":
+            lines.append(f"R{count[letter]} {' '.join(nodes)} {element.value:.6g}")
+            continue
+        params = list(element.params)
+        # pre_layout=0, as Magic writes it, drops the model's own estimate of the fringe
+        # capacitance around the gate, which the extraction already holds.
+        if element.model.lower() in MOS_MODELS and not any(p.lower().startswith("pre_layout=") for p in params):
+            params.append("pre_layout=0")
+        lines.append(f"X{count[letter]} {' '.join(nodes)} {element.model} {' '.join(params)}".rstrip())
+    for number, ((first, second), farads) in enumerate(sorted(capacitance.items()), 1):
+        lines.append(f"C{number} {first} {second} {farads * 1e15:.6g}f")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n", sum(capacitance.values())
+
+
+# LAYOUT AND KPEX
+
+def flatten(gds, cell, flat_gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PexError(f"KLayout can't read {gds}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise PexError(f"{gds} has no cell {cell}")
+    # Labels inside subcells would become ports once flattened, so only the top cell keeps its
+    # net labels (datatype 25). Device marker texts on other layers stay for the deck.
+    for index in top.called_cells():
+        for layer in layout.layer_indexes():
+            if layout.get_info(layer).datatype == 25:
+                layout.cell(index).shapes(layer).clear()
+    top.flatten(-1, True)
+    options = db.SaveLayoutOptions()
+    options.clear_cells()
+    options.add_cell(top.cell_index())
+    flat_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(flat_gds), options)
+
+
+def kpex_command(flat_gds, cell, run_dir, raw_netlist):
+    return [str(KPEX), "extract", "--pdk", KIT, "--gds", str(flat_gds), "--cell", cell,
+            "--2.5D", "--mode", "CC", "--blackbox", "true", "--cache-lvs", "false",
+            "--out-dir", str(run_dir), "--out-netlist", str(raw_netlist)]
+
+
+def run_kpex(flat_gds, cell, run_dir, raw_netlist):
+    if not KPEX.exists():
+        raise PexError(f"kpex is not installed at {KPEX}: run scripts/setup-kpex")
+    raw_netlist.unlink(missing_ok=True)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), COLUMNS="160")
+    log = run_dir.parent / f"{cell}_kpex.log"
+    command = kpex_command(flat_gds, cell, run_dir, raw_netlist)
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment,
+                                    timeout=TIMEOUT_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise PexError(f"kpex ran over {TIMEOUT_SECONDS} s on {cell}, log {log}") from None
+    if result.returncode != 0:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
+        raise PexError(f"kpex failed on {cell} (exit {result.returncode}), log {log}:\n{tail}")
+    if not raw_netlist.exists() or raw_netlist.stat().st_size == 0:
+        raise PexError(f"kpex wrote no netlist for {cell}, log {log}")
+
+
+def extract(cell, gds, schematic, out_dir):
+    out_dir = Path(out_dir)
+    netlist = out_dir / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    ports = subcircuit_ports(Path(schematic).read_text(), cell)
+    if not Path(gds).exists():
+        raise PexError(f"no layout {gds}")
+    flat_gds = out_dir / f"{cell}_flat.gds"
+    raw_netlist = out_dir / f"{cell}_kpex.spice"
+    flatten(gds, cell, flat_gds)
+    run_kpex(flat_gds, cell, out_dir / f"{cell}_kpex", raw_netlist)
+    text, farads = clean(raw_netlist.read_text(errors="replace"), cell, ports)
+    netlist.write_text(f"* {cell}, extracted by klayout-pex 2.5D, capacitance only\n" + text)
+    return netlist, farads
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lulgm.pex")
+    parser.add_argument("cell")
+    parser.add_argument("--gds", type=Path)
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    parser.add_argument("--out-dir", type=Path, default=ROOT / "build" / "pex")
+    args = parser.parse_args(argv)
+    gds = args.gds or ROOT / "build" / "gds" / f"{args.cell}.gds"
+    try:
+        netlist, farads = extract(args.cell, gds, args.schematic, args.out_dir)
+    except (PexError, OSError) as error:
+        print(f"pex: {error}", file=sys.stderr)
+        return 1
+    print(f"pex: wrote {netlist}, {farads * 1e15:.2f} fF of wiring")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise SpiceError(f"corner {self.name}: process {self.process!r} is not one of {', '.join(PROCESSES)}")
+        for part in (self.res, self.cap):
+            if part not in PASSIVES:
+                raise SpiceError(f"corner {self.name}: passive corner {part!r} is not one of {', '.join(PASSIVES)}")
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.2, 27),
+    "ss_hot": Corner("ss_hot", "ss", 1.14, 85, "wcs", "wcs"),
+    "ff_cold": Corner("ff_cold", "ff", 1.26, -40, "bcs", "bcs"),
+}
+
+
+def kit_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    if not (root / "libs.tech/ngspice/models/cornerMOSlv.lib").is_file():
+        raise SpiceError(f"the kit {KIT} is not under {root.parent}: set PDK_ROOT")
+    return root
+
+
+def models(corner, mismatch=False):
+    folder = kit_root() / "libs.tech/ngspice/models"
+    end = "_mismatch" if mismatch else ""
+    return [f".lib {folder}/cornerMOSlv.lib mos_{corner.process}{end}",
+            f".lib {folder}/cornerRES.lib res_{corner.res}{end}",
+            f".lib {folder}/cornerCAP.lib cap_{corner.cap}{end}"]
+
+
+def spiceinit(folder):
+    osdi = sorted((kit_root() / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise SpiceError("the kit's compiled OSDI models are missing")
+    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def prepare(deck_text, corner, vdd=None):
+    """A deck's own model lines and vdd give way to the corner's."""
+    kept = [line for line in deck_text.split("\n")
+            if not re.match(r"(?i)\s*\.lib\s+\S*corner\w+\.lib", line) and not re.match(r"(?i)\s*\.temp\b", line)]
+    title, rest = kept[0], kept[1:]
+    head = models(corner) + [f".temp {corner.temp:g}"]
+    tail = [f".param vdd={corner.vdd if vdd is None else vdd:g}"]
+    body = "\n".join(rest)
+    body = re.sub(r"(?im)^\.end\s*$", "\n".join(tail) + "\n.end", body)
+    return "\n".join([title, *head, body])
+
+
+def run(deck_text, folder, name="deck", timeout_minutes=30):
+    """One ngspice run, one thread, in a folder of its own. Returns the log."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout_minutes} minutes on {deck}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n")
+           if re.search(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|could not find a valid modelname", line)]
+    if done.returncode != 0 or bad:
+        raise SpiceError(f"ngspice failed on {deck}: {(bad or [f'exit code {done.returncode}'])[0].strip()}")
+    return log
+
+
+def values(log):
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", log):
+        found[match[1].lower()] = float(match[2])
+    return found

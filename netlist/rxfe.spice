@@ -1,0 +1,187 @@
+* rxfe schematic, written by lulgm netlist from designs/rxfe.toml
+
+.subckt lnta_pair GNI GNQ PGI PGQ OUTI OUTQ VDD VSS
+XMN1_1 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN1_2 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN1_3 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN1_4 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN1_5 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN1_6 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN1_7 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN1_8 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMP1_1 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP1_2 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP1_3 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP1_4 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP1_5 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP1_6 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP1_7 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP1_8 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XRF1_1 OUTI GNI VSS rppd w=1u l=8u
+XMN2_1 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN2_2 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN2_3 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN2_4 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN2_5 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN2_6 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN2_7 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMN2_8 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMP2_1 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP2_2 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP2_3 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP2_4 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP2_5 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP2_6 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP2_7 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMP2_8 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XRF2_1 OUTQ GNQ VSS rppd w=1u l=8u
+.ends lnta_pair
+
+.subckt rxfe RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD VSS
+XLNTA GNI GNQ PGI PGQ OUTI OUTQ VDD VSS lnta_pair
+XCCNI_1 GNI RFIN cap_cmim w=20u l=20u
+XCCNI_2 GNI RFIN cap_cmim w=20u l=20u
+XCCPI_1 PGI RFIN cap_cmim w=20u l=20u
+XRBI_1 VBP PGI VSS rppd w=0.5u l=40u
+XCCNQ_1 GNQ RFIN cap_cmim w=20u l=20u
+XCCNQ_2 GNQ RFIN cap_cmim w=20u l=20u
+XCCPQ_1 PGQ RFIN cap_cmim w=20u l=20u
+XRBQ_1 VBP PGQ VSS rppd w=0.5u l=40u
+XCIN_1 RFIN VSS cap_cmim w=10u l=10u
+XRDC_1 RFIN VSS VSS rppd w=0.5u l=40u
+XMSIP_1 OUTI LOIP XIP VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMCGIP_1 IOUTP VCG XIP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGIP_2 IOUTP VCG XIP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGIP_3 IOUTP VCG XIP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGIP_4 IOUTP VCG XIP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMBIP_1 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBIP_2 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBIP_3 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBIP_4 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRLIP_1 VDD RLIP_1 VSS rppd w=1u l=14u
+XRLIP_2 RLIP_1 RLIP_2 VSS rppd w=1u l=14u
+XRLIP_3 RLIP_2 RLIP_3 VSS rppd w=1u l=14u
+XRLIP_4 RLIP_3 IOUTP VSS rppd w=1u l=14u
+XCMIP_1 XIP VSS cap_cmim w=20u l=20u
+XCMIP_2 XIP VSS cap_cmim w=20u l=20u
+XCMIP_3 XIP VSS cap_cmim w=20u l=20u
+XCMIP_4 XIP VSS cap_cmim w=20u l=20u
+XCMIP_5 XIP VSS cap_cmim w=20u l=20u
+XCMIP_6 XIP VSS cap_cmim w=20u l=20u
+XCMIP_7 XIP VSS cap_cmim w=20u l=20u
+XCMIP_8 XIP VSS cap_cmim w=20u l=20u
+XCMIP_9 XIP VSS cap_cmim w=20u l=20u
+XCMIP_10 XIP VSS cap_cmim w=20u l=20u
+XCMIP_11 XIP VSS cap_cmim w=20u l=20u
+XCMIP_12 XIP VSS cap_cmim w=20u l=20u
+XMSIN_1 OUTI LOIN XIN VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMCGIN_1 IOUTN VCG XIN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGIN_2 IOUTN VCG XIN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGIN_3 IOUTN VCG XIN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGIN_4 IOUTN VCG XIN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMBIN_1 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBIN_2 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBIN_3 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBIN_4 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRLIN_1 VDD RLIN_1 VSS rppd w=1u l=14u
+XRLIN_2 RLIN_1 RLIN_2 VSS rppd w=1u l=14u
+XRLIN_3 RLIN_2 RLIN_3 VSS rppd w=1u l=14u
+XRLIN_4 RLIN_3 IOUTN VSS rppd w=1u l=14u
+XCMIN_1 XIN VSS cap_cmim w=20u l=20u
+XCMIN_2 XIN VSS cap_cmim w=20u l=20u
+XCMIN_3 XIN VSS cap_cmim w=20u l=20u
+XCMIN_4 XIN VSS cap_cmim w=20u l=20u
+XCMIN_5 XIN VSS cap_cmim w=20u l=20u
+XCMIN_6 XIN VSS cap_cmim w=20u l=20u
+XCMIN_7 XIN VSS cap_cmim w=20u l=20u
+XCMIN_8 XIN VSS cap_cmim w=20u l=20u
+XCMIN_9 XIN VSS cap_cmim w=20u l=20u
+XCMIN_10 XIN VSS cap_cmim w=20u l=20u
+XCMIN_11 XIN VSS cap_cmim w=20u l=20u
+XCMIN_12 XIN VSS cap_cmim w=20u l=20u
+XMSQP_1 OUTQ LOQP XQP VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMCGQP_1 QOUTP VCG XQP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGQP_2 QOUTP VCG XQP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGQP_3 QOUTP VCG XQP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGQP_4 QOUTP VCG XQP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMBQP_1 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBQP_2 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBQP_3 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBQP_4 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRLQP_1 VDD RLQP_1 VSS rppd w=1u l=14u
+XRLQP_2 RLQP_1 RLQP_2 VSS rppd w=1u l=14u
+XRLQP_3 RLQP_2 RLQP_3 VSS rppd w=1u l=14u
+XRLQP_4 RLQP_3 QOUTP VSS rppd w=1u l=14u
+XCMQP_1 XQP VSS cap_cmim w=20u l=20u
+XCMQP_2 XQP VSS cap_cmim w=20u l=20u
+XCMQP_3 XQP VSS cap_cmim w=20u l=20u
+XCMQP_4 XQP VSS cap_cmim w=20u l=20u
+XCMQP_5 XQP VSS cap_cmim w=20u l=20u
+XCMQP_6 XQP VSS cap_cmim w=20u l=20u
+XCMQP_7 XQP VSS cap_cmim w=20u l=20u
+XCMQP_8 XQP VSS cap_cmim w=20u l=20u
+XCMQP_9 XQP VSS cap_cmim w=20u l=20u
+XCMQP_10 XQP VSS cap_cmim w=20u l=20u
+XCMQP_11 XQP VSS cap_cmim w=20u l=20u
+XCMQP_12 XQP VSS cap_cmim w=20u l=20u
+XMSQN_1 OUTQ LOQN XQN VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMCGQN_1 QOUTN VCG XQN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGQN_2 QOUTN VCG XQN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGQN_3 QOUTN VCG XQN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGQN_4 QOUTN VCG XQN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMBQN_1 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBQN_2 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBQN_3 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBQN_4 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRLQN_1 VDD RLQN_1 VSS rppd w=1u l=14u
+XRLQN_2 RLQN_1 RLQN_2 VSS rppd w=1u l=14u
+XRLQN_3 RLQN_2 RLQN_3 VSS rppd w=1u l=14u
+XRLQN_4 RLQN_3 QOUTN VSS rppd w=1u l=14u
+XCMQN_1 XQN VSS cap_cmim w=20u l=20u
+XCMQN_2 XQN VSS cap_cmim w=20u l=20u
+XCMQN_3 XQN VSS cap_cmim w=20u l=20u
+XCMQN_4 XQN VSS cap_cmim w=20u l=20u
+XCMQN_5 XQN VSS cap_cmim w=20u l=20u
+XCMQN_6 XQN VSS cap_cmim w=20u l=20u
+XCMQN_7 XQN VSS cap_cmim w=20u l=20u
+XCMQN_8 XQN VSS cap_cmim w=20u l=20u
+XCMQN_9 XQN VSS cap_cmim w=20u l=20u
+XCMQN_10 XQN VSS cap_cmim w=20u l=20u
+XCMQN_11 XQN VSS cap_cmim w=20u l=20u
+XCMQN_12 XQN VSS cap_cmim w=20u l=20u
+XC1I_1 XIP XIN cap_cmim w=20u l=20u
+XC1I_2 XIP XIN cap_cmim w=20u l=20u
+XC1I_3 XIP XIN cap_cmim w=20u l=20u
+XC1I_4 XIP XIN cap_cmim w=20u l=20u
+XC1I_5 XIP XIN cap_cmim w=20u l=20u
+XC1I_6 XIP XIN cap_cmim w=20u l=20u
+XC1I_7 XIP XIN cap_cmim w=20u l=20u
+XC1I_8 XIP XIN cap_cmim w=20u l=20u
+XC1Q_1 XQP XQN cap_cmim w=20u l=20u
+XC1Q_2 XQP XQN cap_cmim w=20u l=20u
+XC1Q_3 XQP XQN cap_cmim w=20u l=20u
+XC1Q_4 XQP XQN cap_cmim w=20u l=20u
+XC1Q_5 XQP XQN cap_cmim w=20u l=20u
+XC1Q_6 XQP XQN cap_cmim w=20u l=20u
+XC1Q_7 XQP XQN cap_cmim w=20u l=20u
+XC1Q_8 XQP XQN cap_cmim w=20u l=20u
+XMR1_1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMR2_1 P1 VBN NS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMR2_2 P1 VBN NS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMR2_3 P1 VBN NS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMR2_4 P1 VBN NS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRS_1 NS VSS VSS rppd w=0.5u l=30u
+XMR3_1 P1 P1 VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XMR4_1 VBN P1 VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XMSU1_1 SX VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
+XMSU2_1 SX VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMSU3_1 P1 SX VBN VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMBF_1 VBP VBN VSS VSS sg13_lv_nmos w=3.4u l=2u ng=1
+XMPB_1 VBP VBP VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1
+XMRF_1 VCG P1 VDD VDD sg13_lv_pmos w=3.4u l=1u ng=1
+XMRC_1 VCG VCG VCMR VSS sg13_lv_nmos w=8.3u l=0.26u ng=1
+XMRL_1 VCMR VCMR VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XCDG_1 VCG VSS cap_cmim w=20u l=20u
+XCDN_1 VBN VSS cap_cmim w=20u l=20u
+XCDP_1 VDD VBP cap_cmim w=20u l=20u
+.ends rxfe

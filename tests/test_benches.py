@@ -1,0 +1,71 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from lulgm import benches, netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def deck(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+@pytest.mark.parametrize("name", ["conv", "supply"])
+def test_source_reaches_rfin_through_dc_block_and_bondwire(name):
+    text = deck(name)
+    assert re.search(r"(?m)^RS src rs_out 50$", text)
+    assert re.search(r"(?m)^CBLOCK rs_out blk 100p$", text)
+    inductor = re.search(r"(?m)^LBW blk RFIN (\S+)n$", text)
+    assert inductor and 3 <= float(inductor[1]) <= 10
+    # nothing else touches RFIN in the bench but the block itself
+    assert len(re.findall(r"(?m)^\w+ .*\bRFIN\b", text)) == 2
+
+
+@pytest.mark.parametrize("name", ["conv", "supply"])
+def test_lo_is_fifty_percent_with_quarter_period_q(name, tmp_path):
+    period = 1 / netlist.FLO
+    sources = re.findall(r"(?m)^BLO\w+ .*$", deck(name))
+    assert len(sources) == 4
+    loads = [f"R{name_} {name_} 0 1k" for name_ in ("LOIP", "LOIN", "LOQP", "LOQN")]
+    measures = []
+    for name_ in ("LOIP", "LOIN", "LOQP", "LOQN"):
+        node = name_.lower()
+        measures += [f"meas tran {node}_rise when v({node})=0.6 rise=2", f"meas tran {node}_fall when v({node})=0.6 fall=2",
+                     f"meas tran {node}_edge trig v({node}) val=0.12 rise=2 targ v({node}) val=1.08 rise=2"]
+    text = "\n".join(["* lo probe", ".param vdd=1.2", *sources, *loads, ".tran 0.5p 1.5n", ".control", "run", *measures, ".endc", ".end"])
+    found = spice.values(spice.run(text, tmp_path / "lo", "lo"))
+    for name_ in ("loip", "loin", "loqp", "loqn"):
+        high = (found[f"{name_}_fall"] - found[f"{name_}_rise"]) % period
+        assert high == pytest.approx(period / 2, abs=1e-12)
+        assert found[f"{name_}_edge"] == pytest.approx(0.8 * 25e-12, abs=1e-12)
+    assert (found["loqp_rise"] - found["loip_rise"]) % period == pytest.approx(period / 4, abs=1e-12)
+    assert (found["loin_rise"] - found["loip_rise"]) % period == pytest.approx(period / 2, abs=1e-12)
+    assert (found["loqn_rise"] - found["loqp_rise"]) % period == pytest.approx(period / 2, abs=1e-12)
+
+
+def test_outputs_carry_one_picofarad():
+    for name in ("conv", "supply"):
+        loads = re.findall(r"(?m)^CL\w+ (\w+) 0 1p$", deck(name))
+        assert sorted(loads) == ["IOUTN", "IOUTP", "QOUTN", "QOUTP"]
+
+
+def test_startup_ramps_from_zero():
+    text = deck("startup")
+    assert re.search(r"(?m)^VRAMP VDD 0 pwl\(0 \{vstart\} \{tramp\} \{vdd\}\)$", text)
+    assert text.count("alterparam vstart=0") == 2 and text.count(" uic") == 2
+
+
+def test_bias_generator_starts_from_a_ramp(tmp_path):
+    found = benches.simulate("startup", spice.CORNERS["tt"], ROOT / "netlist/rxfe.spice", tmp_path)
+    assert 0.95 <= found["ratio_min"] <= found["ratio_max"] <= 1.05
+
+
+def test_startup_bench_sees_a_reference_without_its_kick(tmp_path):
+    # The copy loses the start-up device, so the reference may rest at zero current.
+    text = (ROOT / "netlist/rxfe.spice").read_text()
+    broken = tmp_path / "rxfe.spice"
+    broken.write_text(re.sub(r"(?m)^XMSU3_\d+ .*\n", "", text))
+    found = benches.simulate("startup", spice.CORNERS["tt"], broken, tmp_path)
+    assert found["ratio_min"] < 0.5

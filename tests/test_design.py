@@ -1,0 +1,68 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from lulgm import design, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+POINT = (ROOT / "designs/rxfe.toml").read_text()
+
+
+def test_default_point_reads():
+    point = design.parse(POINT)
+    assert point["lnta.nmos"].count >= 8 and point["lnta.pmos"].count >= 8
+    assert point["tia.rl"].count >= 4 and point["tia.cg"].count >= 4 and point["tia.sink"].count >= 4
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("[mixer]", "[mixes]"), "group \\[mixer\\] is missing"),
+    (lambda text: re.sub(r"(?m)^rf = .*\n", "", text), "has no rf"),
+    (lambda text: text.replace("rs = {w = 0.5,", "rs = {"), "rs: w is missing"),
+    (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = \"5.6n\""), "is not a number"),
+    (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = 12"), "outside 3.0 to 10.0"),
+    (lambda text: text.replace("cin = {w = 10,", "cin = {w = -10,"), "outside"),
+    (lambda text: text.replace("ng = 4, count = 8}", "ng = 4, count = 7}", 1), "below the 8 instances"),
+    (lambda text: text.replace("ng = 4, count = 8}", "ng = 2.5, count = 8}", 1), "whole number of fingers"),
+    (lambda text: text + "\n[other]\nextra = 1\n", "unknown groups"),
+    (lambda text: text.replace("cin = {w = 10,", "cin = {depth = 1, w = 10,"), "unknown keys"),
+    (lambda text: text.replace("[lnta]", "[lnta"), "not readable as TOML"),
+    (lambda text: "", "group \\[lnta\\] is missing"),
+])
+def test_garbled_or_incomplete_point_is_refused(edit, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.parse(edit(POINT))
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(design.DesignError, match="no such design point"):
+        design.load(tmp_path / "absent.toml")
+
+
+def test_refused_point_writes_no_netlist(tmp_path):
+    broken = tmp_path / "broken.toml"
+    broken.write_text(POINT.replace("[tia]", "[tia]\nrl = 3"))
+    with pytest.raises(design.DesignError):
+        netlist.write_all(broken, tmp_path / "rxfe.spice", tmp_path / "benches")
+    assert not (tmp_path / "rxfe.spice").exists()
+
+
+def test_netlist_has_no_multiplier_and_names_its_generator(tmp_path):
+    netlist.write_all(ROOT / "designs/rxfe.toml", tmp_path / "rxfe.spice", tmp_path / "benches")
+    text = (tmp_path / "rxfe.spice").read_text()
+    assert text.startswith("* rxfe schematic, written by lulgm netlist")
+    assert not re.search(r"(?im)^x.*\bm\s*=", text)
+    lnta = re.search(r"(?ms)^\.subckt lnta_pair (.*?)$(.*?)^\.ends", text)
+    assert lnta[1].split() == netlist.LNTA_PORTS.split()
+    assert len(re.findall(r"(?m)^XMN1_\d+ OUTI RFIN VSS VSS sg13_lv_nmos", lnta[2])) == 8
+    assert len(re.findall(r"(?m)^XMN2_\d+ OUTQ RFIN VSS VSS sg13_lv_nmos", lnta[2])) == 8
+    for bench in netlist.BENCHES:
+        assert (tmp_path / "benches" / f"{bench}.sp").read_text().startswith(f"* {bench} bench of rxfe, written by lulgm netlist")
+
+
+def test_committed_views_equal_a_fresh_write(tmp_path):
+    (tmp_path / "netlist").mkdir()
+    netlist.write_all(ROOT / "designs/rxfe.toml", tmp_path / "netlist/rxfe.spice", tmp_path / "benches")
+    assert (tmp_path / "netlist/rxfe.spice").read_text() == (ROOT / "netlist/rxfe.spice").read_text()
+    for bench in netlist.BENCHES:
+        assert (tmp_path / "benches" / f"{bench}.sp").read_text() == (ROOT / "benches" / f"{bench}.sp").read_text()

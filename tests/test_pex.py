@@ -1,0 +1,148 @@
+import contextlib
+import io
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lulgm import pex
+
+CASES = Path(__file__).parent / "cases"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KLAYOUT_TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def operating_point(folder, netlist, cell, circuit, probes):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join([
+        f"* {cell} operating point",
+        ".lib cornerMOSlv.lib mos_tt",
+        f".include {netlist}",
+        *circuit,
+        ".control",
+        "op",
+        f"print {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"(?im)^\s*error", output), output
+    values = {}
+    for probe in probes:
+        match = re.search(rf"(?m)^{re.escape(probe.lower())} = (\S+)", output)
+        assert match, f"ngspice printed no {probe}:\n{output}"
+        values[probe] = float(match.group(1))
+    return values
+
+
+# CLEANING
+
+def test_clean_strips_trailing_r_and_orders_ports(tmp_path):
+    text, farads = pex.clean((CASES / "pex_trailing_r.spice").read_text(), "inv", ["IN", "OUT", "VDD", "VSS"])
+    lines = text.splitlines()
+    assert lines[0] == ".subckt inv IN OUT VDD VSS"
+    assert "R1 net_I7 VDD 12.5" in lines
+    assert not re.search(r"\d[Rr]\b", text)
+    assert "ptap1" not in text and "ntap1" not in text and "sub!" not in text and "$" not in text
+    assert "X1 OUT IN VSS VSS sg13_lv_nmos" in text
+    assert "X2 OUT IN net_I7 VDD sg13_lv_pmos" in text
+    assert "C3 OUT VSS 0.3f" in lines
+    assert farads == pytest.approx(0.3623e-15)
+
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(text)
+    values = operating_point(tmp_path, netlist, "inv",
+                             ["X1 in out vdd 0 inv", "Vdd vdd 0 1.2", "Vin in 0 0.6"], ["v(out)"])
+    assert 0 < values["v(out)"] < 1.2
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pex_other_cell.spice", "no subcircuit inv"),
+    ("pex_truncated.spice", "short element line"),
+    ("pex_garbled.spice", "unreadable value"),
+])
+def test_clean_refuses(case, message):
+    with pytest.raises(pex.PexError, match=message):
+        pex.clean((CASES / case).read_text(), "inv", ["IN", "OUT", "VDD", "VSS"])
+
+
+def test_clean_refuses_missing_port():
+    with pytest.raises(pex.PexError, match="ports EN missing"):
+        pex.clean((CASES / "pex_trailing_r.spice").read_text(), "inv", ["IN", "OUT", "VDD", "VSS", "EN"])
+
+
+# EXTRACTION OF A DRAWN NMOS
+
+def draw_nmos(gds, cell):
+    sys.path += [str(KLAYOUT_TECH / "python"), str(KLAYOUT_TECH / "python" / "pycell4klayout-api" / "source" / "python")]
+    import klayout.db as db
+    with contextlib.redirect_stdout(io.StringIO()):
+        import sg13g2_pycell_lib  # noqa: F401
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(cell)
+    fet = layout.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "0.13u", "ng": "2"})
+    tap = layout.create_cell("ptap1", "SG13_dev", {})
+    assert fet is not None and tap is not None, "the kit's PCell library SG13_dev did not load"
+    top.insert(db.CellInstArray(fet.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(tap.cell_index(), db.Trans(-2000, 0)))
+    metal1, poly, contact, label = (layout.layer(8, 0), layout.layer(5, 0),
+                                    layout.layer(6, 0), layout.layer(8, 25))
+
+    def boxes(layer):
+        return sorted((item.shape().bbox().transformed(item.trans()) for item in fet.begin_shapes_rec(layer)),
+                      key=lambda box: box.left)
+
+    strips, fingers = boxes(metal1), boxes(poly)
+    sources, drains = strips[0::2], strips[1::2]
+    above = max(finger.top for finger in fingers)
+
+    # Gate bar with its contact
+    top.shapes(poly).insert(db.Box(-700, above - 10, fingers[-1].right, above + 300))
+    top.shapes(contact).insert(db.Box(-600, above + 60, -440, above + 220))
+    top.shapes(metal1).insert(db.Box(-650, above + 10, -390, above + 270))
+
+    # Sources below, drains above
+    for strip in sources:
+        top.shapes(metal1).insert(db.Box(strip.left, -500, strip.right, strip.bottom + 10))
+    top.shapes(metal1).insert(db.Box(sources[0].left, -700, sources[-1].right, -500))
+    for strip in drains:
+        top.shapes(metal1).insert(db.Box(strip.left, strip.top - 10, strip.right, above + 700))
+    top.shapes(metal1).insert(db.Box(drains[0].left, above + 700, drains[-1].right, above + 900))
+
+    for name, x, y in [("D", drains[0].center().x, above + 800), ("S", sources[0].center().x, -600),
+                       ("G", -520, above + 140), ("B", -1610, 390)]:
+        top.shapes(label).insert(db.Text(name, db.Trans(x, y)))
+    layout.write(str(gds))
+
+
+def test_kpex_extracts_drawn_nmos(tmp_path):
+    assert pex.KPEX.exists(), f"kpex is not installed at {pex.KPEX}: run scripts/setup-kpex"
+    gds = tmp_path / "pex_nmos.gds"
+    schematic = tmp_path / "pex_nmos_schematic.spice"
+    draw_nmos(gds, "pex_nmos")
+    schematic.write_text(".subckt pex_nmos D G S B\nXM1 D G S B sg13_lv_nmos w=2u l=0.13u ng=2\n.ends pex_nmos\n")
+
+    netlist, farads = pex.extract("pex_nmos", gds, schematic, tmp_path / "pex")
+    text = netlist.read_text()
+    assert ".subckt pex_nmos D G S B" in text
+    assert len(re.findall(r"(?m)^X\d+ .* sg13_lv_nmos w=1e-06 l=1.3e-07 .*pre_layout=0$", text)) == 2
+    assert 0.1e-15 < farads < 10e-15
+
+    values = operating_point(tmp_path, netlist, "pex_nmos",
+                             ["X1 d g 0 0 pex_nmos", "Vd d 0 0.6", "Vg g 0 0.8"], ["i(Vd)"])
+    assert 20e-6 < -values["i(Vd)"] < 2e-3

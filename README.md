@@ -1,0 +1,37 @@
+# lulgm
+
+lulgm sizes and builds the I/Q receiver front end `rxfe` of the split-LNTA + 50% LO receiver on IHP SG13G2 at 1.2 V. Two self-biased inverter LNTAs share the input RFIN and feed dc-coupled passive mixers and common-gate TIAs with C1 and CM. A design point goes in. Sizes for sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim come out, together with the netlist, the ngspice benches and the layout.
+
+For now the main job writes netlist/rxfe.spice and the benches from designs/rxfe.toml, then simulates conv and supply at tt on the schematic and prints their figures. It grows into the full specification-to-design flow.
+
+## Set-up and use
+
+On a fresh machine, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make run` | sets up .venv and runs the main job on the default design point |
+| `make test` | sets up .venv and runs the tests |
+| `make signoff` | builds the netlist, benches, lnta_pair layout and extraction, then runs `signoff run signoff/rxfe.toml` whole |
+
+We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayout, Magic and Netgen, pyenv's python3.11 and python3.12, and the IHP SG13G2 kit under PDK_ROOT. The Makefile sets PDK=ihp-sg13g2 for every run. Only a last line `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
+
+## Layout and extraction
+
+lnta_pair is drawn by `make layout` into build/gds/lnta_pair.gds. laygo2 places and routes on its grids, with our own templates around the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1). Our exporter writes the result through klayout.db, so the GDS holds the kit's own device geometry. Device sizes are read from netlist/rxfe.spice. laygo2 installed and runs here, so the klayout.db-only fallback is not in use.
+
+`make pex` flattens the GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. signoff simulates that netlist for lnta_pair.
+
+## Repository
+
+| path | contents |
+|---|---|
+| lulgm/ | the package: design point reader, netlist and bench writer, ngspice runner, layout generator, extraction |
+| designs/rxfe.toml | the hand-chosen first design point |
+| netlist/rxfe.spice | the schematic, written by `lulgm netlist` |
+| benches/ | ngspice decks written by `lulgm netlist`, and post scripts in benches/post/ |
+| signoff/ | rxfe.toml, the locked limits copy and the pending list |
+| doc/ | the design review table and notes |
+| tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files from elsewhere |
+
+The locked limits copy under signoff/ comes from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. It is never edited.
