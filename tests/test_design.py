@@ -54,8 +54,8 @@ def test_netlist_has_no_multiplier_and_names_its_generator(tmp_path):
     assert not re.search(r"(?im)^x.*\bm\s*=", text)
     lnta = re.search(r"(?ms)^\.subckt lnta_pair (.*?)$(.*?)^\.ends", text)
     assert lnta[1].split() == netlist.LNTA_PORTS.split()
-    assert len(re.findall(r"(?m)^XMN1_\d+ OUTI RFIN VSS VSS sg13_lv_nmos", lnta[2])) == 8
-    assert len(re.findall(r"(?m)^XMN2_\d+ OUTQ RFIN VSS VSS sg13_lv_nmos", lnta[2])) == 8
+    assert len(re.findall(r"(?m)^XMN1_\d+ OUTI GNI VSS VSS sg13_lv_nmos", lnta[2])) == 8
+    assert len(re.findall(r"(?m)^XMN2_\d+ OUTQ GNQ VSS VSS sg13_lv_nmos", lnta[2])) == 8
     for bench in netlist.BENCHES:
         assert (tmp_path / "benches" / f"{bench}.sp").read_text().startswith(f"* {bench} bench of rxfe, written by lulgm netlist")
 
