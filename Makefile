@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 DESIGN := designs/rxfe.toml
 GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all run test netlist layout pex signoff clean
+.PHONY: all run test netlist layout pex signoff tables headroom clean
 
 all: run
 
@@ -44,3 +44,10 @@ build/pex/lnta_pair.spice: build/gds/lnta_pair.gds lulgm/pex.py .venv-kpex/bin/k
 	$(PY) -m lulgm.pex lnta_pair
 
 pex: build/pex/lnta_pair.spice
+
+# DEVICE TABLES AND HEADROOM
+tables: $(VENV)/installed
+	$(PY) -m lulgm.cli tables --plot
+
+headroom: $(GENERATED)
+	$(PY) -m lulgm.cli headroom

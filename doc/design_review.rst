@@ -23,13 +23,13 @@ Findings of the first review
    * - R2
      - Mixer and TIA common mode at VDD/2 gives 472 ohm switches and leaves the common-gate gate above VDD.
      - high
-     - The LNTA current is defined by its pmos, so each LNTA output sits at its nmos VGS, 0.44 V at tt. The common-gate gate comes from a replica stack and sits at 0.80 V at tt (operating point of netlist/rxfe.spice with the LO static). The headroom report over corners and crossings comes with the device tables.
-     - The headroom report (pending, lulgm:tables:headroom).
+     - The LNTA current is defined by its pmos, so each LNTA output sits at its nmos VGS, 0.43 V at tt. The common-gate gate comes from a replica stack. `lulgm headroom` runs an operating point at the three corners and nine crossings in both LO phases and holds every stacked device above 50 mV of VDS - Vdsat and every switch below 5 uA. The replica was sized with it, see the note below.
+     - `lulgm headroom`. tests/test_headroom.py runs it on the design point at the locked corners, and checks its limits and its worst-case picking.
    * - R3
      - A self-biased inverter fed from VDD draws from 0.13 to 0.92 mA over corners.
      - high
-     - Every current is a multiple of a beta-multiplier reference with a start-up branch. The LNTA pmos mirrors it.
-     - The idd row at three corners. The startup bench and its rows startup_low and startup_high at every corner. tests/test_benches.py starts the reference from a VDD ramp at tt and shows the bench reading a reference whose start-up device is removed.
+     - Every current is a multiple of a beta-multiplier reference with a start-up branch. Its core runs in weak inversion, so the current is kT/q ln(K) over RS and the gm of the weak-inversion devices tracks 1/RS. The LNTA pmos and the TIA sinks mirror it.
+     - The idd row at three corners. The startup bench and its rows startup_low and startup_high at every corner. tests/test_benches.py starts the block from a VDD ramp at tt, and shows the bench reading a copy whose reference diodes leak and whose start-up device is removed.
    * - R4
      - RF across the LNTA output halves 2Rout, and the gain at ss_hot fell to 22 to 25 dB.
      - high
@@ -89,7 +89,7 @@ Cases of the second review
      - Covered by
    * - S1
      - No bench powers the block up, so a reference stuck at zero current could pass every row.
-     - The startup bench ramps VDD from 0 V in 1 us and in 100 us with every node discharged, and compares the supply current and the TIA output drop with the operating point. With the start-up device removed from a copy of the netlist, the fast ramp left the block at 0.3% of its current (tests/test_benches.py at tt). Fixed.
+     - The startup bench ramps VDD from 0 V in 1 us and in 100 us with every node discharged, and compares the supply current and the TIA output drop with the operating point. The weak-inversion core started at tt even without its start-up device. A copy with 1 Mohm leaks across both reference diodes and no start-up device puts the operating point in the zero-current state, and the bench reads ramps that disagree with it. The same copy with the start-up device kept meets both rows (tests/test_benches.py at tt). Fixed.
      - Rows startup_low and startup_high at every corner. tests/test_benches.py. The crossings run outside CI (pending, lulgm:study:crossings).
    * - S2
      - The NF bench cannot put noise sources into the extracted block, so nf would pass on the schematic.
@@ -124,10 +124,24 @@ RFIN admittance
    ======================  ===========  ==========
 
 I/Q mismatch and the shared gate
-   With both nmos gates on RFIN, the 40-sample sigma of iq_mismatch_db came out at 0.43 dB at tt (signoff run of that netlist). Operating points of the same 40 samples showed why. The two inverters cannot both sit at their own trip point on one gate, so their trip-point mismatch reaches the outputs multiplied by their gain. The I and Q outputs then differed by 8.4 mV (sigma), and the mismatch followed that difference at -0.049 dB/mV through the dc current of the switches into the TIAs. The rest had a sigma of 0.13 dB. Each nmos gate now has its own coupling capacitor CCN and closes its own RF loop, and RDC gives RFIN its dc level. The same run on the new netlist gave a sigma of 0.114 dB.
+   With both nmos gates on RFIN, the 40-sample sigma of iq_mismatch_db came out at 0.43 dB at tt (signoff run of that netlist). Operating points of the same 40 samples showed why. The two inverters cannot both sit at their own trip point on one gate, so their trip-point mismatch reaches the outputs multiplied by their gain. The I and Q outputs then differed by 8.4 mV (sigma), and the mismatch followed that difference at -0.049 dB/mV through the dc current of the switches into the TIAs. The rest had a sigma of 0.13 dB. Each nmos gate now has its own coupling capacitor CCN and closes its own RF loop, and RDC gives RFIN its dc level. The same run on the new netlist gave a sigma of 0.114 dB, and 0.077 dB after the bias changes of the headroom note below (`signoff run signoff/rxfe.toml --only spec`).
 
 LO sources
    Pulse sources put eight breakpoints in each LO period, and ngspice cuts its step after each one. A 50 ns conv run took 17,748 time points with pulse sources and 4,257 with the same trapezoids computed from the time variable. With no breakpoints the edges fall between time points, so the step limit decides the accuracy. At tt on the nominal netlist, the I and Q gains read 29.94 and 29.92 dB with pulse sources, 29.91 and 29.86 dB with a 20 ps step limit, 30.12 and 30.13 dB with 10 ps, and 30.17 and 30.16 dB with 5 ps. The bench uses 10 ps. A run took 152 s against 253 s with pulse sources, with eight runs sharing the cores.
 
 Offset decay in conv
    Sample 17 of the 40 (the largest mismatch of that run) was run again with a 1.5 us record. Measured after 0.25 us it gave 29.738 and 29.996 dB, and after 1 us 29.715 and 30.001 dB. The two windows agree within 0.03 dB, which is the size of the window-to-window spread of the bench itself.
+
+Headroom
+   `lulgm headroom` on netlist/rxfe.spice gave the least VDS - Vdsat below, over the three locked corners and the nine crossings (ss -40 C 1.14 V, ff 85 C at 1.14 V and 1.2 V, ss_hot with bcs passives, ff_cold with wcs passives, sf and fs at -40 C and 85 C at 1.14 V), each in both static LO phases. The first version of the bias failed both rules. The replica feed sat 35 mV below saturation at ss_hot with bcs passives, and the switches carried 6 to 11 uA. We moved the reference core into weak inversion, widened and shortened the pmos mirrors, doubled the common-gate width, and sized the replica common-gate device by a sweep of its width against the worst switch current.
+
+   ==================  ==============  ================
+   device              least margin    where
+   ==================  ==============  ================
+   common gate         61 mV           ss_hot_bcs
+   replica feed        86 mV           ss_cold_low
+   sink                99 mV           ff_hot_low
+   LNTA bias feed      355 mV          ss_hot_bcs
+   LNTA pmos source    510 mV          ss_hot_bcs
+   switch dc current   2.98 uA         sf_cold, sf_hot
+   ==================  ==============  ================

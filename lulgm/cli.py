@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import os
 import sys
 from pathlib import Path
@@ -28,8 +29,16 @@ def command_run(arguments):
     return 0
 
 
+# Commands with parsers of their own
+DELEGATED = {"headroom": "lulgm.headroom", "tables": "lulgm.tables"}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lulgm", description="sizing tool for the split-LNTA + 50% LO front end")
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in DELEGATED:
+        return importlib.import_module(DELEGATED[argv[0]]).main(argv[1:])
+    parser = argparse.ArgumentParser(prog="lulgm", description="sizing tool for the split-LNTA + 50% LO front end",
+                                     epilog=f"also: {', '.join(DELEGATED)} (each takes --help)")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, about in (("netlist", command_netlist, "write the schematic and the benches from a design point"),
                                   ("run", command_run, "write the netlist and benches, then simulate conv and supply")):

@@ -68,16 +68,21 @@ def rxfe(point):
     lines += capacitor("C1I", "XIP", "XIN", point["tia.c1"])
     lines += capacitor("C1Q", "XQP", "XQN", point["tia.c1"])
     # REFERENCE
+    # The core runs in weak inversion, so its current is kT/q ln(K) over RS: gm of the
+    # weak-inversion devices then tracks 1/RS and the gain tracks RL/RS over process and temperature.
     bias = lambda name: point[f"bias.{name}"]
-    lines += mos("MR1", "VBN", "VBN", "VSS", "VSS", bias("reference"))
-    lines += mos("MR2", "P1", "VBN", "NS", "VSS", bias("degenerated"))
+    lines += mos("MR1", "VBR", "VBR", "VSS", "VSS", bias("reference"))
+    lines += mos("MR2", "P1", "VBR", "NS", "VSS", bias("degenerated"))
     lines += resistor("RS", "NS", "VSS", bias("rs"), series=True)
     lines += mos("MR3", "P1", "P1", "VDD", "VDD", bias("mirror"))
-    lines += mos("MR4", "VBN", "P1", "VDD", "VDD", bias("mirror"))
+    lines += mos("MR4", "VBR", "P1", "VDD", "VDD", bias("mirror"))
     # START-UP
     lines += mos("MSU1", "SX", "VSS", "VDD", "VDD", bias("startup_load"))
-    lines += mos("MSU2", "SX", "VBN", "VSS", "VSS", bias("startup_sense"))
-    lines += mos("MSU3", "P1", "SX", "VBN", "VSS", bias("startup_kick"))
+    lines += mos("MSU2", "SX", "VBR", "VSS", "VSS", bias("startup_sense"))
+    lines += mos("MSU3", "P1", "SX", "VBR", "VSS", bias("startup_kick"))
+    # SINK GATE VOLTAGE
+    lines += mos("MRS", "VBN", "P1", "VDD", "VDD", bias("mirror"))
+    lines += mos("MBD", "VBN", "VBN", "VSS", "VSS", bias("sink_diode"))
     # LNTA PMOS BIAS
     lines += mos("MBF", "VBP", "VBN", "VSS", "VSS", bias("lnta_feed"))
     lines += mos("MPB", "VBP", "VBP", "VDD", "VDD", bias("lnta_diode"))
@@ -94,6 +99,7 @@ def rxfe(point):
 def write_netlist(point, path):
     text = [f"* rxfe schematic, written by lulgm netlist from {point.source}", ""]
     text += lnta_pair(point) + [""] + rxfe(point)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(text) + "\n")
 
 

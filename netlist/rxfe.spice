@@ -50,10 +50,10 @@ XRBQ_1 VBP PGQ VSS rppd w=0.5u l=40u
 XCIN_1 RFIN VSS cap_cmim w=10u l=10u
 XRDC_1 RFIN VSS VSS rppd w=0.5u l=40u
 XMSIP_1 OUTI LOIP XIP VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGIP_1 IOUTP VCG XIP VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGIP_2 IOUTP VCG XIP VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGIP_3 IOUTP VCG XIP VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGIP_4 IOUTP VCG XIP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGIP_1 IOUTP VCG XIP VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGIP_2 IOUTP VCG XIP VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGIP_3 IOUTP VCG XIP VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGIP_4 IOUTP VCG XIP VSS sg13_lv_nmos w=10u l=0.26u ng=2
 XMBIP_1 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBIP_2 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBIP_3 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
@@ -75,10 +75,10 @@ XCMIP_10 XIP VSS cap_cmim w=20u l=20u
 XCMIP_11 XIP VSS cap_cmim w=20u l=20u
 XCMIP_12 XIP VSS cap_cmim w=20u l=20u
 XMSIN_1 OUTI LOIN XIN VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGIN_1 IOUTN VCG XIN VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGIN_2 IOUTN VCG XIN VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGIN_3 IOUTN VCG XIN VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGIN_4 IOUTN VCG XIN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGIN_1 IOUTN VCG XIN VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGIN_2 IOUTN VCG XIN VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGIN_3 IOUTN VCG XIN VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGIN_4 IOUTN VCG XIN VSS sg13_lv_nmos w=10u l=0.26u ng=2
 XMBIN_1 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBIN_2 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBIN_3 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
@@ -100,10 +100,10 @@ XCMIN_10 XIN VSS cap_cmim w=20u l=20u
 XCMIN_11 XIN VSS cap_cmim w=20u l=20u
 XCMIN_12 XIN VSS cap_cmim w=20u l=20u
 XMSQP_1 OUTQ LOQP XQP VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGQP_1 QOUTP VCG XQP VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGQP_2 QOUTP VCG XQP VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGQP_3 QOUTP VCG XQP VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGQP_4 QOUTP VCG XQP VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGQP_1 QOUTP VCG XQP VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGQP_2 QOUTP VCG XQP VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGQP_3 QOUTP VCG XQP VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGQP_4 QOUTP VCG XQP VSS sg13_lv_nmos w=10u l=0.26u ng=2
 XMBQP_1 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBQP_2 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBQP_3 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
@@ -125,10 +125,10 @@ XCMQP_10 XQP VSS cap_cmim w=20u l=20u
 XCMQP_11 XQP VSS cap_cmim w=20u l=20u
 XCMQP_12 XQP VSS cap_cmim w=20u l=20u
 XMSQN_1 OUTQ LOQN XQN VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGQN_1 QOUTN VCG XQN VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGQN_2 QOUTN VCG XQN VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGQN_3 QOUTN VCG XQN VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMCGQN_4 QOUTN VCG XQN VSS sg13_lv_nmos w=5u l=0.26u ng=1
+XMCGQN_1 QOUTN VCG XQN VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGQN_2 QOUTN VCG XQN VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGQN_3 QOUTN VCG XQN VSS sg13_lv_nmos w=10u l=0.26u ng=2
+XMCGQN_4 QOUTN VCG XQN VSS sg13_lv_nmos w=10u l=0.26u ng=2
 XMBQN_1 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBQN_2 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBQN_3 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
@@ -165,21 +165,23 @@ XC1Q_5 XQP XQN cap_cmim w=20u l=20u
 XC1Q_6 XQP XQN cap_cmim w=20u l=20u
 XC1Q_7 XQP XQN cap_cmim w=20u l=20u
 XC1Q_8 XQP XQN cap_cmim w=20u l=20u
-XMR1_1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMR2_1 P1 VBN NS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMR2_2 P1 VBN NS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMR2_3 P1 VBN NS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMR2_4 P1 VBN NS VSS sg13_lv_nmos w=2u l=2u ng=1
-XRS_1 NS VSS VSS rppd w=0.5u l=30u
-XMR3_1 P1 P1 VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XMR4_1 VBN P1 VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XMSU1_1 SX VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
-XMSU2_1 SX VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XMSU3_1 P1 SX VBN VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XMBF_1 VBP VBN VSS VSS sg13_lv_nmos w=3.4u l=2u ng=1
+XMR1_1 VBR VBR VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_1 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_2 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_3 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_4 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
+XRS_1 NS VSS VSS rppd w=0.5u l=17u
+XMR3_1 P1 P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMR4_1 VBR P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMSU1_1 SX VSS VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
+XMSU2_1 SX VBR VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMSU3_1 P1 SX VBR VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMRS_1 VBN P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMBD_1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBF_1 VBP VBN VSS VSS sg13_lv_nmos w=3.1u l=2u ng=1
 XMPB_1 VBP VBP VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1
-XMRF_1 VCG P1 VDD VDD sg13_lv_pmos w=3.4u l=1u ng=1
-XMRC_1 VCG VCG VCMR VSS sg13_lv_nmos w=8.3u l=0.26u ng=1
+XMRF_1 VCG P1 VDD VDD sg13_lv_pmos w=28u l=0.5u ng=7
+XMRC_1 VCG VCG VCMR VSS sg13_lv_nmos w=18u l=0.26u ng=4
 XMRL_1 VCMR VCMR VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XCDG_1 VCG VSS cap_cmim w=20u l=20u
 XCDN_1 VBN VSS cap_cmim w=20u l=20u

@@ -62,10 +62,24 @@ def test_bias_generator_starts_from_a_ramp(tmp_path):
     assert 0.95 <= found["ratio_min"] <= found["ratio_max"] <= 1.05
 
 
-def test_startup_bench_sees_a_reference_without_its_kick(tmp_path):
-    # The copy loses the start-up device, so the reference may rest at zero current.
+def shunted_reference(tmp_path, keep_kick):
+    # Leaks across both reference diodes make the zero-current state stable, as leaky bias
+    # nodes would on silicon. Only the start-up branch then lifts the block out of it.
     text = (ROOT / "netlist/rxfe.spice").read_text()
-    broken = tmp_path / "rxfe.spice"
-    broken.write_text(re.sub(r"(?m)^XMSU3_\d+ .*\n", "", text))
-    found = benches.simulate("startup", spice.CORNERS["tt"], broken, tmp_path)
-    assert found["ratio_min"] < 0.5
+    text = text.replace("\n.ends rxfe", "\nRLEAKN VBR VSS 1meg\nRLEAKP VDD P1 1meg\n.ends rxfe")
+    if not keep_kick:
+        text = re.sub(r"(?m)^XMSU3_\d+ .*\n", "", text)
+    path = tmp_path / "rxfe.spice"
+    path.write_text(text)
+    return path
+
+
+def test_startup_bench_sees_a_stuck_reference(tmp_path):
+    # Without the kick the operating point lands in the zero-current state, so the ramps disagree with it.
+    found = benches.simulate("startup", spice.CORNERS["tt"], shunted_reference(tmp_path, keep_kick=False), tmp_path)
+    assert not 0.95 <= found["ratio_min"] <= found["ratio_max"] <= 1.05
+
+
+def test_startup_branch_lifts_a_stuck_reference(tmp_path):
+    found = benches.simulate("startup", spice.CORNERS["tt"], shunted_reference(tmp_path, keep_kick=True), tmp_path)
+    assert 0.95 <= found["ratio_min"] <= found["ratio_max"] <= 1.05

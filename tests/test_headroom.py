@@ -1,0 +1,98 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from lulgm import headroom, spice
+from lulgm.headroom import Margin, SwitchCurrent
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "netlist/rxfe.spice"
+
+
+def margin(group, value, corner="tt"):
+    return Margin(corner, "I+Q+", group, f"xdut.x{group.lower()}_1", 0.3 + value, 0.3)
+
+
+@pytest.mark.parametrize("value, passes", [(0.0501, True), (0.0499, False)])
+def test_margin_just_either_side_of_fifty_millivolts(value, passes):
+    bad = headroom.failures(*headroom.worst([margin("MRF", value)], []))
+    assert (not bad) == passes
+
+
+@pytest.mark.parametrize("current, passes", [(4.99e-6, True), (5.0e-6, False), (-5.01e-6, False)])
+def test_switch_current_just_either_side_of_five_microamps(current, passes):
+    bad = headroom.failures(*headroom.worst([], [SwitchCurrent("tt", "I+Q+", "MSIP", current)]))
+    assert (not bad) == passes
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_margin_in_both_orders(order):
+    rows = [margin("MCGIP", 0.120, "tt"), margin("MCGIP", 0.070, "ss_hot")]
+    least, _ = headroom.worst(rows[::-1] if order else rows, [])
+    assert least["MCGIP"].corner == "ss_hot" and least["MCGIP"].margin == pytest.approx(0.070)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_switch_current_in_both_orders(order):
+    rows = [SwitchCurrent("tt", "I+Q+", "MSIP", 1e-6), SwitchCurrent("ff_cold", "I-Q-", "MSIP", -3e-6)]
+    _, largest = headroom.worst([], rows[::-1] if order else rows)
+    assert largest["MSIP"].corner == "ff_cold"
+
+
+def test_missing_value_fails():
+    found = headroom.instances(NETLIST)
+    log = "\n".join(f"@n.{path}.n{model}[ids] = 1e-6" for path, (group, model) in found.items() if group in headroom.SWITCHES)
+    with pytest.raises(headroom.HeadroomError, match="printed no vds"):
+        headroom.parse(log, found, spice.CORNERS["tt"], "I+Q+")
+
+
+def test_garbled_value_fails():
+    found = headroom.instances(NETLIST)
+    path, (_, model) = next(iter(found.items()))
+    with pytest.raises(headroom.HeadroomError, match="unreadable value"):
+        headroom.parse(f"@n.{path}.n{model}[vds] = 0.3x\n", found, spice.CORNERS["tt"], "I+Q+")
+
+
+def test_netlist_without_a_group_fails(tmp_path):
+    broken = tmp_path / "rxfe.spice"
+    broken.write_text(re.sub(r"(?m)^XMRF_\d+ .*\n", "", NETLIST.read_text()))
+    with pytest.raises(headroom.HeadroomError, match="no instance of MRF"):
+        headroom.instances(broken)
+
+
+def test_limits_without_corners_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "analog"\n')
+    with pytest.raises(headroom.HeadroomError, match="no \\[\\[corner\\]\\]"):
+        headroom.locked_corners(limits)
+    limits.write_text("[[corner]\n")
+    with pytest.raises(headroom.HeadroomError, match="can't read"):
+        headroom.locked_corners(limits)
+
+
+def test_nokit_process_is_refused():
+    with pytest.raises(spice.SpiceError, match="not one of"):
+        spice.Corner("odd", "nokit", 1.2, 27)
+
+
+def test_report_agrees_with_node_voltages_and_kirchhoff(tmp_path):
+    margins, switches = headroom.measure(NETLIST, spice.CORNERS["tt"], "I+Q+", tmp_path)
+    # A second operating point of the same block, read through node voltages and device currents
+    found = headroom.instances(NETLIST)
+    text = headroom.deck(NETLIST, found, "I+Q+").replace(
+        "op\n", "op\nprint v(vdd)-v(xdut.vcg)\n" + "".join(
+            f"print @n.xdut.x{name}_{k}.nsg13_lv_nmos[ids]\n" for name in ("mbip", "mcgip") for k in range(1, 5)), 1)
+    log = spice.run(spice.prepare(text, spice.CORNERS["tt"]), tmp_path / "second", "second")
+    feed = float(re.search(r"(?m)^v\(vdd\)-v\(xdut\.vcg\) = (\S+)", log)[1])
+    currents = {name: sum(float(value) for value in re.findall(rf"(?m)^@n\.xdut\.x{name}_\d\.nsg13_lv_nmos\[ids\] = (\S+)", log))
+                for name in ("mbip", "mcgip")}
+    replica = [row for row in margins if row.group == "MRF"]
+    assert replica and replica[0].vds == pytest.approx(feed, abs=1e-4)
+    switch = next(row for row in switches if row.switch == "MSIP")
+    # The sink takes what the common-gate device and the switch bring into the node
+    assert switch.current == pytest.approx(currents["mbip"] - currents["mcgip"], abs=0.05e-6)
+
+
+def test_design_point_meets_both_rules_at_the_locked_corners(tmp_path):
+    assert headroom.main(["--no-crossings", "--build", str(tmp_path), "--jobs", "2"]) == 0

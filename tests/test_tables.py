@@ -1,0 +1,191 @@
+import json
+import math
+import os
+
+import numpy as np
+import pytest
+
+from lulgm import spice, tables
+
+TINY = {
+    "format": 1,
+    "finger": {"w_um": 5.0, "ng": 1},
+    "lengths_um": [0.13],
+    "vgs": {"start": 0.0, "stop": 1.2, "step": 0.05},
+    "vds": [0.3, 0.6],
+    "vsb": [0.0, 0.45],
+    "output": {"vgs": [0.6], "vds": {"start": 0.0, "stop": 1.2, "step": 0.05}},
+    "switch": {"gate": {"start": 0.0, "stop": 1.2, "step": 0.1}, "node": [0.0, 0.3], "vds": 0.01},
+    "spline": {"degree": 5, "relative": 1e-8, "floor_a": 1e-18},
+}
+
+
+def jobs():
+    return min(4, os.cpu_count() or 1)
+
+
+@pytest.fixture(scope="session")
+def table(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    assert tables.build(["tt"], [27], folder, jobs()) == [("tt", 27.0)]
+    return tables.Table.load("tt", 27, folder)
+
+
+def operating_point(folder, instance, sources, names, model="sg13_lv_nmos"):
+    reads = [f"let {name} = @n.x1.n{model}[{name}]" for name in names]
+    text = "\n".join(["* table check", *spice.models(spice.CORNERS["tt"]), ".temp 27", instance, *sources,
+                      ".control", "op", *reads, f"print {' '.join(names)}", ".endc", ".end"])
+    found = spice.values(spice.run(text, folder, "check"))
+    missing = [name for name in names if name not in found]
+    assert not missing, f"the operating point printed no {missing}"
+    return found
+
+
+def files(folder):
+    return sorted(path.name for path in folder.iterdir() if path.is_file())
+
+
+# AGAINST NGSPICE
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_gm_id_matches_an_operating_point(table, tmp_path, device):
+    vgs, vds = 0.5025, 0.6
+    sign = 1 if device == "nmos" else -1
+    model = tables.DEVICES[device]
+    found = operating_point(tmp_path, f"X1 d g 0 0 {model} w=5u l=0.13u ng=1",
+                            [f"VD d 0 {sign * vds}", f"VG g 0 {sign * vgs}"], ["gm", "ids"], model)
+    assert table.at(device, "gm_id", 0.13, vgs, vds, 0.0) == pytest.approx(found["gm"] / found["ids"], rel=0.01)
+    assert table.at(device, "id", 0.13, vgs, vds, 0.0) * 5 == pytest.approx(found["ids"], rel=0.01)
+
+
+def test_bulk_below_source_matches_an_operating_point(table, tmp_path):
+    vgs, vds, vsb = 0.75, 0.3, 0.45
+    found = operating_point(tmp_path, "X1 d g 0 b sg13_lv_nmos w=5u l=0.26u ng=1",
+                            [f"VD d 0 {vds}", f"VG g 0 {vgs}", f"VB b 0 {-vsb}"], ["gm", "ids", "gmb"])
+    assert table.at("nmos", "gm_id", 0.26, vgs, vds, vsb) == pytest.approx(found["gm"] / found["ids"], rel=0.01)
+    assert table.at("nmos", "gmb", 0.26, vgs, vds, vsb) * 5 == pytest.approx(found["gmb"], rel=0.01)
+
+
+def test_switch_resistance_matches_a_separate_run(table, tmp_path):
+    node, gate = 0.31, 1.2
+    found = operating_point(tmp_path, "X1 d g s 0 sg13_lv_nmos w=5u l=0.13u ng=1",
+                            [f"VD d 0 {node + 0.005}", f"VS s 0 {node - 0.005}", f"VG g 0 {gate}"], ["ids"])
+    assert table.on_resistance(5, node, gate) == pytest.approx(0.01 / found["ids"], rel=0.01)
+    # a switch twice as wide has half the resistance
+    assert table.on_resistance(10, node, gate) == pytest.approx(table.on_resistance(5, node, gate) / 2, rel=1e-6)
+
+
+# SPLINE
+
+def test_spline_returns_the_cubic_coefficient():
+    voltage = np.arange(0, 1.2601, 0.005)
+    a, b, c, d = 1e-6, 2e-4, 3e-3, -1.5e-3
+    current = a + b * voltage + c * voltage**2 + d * voltage**3
+    slope, second, third = tables.taylor(voltage, current, tables.SETTINGS["spline"])
+    assert np.allclose(third, d, rtol=1e-6, atol=0)
+    assert np.allclose(second, c + 3 * d * voltage, rtol=1e-6, atol=1e-12)
+    assert np.allclose(slope, b + 2 * c * voltage + 3 * d * voltage**2, rtol=1e-6, atol=1e-12)
+
+
+def test_spline_finds_no_third_order_in_a_square_law():
+    voltage = np.arange(0.45, 1.2601, 0.005)
+    k, threshold = 2e-3, 0.4
+    _, second, third = tables.taylor(voltage, k * (voltage - threshold) ** 2, tables.SETTINGS["spline"])
+    # tolerance: one part in a million of k per volt
+    assert np.max(np.abs(third)) < 1e-6 * k
+    assert np.allclose(second, k, rtol=1e-6)
+
+
+def test_table_gm3_agrees_with_the_curvature_of_gm(table):
+    voltage, gm = table.curve("nmos", "gm", 0.13, 0.6, 0.0)
+    _, gm3 = table.curve("nmos", "gm3", 0.13, 0.6, 0.0)
+    curvature = np.gradient(np.gradient(gm, voltage), voltage) / 6
+    strong = (voltage > 0.3) & (voltage < 1.1)
+    scale = np.max(np.abs(gm3[strong]))
+    assert np.max(np.abs(gm3[strong] - curvature[strong])) < 0.02 * scale
+
+
+# CHECKS THAT FAIL
+
+def test_unknown_corner_is_refused(tmp_path, capsys):
+    with pytest.raises(tables.TableError, match=r"no MOS corner 'nokit'.*cornerMOSlv\.lib"):
+        tables.build(["nokit"], [27], tmp_path, 1, TINY)
+    assert tables.main(["--corners", "nokit", "--temperatures", "27", "--folder", str(tmp_path)]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert files(tmp_path) == []
+
+
+def test_missing_model_fails_and_writes_no_table(tmp_path, monkeypatch):
+    kit = tmp_path / "pdk" / spice.KIT / "libs.tech/ngspice"
+    (kit / "models").mkdir(parents=True)
+    real = spice.kit_root() / "libs.tech/ngspice"
+    for name in tables.MODEL_FILES[1:]:
+        (kit / name).parent.mkdir(parents=True, exist_ok=True)
+        (kit / name).symlink_to(real / name)
+    (kit / "models/cornerMOSlv.lib").write_text(".LIB mos_tt\n.include sg13g2_moslv_gone.lib\n.ENDL mos_tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    folder = tmp_path / "tables"
+    with pytest.raises(spice.SpiceError, match="tt_27C"):
+        tables.build(["tt"], [27], folder, 2, TINY)
+    assert files(folder) == []
+
+
+def test_sweep_that_prints_no_data_fails_and_leaves_no_table(tmp_path, monkeypatch):
+    tables.build(["tt"], [27], tmp_path, 2, TINY)
+    deck = tables.device_deck
+    monkeypatch.setattr(tables, "device_deck", lambda *arguments: "\n".join(
+        line for line in deck(*arguments).split("\n") if "wrdata" not in line))
+    with pytest.raises(spice.SpiceError, match="printed no data"):
+        tables.build(["tt"], [27], tmp_path, 2, TINY, force=True)
+    assert files(tmp_path) == []
+
+
+# REBUILD RULE
+
+def test_table_is_rebuilt_only_when_settings_or_models_change(tmp_path, monkeypatch):
+    assert tables.build(["tt"], [27], tmp_path, 2, TINY) == [("tt", 27.0)]
+    assert files(tmp_path) == ["tt_27C.json", "tt_27C.npz"]
+    written = (tmp_path / "tt_27C.npz").stat().st_mtime_ns
+    assert tables.build(["tt"], [27], tmp_path, 2, TINY) == []
+    assert (tmp_path / "tt_27C.npz").stat().st_mtime_ns == written
+
+    changed = json.loads(json.dumps(TINY))
+    changed["vsb"] = [0.0, 0.3]
+    assert tables.build(["tt"], [27], tmp_path, 2, changed) == [("tt", 27.0)]
+    assert json.loads((tmp_path / "tt_27C.json").read_text())["settings"]["vsb"] == [0.0, 0.3]
+
+    hashes = tables.model_hashes()
+    monkeypatch.setattr(tables, "model_hashes", lambda: hashes | {"osdi/psp103.osdi": "0" * 64})
+    with pytest.raises(tables.TableError, match="other model files"):
+        tables.Table.load("tt", 27, tmp_path)
+    assert tables.build(["tt"], [27], tmp_path, 2, changed) == [("tt", 27.0)]
+
+
+# LOOKUP
+
+@pytest.mark.parametrize("device, vsb", [("nmos", 0.0), ("nmos", 0.45), ("pmos", 0.0)])
+def test_width_for_gm_round_trips_through_the_table(table, device, vsb):
+    gm, gm_id, length, vds = 10e-3, 12.0, 0.13, 0.6
+    point = table.size(device, gm, gm_id, length, vds, vsb)
+    assert 10 < point.width_um < 500
+    again = table.at(device, "gm", length, point.vgs, vds, vsb) * point.width_um
+    assert again == pytest.approx(gm, rel=0.02)
+    assert table.at(device, "gm_id", length, point.vgs, vds, vsb) == pytest.approx(gm_id, rel=0.02)
+    assert point.id == pytest.approx(gm / gm_id, rel=1e-9)
+
+
+def test_width_for_gm_holds_in_ngspice(table, tmp_path):
+    point = table.size("nmos", 10e-3, 12.0, 0.13, 0.6, 0.0)
+    assert point.fingers == math.ceil(point.width_um / 5)
+    found = operating_point(tmp_path, f"X1 d g 0 0 sg13_lv_nmos w={point.width_um:.3f}u l=0.13u ng={point.fingers}",
+                            ["VD d 0 0.6", f"VG g 0 {point.vgs:.5f}"], ["gm"])
+    assert found["gm"] == pytest.approx(10e-3, rel=0.02)
+
+
+def test_lookups_off_the_table_are_refused(table):
+    with pytest.raises(tables.TableError, match="L = 0.14 um is not in the table"):
+        table.at("nmos", "gm", 0.14, 0.6, 0.6, 0.0)
+    with pytest.raises(tables.TableError, match="vsb = 0.9"):
+        table.at("nmos", "gm", 0.13, 0.6, 0.6, 0.9)
+    with pytest.raises(tables.TableError, match="gm/ID = 60"):
+        table.size("nmos", 1e-3, 60, 0.13, 0.6, 0.0)

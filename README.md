@@ -16,6 +16,15 @@ On a fresh machine, from the repository root:
 
 We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayout, Magic and Netgen, pyenv's python3.11 and python3.12, and the IHP SG13G2 kit under PDK_ROOT. The Makefile sets PDK=ihp-sg13g2 for every run. Only a last line `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
 
+## Device tables and headroom
+
+| command | what it does |
+|---|---|
+| `lulgm tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at tt, ss, ff, sf and fs and at -40, 27 and 85 C, and stores gm/ID, gm3, go3, capacitances and a switch on-resistance table under build/tables; `--plot` draws the gm/ID charts |
+| `lulgm headroom` | runs an operating point of netlist/rxfe.spice at every locked corner and crossing, prints VDS - Vdsat of every stacked device and the dc current of every mixer switch, and exits non-zero below 50 mV or at 5 uA and above |
+
+The tables are per um of one 5 um finger and are rebuilt only when the sweep settings or the kit's model files change. The full set took 229 s with eight workers on eight cores while other runs loaded the machine, and takes about 1 GB.
+
 ## Layout and extraction
 
 lnta_pair is drawn by `make layout` into build/gds/lnta_pair.gds. laygo2 places and routes on its grids, with our own templates around the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1). Our exporter writes the result through klayout.db, so the GDS holds the kit's own device geometry. Device sizes are read from netlist/rxfe.spice. laygo2 installed and runs here, so the klayout.db-only fallback is not in use.
