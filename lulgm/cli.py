@@ -30,7 +30,7 @@ def command_run(arguments):
 
 
 # Commands with parsers of their own
-DELEGATED = {"headroom": "lulgm.headroom", "tables": "lulgm.tables"}
+DELEGATED = {"headroom": "lulgm.headroom", "tables": "lulgm.tables", "paper": "lulgm.paper"}
 
 
 def main(argv=None):

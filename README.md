@@ -25,6 +25,23 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 
 The tables are per um of one 5 um finger and are rebuilt only when the sweep settings or the kit's model files change. The full set took 229 s with eight workers on eight cores while other runs loaded the machine, and takes about 1 GB.
 
+## Paper model
+
+lulgm/model holds the analysis of the reference paper (A 0.14-mm2 1.4-mW 59.4-dB-SFDR 2.4-GHz ZigBee/WPAN Receiver Exploiting a "Split-LNTA + 50% LO" Topology in 65-nm CMOS, Sections III and IV). Each equation is a small function named after its number, with the paper's symbols as arguments. It covers equations 1 to 14 and 22 for both LO forms, the pre-gain of Section IV-A and the RC-CR capacitor of Section IV-C. We keep the paper's form exactly. Bad inputs raise ModelError.
+
+- Z_BB is evaluated at the IF with Cd = CM + 2C1, and z_bb_dc gives the DC form beside it.
+- R_out is the LNTA output resistance of equation 3. The resistance at RFIN in Section IV-A is R_rfin. lnta_output puts RF across the LNTA output and gives the net gm.
+
+`lulgm paper` recomputes three worked figures beside the paper's values, which sit in tests/fixtures/paper_figures.toml, and writes build/paper/delta_nf.png.
+
+| figure | model | paper | status |
+|---|---|---|---|
+| RC-CR capacitor, 1 kohm at 2.4 GHz | 66.31 fF | 66 fF | agrees within 1 fF |
+| SFDR by equation 22 | 59.46 dB | 59.4 dB | agrees within 0.1 dB |
+| delta-NF at Av = 2 and 3 | 3.89 and 3.49 dB | 0.91 and 0.51 dB | compared only |
+
+Equation 12 as printed does not reproduce Figure 5. Its source folding term does not fall with Av. The command prints each reading of the equation that we tried, with its result. The figures above are from `lulgm paper` on this commit.
+
 ## Layout and extraction
 
 lnta_pair is drawn by `make layout` into build/gds/lnta_pair.gds. laygo2 places and routes on its grids, with our own templates around the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1). Our exporter writes the result through klayout.db, so the GDS holds the kit's own device geometry. Device sizes are read from netlist/rxfe.spice. laygo2 installed and runs here, so the klayout.db-only fallback is not in use.
