@@ -40,20 +40,20 @@ def impedance(name, value):
     return value
 
 
-def positives(name, value):
+def _each(name, value, check):
     if value is None:
         raise ModelError(f"{name} is missing")
     if not isinstance(value, list) or not value:
         raise ModelError(f"{name} = {value!r} is not a list of numbers")
-    return [positive(f"{name}[{index}]", item) for index, item in enumerate(value)]
+    return [check(f"{name}[{index}]", item) for index, item in enumerate(value)]
+
+
+def positives(name, value):
+    return _each(name, value, positive)
 
 
 def reals(name, value):
-    if value is None:
-        raise ModelError(f"{name} is missing")
-    if not isinstance(value, list) or not value:
-        raise ModelError(f"{name} = {value!r} is not a list of numbers")
-    return [real(f"{name}[{index}]", item) for index, item in enumerate(value)]
+    return _each(name, value, real)
 
 
 def read_toml(text, where):
