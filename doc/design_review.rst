@@ -112,25 +112,25 @@ Notes on the first design point
 -------------------------------
 
 RFIN admittance
-   An ac analysis at 2.44 GHz of netlist/rxfe.spice, LO static, gives the parallel capacitance and resistance at RFIN below. CIN is 0.15 pF of the capacitance, and most of the rest is the Miller capacitance of the two inverters seen through CCN and CCP. With both nmos gates on RFIN (the netlist before the split described next) the figures were within 0.1 pF of these. A 200 ohm match within 3 to 10 nH needs 0.4 to 0.65 pF.
+   A one-off ac deck, not committed, ran netlist/rxfe.spice of commit a7e8096 at 2.44 GHz with the LO static and gave the parallel capacitance and resistance at RFIN below. CIN is 0.15 pF of the capacitance, and most of the rest is the Miller capacitance of the two inverters seen through CCN and CCP. With both nmos gates on RFIN (the netlist before the split described next) the figures were within 0.1 pF of these. A 200 ohm match within 3 to 10 nH needs 0.4 to 0.65 pF.
 
    ======================  ===========  ==========
    condition               capacitance  resistance
    ======================  ===========  ==========
-   tt                      0.85 pF      371 ohm
-   ss_hot                  0.89 pF      258 ohm
-   ff_cold                 0.83 pF      440 ohm
-   ss, -40 C, 1.14 V       0.88 pF      143 ohm
+   tt                      0.84 pF      376 ohm
+   ss_hot                  0.88 pF      265 ohm
+   ff_cold                 0.82 pF      442 ohm
+   ss, -40 C, 1.14 V       0.86 pF      147 ohm
    ======================  ===========  ==========
 
 I/Q mismatch and the shared gate
-   With both nmos gates on RFIN, the 40-sample sigma of iq_mismatch_db came out at 0.43 dB at tt (signoff run of that netlist). Operating points of the same 40 samples showed why. The two inverters cannot both sit at their own trip point on one gate, so their trip-point mismatch reaches the outputs multiplied by their gain. The I and Q outputs then differed by 8.4 mV (sigma), and the mismatch followed that difference at -0.049 dB/mV through the dc current of the switches into the TIAs. The rest had a sigma of 0.13 dB. Each nmos gate now has its own coupling capacitor CCN and closes its own RF loop, and RDC gives RFIN its dc level. The same run on the new netlist gave a sigma of 0.114 dB, and 0.077 dB after the bias changes of the headroom note below (`signoff run signoff/rxfe.toml --only spec`).
+   With both nmos gates on RFIN, the 40-sample sigma of iq_mismatch_db came out at 0.43 dB at tt (`signoff run signoff/rxfe.toml` on that netlist, which was never committed). Operating points of the same 40 samples showed why. The two inverters cannot both sit at their own trip point on one gate, so their trip-point mismatch reaches the outputs multiplied by their gain. The I and Q outputs then differed by 8.4 mV (sigma), and the mismatch followed that difference at -0.049 dB/mV through the dc current of the switches into the TIAs. The rest had a sigma of 0.13 dB. Each nmos gate now has its own coupling capacitor CCN and closes its own RF loop, and RDC gives RFIN its dc level. `signoff run signoff/rxfe.toml --only spec` gave a sigma of 0.114 dB on the netlist of commit 3a1c517, and 0.077 dB on that of commit 2a1152d, after the bias changes of the headroom note below.
 
 LO sources
-   Pulse sources put eight breakpoints in each LO period, and ngspice cuts its step after each one. A 50 ns conv run took 17,748 time points with pulse sources and 4,257 with the same trapezoids computed from the time variable. With no breakpoints the edges fall between time points, so the step limit decides the accuracy. At tt on the nominal netlist, the I and Q gains read 29.94 and 29.92 dB with pulse sources, 29.91 and 29.86 dB with a 20 ps step limit, 30.12 and 30.13 dB with 10 ps, and 30.17 and 30.16 dB with 5 ps. The bench uses 10 ps. A run took 152 s against 253 s with pulse sources, with eight runs sharing the cores.
+   Pulse sources put eight breakpoints in each LO period, and ngspice cuts its step after each one. These are one-off runs of benches/conv.sp at tt with its LO sources and step limit changed for the comparison, not committed. A 50 ns run on the shared-gate netlist took 17,748 time points with pulse sources and 4,257 with the same trapezoids computed from the time variable. With no breakpoints the edges fall between time points, so the step limit decides the accuracy. On the netlist of commit 3a1c517 without mismatch, the I and Q gains read 29.94 and 29.92 dB with pulse sources, 29.91 and 29.86 dB with a 20 ps step limit, 30.12 and 30.13 dB with 10 ps, and 30.17 and 30.16 dB with 5 ps. The bench uses 10 ps. A run took 152 s against 253 s with pulse sources, with eight runs sharing the cores.
 
 Offset decay in conv
-   Sample 17 of the 40 (the largest mismatch of that run) was run again with a 1.5 us record. Measured after 0.25 us it gave 29.738 and 29.996 dB, and after 1 us 29.715 and 30.001 dB. The two windows agree within 0.03 dB, which is the size of the window-to-window spread of the bench itself.
+   Sample 17 of the 40 in the spec run on the netlist of commit 3a1c517 (the largest mismatch of that run) was run again from signoff's own deck with a 1.5 us record. Measured after 0.25 us it gave 29.738 and 29.996 dB, and after 1 us 29.715 and 30.001 dB. The two windows agree within 0.03 dB, which is the size of the window-to-window spread of the bench itself.
 
 Headroom
    `lulgm headroom` on netlist/rxfe.spice gave the least VDS - Vdsat below, over the three locked corners and the nine crossings (ss -40 C 1.14 V, ff 85 C at 1.14 V and 1.2 V, ss_hot with bcs passives, ff_cold with wcs passives, sf and fs at -40 C and 85 C at 1.14 V), each in both static LO phases. The first version of the bias failed both rules. The replica feed sat 35 mV below saturation at ss_hot with bcs passives, and the switches carried 6 to 11 uA. We moved the reference core into weak inversion, widened and shortened the pmos mirrors, doubled the common-gate width, and sized the replica common-gate device by a sweep of its width against the worst switch current.

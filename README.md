@@ -23,7 +23,7 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 | `lulgm tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at tt, ss, ff, sf and fs and at -40, 27 and 85 C, and stores gm/ID, gm3, go3, capacitances and a switch on-resistance table under build/tables; `--plot` draws the gm/ID charts |
 | `lulgm headroom` | runs an operating point of netlist/rxfe.spice at every locked corner and crossing, prints VDS - Vdsat of every stacked device and the dc current of every mixer switch, and exits non-zero below 50 mV or at 5 uA and above |
 
-The tables are per um of one 5 um finger and are rebuilt only when the sweep settings or the kit's model files change. The full set took 229 s with eight workers on eight cores while other runs loaded the machine, and takes about 1 GB.
+The tables are per um of one 5 um finger and are rebuilt only when the sweep settings or the kit's model files change. One build of the full set from an empty build/tables (`lulgm tables --jobs 8`, with the tables code of commit 2a1152d) took 229 s on eight cores while other runs loaded the machine, and takes about 1 GB.
 
 ## Paper model
 
