@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 DESIGN := designs/rxfe.toml
 GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all run test netlist layout pex signoff tables headroom clean
+.PHONY: all run test netlist layout pex build signoff tables headroom clean
 
 all: run
 
@@ -30,7 +30,9 @@ test: $(VENV)/installed
 
 include build_layout.mk
 
-signoff: $(GENERATED) layout pex
+build: $(GENERATED) layout pex
+
+signoff: build
 	signoff run signoff/rxfe.toml
 
 clean:
