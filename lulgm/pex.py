@@ -148,7 +148,15 @@ def plain_name(net, taken):
     return name
 
 
-def clean(text, cell, ports):
+def device_name(name):
+    # kpex names devices X$1, X$2 and so on, after their number in its database
+    return "X" + re.sub(r"[^A-Za-z0-9_]", "", name[1:])
+
+
+def clean(text, cell, ports, diffusion=None):
+    """The kpex netlist with ports in the schematic's order, taps as wires and capacitors summed per net pair.
+
+    With diffusion, the Activ region of each MOS finger, the fingers of one kit device become one instance."""
     circuit = read_netlist(text, cell)
     wanted = {port.lower(): port for port in ports}
 
@@ -210,9 +218,13 @@ def clean(text, cell, ports):
     # Devices and capacitances
     lines = [f".subckt {cell} {' '.join(ports)}"]
     capacitance = {}
-    count = {"X": 0, "R": 0}
-    for element in devices:
-        nodes = [renamed(node) for node in element.nodes]
+    resistors = 0
+    device_names = set()
+    elements = [Element(element.name, [renamed(node) for node in element.nodes], element.model, element.value,
+                        element.params) for element in devices]
+    groups = merge_fingers(elements, diffusion) if diffusion is not None else [(element, []) for element in elements]
+    for element, fingers in groups:
+        nodes = element.nodes
         letter = element.name[0].upper()
         if letter in "CR" and nodes[0] == nodes[1]:
             continue
@@ -220,20 +232,122 @@ def clean(text, cell, ports):
             pair = tuple(sorted(nodes))
             capacitance[pair] = capacitance.get(pair, 0.0) + element.value
             continue
-        count[letter] += 1
         if letter == "R":
-            lines.append(f"R{count[letter]} {' '.join(nodes)} {element.value:.6g}")
+            resistors += 1
+            lines.append(f"R{resistors} {' '.join(nodes)} {element.value:.6g}")
             continue
         params = list(element.params)
         # pre_layout=0, as Magic writes it, drops the model's own estimate of the fringe
         # capacitance around the gate, which the extraction already holds.
         if element.model.lower() in MOS_MODELS and not any(p.lower().startswith("pre_layout=") for p in params):
             params.append("pre_layout=0")
-        lines.append(f"X{count[letter]} {' '.join(nodes)} {element.model} {' '.join(params)}".rstrip())
+        if fingers:
+            lines.append(f"* fingers {' '.join(map(device_name, fingers))}")
+        name = device_name(element.name)
+        if name.lower() in device_names:
+            raise PexError(f"two devices become {name}")
+        device_names.add(name.lower())
+        lines.append(f"{name} {' '.join(nodes)} {element.model} {' '.join(params)}".rstrip())
     for number, ((first, second), farads) in enumerate(sorted(capacitance.items()), 1):
         lines.append(f"C{number} {first} {second} {farads * 1e15:.6g}f")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n", sum(capacitance.values())
+
+
+# FINGERS
+
+FINGER_KEYS = {"w", "l", "as", "ad", "ps", "pd"}
+
+
+def finger_parameters(element):
+    values = {}
+    for word in element.params:
+        key, _, text = word.partition("=")
+        try:
+            values[key.lower()] = spice_number(text)
+        except ValueError:
+            raise PexError(f"unreadable parameter {word!r} of {element.name}") from None
+    return values
+
+
+def merge_fingers(elements, diffusion):
+    """Fingers in one diffusion with the same model, four nets, L and W become one instance.
+
+    kpex writes one device per finger, and every device costs a model evaluation at each time point.
+    Junction areas and perimeters are summed per net, so the merged device keeps them whichever
+    way round each finger was written. A device whose four terminals are one net is a shorted
+    dummy and is dropped. Returns (element, names of the fingers merged) in netlist order."""
+    groups = {}
+    for element in elements:
+        key = element.name
+        if element.model.lower() in MOS_MODELS:
+            if element.name not in diffusion:
+                raise PexError(f"{element.name} has no position in the extraction database")
+            values = finger_parameters(element)
+            drain, gate, source, bulk = element.nodes
+            if set(values) == FINGER_KEYS:
+                key = (diffusion[element.name], element.model.lower(), values["l"], values["w"], gate, bulk,
+                       frozenset((drain, source)))
+        groups.setdefault(key, []).append(element)
+    merged = []
+    for key, members in groups.items():
+        first = members[0]
+        if isinstance(key, str):
+            merged.append((first, []))
+            continue
+        if len(set(first.nodes)) == 1:
+            continue
+        drain, gate, source, bulk = first.nodes
+        total = {"w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
+        for element in members:
+            values = finger_parameters(element)
+            flipped = element.nodes[0] != drain
+            total["w"] += values["w"]
+            total["as"] += values["ad" if flipped else "as"]
+            total["ad"] += values["as" if flipped else "ad"]
+            total["ps"] += values["pd" if flipped else "ps"]
+            total["pd"] += values["ps" if flipped else "pd"]
+        length = finger_parameters(first)["l"]
+        params = [f"w={total['w']:.6g}", f"l={length:.6g}", f"ng={len(members)}",
+                  *(f"{key}={total[key]:.6g}" for key in ("as", "ad", "ps", "pd"))]
+        merged.append((Element(first.name, [drain, gate, source, bulk], first.model, params=params),
+                       [element.name for element in members]))
+    return merged
+
+
+def diffusions(lvsdb, gds, cell):
+    """The Activ region that holds each MOS device of a kpex run, keyed by its netlist name."""
+    import klayout.db as db
+
+    from .layout.kit import LAYERS
+
+    if not Path(lvsdb).is_file():
+        raise PexError(f"kpex left no extraction database {lvsdb}")
+    database = db.LayoutVsSchematic()
+    try:
+        database.read(str(lvsdb))
+    except RuntimeError as error:
+        raise PexError(f"KLayout can't read {lvsdb}: {error}") from None
+    circuit = database.netlist().circuit_by_name(cell)
+    if circuit is None:
+        raise PexError(f"{lvsdb} has no circuit {cell}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise PexError(f"{gds} has no cell {cell}")
+    activ = layout.layer(*LAYERS[("Activ", "drawing")])
+    regions = [polygon.to_dtype(layout.dbu) for polygon in db.Region(top.begin_shapes_rec(activ)).merged().each()]
+    found = {}
+    for device in circuit.each_device():
+        if device.device_class().name.lower() not in MOS_MODELS:
+            continue
+        point = db.DPoint(device.trans.disp.x, device.trans.disp.y)
+        holders = [number for number, region in enumerate(regions) if region.inside(point)]
+        if len(holders) != 1:
+            raise PexError(f"device {device.expanded_name()} at {point} lies in {len(holders)} Activ regions")
+        found["X" + device.expanded_name()] = holders[0]
+    return found
 
 
 # LAYOUT AND KPEX
@@ -300,9 +414,15 @@ def extract(cell, gds, schematic, out_dir):
     flat_gds = out_dir / f"{cell}_flat.gds"
     raw_netlist = out_dir / f"{cell}_kpex.spice"
     flatten(gds, cell, flat_gds)
-    run_kpex(flat_gds, cell, out_dir / f"{cell}_kpex", raw_netlist)
-    text, farads = clean(raw_netlist.read_text(errors="replace"), cell, ports)
-    netlist.write_text(f"* {cell}, extracted by klayout-pex 2.5D, capacitance only\n" + text)
+    run_dir = out_dir / f"{cell}_kpex"
+    run_kpex(flat_gds, cell, run_dir, raw_netlist)
+    raw = raw_netlist.read_text(errors="replace")
+    # One device per finger, as kpex wrote it, for the comparison with the merged netlist
+    fingers, _ = clean(raw, cell, ports)
+    (out_dir / f"{cell}_fingers.spice").write_text(f"* {cell}, extracted by klayout-pex 2.5D, one device per finger\n" + fingers)
+    diffusion = diffusions(run_dir / f"{flat_gds.stem}__{cell}" / f"{cell}.lvsdb.gz", flat_gds, cell)
+    text, farads = clean(raw, cell, ports, diffusion)
+    netlist.write_text(f"* {cell}, extracted by klayout-pex 2.5D, capacitance only, fingers merged\n" + text)
     return netlist, farads
 
 

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from lulgm import pex
+from lulgm import pex, spice
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KLAYOUT_TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -56,8 +57,8 @@ def test_clean_strips_trailing_r_and_orders_ports(tmp_path):
     assert "R1 net_I7 VDD 12.5" in lines
     assert not re.search(r"\d[Rr]\b", text)
     assert "ptap1" not in text and "ntap1" not in text and "sub!" not in text and "$" not in text
-    assert "X1 OUT IN VSS VSS sg13_lv_nmos" in text
-    assert "X2 OUT IN net_I7 VDD sg13_lv_pmos" in text
+    assert "X3 OUT IN VSS VSS sg13_lv_nmos" in text
+    assert "X4 OUT IN net_I7 VDD sg13_lv_pmos" in text
     assert "C3 OUT VSS 0.3f" in lines
     assert farads == pytest.approx(0.3623e-15)
 
@@ -140,9 +141,93 @@ def test_kpex_extracts_drawn_nmos(tmp_path):
     netlist, farads = pex.extract("pex_nmos", gds, schematic, tmp_path / "pex")
     text = netlist.read_text()
     assert ".subckt pex_nmos D G S B" in text
-    assert len(re.findall(r"(?m)^X\d+ .* sg13_lv_nmos w=1e-06 l=1.3e-07 .*pre_layout=0$", text)) == 2
+    assert len(re.findall(r"(?m)^X\d+ .* sg13_lv_nmos w=2e-06 l=1.3e-07 ng=2 .*pre_layout=0$", text)) == 1
+    fingers = (tmp_path / "pex" / "pex_nmos_fingers.spice").read_text()
+    assert len(re.findall(r"(?m)^X\d+ .* sg13_lv_nmos w=1e-06 l=1.3e-07 .*pre_layout=0$", fingers)) == 2
     assert 0.1e-15 < farads < 10e-15
 
     values = operating_point(tmp_path, netlist, "pex_nmos",
                              ["X1 d g 0 0 pex_nmos", "Vd d 0 0.6", "Vg g 0 0.8"], ["i(Vd)"])
     assert 20e-6 < -values["i(Vd)"] < 2e-3
+
+
+# MERGED FINGERS
+
+def finger(name, nodes, l=1.3e-7, areas=(1.7e-12, 0.95e-12), perimeters=(10.68e-6, 5.38e-6)):
+    return pex.Element(name, nodes.split(), "sg13_lv_nmos", params=[
+        "w=5e-06", f"l={l:g}", f"as={areas[0]:g}", f"ad={areas[1]:g}", f"ps={perimeters[0]:g}", f"pd={perimeters[1]:g}"])
+
+
+def test_two_fingers_merge_into_the_kit_device():
+    # The second finger is written drain first on the other side, as kpex does. Summed per net, the
+    # areas are the kit's own for w = 10 um and ng = 2: as = 5 um x 2 x 0.34 um, ad = 5 um x 0.38 um.
+    elements = [finger("X$1", "D G S B"), finger("X$2", "S G D B", areas=(0.95e-12, 1.7e-12), perimeters=(5.38e-6, 10.68e-6))]
+    [(merged, names)] = pex.merge_fingers(elements, {"X$1": 0, "X$2": 0})
+    assert names == ["X$1", "X$2"]
+    assert merged.nodes == ["D", "G", "S", "B"]
+    values = pex.finger_parameters(merged)
+    assert values == pytest.approx({"w": 10e-6, "l": 0.13e-6, "ng": 2, "as": 3.4e-12, "ad": 1.9e-12,
+                                    "ps": 21.36e-6, "pd": 10.76e-6})
+
+
+@pytest.mark.parametrize("second, where", [
+    (finger("X$2", "D G2 S B"), 0),
+    (finger("X$2", "D G S2 B"), 0),
+    (finger("X$2", "D G S B", l=2.6e-7), 0),
+    (finger("X$2", "D G S B"), 1),
+])
+def test_fingers_of_other_nets_lengths_or_diffusions_stay_apart(second, where):
+    merged = pex.merge_fingers([finger("X$1", "D G S B"), second], {"X$1": 0, "X$2": where})
+    assert [names for _, names in merged] == [["X$1"], ["X$2"]]
+
+
+def test_shorted_dummy_is_dropped():
+    merged = pex.merge_fingers([finger("X$1", "VSS VSS VSS VSS"), finger("X$2", "D G S B")], {"X$1": 0, "X$2": 1})
+    assert [names for _, names in merged] == [["X$2"]]
+
+
+def test_finger_without_position_is_refused():
+    with pytest.raises(pex.PexError, match="X\\$2 has no position"):
+        pex.merge_fingers([finger("X$1", "D G S B"), finger("X$2", "D G S B")], {"X$1": 0})
+
+
+def test_missing_extraction_database_is_refused(tmp_path):
+    with pytest.raises(pex.PexError, match="no extraction database"):
+        pex.diffusions(tmp_path / "absent.lvsdb.gz", tmp_path / "absent.gds", "inv")
+
+
+@pytest.fixture(scope="module")
+def lnta_pair_extracted(tmp_path_factory):
+    from lulgm.layout.export import write_gds
+    from lulgm.layout.lnta_pair import build_lnta_pair
+
+    folder = tmp_path_factory.mktemp("lnta_pair")
+    design, _, _ = build_lnta_pair(ROOT / "netlist" / "rxfe.spice", folder / "templates.json")
+    write_gds(design, folder / "lnta_pair.gds")
+    merged, _ = pex.extract("lnta_pair", folder / "lnta_pair.gds", ROOT / "netlist" / "rxfe.spice", folder / "pex")
+    return merged, folder / "pex" / "lnta_pair_fingers.spice"
+
+
+def device_currents(netlist, folder):
+    devices = re.findall(r"(?m)^(X\d+) \S+ \S+ \S+ \S+ (sg13_lv_[np]mos) ", netlist.read_text())
+    reads = [f"let i_{name.lower()} = @n.x1.{name.lower()}.n{model}[ids]" for name, model in devices]
+    deck = "\n".join([
+        "* lnta_pair operating point", *spice.models(spice.CORNERS["tt"]), f".include {netlist}",
+        "X1 GNI GNQ PGI PGQ OUTI OUTQ VDD 0 lnta_pair",
+        "VGNI GNI 0 0.44", "VGNQ GNQ 0 0.44", "VPGI PGI 0 0.73", "VPGQ PGQ 0 0.73",
+        "VOUTI OUTI 0 0.45", "VOUTQ OUTQ 0 0.45", "VDD VDD 0 1.2",
+        ".control", "op", *reads, *(f"print i_{name.lower()}" for name, _ in devices), ".endc", ".end"])
+    found = spice.values(spice.run(deck, folder, "op"))
+    return {name: found[f"i_{name.lower()}"] for name, _ in devices}
+
+
+def test_merged_lnta_pair_keeps_each_device_current(lnta_pair_extracted, tmp_path):
+    merged, fingers = lnta_pair_extracted
+    groups = re.findall(r"(?m)^\* fingers (.*)\n(X\d+) ", merged.read_text())
+    schematic = (ROOT / "netlist" / "rxfe.spice").read_text().split(".ends lnta_pair")[0]
+    assert len(groups) == len(re.findall(r"(?m)^XM\w+ .* sg13_lv_[np]mos ", schematic))
+    whole = device_currents(merged, tmp_path / "merged")
+    parts = device_currents(fingers, tmp_path / "fingers")
+    for names, device in groups:
+        assert abs(whole[device]) > 1e-6
+        assert sum(parts[name] for name in names.split()) == pytest.approx(whole[device], rel=0.005), device
