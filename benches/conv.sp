@@ -23,7 +23,7 @@ CLQOUTP QOUTP 0 1p
 CLQOUTN QOUTN 0 1p
 
 .option method=gear
-.tran 5p 0.75u 0 10p
+.tran 5p 5.5e-07 0 5e-12
 .control
 set num_threads=1
 run

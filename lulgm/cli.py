@@ -1,6 +1,5 @@
 import argparse
 import importlib
-import os
 import sys
 from pathlib import Path
 
@@ -50,7 +49,7 @@ def main(argv=None):
         if name == "run":
             sub.add_argument("--corner", action="append", choices=sorted(spice.CORNERS))
             sub.add_argument("--build", default="build/run")
-            sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+            sub.add_argument("--jobs", type=int, default=spice.CORES)
     arguments = parser.parse_args(argv)
     if getattr(arguments, "corner", "") is None:
         arguments.corner = ["tt"]

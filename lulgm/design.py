@@ -40,10 +40,10 @@ class Capacitor:
 
 # Each group, its devices and the least instance count each one takes
 GROUPS = {
-    "lnta": {"nmos": ("nmos", 8), "pmos": ("pmos", 8), "rf": ("rppd", 1), "ccn": ("cmim", 1), "ccp": ("cmim", 1),
+    "lnta": {"nmos": ("nmos", 2), "pmos": ("pmos", 2), "rf": ("rppd", 1), "ccn": ("cmim", 1), "ccp": ("cmim", 1),
              "rb": ("rppd", 1), "cin": ("cmim", 1), "rdc": ("rppd", 1)},
     "mixer": {"switch": ("nmos", 1)},
-    "tia": {"cg": ("nmos", 4), "sink": ("nmos", 4), "rl": ("rppd", 4), "c1": ("cmim", 1), "cm": ("cmim", 1)},
+    "tia": {"cg": ("nmos", 2), "sink": ("nmos", 1), "rl": ("rppd", 4), "c1": ("cmim", 1), "cm": ("cmim", 1)},
     "bias": {"reference": ("nmos", 1), "degenerated": ("nmos", 1), "rs": ("rppd", 1), "mirror": ("pmos", 1), "sink_diode": ("nmos", 1),
              "lnta_feed": ("nmos", 1), "lnta_diode": ("pmos", 1), "startup_load": ("pmos", 1), "startup_sense": ("nmos", 1),
              "startup_kick": ("nmos", 1), "replica_feed": ("pmos", 1), "replica_cg": ("nmos", 1), "replica_lnta": ("nmos", 1),

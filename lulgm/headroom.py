@@ -183,7 +183,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default="netlist/rxfe.spice")
     parser.add_argument("--limits", default="signoff/rxfe.limits.toml")
     parser.add_argument("--build", default="build/headroom")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=spice.CORES)
     parser.add_argument("--no-crossings", dest="crossings", action="store_false")
     arguments = parser.parse_args(argv)
     try:

@@ -1,4 +1,5 @@
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_module
@@ -10,6 +11,23 @@ BRANCHES = (("IP", "OUTI", "LOIP", "IOUTP"), ("IN", "OUTI", "LOIN", "IOUTN"),
 FLO = 2.44e9
 FIF = 2e6
 EDGE = 25e-12
+
+
+@dataclass(frozen=True)
+class Record:
+    dbm: float
+    settle: float
+    window: float
+    step: float
+
+    @property
+    def stop(self):
+        return self.settle + self.window
+
+
+# Conversion gain record, read by the bench writer and the post script alike. The window is one
+# IF period. A 5 ps step limit keeps the I/Q difference of the time discretisation near 0.01 dB.
+CONV = Record(dbm=-60.0, settle=50e-9, window=0.5e-6, step=5e-12)
 
 
 def _um(value):
@@ -140,9 +158,9 @@ def conv_bench(point, netlist):
     return "\n".join([
         f"* conv bench of rxfe, written by lulgm netlist from {point.source}",
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
-        *_source(point, -60), *_lo(), *_dut(), "",
+        *_source(point, CONV.dbm), *_lo(), *_dut(), "",
         ".option method=gear",
-        ".tran 5p 0.75u 0 10p",
+        f".tran 5p {CONV.stop:.6g} 0 {CONV.step:.6g}",
         ".control",
         "set num_threads=1",
         "run",

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+# Cores this process may run on, which taskset or a two-core machine sets
+CORES = len(os.sched_getaffinity(0))
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 

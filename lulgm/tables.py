@@ -19,7 +19,6 @@ from scipy.interpolate import UnivariateSpline
 from . import spice
 
 FOLDER = Path("build/tables")
-CORES = len(os.sched_getaffinity(0))
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40.0, 27.0, 85.0)
@@ -374,7 +373,7 @@ def build(corners=CORNERS, temperatures=TEMPERATURES, folder=FOLDER, jobs=None, 
     work = [(corner, temperature, kind) for corner, temperature in stale for kind in (*DEVICES, "switch")]
     started = time.monotonic()
     built, failures = [], []
-    with ProcessPoolExecutor(max_workers=max(1, jobs or CORES)) as pool:
+    with ProcessPoolExecutor(max_workers=max(1, jobs or spice.CORES)) as pool:
         futures = {job: pool.submit(run_job, job, settings, folder) for job in work}
         for corner, temperature in stale:
             arrays, failed = {}, None
@@ -583,7 +582,7 @@ def add_arguments(parser):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="MOS corners of cornerMOSlv.lib")
     parser.add_argument("--temperatures", nargs="+", type=float, default=list(TEMPERATURES), help="degrees C")
     parser.add_argument("--folder", default=str(FOLDER))
-    parser.add_argument("--jobs", type=int, default=CORES, help="parallel ngspice runs")
+    parser.add_argument("--jobs", type=int, default=spice.CORES, help="parallel ngspice runs")
     parser.add_argument("--force", action="store_true", help="rebuild tables that are current")
     parser.add_argument("--plot", action="store_true", help="gm/ID charts under FOLDER/plots")
 
@@ -593,7 +592,7 @@ def command(arguments):
     started = time.monotonic()
     corners = [name for entry in arguments.corners for name in entry.split(",") if name]
     built = build(corners, arguments.temperatures, arguments.folder, arguments.jobs, force=arguments.force)
-    print(f"built {len(built)} tables in {time.monotonic() - started:.0f} s with {arguments.jobs} jobs on {CORES} cores")
+    print(f"built {len(built)} tables in {time.monotonic() - started:.0f} s with {arguments.jobs} jobs on {spice.CORES} cores")
     if arguments.plot:
         for corner in corners:
             for temperature in arguments.temperatures:

@@ -1,39 +1,15 @@
 * rxfe schematic, written by lulgm netlist from designs/rxfe.toml
 
 .subckt lnta_pair GNI GNQ PGI PGQ OUTI OUTQ VDD VSS
-XMN1_1 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN1_2 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN1_3 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN1_4 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN1_5 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN1_6 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN1_7 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN1_8 OUTI GNI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMP1_1 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP1_2 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP1_3 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP1_4 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP1_5 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP1_6 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP1_7 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP1_8 OUTI PGI VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMN1_1 OUTI GNI VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XMN1_2 OUTI GNI VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XMP1_1 OUTI PGI VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12
+XMP1_2 OUTI PGI VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12
 XRF1_1 OUTI GNI VSS rppd w=1u l=8u
-XMN2_1 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN2_2 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN2_3 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN2_4 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN2_5 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN2_6 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN2_7 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMN2_8 OUTQ GNQ VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMP2_1 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP2_2 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP2_3 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP2_4 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP2_5 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP2_6 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP2_7 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
-XMP2_8 OUTQ PGQ VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMN2_1 OUTQ GNQ VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XMN2_2 OUTQ GNQ VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XMP2_1 OUTQ PGQ VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12
+XMP2_2 OUTQ PGQ VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12
 XRF2_1 OUTQ GNQ VSS rppd w=1u l=8u
 .ends lnta_pair
 
@@ -50,14 +26,9 @@ XRBQ_1 VBP PGQ VSS rppd w=0.5u l=40u
 XCIN_1 RFIN VSS cap_cmim w=10u l=10u
 XRDC_1 RFIN VSS VSS rppd w=0.5u l=40u
 XMSIP_1 OUTI LOIP XIP VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGIP_1 IOUTP VCG XIP VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGIP_2 IOUTP VCG XIP VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGIP_3 IOUTP VCG XIP VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGIP_4 IOUTP VCG XIP VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMBIP_1 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBIP_2 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBIP_3 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBIP_4 XIP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMCGIP_1 IOUTP VCG XIP VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMCGIP_2 IOUTP VCG XIP VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMBIP_1 XIP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
 XRLIP_1 VDD RLIP_1 VSS rppd w=1u l=14u
 XRLIP_2 RLIP_1 RLIP_2 VSS rppd w=1u l=14u
 XRLIP_3 RLIP_2 RLIP_3 VSS rppd w=1u l=14u
@@ -75,14 +46,9 @@ XCMIP_10 XIP VSS cap_cmim w=20u l=20u
 XCMIP_11 XIP VSS cap_cmim w=20u l=20u
 XCMIP_12 XIP VSS cap_cmim w=20u l=20u
 XMSIN_1 OUTI LOIN XIN VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGIN_1 IOUTN VCG XIN VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGIN_2 IOUTN VCG XIN VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGIN_3 IOUTN VCG XIN VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGIN_4 IOUTN VCG XIN VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMBIN_1 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBIN_2 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBIN_3 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBIN_4 XIN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMCGIN_1 IOUTN VCG XIN VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMCGIN_2 IOUTN VCG XIN VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMBIN_1 XIN VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
 XRLIN_1 VDD RLIN_1 VSS rppd w=1u l=14u
 XRLIN_2 RLIN_1 RLIN_2 VSS rppd w=1u l=14u
 XRLIN_3 RLIN_2 RLIN_3 VSS rppd w=1u l=14u
@@ -100,14 +66,9 @@ XCMIN_10 XIN VSS cap_cmim w=20u l=20u
 XCMIN_11 XIN VSS cap_cmim w=20u l=20u
 XCMIN_12 XIN VSS cap_cmim w=20u l=20u
 XMSQP_1 OUTQ LOQP XQP VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGQP_1 QOUTP VCG XQP VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGQP_2 QOUTP VCG XQP VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGQP_3 QOUTP VCG XQP VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGQP_4 QOUTP VCG XQP VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMBQP_1 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBQP_2 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBQP_3 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBQP_4 XQP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMCGQP_1 QOUTP VCG XQP VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMCGQP_2 QOUTP VCG XQP VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMBQP_1 XQP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
 XRLQP_1 VDD RLQP_1 VSS rppd w=1u l=14u
 XRLQP_2 RLQP_1 RLQP_2 VSS rppd w=1u l=14u
 XRLQP_3 RLQP_2 RLQP_3 VSS rppd w=1u l=14u
@@ -125,14 +86,9 @@ XCMQP_10 XQP VSS cap_cmim w=20u l=20u
 XCMQP_11 XQP VSS cap_cmim w=20u l=20u
 XCMQP_12 XQP VSS cap_cmim w=20u l=20u
 XMSQN_1 OUTQ LOQN XQN VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGQN_1 QOUTN VCG XQN VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGQN_2 QOUTN VCG XQN VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGQN_3 QOUTN VCG XQN VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMCGQN_4 QOUTN VCG XQN VSS sg13_lv_nmos w=10u l=0.26u ng=2
-XMBQN_1 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBQN_2 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBQN_3 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBQN_4 XQN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMCGQN_1 QOUTN VCG XQN VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMCGQN_2 QOUTN VCG XQN VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMBQN_1 XQN VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
 XRLQN_1 VDD RLQN_1 VSS rppd w=1u l=14u
 XRLQN_2 RLQN_1 RLQN_2 VSS rppd w=1u l=14u
 XRLQN_3 RLQN_2 RLQN_3 VSS rppd w=1u l=14u
@@ -166,10 +122,7 @@ XC1Q_6 XQP XQN cap_cmim w=20u l=20u
 XC1Q_7 XQP XQN cap_cmim w=20u l=20u
 XC1Q_8 XQP XQN cap_cmim w=20u l=20u
 XMR1_1 VBR VBR VSS VSS sg13_lv_nmos w=20u l=1u ng=4
-XMR2_1 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
-XMR2_2 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
-XMR2_3 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
-XMR2_4 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_1 P1 VBR NS VSS sg13_lv_nmos w=80u l=1u ng=16
 XRS_1 NS VSS VSS rppd w=0.5u l=17u
 XMR3_1 P1 P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 XMR4_1 VBR P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4

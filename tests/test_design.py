@@ -11,8 +11,11 @@ POINT = (ROOT / "designs/rxfe.toml").read_text()
 
 def test_default_point_reads():
     point = design.parse(POINT)
-    assert point["lnta.nmos"].count >= 8 and point["lnta.pmos"].count >= 8
-    assert point["tia.rl"].count >= 4 and point["tia.cg"].count >= 4 and point["tia.sink"].count >= 4
+    for group, members in design.GROUPS.items():
+        for name, (_, least) in members.items():
+            assert point[f"{group}.{name}"].count >= least
+    assert design.GROUPS["lnta"]["nmos"][1] == design.GROUPS["lnta"]["pmos"][1] == 2
+    assert design.GROUPS["tia"]["cg"][1] == 2 and design.GROUPS["tia"]["rl"][1] == 4
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -22,8 +25,9 @@ def test_default_point_reads():
     (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = \"5.6n\""), "is not a number"),
     (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = 12"), "outside 3.0 to 10.0"),
     (lambda text: text.replace("cin = {w = 10,", "cin = {w = -10,"), "outside"),
-    (lambda text: text.replace("ng = 4, count = 8}", "ng = 4, count = 7}", 1), "below the 8 instances"),
-    (lambda text: text.replace("ng = 4, count = 8}", "ng = 2.5, count = 8}", 1), "whole number of fingers"),
+    (lambda text: text.replace("ng = 16, count = 2}", "ng = 16, count = 1}", 1), "below the 2 instances"),
+    (lambda text: text.replace("ng = 4, count = 2}", "ng = 4, count = 1}", 1), "below the 2 instances"),
+    (lambda text: text.replace("ng = 16, count = 2}", "ng = 2.5, count = 2}", 1), "whole number of fingers"),
     (lambda text: text + "\n[other]\nextra = 1\n", "unknown groups"),
     (lambda text: text.replace("cin = {w = 10,", "cin = {depth = 1, w = 10,"), "unknown keys"),
     (lambda text: text.replace("[lnta]", "[lnta"), "not readable as TOML"),
@@ -54,8 +58,9 @@ def test_netlist_has_no_multiplier_and_names_its_generator(tmp_path):
     assert not re.search(r"(?im)^x.*\bm\s*=", text)
     lnta = re.search(r"(?ms)^\.subckt lnta_pair (.*?)$(.*?)^\.ends", text)
     assert lnta[1].split() == netlist.LNTA_PORTS.split()
-    assert len(re.findall(r"(?m)^XMN1_\d+ OUTI GNI VSS VSS sg13_lv_nmos", lnta[2])) == 8
-    assert len(re.findall(r"(?m)^XMN2_\d+ OUTQ GNQ VSS VSS sg13_lv_nmos", lnta[2])) == 8
+    count = design.parse(POINT)["lnta.nmos"].count
+    assert len(re.findall(r"(?m)^XMN1_\d+ OUTI GNI VSS VSS sg13_lv_nmos", lnta[2])) == count
+    assert len(re.findall(r"(?m)^XMN2_\d+ OUTQ GNQ VSS VSS sg13_lv_nmos", lnta[2])) == count
     for bench in netlist.BENCHES:
         assert (tmp_path / "benches" / f"{bench}.sp").read_text().startswith(f"* {bench} bench of rxfe, written by lulgm netlist")
 

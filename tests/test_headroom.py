@@ -80,13 +80,14 @@ def test_report_agrees_with_node_voltages_and_kirchhoff(tmp_path):
     margins, switches = headroom.measure(NETLIST, spice.CORNERS["tt"], "I+Q+", tmp_path)
     # A second operating point of the same block, read through node voltages and device currents
     found = headroom.instances(NETLIST)
+    paths = [path for path, (group, _) in found.items() if group in ("MBIP", "MCGIP")]
     text = headroom.deck(NETLIST, found, "I+Q+").replace(
-        "op\n", "op\nprint v(vdd)-v(xdut.vcg)\n" + "".join(
-            f"print @n.xdut.x{name}_{k}.nsg13_lv_nmos[ids]\n" for name in ("mbip", "mcgip") for k in range(1, 5)), 1)
+        "op\n", "op\nprint v(vdd)-v(xdut.vcg)\n" + "".join(f"print @n.{path}.nsg13_lv_nmos[ids]\n" for path in paths), 1)
     log = spice.run(spice.prepare(text, spice.CORNERS["tt"]), tmp_path / "second", "second")
     feed = float(re.search(r"(?m)^v\(vdd\)-v\(xdut\.vcg\) = (\S+)", log)[1])
-    currents = {name: sum(float(value) for value in re.findall(rf"(?m)^@n\.xdut\.x{name}_\d\.nsg13_lv_nmos\[ids\] = (\S+)", log))
+    currents = {name: sum(float(value) for value in re.findall(rf"(?m)^@n\.xdut\.x{name}_\d+\.nsg13_lv_nmos\[ids\] = (\S+)", log))
                 for name in ("mbip", "mcgip")}
+    assert all(currents.values())
     replica = [row for row in margins if row.group == "MRF"]
     assert replica and replica[0].vds == pytest.approx(feed, abs=1e-4)
     switch = next(row for row in switches if row.switch == "MSIP")

@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +11,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches/post"))
 import conv  # noqa: E402
+
+from lulgm.netlist import CONV  # noqa: E402
+from lulgm.pex import spice_number  # noqa: E402
+from lulgm.spice import values  # noqa: E402
 
 VAVAIL = math.sqrt(2 * 50 * 1e-9)
 
@@ -80,3 +86,21 @@ def test_short_record_fails(tmp_path):
     record = write_record(tmp_path / "conv.dat", 1e-3, 1e-3, stop=0.5e-6)
     with pytest.raises(conv.PostError, match="does not cover"):
         conv.measure(record)
+
+
+def test_post_script_reads_the_level_and_record_of_the_conv_deck(tmp_path):
+    # The deck's tone level and stop time, read from the committed deck itself
+    text = (ROOT / "benches/conv.sp").read_text()
+    level = float(re.search(r"(?m)^\.param prf=(\S+)$", text)[1])
+    stop = spice_number(re.search(r"(?m)^\.tran \S+ (\S+) 0 \S+$", text)[1])
+    assert (level, stop) == (CONV.dbm, pytest.approx(CONV.settle + CONV.window))
+    record = write_record(tmp_path / "conv.dat", 31.6 * conv.available_voltage(level), 31.6 * conv.available_voltage(level),
+                          stop=stop)
+    done = subprocess.run([sys.executable, str(ROOT / "benches/post/conv.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stderr
+    assert values(done.stdout)["gain_db"] == pytest.approx(20 * math.log10(31.6), abs=0.01)
+    write_record(record, 1e-3, 1e-3, stop=stop * 0.99)
+    done = subprocess.run([sys.executable, str(ROOT / "benches/post/conv.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert done.returncode != 0 and "does not cover" in done.stderr

@@ -1,6 +1,5 @@
 import json
 import math
-import os
 
 import numpy as np
 import pytest
@@ -21,7 +20,7 @@ TINY = {
 
 
 def jobs():
-    return min(4, os.cpu_count() or 1)
+    return min(4, spice.CORES)
 
 
 @pytest.fixture(scope="session")

@@ -5,6 +5,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
+
+from lulgm.netlist import CONV, FIF
 
 SOURCE_OHMS = 50.0
 
@@ -42,23 +45,30 @@ def read_wrdata(path, columns):
 def tone_amplitude(time, signal, frequency, start, stop, points=4096):
     """Amplitude of one tone over [start, stop], beside an offset and a decaying exponential.
 
-    The exponential absorbs the switch offset that decays after the LO starts; its time
-    constant is searched on a grid, since it changes with corner and sample."""
+    The exponential absorbs the switch offset that decays after the LO starts. Its time constant
+    changes with corner and sample, so it is searched on a grid and then refined around the best point."""
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise PostError(f"the record runs from {time[0]:.3g} s to {time[-1]:.3g} s and does not cover {start:.3g} s to {stop:.3g} s")
     grid = np.linspace(start, stop, points)
     values = np.interp(grid, time, signal)
     phase = 2 * np.pi * frequency * grid
     base = [np.cos(phase), np.sin(phase), np.ones_like(grid)]
-    best = None
-    for tau in [None, *np.geomspace(10e-9, 2e-6, 40)]:
-        columns = base + ([np.exp(-(grid - start) / tau)] if tau else [])
+
+    def fit(log_tau):
+        columns = base + ([np.exp(-(grid - start) / math.exp(log_tau))] if log_tau is not None else [])
         matrix = np.column_stack(columns)
         solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
-        residual = float(np.sum((matrix @ solution - values) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, solution)
-    return float(math.hypot(best[1][0], best[1][1]))
+        return float(np.sum((matrix @ solution - values) ** 2)), solution
+
+    taus = np.log(np.geomspace(10e-9, 2e-6, 40))
+    residuals = [fit(log_tau)[0] for log_tau in taus]
+    best = int(np.argmin(residuals))
+    low, high = taus[max(best - 1, 0)], taus[min(best + 1, len(taus) - 1)]
+    refined = optimize.minimize_scalar(lambda log_tau: fit(log_tau)[0], bounds=(low, high), method="bounded",
+                                       options={"xatol": 1e-4})
+    candidates = [fit(None), fit(taus[best]), fit(float(refined.x))]
+    _, solution = min(candidates, key=lambda candidate: candidate[0])
+    return float(math.hypot(solution[0], solution[1]))
 
 
 def available_voltage(dbm):
@@ -70,7 +80,7 @@ def figures(gain_i_db, gain_q_db):
             "iq_mismatch_db": gain_i_db - gain_q_db}
 
 
-def measure(path, dbm=-60.0, frequency=2e6, start=0.25e-6, stop=0.75e-6):
+def measure(path, dbm=CONV.dbm, frequency=FIF, start=CONV.settle, stop=CONV.stop):
     data = read_wrdata(path, 4)
     reference = available_voltage(dbm)
     gains = []
@@ -85,13 +95,13 @@ def measure(path, dbm=-60.0, frequency=2e6, start=0.25e-6, stop=0.75e-6):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="conv.py")
     parser.add_argument("waveform", nargs="?", help="wrdata file; default conv.dat in $SIGNOFF_DIR")
-    parser.add_argument("--dbm", type=float, default=-60.0)
-    parser.add_argument("--settle", type=float, default=0.25e-6)
-    parser.add_argument("--window", type=float, default=0.5e-6)
+    parser.add_argument("--dbm", type=float, default=CONV.dbm)
+    parser.add_argument("--settle", type=float, default=CONV.settle)
+    parser.add_argument("--window", type=float, default=CONV.window)
     arguments = parser.parse_args(argv)
     path = arguments.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conv.dat"
     try:
-        found = measure(path, arguments.dbm, 2e6, arguments.settle, arguments.settle + arguments.window)
+        found = measure(path, arguments.dbm, FIF, arguments.settle, arguments.settle + arguments.window)
     except PostError as error:
         print(f"conv.py: {error}", file=sys.stderr)
         return 1
