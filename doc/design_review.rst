@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12) and one per case of its second review (S1 to S5). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 and V2). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -53,7 +53,7 @@ Findings of the first review
    * - R8
      - Mismatch is drawn per instance, so layout matching does not lower the sigma.
      - high
-     - The design reader refuses an LNTA device of fewer than eight instances and an RL, common-gate device or sink of fewer than four.
+     - Each LNTA device, common-gate device and RL is split into equal instances. The design reader refuses an LNTA device or a common-gate device of fewer than two instances and an RL of fewer than four. These least counts follow the 40-sample sigma of 0.113 dB measured with them, see the note on the cost of the conv bench. The sinks (L = 2 um) are single instances, since their length term is 0.1% of L and they reach the I/Q difference only through the common-gate current. The reference's K device is one instance of 16 fingers, since it sets the I and Q currents alike.
      - tests/test_design.py. The iq_mismatch row over 40 samples.
    * - R9
      - trnoise does not repeat under a seed.
@@ -73,8 +73,31 @@ Findings of the first review
    * - R12
      - CI time on two cores.
      - high
-     - CI prints its wall time and core count. The conv bench drives the LO from the time variable, see the note on the LO sources below.
-     - .ci/run output.
+     - CI prints the wall and CPU time of each stage (environments, tests, build, sign-off). A conv run on the block as first designed cost 169 CPU-s, and the 43 conv runs of sign-off took most of the 139 CPU-minutes of its stage. The bench now runs 0.55 us at a 5 ps step on 38 MOS instances in place of 0.75 us at 10 ps on 85, for 68 CPU-s a run. The README's CI section gives the two-core run.
+     - .ci/run output. The two-core run named in the README.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - kpex writes one device per finger. The extracted lnta_pair held 126 MOS devices for 32 instances, and 30 ns of conv cost twice the schematic's time. The whole block would cost about 500 CPU-s a conv run.
+     - high
+     - lulgm/pex.py merges the fingers of each kit device, those in one Activ region with the same model, four nets, L and W, into one instance with ng and the junction areas and perimeters summed per net. Shorted dummies are dropped and every capacitor is kept. The extracted lnta_pair of the present point holds 8 MOS devices for 8 instances, against 168 fingers, 56 of them in shorted dummies. 30 ns of conv at 5 ps with it in the block cost 4.3 CPU-s, against 6.6 with the schematic lnta_pair and 17.7 with one device per finger, at 18,217 to 18,528 Newton iterations each (one-off runs of signoff's tt deck of commit f27375e, one after another on one core, not committed).
+     - tests/test_pex.py: the merged and unmerged lnta_pair hold each device current within 0.5% (the largest difference was 2e-7), two fingers merge to the kit's own areas for ng = 2, and fingers of other nets, lengths or diffusions stay apart.
+   * - V2
+     - At 236 CPU-s per simulated microsecond, a 6 us rx record with its settle and tone windows costs about 30 CPU-minutes a corner against 8 budgeted, and the TIA-load fault alone reruns layout, kpex and conv at three corners.
+     - high
+     - The conv bench, which sets the cost per microsecond of every bench of the block, costs 68 CPU-s a run instead of 169 (see the note on its cost). Levers that bought time with false mismatch (trap, looser tolerances) were left out. The rx bench and the TIA-load fault are not built yet, so their lines are not measured.
+     - CI's printed CPU time per stage. The two-core run named in the README.
 
 Cases of the second review
 --------------------------
@@ -127,10 +150,59 @@ I/Q mismatch and the shared gate
    With both nmos gates on RFIN, the 40-sample sigma of iq_mismatch_db came out at 0.43 dB at tt (`signoff run signoff/rxfe.toml` on that netlist, which was never committed). Operating points of the same 40 samples showed why. The two inverters cannot both sit at their own trip point on one gate, so their trip-point mismatch reaches the outputs multiplied by their gain. The I and Q outputs then differed by 8.4 mV (sigma), and the mismatch followed that difference at -0.049 dB/mV through the dc current of the switches into the TIAs. The rest had a sigma of 0.13 dB. Each nmos gate now has its own coupling capacitor CCN and closes its own RF loop, and RDC gives RFIN its dc level. `signoff run signoff/rxfe.toml --only spec` gave a sigma of 0.114 dB on the netlist of commit 3a1c517, and 0.077 dB on that of commit 2a1152d, after the bias changes of the headroom note below.
 
 LO sources
-   Pulse sources put eight breakpoints in each LO period, and ngspice cuts its step after each one. These are one-off runs of benches/conv.sp at tt with its LO sources and step limit changed for the comparison, not committed. A 50 ns run on the shared-gate netlist took 17,748 time points with pulse sources and 4,257 with the same trapezoids computed from the time variable. With no breakpoints the edges fall between time points, so the step limit decides the accuracy. On the netlist of commit 3a1c517 without mismatch, the I and Q gains read 29.94 and 29.92 dB with pulse sources, 29.91 and 29.86 dB with a 20 ps step limit, 30.12 and 30.13 dB with 10 ps, and 30.17 and 30.16 dB with 5 ps. The bench uses 10 ps. A run took 152 s against 253 s with pulse sources, with eight runs sharing the cores.
+   Pulse sources put eight breakpoints in each LO period, and ngspice cuts its step after each one. These are one-off runs of benches/conv.sp at tt with its LO sources and step limit changed for the comparison, not committed. A 50 ns run on the shared-gate netlist took 17,748 time points with pulse sources and 4,257 with the same trapezoids computed from the time variable. With no breakpoints the edges fall between time points, so the step limit decides the accuracy. On the netlist of commit 3a1c517 without mismatch, the I and Q gains read 29.94 and 29.92 dB with pulse sources, 29.91 and 29.86 dB with a 20 ps step limit, 30.12 and 30.13 dB with 10 ps, and 30.17 and 30.16 dB with 5 ps. A run took 152 s against 253 s with pulse sources, with eight runs sharing the cores. The bench used 10 ps until the note on its cost below, and uses 5 ps since.
 
 Offset decay in conv
-   Sample 17 of the 40 in the spec run on the netlist of commit 3a1c517 (the largest mismatch of that run) was run again from signoff's own deck with a 1.5 us record. Measured after 0.25 us it gave 29.738 and 29.996 dB, and after 1 us 29.715 and 30.001 dB. The two windows agree within 0.03 dB, which is the size of the window-to-window spread of the bench itself.
+   Sample 17 of the 40 in the spec run on the netlist of commit 3a1c517 (the largest mismatch of that run) was run again from signoff's own deck with a 1.5 us record. Measured after 0.25 us it gave 29.738 and 29.996 dB, and after 1 us 29.715 and 30.001 dB. The two windows agree within 0.03 dB, which is the size of the window-to-window spread of the bench itself at a 10 ps step.
+
+   The bench now settles for 50 ns only. The post script searches the decay time on a grid and then refines it, because with 40 mV of offset left at the window's start a grid point beside the true time constant read the gain 0.16 dB low in the synthetic test. The synthetic test puts the window's start 50 ns into a 75 mV offset decaying in 80 ns.
+
+Cost of the conv bench
+   One conv run at tt on the netlist of commit ee58d6e cost 169 to 184 CPU-s, and signoff runs 43 of them. These are one-off runs of signoff's own tt deck of that commit (run.sp and cells.spice as signoff wrote them) with the change named, one ngspice each, not committed. CPU time on this machine moved by up to 30% from hour to hour, so runs that are compared here ran at the same time, one to a core, and the Newton iteration count is given beside the time.
+
+   ngspice's rusage put 91% of a run in device evaluation (21.2 s of 23.3 s for 0.1 us). The cost followed the MOS count and nothing else that we tried:
+
+   ==================================================  ====  ========  =================
+   0.1 us at a 10 ps limit                             MOS   CPU-s     Newton iterations
+   ==================================================  ====  ========  =================
+   as committed                                        85    23.0      54,564
+   LNTA and TIA instances halved, same total widths    53    16.7      54,800
+   one instance per LNTA, TIA and K device             30    9.4       55,097
+   C1 and CM in 40 um units, 74 to 26 cap_cmim         85    24.1      54,317
+   each RL as one rppd, 16 to 4                        85    22.4      54,537
+   ==================================================  ====  ========  =================
+
+   That is about 4.5 us per MOS instance per Newton iteration. The step limit sets the iterations: 54,564 per 0.1 us at 10 ps, 57,037 at 7 ps, 60,859 at 5 ps and 68,525 at 4 ps, with 5,465, 4,572, 2,970 and 2,073 rejected steps. The rejections do not come from the LO corners. With the corners rounded inside the bottom and top 10% of each edge (the 50% points and the 10 to 90% time kept), a 10 ps run took 55,545 iterations and 5,633 rejections, so that form was not adopted.
+
+   The step limit also sets the I/Q error. With no mismatch drawn, 1.25 us records read the figures below through the present post script, over 0.5 us windows that start at 0.02, 0.05, 0.1, 0.15, 0.25, 0.5 and 0.75 us. At 10 ps the outputs also carried the odd harmonics of the IF (6, 10 and 14 MHz at 44 to 46 dB below the tone), which a periodically switched linear block driven by one tone at fLO + 2 MHz cannot make. They are the time discretisation.
+
+   ====================  ==================  ==================
+   netlist and step      gain_db             iq_mismatch_db
+   ====================  ==================  ==================
+   ee58d6e, 10 ps        31.515 to 31.532    -0.059 to +0.010
+   ee58d6e, 7 ps         31.540 to 31.549    -0.015 to +0.010
+   ee58d6e, 5 ps         31.574 to 31.584    -0.014 to +0.010
+   f27375e, 5 ps         32.207 to 32.215    -0.012 to +0.009
+   f27375e, 2.5 ps       32.237 to 32.239    -0.002 to +0.000
+   ====================  ==================  ==================
+
+   The committed 10 ps bench read -0.017 dB with its 0.25 us settle, inside 0.02 dB by chance of the window. We therefore took the step down to 5 ps, for 12% more iterations, and the record down to 50 ns of settle and one IF period, 0.55 us in place of 0.75 us. On the netlist of commit f27375e the bench reads 32.214 dB and -0.003 dB at tt, 0.007 dB above the 5 ps reference's 0.25 us window and 0.025 dB below the 2.5 ps figure.
+
+   The rest came from the instance counts, each checked by a 40-sample sigma (`signoff sim signoff/rxfe.toml conv --corner tt --schematic`, which runs the same samples as the spec row). The sinks (L = 2 um) and the reference's K device became single instances in both points below. Points A and B ran at the same time, four runs each.
+
+   ========================  ===========  =============  ====  ============  ==============
+   point                     LNTA device  common gate    MOS   sigma, dB     CPU-s a run
+   ========================  ===========  =============  ====  ============  ==============
+   ee58d6e, 10 ps, 0.75 us   8            4              85    0.0775        176
+   A, 5 ps, 0.55 us          4            2              46    0.0848        91
+   B, 5 ps, 0.55 us          2            2              38    0.113         78
+   ========================  ===========  =============  ====  ============  ==============
+
+   We took B. Its sigma stays inside the 0.14 dB mismatch budget. Read as a sum of variances whose LNTA part falls as one over the instance count, A and B put about 0.106 dB of B's sigma on the LNTAs and 0.040 dB on the rest, so the LNTAs now use a little more than their 0.10 dB share while the TIAs, switches and capacitors use much less than theirs. Side by side on one core, the deck of commit ee58d6e took 169.1 CPU-s and 409,940 iterations and that of commit f27375e 67.7 CPU-s and 336,713 iterations.
+
+   The tt gain rose from 31.52 to 32.21 dB, of which the step accounts for about 0.05 dB. The pmos fingers went from three per instance (drains on the outer diffusions) to an even count (drains inside), which takes the pmos drain junction at each LNTA output from 28.8 to 22.8 pm2 and from 172 to 129 um of perimeter. We did not split the rise further.
+
+   Not taken: the trapezoidal method and looser reltol or trtol, which read 0.07 to 0.21 dB of I/Q mismatch with none drawn (the runs listed in lulgm architecture, CI and its budget), a shorter window than one IF period, and fewer samples or corners, which the rows fix.
 
 Headroom
    `lulgm headroom` on netlist/rxfe.spice gave the least VDS - Vdsat below, over the three locked corners and the nine crossings (ss -40 C 1.14 V, ff 85 C at 1.14 V and 1.2 V, ss_hot with bcs passives, ff_cold with wcs passives, sf and fs at -40 C and 85 C at 1.14 V), each in both static LO phases. The first version of the bias failed both rules. The replica feed sat 35 mV below saturation at ss_hot with bcs passives, and the switches carried 6 to 11 uA. We moved the reference core into weak inversion, widened and shortened the pmos mirrors, doubled the common-gate width, and sized the replica common-gate device by a sweep of its width against the worst switch current.

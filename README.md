@@ -16,6 +16,22 @@ On a fresh machine, from the repository root:
 
 We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayout, Magic and Netgen, pyenv's python3.11 and python3.12, and the IHP SG13G2 kit under PDK_ROOT. The Makefile sets PDK=ihp-sg13g2 for every run. Only a last line `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
 
+## CI
+
+`.ci/run` installs what it uses, runs `make test`, `make build` (netlist, benches, lnta_pair layout and extraction) and `make signoff`, and prints signoff/pending. It ends with the wall time and the CPU time (user and system, children included) of each stage. signoff and lulgm start as many ngspice runs at once as the cores they may use, so `taskset` or a two-core machine sets both. In the two-core run below, a sample every five seconds over the last 24 minutes of the sign-off stage never found more than two ngspice runs in the CI's folder.
+
+`taskset -c 0,1 .ci/run` on a clean clone of commit f27375e with an empty HOME took 1872 s of wall time:
+
+| stage | wall s | CPU-minutes | CPU-minutes at commit cd95b44 |
+|---|---|---|---|
+| environments | 34 | 0.5 | 0.5 |
+| tests | 93 | 2.2 | 1.7 |
+| build | 30 | 0.5 | 0.6 |
+| signoff | 1715 | 56.1 | 138.6 |
+| total | 1872 | 59.3 | 141.4 |
+
+The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six cores (`taskset -c 2-7`), which took 1676 s of wall time. Most of the fall is the conv bench, whose cost and accuracy are in doc/design_review.rst (Cost of the conv bench). The rx and s11 benches, the rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
+
 ## Device tables and headroom
 
 | command | what it does |
@@ -46,7 +62,7 @@ Equation 12 as printed does not reproduce Figure 5. Its source folding term does
 
 lnta_pair is drawn by `make layout` into build/gds/lnta_pair.gds. laygo2 places and routes on its grids, with our own templates around the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1). Our exporter writes the result through klayout.db, so the GDS holds the kit's own device geometry. Device sizes are read from netlist/rxfe.spice. laygo2 installed and runs here, so the klayout.db-only fallback is not in use.
 
-`make pex` flattens the GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. signoff simulates that netlist for lnta_pair.
+`make pex` flattens the GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies and keep every capacitor. signoff simulates that netlist, build/pex/lnta_pair.spice, for lnta_pair. build/pex/lnta_pair_fingers.spice keeps one device per finger beside it.
 
 ## Repository
 
