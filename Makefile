@@ -1,5 +1,4 @@
 export PDK := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
 PYTHON_SETUP ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python

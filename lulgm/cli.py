@@ -16,7 +16,7 @@ def command_netlist(arguments):
 
 def command_run(arguments):
     command_netlist(arguments)
-    corners = [spice.CORNERS[name] for name in arguments.corner]
+    corners = [spice.corner(name) for name in arguments.corner]
     jobs = [(bench, corner) for corner in corners for bench in ("conv", "supply")]
     results = benches.simulate_all(jobs, arguments.netlist, arguments.build, arguments.jobs)
     print(f"\n{'corner':<9} {'bench':<7} {'figure':<16} {'value':>9}")
@@ -29,7 +29,7 @@ def command_run(arguments):
 
 
 # Commands with parsers of their own
-DELEGATED = {"headroom": "lulgm.headroom", "tables": "lulgm.tables", "paper": "lulgm.paper"}
+DELEGATED = {"headroom": "lulgm.headroom", "tables": "lulgm.tables", "paper": "lulgm.paper", "rfin": "lulgm.rfin"}
 
 
 def main(argv=None):
@@ -47,7 +47,7 @@ def main(argv=None):
         sub.add_argument("--benches", default="benches")
         sub.set_defaults(function=function)
         if name == "run":
-            sub.add_argument("--corner", action="append", choices=sorted(spice.CORNERS))
+            sub.add_argument("--corner", action="append", help="a corner of the locked limits; tt if none is given")
             sub.add_argument("--build", default="build/run")
             sub.add_argument("--jobs", type=int, default=spice.CORES)
     arguments = parser.parse_args(argv)

@@ -1,12 +1,11 @@
 import argparse
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import reader, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 MARGIN_MIN = 0.050
@@ -65,33 +64,21 @@ class SwitchCurrent:
     current: float
 
 
-def locked_corners(path):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise HeadroomError(f"{path}: can't read the corners: {error}") from None
-    entries = data.get("corner")
-    if not entries:
-        raise HeadroomError(f"{path}: no [[corner]] entries")
-    try:
-        return [spice.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                             entry.get("res", "typ"), entry.get("cap", "typ")) for entry in entries]
-    except KeyError as error:
-        raise HeadroomError(f"{path}: a corner lacks {error}") from None
-
-
 def instances(netlist):
     """{path in ngspice's naming: (group, model)} of the MOS instances in rxfe and lnta_pair."""
-    text = Path(netlist).read_text()
     found = {}
     for cell, prefix in (("lnta_pair", "xdut.xlnta"), ("rxfe", "xdut")):
-        body = re.search(rf"(?ims)^\.subckt {cell} .*?$(.*?)^\.ends", text)
-        if not body:
-            raise HeadroomError(f"{netlist}: no subcircuit {cell}")
-        for name, model in re.findall(r"(?m)^X(\w+)\s+(?:\S+\s+){4}(sg13_lv_[np]mos)\b", body[1]):
-            group = name.rsplit("_", 1)[0].upper()
+        try:
+            circuit = reader.subcircuit(netlist, cell)
+        except reader.NetlistError as error:
+            raise HeadroomError(str(error)) from None
+        for element in circuit.elements:
+            model = element.model.lower()
+            if element.letter != "X" or model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                continue
+            group = element.name[1:].rsplit("_", 1)[0].upper()
             if group in STACKED or group in SWITCHES:
-                found[f"{prefix}.x{name.lower()}"] = (group, model)
+                found[f"{prefix}.{element.name.lower()}"] = (group, model)
     missing = [group for group in (*STACKED, *SWITCHES) if group not in {value[0] for value in found.values()}]
     if missing:
         raise HeadroomError(f"{netlist}: no instance of {', '.join(missing)}")
@@ -164,7 +151,7 @@ def report(margins, switches, corners):
         for corner in corners:
             values = [item.margin for item in margins if item.group == group and item.corner == corner.name]
             row.append(f"{min(values) * 1e3:>12.0f}" if values else f"{'-':>12}")
-        flag = "" if least[group].margin > MARGIN_MIN else "  below 50 mV"
+        flag = "" if least[group].margin > MARGIN_MIN else "  50 mV or less"
         lines.append(f"{group:<7} {STACKED[group]:<24} " + " ".join(row) + f" {least[group].margin * 1e3:>8.0f}{flag}")
     lines.append("")
     lines.append(f"{'switch':<7} {'dc current, uA':<24} " + " ".join(f"{corner.name:>12}" for corner in corners) + f" {'worst':>8}")
@@ -181,13 +168,13 @@ def report(margins, switches, corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lulgm headroom")
     parser.add_argument("--netlist", default="netlist/rxfe.spice")
-    parser.add_argument("--limits", default="signoff/rxfe.limits.toml")
+    parser.add_argument("--limits", default=str(spice.LIMITS))
     parser.add_argument("--build", default="build/headroom")
     parser.add_argument("--jobs", type=int, default=spice.CORES)
     parser.add_argument("--no-crossings", dest="crossings", action="store_false")
     arguments = parser.parse_args(argv)
     try:
-        corners = locked_corners(arguments.limits) + (CROSSINGS if arguments.crossings else [])
+        corners = spice.locked_corners(arguments.limits) + (CROSSINGS if arguments.crossings else [])
         jobs = [(corner, phase) for corner in corners for phase in PHASES]
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             results = list(pool.map(lambda job: measure(arguments.netlist, *job, arguments.build), jobs))

@@ -3,8 +3,10 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import reader, spice
+from .reader import Element, NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
 KPEX = ROOT / ".venv-kpex" / "bin" / "kpex"
@@ -15,9 +17,6 @@ TIMEOUT_SECONDS = 1800
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 TIE_MODELS = {"ptap1", "ntap1"}
 SUBSTRATE = "sub!"
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?", re.IGNORECASE)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 PLAIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -25,113 +24,43 @@ class PexError(RuntimeError):
     pass
 
 
-@dataclass
-class Element:
-    name: str
-    nodes: list
-    model: str = ""
-    value: float = 0.0
-    params: list = field(default_factory=list)
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    elements: list
-
-
 # SPICE READING
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise PexError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def spice_number(token):
-    match = NUMBER.fullmatch(token)
-    if not match:
-        raise ValueError(token)
-    number = float(match.group(1) + (match.group(2) or ""))
-    return number * SCALE.get((match.group(3) or "").lower(), 1.0)
-
-
 def subcircuit_ports(text, cell):
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise PexError(f"no subcircuit {cell} in the schematic")
+    try:
+        found, _ = reader.read(text, "the schematic")
+    except NetlistError as error:
+        raise PexError(str(error)) from None
+    if cell.lower() not in found:
+        raise PexError(f"no subcircuit {cell} in the schematic")
+    return found[cell.lower()].ports
 
 
-def parse_element(line):
-    words = line.split()
-    name = words[0]
-    letter = name[0].upper()
-    if letter in "CR":
-        if len(words) < 4:
-            raise PexError(f"short element line: {line}")
-        value = words[3]
-        # The 2.5D engine has written resistor values with a trailing R, which ngspice can't read.
-        if letter == "R":
-            value = re.sub(r"(?i)(ohm|Ω|r)$", "", value)
-        else:
-            value = re.sub(r"(?i)(?<=[tgkmunpfa])f$", "", value)
-        try:
-            number = spice_number(value)
-        except ValueError:
-            raise PexError(f"unreadable value {words[3]!r} in: {line}") from None
-        return Element(name, words[1:3], value=number, params=words[4:])
-    if letter == "X":
-        position = next((k for k, word in enumerate(words) if "=" in word), len(words))
-        if position < 3:
-            raise PexError(f"subcircuit call without nodes or model: {line}")
-        return Element(name, words[1:position - 1], model=words[position - 1], params=words[position:])
-    raise PexError(f"unexpected element {name!r} in: {line}")
+def value(element):
+    try:
+        return reader.number(element.value)
+    except NetlistError:
+        raise PexError(f"unreadable value {element.value!r} of {element.name}") from None
 
 
 def read_netlist(text, cell):
-    found = None
-    current = None
-    defined = set()
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None or len(words) < 2:
-                raise PexError(f"misplaced .subckt: {line}")
-            defined.add(words[1].lower())
-            current = Subcircuit(words[1], words[2:], [])
-        elif keyword == ".ends":
-            if current is None:
-                raise PexError(".ends without .subckt")
-            if current.name.lower() == cell.lower():
-                found = current
-            current = None
-        elif keyword in (".end", ".include", ".lib", ".param", ".global", ".option", ".options"):
-            continue
-        elif current is None:
-            raise PexError(f"line outside any subcircuit: {line}")
-        else:
-            current.elements.append(parse_element(line))
-    if current is not None:
-        raise PexError(f"subcircuit {current.name} has no .ends")
-    if found is None:
+    try:
+        found, outside = reader.read(text, "the extracted netlist")
+    except NetlistError as error:
+        raise PexError(str(error)) from None
+    if outside:
+        raise PexError(f"{outside[0].name} lies outside any subcircuit")
+    if cell.lower() not in found:
         raise PexError(f"no subcircuit {cell} in the extracted netlist")
-    for element in found.elements:
-        if element.model and element.model.lower() in defined:
+    circuit = found[cell.lower()]
+    for element in circuit.elements:
+        if element.letter not in "CRX":
+            raise PexError(f"unexpected element {element.name!r} in the extracted netlist")
+        if element.letter in "CR":
+            value(element)
+        elif element.model.lower() in found:
             raise PexError(f"{element.name} calls {element.model}, a subcircuit of the layout: flatten it first")
-    return found
+    return circuit
 
 
 # CLEANING
@@ -221,7 +150,7 @@ def clean(text, cell, ports, diffusion=None):
     resistors = 0
     device_names = set()
     elements = [Element(element.name, [renamed(node) for node in element.nodes], element.model, element.value,
-                        element.params) for element in devices]
+                        dict(element.params)) for element in devices]
     groups = merge_fingers(elements, diffusion) if diffusion is not None else [(element, []) for element in elements]
     for element, fingers in groups:
         nodes = element.nodes
@@ -230,24 +159,24 @@ def clean(text, cell, ports, diffusion=None):
             continue
         if letter == "C":
             pair = tuple(sorted(nodes))
-            capacitance[pair] = capacitance.get(pair, 0.0) + element.value
+            capacitance[pair] = capacitance.get(pair, 0.0) + value(element)
             continue
         if letter == "R":
             resistors += 1
-            lines.append(f"R{resistors} {' '.join(nodes)} {element.value:.6g}")
+            lines.append(f"R{resistors} {' '.join(nodes)} {value(element):.6g}")
             continue
-        params = list(element.params)
+        params = dict(element.params)
         # pre_layout=0, as Magic writes it, drops the model's own estimate of the fringe
         # capacitance around the gate, which the extraction already holds.
-        if element.model.lower() in MOS_MODELS and not any(p.lower().startswith("pre_layout=") for p in params):
-            params.append("pre_layout=0")
+        if element.model.lower() in MOS_MODELS:
+            params.setdefault("pre_layout", "0")
         if fingers:
             lines.append(f"* fingers {' '.join(map(device_name, fingers))}")
         name = device_name(element.name)
         if name.lower() in device_names:
             raise PexError(f"two devices become {name}")
         device_names.add(name.lower())
-        lines.append(f"{name} {' '.join(nodes)} {element.model} {' '.join(params)}".rstrip())
+        lines.append(" ".join([name, *nodes, element.model, *(f"{key}={text}" for key, text in params.items())]))
     for number, ((first, second), farads) in enumerate(sorted(capacitance.items()), 1):
         lines.append(f"C{number} {first} {second} {farads * 1e15:.6g}f")
     lines.append(f".ends {cell}")
@@ -260,14 +189,10 @@ FINGER_KEYS = {"w", "l", "as", "ad", "ps", "pd"}
 
 
 def finger_parameters(element):
-    values = {}
-    for word in element.params:
-        key, _, text = word.partition("=")
-        try:
-            values[key.lower()] = spice_number(text)
-        except ValueError:
-            raise PexError(f"unreadable parameter {word!r} of {element.name}") from None
-    return values
+    try:
+        return {key: element.number(key) for key in element.params}
+    except NetlistError as error:
+        raise PexError(str(error)) from None
 
 
 def merge_fingers(elements, diffusion):
@@ -308,8 +233,8 @@ def merge_fingers(elements, diffusion):
             total["ps"] += values["pd" if flipped else "ps"]
             total["pd"] += values["ps" if flipped else "pd"]
         length = finger_parameters(first)["l"]
-        params = [f"w={total['w']:.6g}", f"l={length:.6g}", f"ng={len(members)}",
-                  *(f"{key}={total[key]:.6g}" for key in ("as", "ad", "ps", "pd"))]
+        params = {"w": f"{total['w']:.6g}", "l": f"{length:.6g}", "ng": str(len(members)),
+                  **{key: f"{total[key]:.6g}" for key in ("as", "ad", "ps", "pd")}}
         merged.append((Element(first.name, [drain, gate, source, bulk], first.model, params=params),
                        [element.name for element in members]))
     return merged
@@ -388,7 +313,10 @@ def run_kpex(flat_gds, cell, run_dir, raw_netlist):
         raise PexError(f"kpex is not installed at {KPEX}: run scripts/setup-kpex")
     raw_netlist.unlink(missing_ok=True)
     run_dir.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), COLUMNS="160")
+    try:
+        environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(spice.kit_root().parent), COLUMNS="160")
+    except spice.SpiceError as error:
+        raise PexError(str(error)) from None
     log = run_dir.parent / f"{cell}_kpex.log"
     command = kpex_command(flat_gds, cell, run_dir, raw_netlist)
     try:

@@ -2,10 +2,12 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "rxfe.limits.toml"
 # Cores this process may run on, which taskset or a two-core machine sets
 CORES = len(os.sched_getaffinity(0))
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -33,15 +35,34 @@ class Corner:
                 raise SpiceError(f"corner {self.name}: passive corner {part!r} is not one of {', '.join(PASSIVES)}")
 
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.2, 27),
-    "ss_hot": Corner("ss_hot", "ss", 1.14, 85, "wcs", "wcs"),
-    "ff_cold": Corner("ff_cold", "ff", 1.26, -40, "bcs", "bcs"),
-}
+def locked_corners(path=LIMITS):
+    """The corners of the locked limits, in their order there."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: can't read the corners: {error}") from None
+    entries = data.get("corner")
+    if not entries:
+        raise SpiceError(f"{path}: no [[corner]] entries")
+    try:
+        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                       entry.get("res", "typ"), entry.get("cap", "typ")) for entry in entries]
+    except KeyError as error:
+        raise SpiceError(f"{path}: a corner lacks {error}") from None
+
+
+def corner(name, path=LIMITS):
+    found = {corner.name: corner for corner in locked_corners(path)}
+    if name not in found:
+        raise SpiceError(f"{path}: no corner {name}; it has {', '.join(found)}")
+    return found[name]
 
 
 def kit_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    """The kit folder. PDK_ROOT is read from the environment here and nowhere else."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SpiceError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    root = Path(os.environ["PDK_ROOT"]) / KIT
     if not (root / "libs.tech/ngspice/models/cornerMOSlv.lib").is_file():
         raise SpiceError(f"the kit {KIT} is not under {root.parent}: set PDK_ROOT")
     return root

@@ -1,15 +1,24 @@
+import cmath
+import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from lulgm import benches, netlist, spice
+from lulgm import benches, netlist, reader, spice
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
 
 
 def deck(name):
     return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def startup_limits():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/rxfe.toml").read_text())["spec"]}
+    return rows["startup_low"]["min"], rows["startup_high"]["max"]
 
 
 @pytest.mark.parametrize("name", ["conv", "supply"])
@@ -58,8 +67,9 @@ def test_startup_ramps_from_zero():
 
 
 def test_bias_generator_starts_from_a_ramp(tmp_path):
-    found = benches.simulate("startup", spice.CORNERS["tt"], ROOT / "netlist/rxfe.spice", tmp_path)
-    assert 0.95 <= found["ratio_min"] <= found["ratio_max"] <= 1.05
+    found = benches.simulate("startup", spice.corner("tt"), ROOT / "netlist/rxfe.spice", tmp_path)
+    low, high = startup_limits()
+    assert low <= found["ratio_min"] <= found["ratio_max"] <= high
 
 
 def shunted_reference(tmp_path, keep_kick):
@@ -76,10 +86,28 @@ def shunted_reference(tmp_path, keep_kick):
 
 def test_startup_bench_sees_a_stuck_reference(tmp_path):
     # Without the kick the operating point lands in the zero-current state, so the ramps disagree with it.
-    found = benches.simulate("startup", spice.CORNERS["tt"], shunted_reference(tmp_path, keep_kick=False), tmp_path)
-    assert not 0.95 <= found["ratio_min"] <= found["ratio_max"] <= 1.05
+    found = benches.simulate("startup", spice.corner("tt"), shunted_reference(tmp_path, keep_kick=False), tmp_path)
+    low, high = startup_limits()
+    assert not low <= found["ratio_min"] <= found["ratio_max"] <= high
 
 
 def test_startup_branch_lifts_a_stuck_reference(tmp_path):
-    found = benches.simulate("startup", spice.CORNERS["tt"], shunted_reference(tmp_path, keep_kick=True), tmp_path)
-    assert 0.95 <= found["ratio_min"] <= found["ratio_max"] <= 1.05
+    found = benches.simulate("startup", spice.corner("tt"), shunted_reference(tmp_path, keep_kick=True), tmp_path)
+    low, high = startup_limits()
+    assert low <= found["ratio_min"] <= found["ratio_max"] <= high
+
+
+def test_conv_chain_reads_a_stand_in_of_known_gain(tmp_path):
+    # The stand-in's IF amplitude is |V(RFIN)|, and the available voltage is half the EMF, so the gain is
+    # 20 log10(2 |50 / (50 + 50 + jwL + 1/(jwC))|). With L = 5.6 nH and C = 100 pF at 2.442 GHz: X = 85.92 - 0.65
+    # = 85.27 ohm, |100 + j85.27| = 131.42 ohm, 2 x 50 / 131.42 = 0.7609, -2.37 dB.
+    text = deck("conv")
+    inductance = reader.number(re.search(r"(?m)^LBW blk RFIN (\S+)$", text)[1])
+    capacitance = reader.number(re.search(r"(?m)^CBLOCK rs_out blk (\S+)$", text)[1])
+    omega = 2 * math.pi * (netlist.FLO + netlist.FIF)
+    network = 50 + 50 + 1j * omega * inductance + 1 / (1j * omega * capacitance)
+    expected = 20 * math.log10(2 * abs(50 / network))
+    found = benches.simulate("conv", spice.corner("tt"), CASES / "conv_standin.spice", tmp_path)
+    assert found["gain_i_db"] == pytest.approx(expected, abs=0.1)
+    assert found["gain_q_db"] == pytest.approx(expected, abs=0.1)
+    assert abs(found["iq_mismatch_db"]) < 0.02

@@ -1,9 +1,10 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lulgm import headroom, spice
+from lulgm import headroom, reader, spice
 from lulgm.headroom import Margin, SwitchCurrent
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,14 +45,14 @@ def test_missing_value_fails():
     found = headroom.instances(NETLIST)
     log = "\n".join(f"@n.{path}.n{model}[ids] = 1e-6" for path, (group, model) in found.items() if group in headroom.SWITCHES)
     with pytest.raises(headroom.HeadroomError, match="printed no vds"):
-        headroom.parse(log, found, spice.CORNERS["tt"], "I+Q+")
+        headroom.parse(log, found, spice.corner("tt"), "I+Q+")
 
 
 def test_garbled_value_fails():
     found = headroom.instances(NETLIST)
     path, (_, model) = next(iter(found.items()))
     with pytest.raises(headroom.HeadroomError, match="unreadable value"):
-        headroom.parse(f"@n.{path}.n{model}[vds] = 0.3x\n", found, spice.CORNERS["tt"], "I+Q+")
+        headroom.parse(f"@n.{path}.n{model}[vds] = 0.3x\n", found, spice.corner("tt"), "I+Q+")
 
 
 def test_netlist_without_a_group_fails(tmp_path):
@@ -64,11 +65,11 @@ def test_netlist_without_a_group_fails(tmp_path):
 def test_limits_without_corners_fail(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('kind = "analog"\n')
-    with pytest.raises(headroom.HeadroomError, match="no \\[\\[corner\\]\\]"):
-        headroom.locked_corners(limits)
+    with pytest.raises(spice.SpiceError, match="no \\[\\[corner\\]\\]"):
+        spice.locked_corners(limits)
     limits.write_text("[[corner]\n")
-    with pytest.raises(headroom.HeadroomError, match="can't read"):
-        headroom.locked_corners(limits)
+    with pytest.raises(spice.SpiceError, match="can't read"):
+        spice.locked_corners(limits)
 
 
 def test_nokit_process_is_refused():
@@ -77,13 +78,13 @@ def test_nokit_process_is_refused():
 
 
 def test_report_agrees_with_node_voltages_and_kirchhoff(tmp_path):
-    margins, switches = headroom.measure(NETLIST, spice.CORNERS["tt"], "I+Q+", tmp_path)
+    margins, switches = headroom.measure(NETLIST, spice.corner("tt"), "I+Q+", tmp_path)
     # A second operating point of the same block, read through node voltages and device currents
     found = headroom.instances(NETLIST)
     paths = [path for path, (group, _) in found.items() if group in ("MBIP", "MCGIP")]
     text = headroom.deck(NETLIST, found, "I+Q+").replace(
         "op\n", "op\nprint v(vdd)-v(xdut.vcg)\n" + "".join(f"print @n.{path}.nsg13_lv_nmos[ids]\n" for path in paths), 1)
-    log = spice.run(spice.prepare(text, spice.CORNERS["tt"]), tmp_path / "second", "second")
+    log = spice.run(spice.prepare(text, spice.corner("tt")), tmp_path / "second", "second")
     feed = float(re.search(r"(?m)^v\(vdd\)-v\(xdut\.vcg\) = (\S+)", log)[1])
     currents = {name: sum(float(value) for value in re.findall(rf"(?m)^@n\.xdut\.x{name}_\d+\.nsg13_lv_nmos\[ids\] = (\S+)", log))
                 for name in ("mbip", "mcgip")}
@@ -93,6 +94,29 @@ def test_report_agrees_with_node_voltages_and_kirchhoff(tmp_path):
     switch = next(row for row in switches if row.switch == "MSIP")
     # The sink takes what the common-gate device and the switch bring into the node
     assert switch.current == pytest.approx(currents["mbip"] - currents["mcgip"], abs=0.05e-6)
+
+
+def test_sink_vdsat_sits_at_the_knee_of_its_own_vds_sweep(tmp_path):
+    # The sink is a long device in strong inversion, so its output conductance falls nearly as a square law,
+    # gds = k (Vdsat - vds), and reaches a tenth of its value at vds = 0 at 0.9 Vdsat.
+    margins, _ = headroom.measure(NETLIST, spice.corner("tt"), "I+Q+", tmp_path)
+    sink = next(row for row in margins if row.group == "MBIP")
+    found = headroom.instances(NETLIST)
+    text = headroom.deck(NETLIST, found, "I+Q+").replace("op\n", "op\nprint v(xdut.vbn)\n", 1)
+    log = spice.run(spice.prepare(text, spice.corner("tt")), tmp_path / "gate", "gate")
+    gate = float(re.search(r"(?m)^v\(xdut\.vbn\) = (\S+)", log)[1])
+    device = next(element for element in reader.subcircuit(NETLIST, "rxfe").elements if element.name == "XMBIP_1")
+    sweep = "\n".join([
+        "* sink output sweep", *spice.models(spice.corner("tt")), ".temp 27",
+        f"X1 d g 0 0 sg13_lv_nmos {' '.join(f'{key}={value}' for key, value in device.params.items())}",
+        "VD d 0 0", f"VG g 0 {gate}", ".control", "save @n.x1.nsg13_lv_nmos[ids]", "dc VD 0 1.2 0.002",
+        "wrdata sweep.txt @n.x1.nsg13_lv_nmos[ids]", ".endc", ".end"])
+    spice.run(sweep, tmp_path / "sweep", "sweep")
+    data = np.loadtxt(tmp_path / "sweep" / "sweep.txt")
+    vds, current = data[:, 0], data[:, 1]
+    conductance = np.gradient(current, vds)
+    knee = vds[np.argmax(conductance < 0.1 * conductance[1])]
+    assert knee / 0.9 == pytest.approx(sink.vdsat, rel=0.1)
 
 
 def test_design_point_meets_both_rules_at_the_locked_corners(tmp_path):

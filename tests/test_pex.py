@@ -1,10 +1,4 @@
-import contextlib
-import io
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -13,39 +7,17 @@ from lulgm import pex, spice
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 
-def operating_point(folder, netlist, cell, circuit, probes):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join([
-        f"* {cell} operating point",
-        ".lib cornerMOSlv.lib mos_tt",
-        f".include {netlist}",
-        *circuit,
-        ".control",
-        "op",
-        f"print {' '.join(probes)}",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not re.search(r"(?im)^\s*error", output), output
-    values = {}
-    for probe in probes:
-        match = re.search(rf"(?m)^{re.escape(probe.lower())} = (\S+)", output)
-        assert match, f"ngspice printed no {probe}:\n{output}"
-        values[probe] = float(match.group(1))
-    return values
+def operating_point(folder, netlist, circuit, probes):
+    """Named probes, {name: expression}, of an operating point of the circuit around the netlist."""
+    deck = "\n".join(["* operating point", *spice.models(spice.corner("tt")), f".include {netlist}", *circuit,
+                      ".control", "op", *(f"let {name} = {expression}" for name, expression in probes.items()),
+                      f"print {' '.join(probes)}", ".endc", ".end"])
+    found = spice.values(spice.run(deck, folder, "op"))
+    missing = [name for name in probes if name not in found]
+    assert not missing, f"the operating point printed no {missing}"
+    return {name: found[name] for name in probes}
 
 
 # CLEANING
@@ -64,19 +36,45 @@ def test_clean_strips_trailing_r_and_orders_ports(tmp_path):
 
     netlist = tmp_path / "inv.spice"
     netlist.write_text(text)
-    values = operating_point(tmp_path, netlist, "inv",
-                             ["X1 in out vdd 0 inv", "Vdd vdd 0 1.2", "Vin in 0 0.6"], ["v(out)"])
-    assert 0 < values["v(out)"] < 1.2
+    values = operating_point(tmp_path, netlist, ["X1 in out vdd 0 inv", "Vdd vdd 0 1.2", "Vin in 0 0.6"],
+                             {"out": "v(out)"})
+    assert 0 < values["out"] < 1.2
 
 
 @pytest.mark.parametrize("case, message", [
     ("pex_other_cell.spice", "no subcircuit inv"),
-    ("pex_truncated.spice", "short element line"),
+    ("pex_truncated.spice", "needs two nodes and a value"),
     ("pex_garbled.spice", "unreadable value"),
 ])
 def test_clean_refuses(case, message):
     with pytest.raises(pex.PexError, match=message):
         pex.clean((CASES / case).read_text(), "inv", ["IN", "OUT", "VDD", "VSS"])
+
+
+@pytest.mark.parametrize("case, ports, message", [
+    ("pex_tap_joins_ports.spice", ["IN", "OUT", "VDD", "VSS"], "ptap1 X\\$1 joins ports"),
+    ("pex_merged_labels.spice", ["IN", "OUT", "VDD", "VSS", "EN"], "ports IN EN are one net in the layout"),
+    ("pex_extra_port.spice", ["IN", "OUT", "VDD", "VSS"], "extracted ports BIAS are not in the schematic"),
+    ("pex_floating_substrate.spice", ["IN", "OUT", "VDD", "VSS"], "the substrate reaches no ptap1"),
+    ("pex_unflattened.spice", ["IN", "OUT", "VDD", "VSS"], "a subcircuit of the layout: flatten it first"),
+])
+def test_clean_refuses_a_netlist_that_differs_from_the_schematic(case, ports, message):
+    with pytest.raises(pex.PexError, match=message):
+        pex.clean((CASES / case).read_text(), "inv", ports)
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 3", "kpex failed on inv \\(exit 3\\)"),
+    ("exit 0", "kpex wrote no netlist"),
+    ('while [ "$1" != --out-netlist ]; do shift; done; : > "$2"', "kpex wrote no netlist"),
+])
+def test_failed_or_empty_kpex_run_is_refused(tmp_path, monkeypatch, script, message):
+    fake = tmp_path / "kpex"
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(pex, "KPEX", fake)
+    with pytest.raises(pex.PexError, match=message):
+        pex.run_kpex(tmp_path / "inv.gds", "inv", tmp_path / "run", tmp_path / "inv_kpex.spice")
 
 
 def test_clean_refuses_missing_port():
@@ -87,10 +85,9 @@ def test_clean_refuses_missing_port():
 # EXTRACTION OF A DRAWN NMOS
 
 def draw_nmos(gds, cell):
-    sys.path += [str(KLAYOUT_TECH / "python"), str(KLAYOUT_TECH / "python" / "pycell4klayout-api" / "source" / "python")]
-    import klayout.db as db
-    with contextlib.redirect_stdout(io.StringIO()):
-        import sg13g2_pycell_lib  # noqa: F401
+    from lulgm.layout import kit
+
+    db = kit.load_library()
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -146,16 +143,17 @@ def test_kpex_extracts_drawn_nmos(tmp_path):
     assert len(re.findall(r"(?m)^X\d+ .* sg13_lv_nmos w=1e-06 l=1.3e-07 .*pre_layout=0$", fingers)) == 2
     assert 0.1e-15 < farads < 10e-15
 
-    values = operating_point(tmp_path, netlist, "pex_nmos",
-                             ["X1 d g 0 0 pex_nmos", "Vd d 0 0.6", "Vg g 0 0.8"], ["i(Vd)"])
-    assert 20e-6 < -values["i(Vd)"] < 2e-3
+    values = operating_point(tmp_path, netlist, ["X1 d g 0 0 pex_nmos", "Vd d 0 0.6", "Vg g 0 0.8"],
+                             {"drain": "i(Vd)"})
+    assert 20e-6 < -values["drain"] < 2e-3
 
 
 # MERGED FINGERS
 
 def finger(name, nodes, l=1.3e-7, areas=(1.7e-12, 0.95e-12), perimeters=(10.68e-6, 5.38e-6)):
-    return pex.Element(name, nodes.split(), "sg13_lv_nmos", params=[
-        "w=5e-06", f"l={l:g}", f"as={areas[0]:g}", f"ad={areas[1]:g}", f"ps={perimeters[0]:g}", f"pd={perimeters[1]:g}"])
+    return pex.Element(name, nodes.split(), "sg13_lv_nmos", params={
+        "w": "5e-06", "l": f"{l:g}", "as": f"{areas[0]:g}", "ad": f"{areas[1]:g}", "ps": f"{perimeters[0]:g}",
+        "pd": f"{perimeters[1]:g}"})
 
 
 def test_two_fingers_merge_into_the_kit_device():
@@ -212,7 +210,7 @@ def device_currents(netlist, folder):
     devices = re.findall(r"(?m)^(X\d+) \S+ \S+ \S+ \S+ (sg13_lv_[np]mos) ", netlist.read_text())
     reads = [f"let i_{name.lower()} = @n.x1.{name.lower()}.n{model}[ids]" for name, model in devices]
     deck = "\n".join([
-        "* lnta_pair operating point", *spice.models(spice.CORNERS["tt"]), f".include {netlist}",
+        "* lnta_pair operating point", *spice.models(spice.corner("tt")), f".include {netlist}",
         "X1 GNI GNQ PGI PGQ OUTI OUTQ VDD 0 lnta_pair",
         "VGNI GNI 0 0.44", "VGNQ GNQ 0 0.44", "VPGI PGI 0 0.73", "VPGQ PGQ 0 0.73",
         "VOUTI OUTI 0 0.45", "VOUTQ OUTQ 0 0.45", "VDD VDD 0 1.2",

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches/post"))
 import conv  # noqa: E402
 
 from lulgm.netlist import CONV  # noqa: E402
-from lulgm.pex import spice_number  # noqa: E402
+from lulgm.reader import number  # noqa: E402
 from lulgm.spice import values  # noqa: E402
 
 VAVAIL = math.sqrt(2 * 50 * 1e-9)
@@ -92,7 +92,7 @@ def test_post_script_reads_the_level_and_record_of_the_conv_deck(tmp_path):
     # The deck's tone level and stop time, read from the committed deck itself
     text = (ROOT / "benches/conv.sp").read_text()
     level = float(re.search(r"(?m)^\.param prf=(\S+)$", text)[1])
-    stop = spice_number(re.search(r"(?m)^\.tran \S+ (\S+) 0 \S+$", text)[1])
+    stop = number(re.search(r"(?m)^\.tran \S+ (\S+) 0 \S+$", text)[1])
     assert (level, stop) == (CONV.dbm, pytest.approx(CONV.settle + CONV.window))
     record = write_record(tmp_path / "conv.dat", 31.6 * conv.available_voltage(level), 31.6 * conv.available_voltage(level),
                           stop=stop)

@@ -32,7 +32,7 @@ def table(tmp_path_factory):
 
 def operating_point(folder, instance, sources, names, model="sg13_lv_nmos"):
     reads = [f"let {name} = @n.x1.n{model}[{name}]" for name in names]
-    text = "\n".join(["* table check", *spice.models(spice.CORNERS["tt"]), ".temp 27", instance, *sources,
+    text = "\n".join(["* table check", *spice.models(spice.corner("tt")), ".temp 27", instance, *sources,
                       ".control", "op", *reads, f"print {' '.join(names)}", ".endc", ".end"])
     found = spice.values(spice.run(text, folder, "check"))
     missing = [name for name in names if name not in found]
@@ -102,6 +102,66 @@ def test_table_gm3_agrees_with_the_curvature_of_gm(table):
     strong = (voltage > 0.3) & (voltage < 1.1)
     scale = np.max(np.abs(gm3[strong]))
     assert np.max(np.abs(gm3[strong] - curvature[strong])) < 0.02 * scale
+
+
+def synthetic_sweeps(folder, device, settings, grid_current, output_current):
+    """The two wrdata files of a device sweep, with the drain current given as functions of vgs and vds."""
+    sign = 1 if device == "nmos" else -1
+    lengths = len(settings["lengths_um"])
+    filler = [1e-6] * (len(tables.GRID_OUTPUTS) - 1)
+    with open(folder / "grid.txt", "w") as handle:
+        for _ in tables.axis(settings["vsb"]):
+            for _ in tables.axis(settings["vds"]):
+                for vgs in tables.axis(settings["vgs"]):
+                    handle.write(" ".join(f"{value:.12e}" for value in [sign * vgs, *([grid_current(vgs), *filler] * lengths)]) + "\n")
+    with open(folder / "output.txt", "w") as handle:
+        for _ in tables.axis(settings["vsb"]):
+            for _ in settings["output"]["vgs"]:
+                for vds in tables.axis(settings["output"]["vds"]):
+                    handle.write(" ".join(f"{value:.12e}" for value in [sign * vds, *([output_current(vds), 1e-6] * lengths)]) + "\n")
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_go3_and_gm3_of_known_polynomials_through_the_table(tmp_path, monkeypatch, device):
+    # id = 1e-6 + 2e-4 vgs + 3e-3 vgs^2 - 1.5e-3 vgs^3 and id = 2e-5 + 1e-4 vds - 4e-5 vds^2 + 6e-6 vds^3 for one
+    # 5 um finger, so gm3 = -1.5e-3 / 5 = -3e-4 A/V^3/um and go3 = 6e-6 / 5 = 1.2e-6 A/V^3/um everywhere.
+    monkeypatch.setattr(tables.spice, "run", lambda deck, folder, name: synthetic_sweeps(
+        folder, name, TINY, lambda v: 1e-6 + 2e-4 * v + 3e-3 * v**2 - 1.5e-3 * v**3,
+        lambda v: 2e-5 + 1e-4 * v - 4e-5 * v**2 + 6e-6 * v**3))
+    arrays = tables.run_device(device, "tt", 27.0, TINY, tmp_path)
+    tables.write_table(tmp_path, "tt", 27.0, TINY, tables.model_hashes(), arrays)
+    table = tables.Table.load("tt", 27, tmp_path)
+    assert table.output(device, "go3", 0.13, 0.6, 0.35, 0.0) == pytest.approx(1.2e-6, rel=1e-4)
+    assert table.output(device, "go2", 0.13, 0.6, 0.35, 0.0) == pytest.approx((-4e-5 + 3 * 6e-6 * 0.35) / 5, rel=1e-4)
+    assert table.output(device, "id", 0.13, 0.6, 0.35, 0.0) == pytest.approx(
+        (2e-5 + 1e-4 * 0.35 - 4e-5 * 0.35**2 + 6e-6 * 0.35**3) / 5, rel=1e-6)
+    assert table.at(device, "gm3", 0.13, 0.5, 0.3, 0.0) == pytest.approx(-3e-4, rel=1e-4)
+
+
+def third_difference(folder, device, vgs, vds, swept, step=0.025):
+    """Third Taylor coefficient of the drain current in vgs or vds by central differences of five operating points."""
+    sign = 1 if device == "nmos" else -1
+    model = tables.DEVICES[device]
+    lines = ["* third difference", *spice.models(spice.corner("tt")), ".temp 27", f"X1 d g 0 0 {model} w=5u l=0.13u ng=1",
+             "VD d 0 0", "VG g 0 0", ".control"]
+    for index, offset in enumerate((-2, -1, 0, 1, 2)):
+        gate, drain = (vgs + offset * step, vds) if swept == "vgs" else (vgs, vds + offset * step)
+        lines += [f"alter VG dc = {sign * gate}", f"alter VD dc = {sign * drain}", "op",
+                  f"let point = @n.x1.n{model}[ids]", f'set current{index} = "$&point"']
+    lines += [f"echo current{index} = $current{index}" for index in range(5)] + [".endc", ".end"]
+    found = spice.values(spice.run("\n".join(lines), folder, "difference"))
+    current = [found[f"current{index}"] for index in range(5)]
+    return (current[4] - 2 * current[3] + 2 * current[1] - current[0]) / (2 * step**3) / 6
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_go3_and_gm3_agree_with_differences_of_operating_points(table, tmp_path, device):
+    # Near the knee go3 is large, and at vgs = 0.7 V, vds = 0.6 V gm3 has turned negative for both devices.
+    go3 = third_difference(tmp_path / "go3", device, 0.8, 0.15, "vds")
+    assert table.output(device, "go3", 0.13, 0.8, 0.15, 0.0) * 5 == pytest.approx(go3, rel=0.08)
+    for vgs in (0.5, 0.7):
+        gm3 = third_difference(tmp_path / f"gm3_{vgs}", device, vgs, 0.6, "vgs")
+        assert table.at(device, "gm3", 0.13, vgs, 0.6, 0.0) * 5 == pytest.approx(gm3, rel=0.06)
 
 
 # CHECKS THAT FAIL
@@ -184,7 +244,13 @@ def test_width_for_gm_holds_in_ngspice(table, tmp_path):
 def test_lookups_off_the_table_are_refused(table):
     with pytest.raises(tables.TableError, match="L = 0.14 um is not in the table"):
         table.at("nmos", "gm", 0.14, 0.6, 0.6, 0.0)
-    with pytest.raises(tables.TableError, match="vsb = 0.9"):
-        table.at("nmos", "gm", 0.13, 0.6, 0.6, 0.9)
+    with pytest.raises(tables.TableError, match="vsb = 0.61"):
+        table.at("nmos", "gm", 0.13, 0.6, 0.6, 0.61)
+    with pytest.raises(tables.TableError, match="vds = 1.27"):
+        table.at("nmos", "gm", 0.13, 0.6, 1.27, 0.0)
+    with pytest.raises(tables.TableError, match="vds = 0.02 "):
+        table.at("pmos", "gm", 0.13, 0.6, 0.02, 0.0)
+    with pytest.raises(tables.TableError, match="vds = 1.27"):
+        table.output("nmos", "go3", 0.13, 0.6, 1.27, 0.0)
     with pytest.raises(tables.TableError, match="gm/ID = 60"):
         table.size("nmos", 1e-3, 60, 0.13, 0.6, 0.0)

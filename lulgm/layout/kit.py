@@ -7,6 +7,7 @@ import numpy as np
 from laygo2.object.physical import Instance, Pin
 from laygo2.object.template import NativeInstanceTemplate
 
+from .. import spice
 from .netlist import LayoutError
 
 LIBRARY = "SG13_dev"
@@ -35,7 +36,10 @@ LAYERS = {
 def kit_root():
     if os.environ.get("PDK", "ihp-sg13g2") != "ihp-sg13g2":
         raise LayoutError(f"PDK is {os.environ['PDK']}; lnta_pair is drawn for ihp-sg13g2 only")
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    try:
+        root = spice.kit_root() / "libs.tech" / "klayout"
+    except spice.SpiceError as error:
+        raise LayoutError(str(error)) from None
     if not root.is_dir():
         raise LayoutError(f"no KLayout setup of ihp-sg13g2 under {root}")
     return root
@@ -45,8 +49,9 @@ def load_library():
     """klayout.db with the kit's PCell library registered, as its autorun macro does."""
     import klayout.db as db
 
+    # The kit is checked even when the library is already loaded, so that a wrong PDK never passes.
+    python = kit_root() / "python"
     if db.Library.library_by_name(LIBRARY) is None:
-        python = kit_root() / "python"
         for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
             if str(folder) not in sys.path:
                 sys.path.append(str(folder))
