@@ -33,8 +33,8 @@ Findings of the first review
    * - R4
      - RF across the LNTA output halves 2Rout, and the gain at ss_hot fell to 22 to 25 dB.
      - high
-     - RF is its own design variable (lnta.rf). The model names the two Rout apart when it lands.
-     - The gain row at three corners. The model test (pending, lulgm:model:gain).
+     - RF is its own design variable (lnta.rf). The model names the input-side resistance of Section IV-A R_rfin, apart from the R_out of equation 3, and lnta_output puts RF across the LNTA output.
+     - The gain row at three corners. tests/test_model.py (the LNTA output with RF across it, equations 3 and 8).
    * - R5
      - The LNTAs give under 0.2 pF at RFIN, short of the 0.4 to 0.65 pF the match needs.
      - high
@@ -43,13 +43,13 @@ Findings of the first review
    * - R6
      - Tables without VSB under-predict switch Ron by 2.1 times.
      - medium
-     - Tables over VSB and a switch table come with the device tables.
-     - Pending, lulgm:tables:gm_id.
+     - `lulgm tables` sweeps VSB from 0 to 0.6 V and writes a switch table of on-resistance against node and gate voltage, with the bulk at VSS.
+     - tests/test_tables.py holds a point at VSB = 0.45 V and a switch resistance against separate ngspice operating points.
    * - R7
      - C1 and CM were read three ways.
      - medium
-     - C1 and CM are separate entries of the design point (tia.c1, tia.cm). The model takes Cd = CM + 2C1 when it lands.
-     - The model test (pending, lulgm:model:gain).
+     - C1 and CM are separate entries of the design point (tia.c1, tia.cm). The model takes Cd = CM + 2C1 in Z_BB at the IF, with the DC form beside it.
+     - tests/test_model.py (Z_BB at the IF with Cd = CM + 2C1, and its DC form).
    * - R8
      - Mismatch is drawn per instance, so layout matching does not lower the sigma.
      - high
@@ -124,7 +124,7 @@ Cases of the second review
      - Pending, lulgm:noise:nf_margin.
    * - S4
      - An LNTA wide enough for a series header is too large for the input match.
-     - The headroom probe holds. Diode-connected probes at 0.4 mA, ss and -40 C gave 0.53 V of nmos VGS and 0.56 V of pmos VSG with 160 um and 240 um of width, which leaves a header 53 mV at 1.14 V. We dropped the header. The pmos gate is ac-coupled to RFIN and biased through an rppd from a mirror, so the pmos sets the current. An ac analysis at 2.44 GHz of the block with the LO static still gives about 0.9 pF at RFIN (see the note below), so the match is not met. Still open.
+     - The headroom probe holds. Diode-connected probes at 0.4 mA, ss and -40 C gave 0.53 V of nmos VGS and 0.56 V of pmos VSG with 160 um and 240 um of width, which leaves a header 53 mV at 1.14 V. We dropped the header. The pmos gate is ac-coupled to RFIN and biased through an rppd from a mirror, so the pmos sets the current. With the LO running, RFIN shows 0.86 to 0.91 pF over the three corners (see the note on the RFIN admittance below), above the 0.65 pF that any match allows, so the match is not met. Still open.
      - Pending, lulgm:design:rfin_capacitance, with the figures.
    * - S5
      - The conv bench measures before the LO start-up offset has decayed.
@@ -135,16 +135,19 @@ Notes on the first design point
 -------------------------------
 
 RFIN admittance
-   A one-off ac deck, not committed, ran netlist/rxfe.spice of commit a7e8096 at 2.44 GHz with the LO static and gave the parallel capacitance and resistance at RFIN below. CIN is 0.15 pF of the capacitance, and most of the rest is the Miller capacitance of the two inverters seen through CCN and CCP. With both nmos gates on RFIN (the netlist before the split described next) the figures were within 0.1 pF of these. A 200 ohm match within 3 to 10 nH needs 0.4 to 0.65 pF.
+   `lulgm rfin` drives the block through the conv bench's own source, dc block, bondwire and LO, records V(RFIN) and the current into RFIN, and takes both at fLO + 2 MHz by a Fourier sum over the bench's 0.5 us window. With the LO running these are the resistance and capacitance that the match sees. With the LO static (one switch of each pair held on) the TIA capacitors short the LNTA outputs at RF, so the LNTA gain, and with it the Miller part and the resistance that RF presents, belong to another circuit. The static figures are therefore not the operating ones. `lulgm rfin` on the netlist of commit f27375e gave:
 
-   ======================  ===========  ==========
-   condition               capacitance  resistance
-   ======================  ===========  ==========
-   tt                      0.84 pF      376 ohm
-   ss_hot                  0.88 pF      265 ohm
-   ff_cold                 0.82 pF      442 ohm
-   ss, -40 C, 1.14 V       0.86 pF      147 ohm
-   ======================  ===========  ==========
+   ==========  ==================  ==================
+   corner      LO running          LO static
+   ==========  ==================  ==================
+   tt          195 ohm, 0.888 pF   387 ohm, 0.813 pF
+   ss_hot      169 ohm, 0.856 pF   277 ohm, 0.846 pF
+   ff_cold     214 ohm, 0.909 pF   450 ohm, 0.795 pF
+   ==========  ==================  ==================
+
+   One-off ac decks at 2.442 GHz with the LO static (not committed) read 388 ohm and 0.811 pF at tt, beside the transient's 387 ohm and 0.813 pF. With CIN removed they read 0.660 pF, and with the LNTA outputs also held at ac ground by 1 nF, 0.518 pF. Of the static 0.81 pF, 0.15 pF is therefore CIN, 0.52 pF the gate capacitance of the LNTA devices seen through CCN and CCP, and 0.14 pF the Miller part. This note used to put most of it on the Miller capacitance, which was wrong. No match reaches 50 ohm above 0.65 pF at any resistance (lulgm architecture, Input match).
+
+   On tests/cases/rfin_standin.spice, 200 ohm in parallel with 0.5 pF, the same method read 199.96 ohm and 0.501 pF with the LO running and static alike.
 
 I/Q mismatch and the shared gate
    With both nmos gates on RFIN, the 40-sample sigma of iq_mismatch_db came out at 0.43 dB at tt (`signoff run signoff/rxfe.toml` on that netlist, which was never committed). Operating points of the same 40 samples showed why. The two inverters cannot both sit at their own trip point on one gate, so their trip-point mismatch reaches the outputs multiplied by their gain. The I and Q outputs then differed by 8.4 mV (sigma), and the mismatch followed that difference at -0.049 dB/mV through the dc current of the switches into the TIAs. The rest had a sigma of 0.13 dB. Each nmos gate now has its own coupling capacitor CCN and closes its own RF loop, and RDC gives RFIN its dc level. `signoff run signoff/rxfe.toml --only spec` gave a sigma of 0.114 dB on the netlist of commit 3a1c517, and 0.077 dB on that of commit 2a1152d, after the bias changes of the headroom note below.

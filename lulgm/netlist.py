@@ -39,10 +39,6 @@ def mos(name, d, g, s, b, device):
             for k in range(1, device.count + 1)]
 
 
-def mos_one(name, d, g, s, b, device):
-    return [f"X{name} {d} {g} {s} {b} sg13_lv_{device.kind} w={_um(device.w)} l={_um(device.l)} ng={device.ng}"]
-
-
 def resistor(name, a, b, device, series=False):
     if not series or device.count == 1:
         return [f"X{name}_{k} {a} {b} VSS rppd w={_um(device.w)} l={_um(device.l)}" for k in range(1, device.count + 1)]

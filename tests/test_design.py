@@ -23,7 +23,8 @@ def test_default_point_reads():
     (lambda text: re.sub(r"(?m)^rf = .*\n", "", text), "has no rf"),
     (lambda text: text.replace("rs = {w = 0.5,", "rs = {"), "rs: w is missing"),
     (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = \"5.6n\""), "is not a number"),
-    (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = 12"), "outside 3.0 to 10.0"),
+    (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = 10.01"), "outside 3.0 to 10.0"),
+    (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = 2.99"), "outside 3.0 to 10.0"),
     (lambda text: text.replace("cin = {w = 10,", "cin = {w = -10,"), "outside"),
     (lambda text: text.replace("ng = 16, count = 2}", "ng = 16, count = 1}", 1), "below the 2 instances"),
     (lambda text: text.replace("ng = 4, count = 2}", "ng = 4, count = 1}", 1), "below the 2 instances"),
@@ -36,6 +37,22 @@ def test_default_point_reads():
 def test_garbled_or_incomplete_point_is_refused(edit, message):
     with pytest.raises(design.DesignError, match=message):
         design.parse(edit(POINT))
+
+
+@pytest.mark.parametrize("switch, message", [
+    ("{w = 1.16, l = 0.13, ng = 4}", "a finger of 0.29 um is under 0.3 um"),
+    ("{w = 1.22, l = 0.13, ng = 4}", "a finger of 0.305 um is under 0.3 um or off the 10 nm grid"),
+    ("{w = 40.04, l = 0.13, ng = 4}", "a finger of 10.01 um is wider than the 10 um"),
+])
+def test_fingers_just_past_each_edge_are_refused(switch, message):
+    with pytest.raises(design.DesignError, match=re.escape(message)):
+        design.parse(POINT.replace("switch = {w = 20, l = 0.13, ng = 4}", f"switch = {switch}"))
+
+
+@pytest.mark.parametrize("switch", ["{w = 1.2, l = 0.13, ng = 4}", "{w = 40, l = 0.13, ng = 4}"])
+def test_fingers_at_each_edge_are_taken(switch):
+    point = design.parse(POINT.replace("switch = {w = 20, l = 0.13, ng = 4}", f"switch = {switch}"))
+    assert point["mixer.switch"].finger in (0.3, 10.0)
 
 
 def test_missing_file_is_refused(tmp_path):

@@ -48,10 +48,14 @@ def test_unequal_paths_keep_dummies_at_both_ends():
     assert [role for role, _ in order] == ["dummy", "I", "Q", "I", "I", "dummy"]
 
 
-def test_contactless_fingers_are_refused():
-    device = Device("XM1", ("OUTI", "GNI", "VSS", "VSS"), "sg13_lv_nmos", {"w": 0.875e-6, "l": 0.13e-6, "ng": 3})
-    with pytest.raises(LayoutError, match="no multiple of 10 nm"):
-        pcell_params(device)
+@pytest.mark.parametrize("width, passes", [(4.0e-6, True), (3.98e-6, False)])
+def test_fingers_just_under_two_microns_are_refused(width, passes):
+    device = Device("XM1", ("OUTI", "GNI", "VSS", "VSS"), "sg13_lv_nmos", {"w": width, "l": 0.13e-6, "ng": 2})
+    if passes:
+        assert pcell_params(device)["ng"] == "2"
+    else:
+        with pytest.raises(LayoutError, match="finger width 1990 nm is under 2 um"):
+            pcell_params(device)
 
 
 def test_spice_numbers():

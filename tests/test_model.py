@@ -114,6 +114,14 @@ def test_eq12_terms_at_figure_5_point():
     assert model.eq12_noise_factor(50, 2, 9e-3, 400, 50, 2500, 1, 1, 1.4674) == pytest.approx(4.0400, rel=1e-4)
 
 
+def test_eq12_terms_with_unequal_gammas():
+    # gamma_1 = 2 scales the LNTA terms, gamma_2 = 0.5 divides the TIA term, at the point above:
+    # lnta 2 x 0.55556 = 1.11111, tia 0.15421 / 0.5 = 0.30842, folded lnta 1.4674 x 1.11111 = 1.63044
+    found = model.eq12_terms(R_s=50, A_v=2, G_m=9e-3, R=400, R_sw=50, R_TIA=2500, gamma_1=2, gamma_2=0.5, a=1.4674)
+    expected = (1, 1.11111, 0.019290, 0.30842, 1.63044, 1.4674, 0.028306)
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
 def test_folding_factor_of_each_lo_form():
     # pi^2/4 - 1 = 1.4674, pi^2/8 - 1 = 0.23370
     assert model.lo_form("50%", 9e-3, 200) == pytest.approx((1.4674, 9e-3, 400), rel=1e-4)
@@ -145,6 +153,15 @@ def test_eq13_eq14_iip3():
     assert model.eq13_iip3(9e-3, 3e-3, 1e-4, 2) == pytest.approx(1.7770, rel=1e-4)
     assert model.eq14_iip3(9e-3, 3e-3, 1e-4, 4) == pytest.approx(1.12987, rel=1e-4)
     assert model.eq13_iip3(9e-3, -3e-3, -1e-4, 2) == pytest.approx(1.7770, rel=1e-4)
+
+
+def test_eq13_eq14_iip3_with_opposite_signs():
+    # 50%: |3 mS - 0.1 mS x 2^3| = 2.2 mS, 0.036 / (3 x 2.2 mS) = 5.4545, sqrt 2.3355 V
+    # 25%: |3 mS - 0.1 mS x 4^3| = 3.4 mS, 0.036 / (3 x 3.4 mS) = 3.5294, sqrt 1.8787 V
+    # Magnitudes added instead would give 1.7770 V and 1.12987 V, as in the test above.
+    assert model.eq13_iip3(9e-3, 3e-3, -1e-4, 2) == pytest.approx(2.3355, rel=1e-4)
+    assert model.eq14_iip3(9e-3, 3e-3, -1e-4, 4) == pytest.approx(1.8787, rel=1e-4)
+    assert model.eq13_iip3(9e-3, -3e-3, 1e-4, 2) == pytest.approx(2.3355, rel=1e-4)
 
 
 def test_eq22_sfdr():

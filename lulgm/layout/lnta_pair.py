@@ -96,9 +96,6 @@ def pcell_params(device):
         return {"w": microns(params["w"]), "l": microns(params["l"]), "b": "0"}
     fingers = int(round(params.get("ng", 1)))
     finger = params["w"] / fingers * 1e9
-    if finger < 300 and abs(finger - 10 * round(finger / 10)) > 1e-6:
-        raise LayoutError(f"{device.name}: finger width {finger:g} nm is under 0.3 um and no multiple of 10 nm; "
-                          "the kit's PCell would draw it without contacts")
     if finger < MIN_FINGER:
         raise LayoutError(f"{device.name}: finger width {finger:g} nm is under {MIN_FINGER / 1000:g} um, "
                           "too short for the three routing tracks drawn over each row")

@@ -14,7 +14,7 @@ On a fresh machine, from the repository root:
 | `make test` | sets up .venv and runs the tests |
 | `make signoff` | builds the netlist, benches, lnta_pair layout and extraction, then runs `signoff run signoff/rxfe.toml` whole |
 
-We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayout, Magic and Netgen, pyenv's python3.11 and python3.12, and the IHP SG13G2 kit under PDK_ROOT. The Makefile sets PDK=ihp-sg13g2 for every run. Only a last line `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
+We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayout, Magic and Netgen, pyenv's python3.11 and python3.12, and the IHP SG13G2 kit in the folder that PDK_ROOT names. lulgm and .ci/run stop with a message when PDK_ROOT is unset. The Makefile sets PDK=ihp-sg13g2 for every run. Only a last line `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
 
 ## CI
 
@@ -37,7 +37,9 @@ The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six 
 | command | what it does |
 |---|---|
 | `lulgm tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at tt, ss, ff, sf and fs and at -40, 27 and 85 C, and stores gm/ID, gm3, go3, capacitances and a switch on-resistance table under build/tables; `--plot` draws the gm/ID charts |
-| `lulgm headroom` | runs an operating point of netlist/rxfe.spice at every locked corner and crossing, prints VDS - Vdsat of every stacked device and the dc current of every mixer switch, and exits non-zero below 50 mV or at 5 uA and above |
+| `lulgm headroom` | runs an operating point of netlist/rxfe.spice at every locked corner and crossing, prints VDS - Vdsat of every stacked device and the dc current of every mixer switch, and exits non-zero at 50 mV or less, or at 5 uA or more |
+
+`lulgm rfin` takes the resistance and capacitance at RFIN at fLO + 2 MHz, with the LO running and with it static, from a transient of the conv bench's own source network, at every locked corner. Only the figures with the LO running are those that the input match sees.
 
 The tables are per um of one 5 um finger and are rebuilt only when the sweep settings or the kit's model files change. One build of the full set from an empty build/tables (`lulgm tables --jobs 8`, with the tables code of commit 2a1152d) took 229 s on eight cores while other runs loaded the machine, and takes about 1 GB.
 
