@@ -3,9 +3,10 @@ PYTHON_SETUP ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/rxfe.toml
+SPEC := specs/zigbee.toml
 GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all run test netlist layout pex build signoff tables headroom clean
+.PHONY: all run size benchmark test netlist layout pex build signoff tables headroom clean
 
 all: run
 
@@ -22,7 +23,15 @@ $(GENERATED) &: $(DESIGN) lulgm/netlist.py lulgm/design.py $(VENV)/installed
 netlist: $(GENERATED)
 
 run: $(VENV)/installed
-	$(PY) -m lulgm.cli run --design $(DESIGN)
+	$(PY) -m lulgm.cli run --spec $(SPEC)
+
+size: $(VENV)/installed
+	$(PY) -m lulgm.cli size --spec $(SPEC) --out designs/zigbee.toml
+
+# One lulgm size on one core, the tables built first and left out of the time
+benchmark: $(VENV)/installed
+	$(PY) -m lulgm.cli tables --corners tt ss ff sf fs --temperatures -40 27 85
+	taskset -c 0 $(PY) -m lulgm.cli size --spec $(SPEC) --out build/benchmark/zigbee.toml --build build/benchmark
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

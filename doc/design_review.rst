@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 and V2). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V3). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -98,6 +98,11 @@ Findings of the review of the revised plan
      - high
      - The conv bench, which sets the cost per microsecond of every bench of the block, costs 68 CPU-s a run instead of 169 (see the note on its cost). Levers that bought time with false mismatch (trap, looser tolerances) were left out. The rx bench and the TIA-load fault are not built yet, so their lines are not measured.
      - CI's printed CPU time per stage. The two-core run named in the README.
+   * - V3
+     - The match constraint used LO-static figures: RFIN read 372 ohm and 0.85 pF with the LO static and 188 ohm and 0.92 pF with it running, and a model fed with the static figures overstates the gain by 3.6 dB.
+     - high
+     - lulgm/predict.py solves each LNTA's gate, output and RFIN nodes at fLO + IF with the translated mixer load of equation 1 as its output load, the gate and drain capacitances from the tables, CCN, CCP and RF, so the Miller part follows the LNTA gain. The optimiser holds C at most the largest C that a series inductor matches at every condition, and takes the pre-gain from the bench's own network at its bondwire. On the hand point the prediction reads 158 ohm and 0.988 pF against 195 ohm and 0.888 pF by transient, and on designs/zigbee.toml 281 ohm and 0.434 pF against 494 ohm and 0.374 pF (`lulgm run --design` on each). The predicted resistance runs low and the capacitance high, so the match constraint errs on the safe side, and the pre-gain is predicted 1.2 to 1.9 dB low.
+     - tests/test_predict.py holds the node solve to an ngspice ac run of the same network within 0.01%. `lulgm run` prints the predicted R and C beside the transient. The s11 bench, once written, decides.
 
 Cases of the second review
 --------------------------

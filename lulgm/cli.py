@@ -1,11 +1,12 @@
 import argparse
 import importlib
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, design, netlist, spice
+from . import benches, compare, design, netlist, optimise, rfin, sizing, spec, spice, tables
 
-FIGURES = {"conv": ("gain_i_db", "gain_q_db", "gain_db", "iq_mismatch_db"), "supply": ("idd_ma",)}
 
 
 def command_netlist(arguments):
@@ -14,17 +15,111 @@ def command_netlist(arguments):
     return 0
 
 
+def sized(arguments, out):
+    """Size the specification and write its design point to out, or exit through OptimiseError."""
+    started = time.monotonic()
+    found_spec = spec.load(arguments.spec)
+    build = Path(arguments.build)
+    problem = optimise.problem_for(found_spec, arguments.hand, build, arguments.tables)
+    storage = arguments.storage or f"sqlite:///{(build / 'study.db').resolve()}"
+    print(f"sizing {found_spec.source_file}: {len(problem.corners)} conditions, seed {arguments.seed}, "
+          f"{arguments.trials} trials, study in {storage}")
+    best, nearest = optimise.run(problem, arguments.seed, arguments.trials, storage)
+    if best is None:
+        binding = nearest.binding if nearest and nearest.constraints else None
+        where = (f"{binding.name} misses by {-binding.margin:.3g} {binding.unit} at {binding.corner or 'every corner'}"
+                 if binding else f"no point could be evaluated ({nearest.error if nearest else 'none tried'})")
+        raise optimise.OptimiseError(f"{found_spec.source_file} is out of reach: {where}")
+    sizes = best.sizes
+    text = sizing.point_text(sizes, problem.hand, found_spec.source_file)
+    # The written point rounds capacitors to whole units, so it is evaluated again as written
+    draft = build / "point" / "design.toml"
+    draft.parent.mkdir(parents=True, exist_ok=True)
+    draft.write_text(text)
+    written = point_figures(problem, draft, build / "point")
+    for line in report(best.variables, written):
+        print(line)
+    if not written.feasible:
+        raise optimise.OptimiseError(f"the design point as written misses {written.binding.name} by "
+                                     f"{-written.binding.margin:.3g} {written.binding.unit}; nothing written")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    print(f"wrote {out}; sized in {time.monotonic() - started:.1f} s of wall time, {spice.CORES} of the machine's cores allowed")
+    return problem, written
+
+
+def point_figures(problem, point_path, folder):
+    """The prediction of a design point from its own netlist's currents at tt."""
+    point = design.load(point_path)
+    netlist_path = Path(folder) / "rxfe.spice"
+    netlist.write_netlist(point, netlist_path)
+    found = sizing.currents(netlist_path, spice.corner("tt"), Path(folder) / "currents")
+    return problem.evaluate_sizes(sizing.sizes_of(point, found))
+
+
+def report(variables, evaluation):
+    lines = []
+    if variables is not None:
+        lines += ["", f"{'variable':<8} {'value':>10}"]
+        for name, (unit, scale) in sizing.UNITS.items():
+            lines.append(f"{name:<8} {getattr(variables, name) * scale:>10.4g} {unit}")
+    if evaluation.error:
+        return lines + [f"not evaluated: {evaluation.error}"]
+    lines += ["", f"{'constraint':<10} {'predicted':>11} {'target':>9} {'margin':>9}  worst at",
+              f"{'nf':<10} {evaluation.nf_db:>8.2f} dB {'least':>9} {'':>9}  {evaluation.nf_corner}"]
+    for constraint in evaluation.constraints:
+        scale, unit = {"F": (1e12, "pF"), "s": (1e9, "ns")}.get(constraint.unit, (1.0, constraint.unit))
+        sign = ">=" if constraint.bound == "min" else "<="
+        lines.append(f"{constraint.name:<10} {constraint.value * scale:>8.4g} {unit:<3}{sign}{constraint.target * scale:>7.4g} "
+                     f"{constraint.margin * scale:>9.3g}  {constraint.corner or 'the layout'}")
+    lines.append(f"margins on the rows: gain +{optimise.MARGINS['gain']:g} dB, iip3 +{optimise.MARGINS['iip3']:g} dB, "
+                 f"idd -{optimise.MARGINS['idd']:g} mA; headroom {optimise.HEADROOM_V * 1e3:g} mV; match is C at most "
+                 f"the largest C that a series inductor matches; settle is R_TIA (CM + 2 C1) at most "
+                 f"{optimise.BASEBAND_TAU * 1e9:g} ns")
+    return lines
+
+
+def command_size(arguments):
+    sized(arguments, arguments.out)
+    return 0
+
+
 def command_run(arguments):
-    command_netlist(arguments)
-    corners = [spice.corner(name) for name in arguments.corner]
-    jobs = [(bench, corner) for corner in corners for bench in ("conv", "supply")]
-    results = benches.simulate_all(jobs, arguments.netlist, arguments.build, arguments.jobs)
-    print(f"\n{'corner':<9} {'bench':<7} {'figure':<16} {'value':>9}")
-    for (bench, corner), found in results.items():
-        for name in FIGURES[bench]:
-            if name not in found:
-                raise spice.SpiceError(f"{bench} at {corner} printed no {name}")
-            print(f"{corner:<9} {bench:<7} {name:<16} {found[name]:>9.3f}")
+    build = Path(arguments.build)
+    if arguments.design:
+        point_path = Path(arguments.design)
+        problem = optimise.problem_for(spec.load(arguments.spec), arguments.hand, build, arguments.tables)
+    else:
+        point_path = build / "design.toml"
+        problem, _ = sized(arguments, point_path)
+    netlist_path, bench_folder = build / "netlist" / "rxfe.spice", build / "benches"
+    netlist.write_all(point_path, netlist_path, bench_folder)
+    evaluation = point_figures(problem, point_path, build / "predicted")
+    if evaluation.error:
+        raise optimise.OptimiseError(f"{point_path} cannot be predicted: {evaluation.error}")
+    tt = spice.corner("tt")
+    figures = evaluation.figures["tt"]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        nodes = pool.submit(compare.simulate, netlist_path, tt, build / "conv_tt", bench_folder / "conv.sp")
+        supply = pool.submit(benches.simulate, "supply", tt, netlist_path, build, bench_folder)
+        admittance = pool.submit(rfin.simulate, netlist_path, tt, build / "rfin", True, bench_folder / "conv.sp")
+        simulated_nodes, simulated_supply, simulated_rfin = nodes.result(), supply.result(), admittance.result()
+    conv = benches.post("conv", build / "conv_tt")
+    print(f"\n{point_path} at tt on the schematic, predicted beside ngspice")
+    print(f"{'figure':<16} {'paper':>9} {'corrected':>9} {'ngspice':>9} {'difference':>10}")
+    rows = [("gain_db", figures.gain_paper_db, figures.gain_db, conv["gain_db"]),
+            ("idd_ma", figures.idd_ma, figures.idd_ma, simulated_supply["idd_ma"]),
+            ("rfin_r_ohm", None, figures.rfin_r, simulated_rfin.resistance),
+            ("rfin_c_pf", None, figures.rfin_c * 1e12, simulated_rfin.capacitance * 1e12)]
+    for name, paper, corrected, simulated in rows:
+        paper_text = f"{paper:>9.3f}" if paper is not None else f"{'-':>9}"
+        print(f"{name:<16} {paper_text} {corrected:>9.3f} {simulated:>9.3f} {corrected - simulated:>10.3f}")
+    print(f"{'nf_dsb_db':<16} {figures.nf_paper_db:>9.3f} {figures.nf_db:>9.3f} {'not simulated yet':>20}")
+    print(f"{'iip3_oob_dbm':<16} {'-':>9} {figures.iip3_dbm:>9.3f} {'not simulated yet':>20}")
+    print(f"iq_mismatch_db {conv['iq_mismatch_db']:.4f} on ngspice, with no mismatch drawn")
+    print("\nnode by node, gain from the available source voltage")
+    for line in compare.table(figures, simulated_nodes):
+        print(line)
     return 0
 
 
@@ -39,23 +134,36 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lulgm", description="sizing tool for the split-LNTA + 50% LO front end",
                                      epilog=f"also: {', '.join(DELEGATED)} (each takes --help)")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function, about in (("netlist", command_netlist, "write the schematic and the benches from a design point"),
-                                  ("run", command_run, "write the netlist and benches, then simulate conv and supply")):
+    sub = commands.add_parser("netlist", help="write the schematic and the benches from a design point")
+    sub.add_argument("--design", default="designs/rxfe.toml")
+    sub.add_argument("--netlist", default="netlist/rxfe.spice")
+    sub.add_argument("--benches", default="benches")
+    sub.set_defaults(function=command_netlist)
+    for name, function, about in (("size", command_size, "size a front-end specification into a design point"),
+                                  ("run", command_run, "size the specification, or take --design, then simulate at tt "
+                                                       "and print the prediction beside ngspice")):
         sub = commands.add_parser(name, help=about)
-        sub.add_argument("--design", default="designs/rxfe.toml")
-        sub.add_argument("--netlist", default="netlist/rxfe.spice")
-        sub.add_argument("--benches", default="benches")
+        sub.add_argument("--spec", default="specs/zigbee.toml")
+        sub.add_argument("--hand", default="designs/rxfe.toml", help="the point whose bias generator is scaled")
+        sub.add_argument("--tables", default=str(tables.FOLDER))
+        sub.add_argument("--seed", type=int, default=1)
+        sub.add_argument("--trials", type=int, default=120)
+        sub.add_argument("--storage", help="an optuna storage URL; an SQLite file under the build folder if none")
         sub.set_defaults(function=function)
-        if name == "run":
-            sub.add_argument("--corner", action="append", help="a corner of the locked limits; tt if none is given")
+        if name == "size":
+            sub.add_argument("--out", default="designs/zigbee.toml")
+            sub.add_argument("--build", default="build/size")
+        else:
+            sub.add_argument("--design", help="a design point to simulate in place of sizing the specification")
             sub.add_argument("--build", default="build/run")
-            sub.add_argument("--jobs", type=int, default=spice.CORES)
     arguments = parser.parse_args(argv)
-    if getattr(arguments, "corner", "") is None:
-        arguments.corner = ["tt"]
     try:
         return arguments.function(arguments)
-    except (design.DesignError, spice.SpiceError) as error:
+    except optimise.OptimiseError as error:
+        print(f"lulgm: {error}", file=sys.stderr)
+        return 1
+    except (design.DesignError, spec.SpecError, spice.SpiceError, sizing.SizingError, compare.CompareError,
+            rfin.RfinError) as error:
         print(f"lulgm: {error}", file=sys.stderr)
         return 2
 

@@ -41,7 +41,7 @@ class Capacitor:
 # Each group, its devices and the least instance count each one takes
 GROUPS = {
     "lnta": {"nmos": ("nmos", 2), "pmos": ("pmos", 2), "rf": ("rppd", 1), "ccn": ("cmim", 1), "ccp": ("cmim", 1),
-             "rb": ("rppd", 1), "cin": ("cmim", 1), "rdc": ("rppd", 1)},
+             "rb": ("rppd", 1), "cin": ("cmim", 0), "rdc": ("rppd", 1)},
     "mixer": {"switch": ("nmos", 1)},
     "tia": {"cg": ("nmos", 2), "sink": ("nmos", 1), "rl": ("rppd", 4), "c1": ("cmim", 1), "cm": ("cmim", 1)},
     "bias": {"reference": ("nmos", 1), "degenerated": ("nmos", 1), "rs": ("rppd", 1), "mirror": ("pmos", 1), "sink_diode": ("nmos", 1),
@@ -99,13 +99,13 @@ def _device(where, kind, least, table):
             raise DesignError(f"{where}: a finger of {finger:g} um is under 0.3 um or off the 10 nm grid")
         if finger > 10:
             raise DesignError(f"{where}: a finger of {finger:g} um is wider than the 10 um the models hold to")
-        device = Mos(kind, size["w"], size["l"], ng, _count(where, table, least, least))
+        device = Mos(kind, size["w"], size["l"], ng, _count(where, table, least, max(least, 1)))
     elif kind == "rppd":
         known = {"w", "l", "count"}
-        device = Resistor(*(_number(where, table, key, *RPPD_RANGE[key]) for key in ("w", "l")), _count(where, table, least, least))
+        device = Resistor(*(_number(where, table, key, *RPPD_RANGE[key]) for key in ("w", "l")), _count(where, table, least, max(least, 1)))
     else:
         known = {"w", "l", "count"}
-        device = Capacitor(*(_number(where, table, key, *CMIM_RANGE[key]) for key in ("w", "l")), _count(where, table, least, least))
+        device = Capacitor(*(_number(where, table, key, *CMIM_RANGE[key]) for key in ("w", "l")), _count(where, table, least, max(least, 1)))
     if extra := set(table) - known:
         raise DesignError(f"{where}: unknown keys {', '.join(sorted(extra))}")
     return device

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, spice
+from . import netlist, spice, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 # Static LO levels as a fraction of VDD, one switch of each pair on
@@ -53,15 +53,10 @@ def tone(time, signal, frequency, start, stop):
 
 def measure(path, frequency=netlist.FLO + netlist.FIF, start=netlist.CONV.settle, stop=netlist.CONV.stop):
     """Parallel resistance and capacitance at RFIN from a record of V(RFIN) and the current into it."""
-    path = Path(path)
-    if not path.is_file():
-        raise RfinError(f"{path}: no such record")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RfinError(f"{path}: not a table of numbers ({error})") from None
-    if data.shape[1] != 4 or len(data) < 10 or not np.all(np.isfinite(data)):
-        raise RfinError(f"{path}: expected rows of four finite numbers")
+        data = waveform.read_wrdata(path, 4)
+    except waveform.WaveformError as error:
+        raise RfinError(str(error)) from None
     time = data[:, 0]
     admittance = tone(time, data[:, 3], frequency, start, stop) / tone(time, data[:, 1], frequency, start, stop)
     if admittance.real <= 0:
@@ -69,11 +64,10 @@ def measure(path, frequency=netlist.FLO + netlist.FIF, start=netlist.CONV.settle
     return float(1 / admittance.real), float(admittance.imag / (2 * math.pi * frequency))
 
 
-def simulate(block, corner, build, lo_running=True):
+def simulate(block, corner, build, lo_running=True, bench=ROOT / "benches" / "conv.sp"):
     lo = "running" if lo_running else "static"
     folder = Path(build) / f"{corner.name}_{lo}"
-    bench = (ROOT / "benches" / "conv.sp").read_text()
-    spice.run(spice.prepare(deck(bench, block, lo_running), corner), folder, "rfin")
+    spice.run(spice.prepare(deck(Path(bench).read_text(), block, lo_running), corner), folder, "rfin")
     return Admittance(corner.name, lo, *measure(folder / "rfin.dat"))
 
 

@@ -416,6 +416,10 @@ class Operating:
     gm3: float
     cgg: float
     vdss: float
+    cgd: float = 0.0
+    cdd: float = 0.0
+    go3: float = 0.0
+    sid: float = 0.0
 
     @property
     def fingers(self):
@@ -440,8 +444,9 @@ def bracket(values, x, name):
         raise TableError(f"{name} = {x:g} lies outside the table's {values[0]:g} to {values[-1]:g}")
     if len(values) == 1:
         return 0, 0.0
-    index = int(np.clip(np.searchsorted(values, x) - 1, 0, len(values) - 2))
-    return index, float(np.clip((x - values[index]) / (values[index + 1] - values[index]), 0, 1))
+    index = min(max(int(np.searchsorted(values, x)) - 1, 0), len(values) - 2)
+    low, high = float(values[index]), float(values[index + 1])
+    return index, min(max((x - low) / (high - low), 0.0), 1.0)
 
 
 def blend(values, axis_values, x, name):
@@ -498,6 +503,25 @@ class Table:
         grid, values = self.curve(device, quantity, length, vds, vsb)
         index, weight = bracket(grid, vgs, "vgs")
         return float(values[index] * (1 - weight) + values[min(index + 1, len(grid) - 1)] * weight)
+
+    def point(self, device, names, length, vgs, vds, vsb):
+        """Several stored quantities at one bias, each interpolated in vsb, vds and vgs."""
+        index = self.length_index(length)
+        weights = [bracket(self.data[axis], value, axis) for axis, value in (("vsb", vsb), ("vds", vds), ("vgs", vgs))]
+        found = {}
+        for name in names:
+            values = self.base(f"{device}.{name}")[index]
+            total = 0.0
+            for corner in range(8):
+                weight, at = 1.0, []
+                for bit, (start, fraction) in enumerate(weights):
+                    step = (corner >> bit) & 1
+                    weight *= fraction if step else 1 - fraction
+                    at.append(min(start + step, values.shape[bit] - 1))
+                if weight:
+                    total += weight * float(values[tuple(at)])
+            found[name] = total
+        return found
 
     def output(self, device, quantity, length, vgs, vds, vsb):
         """id, gds, go2 or go3 per um from the dense vds sweep."""

@@ -88,3 +88,13 @@ def test_committed_views_equal_a_fresh_write(tmp_path):
     assert (tmp_path / "netlist/rxfe.spice").read_text() == (ROOT / "netlist/rxfe.spice").read_text()
     for bench in netlist.BENCHES:
         assert (tmp_path / "benches" / f"{bench}.sp").read_text() == (ROOT / "benches" / f"{bench}.sp").read_text()
+
+
+def test_cin_may_be_left_out_but_is_kept_by_default(tmp_path):
+    assert design.parse(POINT)["lnta.cin"].count == 1
+    point = POINT.replace("cin = {w = 10, l = 10}", "cin = {w = 10, l = 10, count = 0}")
+    assert design.parse(point)["lnta.cin"].count == 0
+    path = tmp_path / "point.toml"
+    path.write_text(point)
+    netlist.write_all(path, tmp_path / "rxfe.spice", tmp_path / "benches")
+    assert "XCIN" not in (tmp_path / "rxfe.spice").read_text()

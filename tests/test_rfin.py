@@ -43,8 +43,8 @@ def test_parallel_resistance_and_capacitance_by_hand(tmp_path):
 
 
 @pytest.mark.parametrize("rows, message", [
-    ([(0, 1, 0)] * 20, "rows of four finite numbers"),
-    ([(0, float("nan"), 0, 1)] * 20, "rows of four finite numbers"),
+    ([(0, 1, 0)] * 20, "expected 4 finite numbers"),
+    ([(0, float("nan"), 0, 1)] * 20, "expected 4 finite numbers"),
     ([(t * 1e-9, 1, t * 1e-9, 1) for t in range(20)], "does not cover"),
 ])
 def test_garbled_or_short_record_fails(tmp_path, rows, message):
@@ -53,5 +53,5 @@ def test_garbled_or_short_record_fails(tmp_path, rows, message):
 
 
 def test_missing_record_fails(tmp_path):
-    with pytest.raises(rfin.RfinError, match="no such record"):
+    with pytest.raises(rfin.RfinError, match="no such waveform file"):
         rfin.measure(tmp_path / "absent.dat")

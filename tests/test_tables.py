@@ -19,17 +19,6 @@ TINY = {
 }
 
 
-def jobs():
-    return min(4, spice.CORES)
-
-
-@pytest.fixture(scope="session")
-def table(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tables")
-    assert tables.build(["tt"], [27], folder, jobs()) == [("tt", 27.0)]
-    return tables.Table.load("tt", 27, folder)
-
-
 def operating_point(folder, instance, sources, names, model="sg13_lv_nmos"):
     reads = [f"let {name} = @n.x1.n{model}[{name}]" for name in names]
     text = "\n".join(["* table check", *spice.models(spice.corner("tt")), ".temp 27", instance, *sources,

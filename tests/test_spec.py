@@ -1,0 +1,81 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from lulgm import spec
+
+ROOT = Path(__file__).resolve().parent.parent
+TEXT = (ROOT / "specs/zigbee.toml").read_text()
+SOURCE = "specs/zigbee.toml"
+
+
+def refused(text, message):
+    with pytest.raises(spec.SpecError, match=message):
+        spec.parse(text, SOURCE)
+
+
+def test_default_specification_reads():
+    found = spec.load(ROOT / "specs/zigbee.toml")
+    assert (found.f_lo, found.f_if, found.band) == (2.44e9, 2e6, (2.40e9, 2.48e9))
+    assert (found.vdd, found.vdd_range, found.temperature_range) == (1.2, (1.14, 1.26), (-40, 85))
+    assert found.rows["gain"] == spec.Row("gain", 26, "min", "dB", False)
+    assert found.rows["idd"].limit == 1.5 and found.idd_vdd == 1.2 and found.samples == 40
+    assert found.rows["area"].stretch and not found.rows["nf"].stretch
+
+
+def test_rows_match_the_locked_limits():
+    import tomllib
+
+    locked = {row["figure"].split(".")[1]: row for row in tomllib.loads((ROOT / "signoff/rxfe.limits.toml").read_text())["spec"]}
+    names = {"gain": "gain_db", "nf": "nf_dsb_db", "iip3": "iip3_oob_dbm", "idd": "idd_ma", "iq_mismatch": "iq_mismatch_db",
+             "s11": "s11_worst_db", "sfdr": "sfdr_db", "area": "area_um2"}
+    for name, row in spec.load(ROOT / "specs/zigbee.toml").rows.items():
+        entry = locked[names[name]]
+        assert row.limit == entry.get(row.bound) and row.stretch == entry.get("stretch", False), name
+
+
+def edges():
+    for group, fields in spec.FIELDS.items():
+        for name, field in fields.items():
+            for key in field.keys:
+                for value in (field.low - 0.01 * abs(field.low or 1), field.high + 0.01 * abs(field.high or 1)):
+                    yield group, name, key, value
+
+
+def replaced(text, name, key, value):
+    line = re.search(rf"(?m)^{name} = \{{.*\}}$", text)[0]
+    new = re.sub(rf"\b{key} = [-0-9.e]+", f"{key} = {value!r}", line)
+    assert new != line
+    return text.replace(line, new)
+
+
+@pytest.mark.parametrize("group, name, key, value", list(edges()))
+def test_value_just_past_each_range_limit_is_refused(group, name, key, value):
+    refused(replaced(TEXT, name, key, value), re.escape(f"{SOURCE}: [{group}] {name}.{key} = {value:g} lies outside"))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: re.sub(r"(?m)^nf = .*\n", "", text), r"\[rows\] has no nf"),
+    (lambda text: text.replace("f_if = {value", "f_if = {depth = 1, value"), r"\[rf\] f_if has unknown keys depth"),
+    (lambda text: text + "\n[other]\nvalue = 1\n", "unknown tables other"),
+    (lambda text: text.replace("gain = {min = 26, unit = \"dB\"}", "gain = {min = 26, unit = \"dBm\"}"),
+     r"\[rows\] gain.unit = 'dBm' where dB is wanted"),
+    (lambda text: text.replace("unit = \"mA\"", "unit = \"A\""), r"idd.unit = 'A' where mA is wanted"),
+    (lambda text: text.replace("{value = 2.44,", "{value = \"2.44\","), "f_lo.value = '2.44' is not a number"),
+    (lambda text: text.replace("[rows]", "[rows"), "not readable as TOML"),
+    (lambda text: text.replace("{value = 2.44,", "{value = 2.49,"), "f_lo = 2.49 GHz lies outside the band"),
+    (lambda text: text.replace("nominal = 1.2", "nominal = 1.3"), "vdd.nominal lies outside"),
+    (lambda text: text.replace("samples = 40", "samples = 9"), "samples = 9 is no whole number"),
+    (lambda text: text.replace("samples = 40", "samples = 1001"), "samples = 1001 is no whole number"),
+    (lambda text: text.replace("vdd = 1.2}", "vdd = 1.27}"), "idd.vdd = 1.27 lies outside the supply range"),
+    (lambda text: text.replace("stretch = true}", "stretch = 1}", 1), "stretch = 1 is not true or false"),
+    (lambda text: "", r"the table \[rf\] is missing"),
+])
+def test_garbled_or_incomplete_specification_is_refused(edit, message):
+    refused(edit(TEXT), message)
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(spec.SpecError, match="no such specification"):
+        spec.load(tmp_path / "absent.toml")

@@ -1,8 +1,8 @@
 # lulgm
 
-lulgm sizes and builds the I/Q receiver front end `rxfe` of the split-LNTA + 50% LO receiver on IHP SG13G2 at 1.2 V. Two self-biased inverter LNTAs share the input RFIN and feed dc-coupled passive mixers and common-gate TIAs with C1 and CM. A design point goes in. Sizes for sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim come out, together with the netlist, the ngspice benches and the layout.
+lulgm sizes and builds the I/Q receiver front end `rxfe` of the split-LNTA + 50% LO receiver on IHP SG13G2 at 1.2 V. Two self-biased inverter LNTAs share the input RFIN and feed dc-coupled passive mixers and common-gate TIAs with C1 and CM. A front-end specification goes in. Sizes for sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim come out, together with the netlist, the ngspice benches and the layout.
 
-For now the main job writes netlist/rxfe.spice and the benches from designs/rxfe.toml, then simulates conv and supply at tt on the schematic and prints their figures. It grows into the full specification-to-design flow.
+The main job sizes specs/zigbee.toml into a design point, writes its netlist and benches under build/run, simulates conv, supply and the RFIN admittance at tt on the schematic, and prints each prediction beside ngspice. The signed-off block is still built from designs/rxfe.toml, the hand-chosen point (see Sizing).
 
 ## Set-up and use
 
@@ -10,7 +10,7 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make run` | sets up .venv and runs the main job on the default design point |
+| `make run` | sets up .venv, builds the device tables it lacks, and runs the main job on the default specification |
 | `make test` | sets up .venv and runs the tests |
 | `make signoff` | builds the netlist, benches, lnta_pair layout and extraction, then runs `signoff run signoff/rxfe.toml` whole |
 
@@ -31,6 +31,31 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 | total | 1872 | 59.3 | 141.4 |
 
 The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six cores (`taskset -c 2-7`), which took 1676 s of wall time. Most of the fall is the conv bench, whose cost and accuracy are in doc/design_review.rst (Cost of the conv bench). The rx and s11 benches, the rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
+
+## Sizing
+
+`lulgm size --spec specs/zigbee.toml --out designs/zigbee.toml` (`make size`) turns the specification into a design point. The specification holds the locked rows, fLO, the IF and the supply and temperature range, and lulgm/spec.py refuses a missing or unknown key, a wrong unit or a value out of range, naming the key and the file.
+
+- **Variables.** The paper's: the LNTA gm (with the nmos gm/ID that turns it into a current), RF, Rsw, RTIA, RL, C1, CM and the bondwire. Rsw is the switch's on-resistance at its worst corner.
+- **Sizing.** The LNTA and the common-gate device come from the tt table, the switch from the table of its worst corner at the LNTA output voltage. The bias generator's feeds and replicas scale with the new currents, and the instance counts are the design reader's least ones.
+- **Prediction.** At each locked corner and crossing, with the currents spread over the corners as an operating point of the hand point's bias generator measured them. The paper's form sits beside a corrected one that solves each LNTA's gate, output and RFIN nodes with CCN, CCP, RF, the device capacitances and the translated mixer load of equation 1, and takes the common-gate input resistance with its ro and RL.
+- **Optimiser.** SLSQP from fixed starts and from the best trial of a seeded optuna TPE study, stored in SQLite under build/size unless `--storage` names another optuna storage. It minimises the worst predicted DSB NF (equation 12, 50% LO) under gain, IIP3, current, headroom, the input match, the baseband settle time and area, each at its worst condition. The margins on the rows are its own and are printed with every result.
+- **Out of reach.** A specification that no point meets ends with exit code 1 and names the constraint that binds and by how much. No design point is written then.
+
+`lulgm run --design POINT` does the main job on a given point in place of sizing one. `make benchmark` times one `lulgm size` on one core with the tables built.
+
+designs/zigbee.toml is what `lulgm size` wrote from specs/zigbee.toml with the code of the commit that adds this section. At tt on the schematic (`lulgm run --design` on each point, same commit):
+
+| figure | hand point, paper / corrected / ngspice | zigbee.toml, paper / corrected / ngspice |
+|---|---|---|
+| gain_db | 43.98 / 33.44 / 32.21 | 43.16 / 34.56 / 34.25 |
+| idd_ma | 0.953 / 0.953 / 0.952 | 0.734 / 0.734 / 0.740 |
+| RFIN, LO running | 158 ohm, 0.988 pF predicted; 195 ohm, 0.888 pF by transient | 281 ohm, 0.434 pF predicted; 494 ohm, 0.374 pF by transient |
+| DSB NF, IIP3 | 3.79 dB, -2.9 dBm predicted, not simulated yet | 2.69 dB, -5.1 dBm predicted, not simulated yet |
+
+Node by node, the corrected form of the hand point reads RFIN 1.2 dB low, the LNTA output 2.1 dB low and the TIA input 1.3 dB high. That of zigbee.toml reads RFIN 1.9 dB low, the LNTA output within 0.1 dB and the TIA input 2.4 dB high. The step from the LNTA output to the TIA input (equation 3 with its R_sh) drifts most, and the predicted RFIN resistance runs 20 to 45% low.
+
+`signoff sim signoff/rxfe.toml conv supply startup --schematic` on a copy of the project whose design point was zigbee.toml met gain (32.53 to 35.32 dB), idd (0.719 to 0.740 mA) and startup at the three corners, but its 40-sample I/Q mismatch sigma was 0.243 dB against the row's 0.2 dB. The optimiser has no mismatch constraint, and its LNTA and common-gate devices are less than half the hand point's widths. The hand point therefore stays the signed-off design, and signoff/pending lists the optimiser's point. One `make benchmark` took 40.8 s.
 
 ## Device tables and headroom
 
