@@ -44,7 +44,7 @@ The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six 
 
 `lulgm run --design POINT` does the main job on a given point in place of sizing one. `make benchmark` times one `lulgm size` on one core with the tables built.
 
-designs/zigbee.toml is what `lulgm size` wrote from specs/zigbee.toml with the code of the commit that adds this section. At tt on the schematic (`lulgm run --design` on each point, same commit):
+designs/zigbee.toml is what `lulgm size` wrote from specs/zigbee.toml with the code of commit a4dabf4. At tt on the schematic (`lulgm run --design` on each point with that code):
 
 | figure | hand point, paper / corrected / ngspice | zigbee.toml, paper / corrected / ngspice |
 |---|---|---|
