@@ -101,7 +101,7 @@ Findings of the review of the revised plan
    * - V3
      - The match constraint used LO-static figures: RFIN read 372 ohm and 0.85 pF with the LO static and 188 ohm and 0.92 pF with it running, and a model fed with the static figures overstates the gain by 3.6 dB.
      - high
-     - lulgm/predict.py solves each LNTA's gate, output and RFIN nodes at fLO + IF with the translated mixer load of equation 1 as its output load, the gate and drain capacitances from the tables, CCN, CCP and RF, so the Miller part follows the LNTA gain. The optimiser holds C at most the largest C that a series inductor matches at every condition, and takes the pre-gain from the bench's own network at its bondwire. On the hand point the prediction reads 158 ohm and 0.988 pF against 195 ohm and 0.888 pF by transient, and on designs/zigbee.toml 281 ohm and 0.434 pF against 494 ohm and 0.374 pF (`lulgm run --design` on each). The predicted resistance runs low and the capacitance high, so the match constraint errs on the safe side, and the pre-gain is predicted 1.2 to 1.9 dB low.
+     - lulgm/predict.py solves each LNTA's gate, output and RFIN nodes at fLO + IF with the translated mixer load of equation 1 as its output load, the gate and drain capacitances from the tables, CCN, CCP and RF, so the Miller part follows the LNTA gain. The optimiser holds C at most the largest C that a series inductor matches at every condition, and takes the pre-gain from the bench's own network at its bondwire. On the hand point the prediction reads 158 ohm and 0.988 pF against 195 ohm and 0.888 pF by transient, and on designs/zigbee.toml 281 ohm and 0.434 pF against 494 ohm and 0.374 pF (`lulgm run --design` on each, with the code of commit a4dabf4). The predicted resistance runs low and the capacitance high, so the match constraint errs on the safe side, and the pre-gain is predicted 1.2 to 1.9 dB low.
      - tests/test_predict.py holds the node solve to an ngspice ac run of the same network within 0.01%. `lulgm run` prints the predicted R and C beside the transient. The s11 bench, once written, decides.
 
 Cases of the second review

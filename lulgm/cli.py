@@ -8,7 +8,6 @@ from pathlib import Path
 from . import benches, compare, design, netlist, optimise, rfin, sizing, spec, spice, tables
 
 
-
 def command_netlist(arguments):
     point = netlist.write_all(arguments.design, arguments.netlist, arguments.benches)
     print(f"wrote {arguments.netlist} and {', '.join(f'{arguments.benches}/{name}.sp' for name in netlist.BENCHES)} from {point.source}")
@@ -39,6 +38,8 @@ def sized(arguments, out):
     written = point_figures(problem, draft, build / "point")
     for line in report(best.variables, written):
         print(line)
+    if written.error:
+        raise optimise.OptimiseError(f"the design point as written cannot be predicted: {written.error}; nothing written")
     if not written.feasible:
         raise optimise.OptimiseError(f"the design point as written misses {written.binding.name} by "
                                      f"{-written.binding.margin:.3g} {written.binding.unit}; nothing written")

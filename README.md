@@ -55,7 +55,7 @@ designs/zigbee.toml is what `lulgm size` wrote from specs/zigbee.toml with the c
 
 Node by node, the corrected form of the hand point reads RFIN 1.2 dB low, the LNTA output 2.1 dB low and the TIA input 1.3 dB high. That of zigbee.toml reads RFIN 1.9 dB low, the LNTA output within 0.1 dB and the TIA input 2.4 dB high. The step from the LNTA output to the TIA input (equation 3 with its R_sh) drifts most, and the predicted RFIN resistance runs 20 to 45% low.
 
-`signoff sim signoff/rxfe.toml conv supply startup --schematic` on a copy of the project whose design point was zigbee.toml met gain (32.53 to 35.32 dB), idd (0.719 to 0.740 mA) and startup at the three corners, but its 40-sample I/Q mismatch sigma was 0.243 dB against the row's 0.2 dB. The optimiser has no mismatch constraint, and its LNTA and common-gate devices are less than half the hand point's widths. The hand point therefore stays the signed-off design, and signoff/pending lists the optimiser's point. One `make benchmark` took 40.8 s.
+`signoff sim signoff/rxfe.toml conv supply startup --schematic` on a copy of the project at a4dabf4 whose design point was zigbee.toml met gain (32.53 to 35.32 dB), idd (0.719 to 0.740 mA) and startup at the three corners, but its 40-sample I/Q mismatch sigma was 0.243 dB against the row's 0.2 dB. The optimiser has no mismatch constraint, and its LNTA and common-gate devices are less than half the hand point's widths. The hand point therefore stays the signed-off design, and signoff/pending lists the optimiser's point. One `make benchmark` took 40.8 s.
 
 ## Device tables and headroom
 
