@@ -4,9 +4,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/rxfe.toml
 SPEC := specs/zigbee.toml
-GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp
+GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp \
+	benches/rx_gain.sp benches/rx_tones.sp benches/rx_noise.sp
 
-.PHONY: all run size benchmark test netlist layout pex build signoff tables headroom clean
+.PHONY: all run size benchmark test netlist layout pex build signoff tables headroom rx-full noise-check clean
 
 all: run
 
@@ -54,6 +55,18 @@ build/pex/lnta_pair.spice: build/gds/lnta_pair.gds lulgm/pex.py .venv-kpex/bin/k
 	$(PY) -m lulgm.pex lnta_pair
 
 pex: build/pex/lnta_pair.spice
+
+# NOISE
+JOBS ?= $(shell nproc)
+FULL := --corner tt --netlist netlist/rxfe.spice --records 10 --window 6e-6 --jobs $(JOBS) --minutes 300
+
+# Ten 6 us noise records under ten seeds, with trrandom and then with trnoise sources, and the IIP3 sweep
+rx-full: $(GENERATED)
+	$(PY) -m lulgm.rx $(FULL) --sweep --out build/rx_full/trrandom
+	$(PY) -m lulgm.rx $(FULL) --form trnoise --out build/rx_full/trnoise
+
+noise-check: $(GENERATED)
+	$(PY) -m lulgm.noise_check --build build/noise_check
 
 # DEVICE TABLES AND HEADROOM
 tables: $(VENV)/installed

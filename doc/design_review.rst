@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V3). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -58,13 +58,13 @@ Findings of the first review
    * - R9
      - trnoise does not repeat under a seed.
      - high
-     - The rx bench will use seeded trrandom sources.
-     - Pending, the rx bench is not built.
+     - The rx bench's sources are ngspice trrandom Gaussian sources under the seed of $SIGNOFF_SEED, or 1 at a corner as in signoff's own header. ngspice takes the first .option seed that it reads, so lulgm.rx writes the seed ahead of the header. The full form runs the same densities as trnoise sources beside them.
+     - tests/test_rx.py runs the noise run of the bench twice under one seed and reads the same record, and under another seed a different one. It does not run the gain and two-tone runs twice, which hold no random source.
    * - R10
      - Noise sources sized at baseband carry the 1/f density at RF.
      - high
-     - The sources will take their density where they act.
-     - Pending, lulgm:noise:trnoise_check.
+     - Each source takes its density where it acts. The LNTA devices, RF, RB, RDC and the source resistance take their mean over 2.40 to 2.48 GHz. The switches, the TIA devices and the bias generator take their mean over 1 to 3 MHz.
+     - `lulgm noise-check`, run by tests/test_noise_check.py, and the planted fault double_source_density, see the note on the rx bench.
    * - R11
      - The TIA-load fault could pass on a stale extraction.
      - medium
@@ -103,6 +103,11 @@ Findings of the review of the revised plan
      - high
      - lulgm/predict.py solves each LNTA's gate, output and RFIN nodes at fLO + IF with the translated mixer load of equation 1 as its output load, the gate and drain capacitances from the tables, CCN, CCP and RF, so the Miller part follows the LNTA gain. The optimiser holds C at most the largest C that a series inductor matches at every condition, and takes the pre-gain from the bench's own network at its bondwire. On the hand point the prediction reads 158 ohm and 0.988 pF against 195 ohm and 0.888 pF by transient, and on designs/zigbee.toml 281 ohm and 0.434 pF against 494 ohm and 0.374 pF (`lulgm run --design` on each, with the code of commit a4dabf4). The predicted resistance runs low and the capacitance high, so the match constraint errs on the safe side, and the pre-gain is predicted 1.2 to 1.9 dB low.
      - tests/test_predict.py holds the node solve to an ngspice ac run of the same network within 0.01%. `lulgm run` prints the predicted R and C beside the transient. The s11 bench, once written, decides.
+   * - V4
+     - At t = 0 the bench's LO holds LOIP and LOQP low, so .noise at the operating point sees those switches off. An off switch reads about 5e-16 A/rtHz against 1.3e-11 A/rtHz on, which as a series voltage through its own gds is 99 dB too high.
+     - high
+     - Every switch is sized in its on state, whatever its LO at t = 0. Its isolated copy has its gate at VDD and both channel ends at the mean of their node voltages, with its drain on a zero current source, so .noise reads the open-circuit voltage, which is the series source itself. A switch is found by its gate on an LO port, so renamed devices are found too.
+     - tests/test_noise_sources.py sizes a switch whose LO is low at t = 0 beside one whose LO is high and reads the same density. The .noise check compares the switch sources at the LNTA outputs, where they carry 39% of the noise.
 
 Cases of the second review
 --------------------------
@@ -121,11 +126,11 @@ Cases of the second review
      - Rows startup_low and startup_high at every corner. tests/test_benches.py. The crossings run outside CI (pending, lulgm:study:crossings).
    * - S2
      - The NF bench cannot put noise sources into the extracted block, so nf would pass on the schematic.
-     - Not built yet. The rx bench is to insert its sources into a temporary copy of the extracted netlist at each run, and to fail when a noisy device has no source.
-     - Pending, lulgm:noise:extracted_sources.
+     - The rx bench is a signoff command bench. At each corner lulgm.rx reads $SIGNOFF_NETLIST, writes the block out flat, finds every MOS, rppd and plain resistor, and writes a copy with one source for each into its run folder. A device kind that it does not know, an unreadable netlist, a noisy device left without its one source in the written copy, or an ngspice error ends the run with exit code 1. rxfe has no layout yet, so the bench has run on the schematic only.
+     - tests/test_noise_sources.py and tests/test_rx.py, one of them on an extracted-style copy whose devices are renumbered and whose lnta_pair comes first with parasitic capacitors. Pending, lulgm:noise:extracted_sources, until the bench runs on the extracted rxfe.
    * - S3
      - The 6 us record has 0.9 dB of error, so a true NF near 10.8 dB can pass.
-     - Not built yet. An nf row stays pending until the 60 us form on the extracted netlist, plus twice its error, is at most 10 dB at every corner, after each design change.
+     - The CI record is set by the CI budget and its error is printed beside the figure. The nf row stays pending until the 60 us form on the extracted netlist, plus twice its error, is at most 10 dB at every corner, after each design change. `make rx-full` runs that form at tt on the schematic, see the note on the rx bench.
      - Pending, lulgm:noise:nf_margin.
    * - S4
      - An LNTA wide enough for a series header is too large for the input match.

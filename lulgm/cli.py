@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, compare, design, netlist, optimise, rfin, sizing, spec, spice, tables
+from . import benches, compare, design, netlist, noise_sources, optimise, rfin, rx, rxpost, sizing, spec, spice, tables
 
 
 def command_netlist(arguments):
@@ -105,6 +105,7 @@ def command_run(arguments):
         supply = pool.submit(benches.simulate, "supply", tt, netlist_path, build, bench_folder)
         admittance = pool.submit(rfin.simulate, netlist_path, tt, build / "rfin", True, bench_folder / "conv.sp")
         simulated_nodes, simulated_supply, simulated_rfin = nodes.result(), supply.result(), admittance.result()
+    simulated_rx = None if arguments.no_rx else rx.simulate(netlist_path, tt, build / "rx_tt", 3, bench_folder)
     conv = benches.post("conv", build / "conv_tt")
     print(f"\n{point_path} at tt on the schematic, predicted beside ngspice")
     print(f"{'figure':<16} {'paper':>9} {'corrected':>9} {'ngspice':>9} {'difference':>10}")
@@ -115,8 +116,15 @@ def command_run(arguments):
     for name, paper, corrected, simulated in rows:
         paper_text = f"{paper:>9.3f}" if paper is not None else f"{'-':>9}"
         print(f"{name:<16} {paper_text} {corrected:>9.3f} {simulated:>9.3f} {corrected - simulated:>10.3f}")
-    print(f"{'nf_dsb_db':<16} {figures.nf_paper_db:>9.3f} {figures.nf_db:>9.3f} {'not simulated yet':>20}")
-    print(f"{'iip3_oob_dbm':<16} {'-':>9} {figures.iip3_dbm:>9.3f} {'not simulated yet':>20}")
+    if simulated_rx is None:
+        print(f"{'nf_dsb_db':<16} {figures.nf_paper_db:>9.3f} {figures.nf_db:>9.3f} {'not simulated (--no-rx)':>26}")
+        print(f"{'iip3_oob_dbm':<16} {'-':>9} {figures.iip3_dbm:>9.3f} {'not simulated (--no-rx)':>26}")
+    else:
+        print(f"{'nf_dsb_db':<16} {figures.nf_paper_db:>9.3f} {figures.nf_db:>9.3f} {simulated_rx['nf_dsb_db']:>9.3f} "
+              f"{figures.nf_db - simulated_rx['nf_dsb_db']:>10.3f}  the rx bench's one-sigma error is "
+              f"{simulated_rx['nf_error_db']:.2f} dB")
+        print(f"{'iip3_oob_dbm':<16} {'-':>9} {figures.iip3_dbm:>9.3f} {simulated_rx['iip3_oob_dbm']:>9.3f} "
+              f"{figures.iip3_dbm - simulated_rx['iip3_oob_dbm']:>10.3f}")
     print(f"iq_mismatch_db {conv['iq_mismatch_db']:.4f} on ngspice, with no mismatch drawn")
     print("\nnode by node, gain from the available source voltage")
     for line in compare.table(figures, simulated_nodes):
@@ -125,7 +133,8 @@ def command_run(arguments):
 
 
 # Commands with parsers of their own
-DELEGATED = {"headroom": "lulgm.headroom", "tables": "lulgm.tables", "paper": "lulgm.paper", "rfin": "lulgm.rfin"}
+DELEGATED = {"headroom": "lulgm.headroom", "tables": "lulgm.tables", "paper": "lulgm.paper", "rfin": "lulgm.rfin",
+             "rx": "lulgm.rx", "noise-check": "lulgm.noise_check"}
 
 
 def main(argv=None):
@@ -156,6 +165,7 @@ def main(argv=None):
             sub.add_argument("--build", default="build/size")
         else:
             sub.add_argument("--design", help="a design point to simulate in place of sizing the specification")
+            sub.add_argument("--no-rx", action="store_true", help="leave out the rx bench, about 9 CPU-minutes at tt")
             sub.add_argument("--build", default="build/run")
     arguments = parser.parse_args(argv)
     try:
@@ -164,7 +174,7 @@ def main(argv=None):
         print(f"lulgm: {error}", file=sys.stderr)
         return 1
     except (design.DesignError, spec.SpecError, spice.SpiceError, sizing.SizingError, compare.CompareError,
-            rfin.RfinError) as error:
+            rfin.RfinError, rx.RxError, rxpost.RxPostError, noise_sources.NoiseSourceError) as error:
         print(f"lulgm: {error}", file=sys.stderr)
         return 2
 

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_module
+from . import noise_sources
 
 PORTS = "RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD VSS"
 LNTA_PORTS = "GNI GNQ PGI PGQ OUTI OUTQ VDD VSS"
@@ -28,6 +29,14 @@ class Record:
 # Conversion gain record, read by the bench writer and the post script alike. The window is one
 # IF period. A 5 ps step limit keeps the I/Q difference of the time discretisation near 0.01 dB.
 CONV = Record(dbm=-60.0, settle=50e-9, window=0.5e-6, step=5e-12)
+
+# The rx bench's three runs. The gain tones sit at 1, 2 and 3 MHz, so their window is a whole
+# period of 1 MHz. The two-tone products are all multiples of 2 MHz, one IF period holds them.
+RX_GAIN = Record(dbm=-60.0, settle=50e-9, window=1e-6, step=5e-12)
+RX_TONES = Record(dbm=-30.0, settle=50e-9, window=0.5e-6, step=5e-12)
+RX_NOISE = Record(dbm=-200.0, settle=100e-9, window=0.95e-6, step=5e-12)
+GAIN_OFFSETS = (1e6, 2e6, 3e6)
+BLOCKER_OFFSETS = (10e6, 22e6)
 
 
 def _um(value):
@@ -121,11 +130,15 @@ def write_netlist(point, path):
 MODELS = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
 
 
-def _source(point, dbm):
+def _source(point, dbm, offsets=(FIF,)):
+    # Several tones are sources in series, from src down to ground
+    nodes = ["src"] + [f"src{k}" for k in range(1, len(offsets))] + ["0"]
+    names = ["VRF"] + [f"VRF{k}" for k in range(1, len(offsets))]
     return [
         f".param prf={dbm:g}",
         ".param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}",
-        f"VRF src 0 dc 0 sin(0 {{vemf}} {FLO + FIF:.6g})",
+        *[f"{name} {plus} {minus} dc 0 sin(0 {{vemf}} {FLO + offset:.6g})"
+          for name, plus, minus, offset in zip(names, nodes, nodes[1:], offsets)],
         "RS src rs_out 50",
         # Board coupling capacitor and bondwire: ideal, bench only.
         "CBLOCK rs_out blk 100p",
@@ -163,6 +176,41 @@ def conv_bench(point, netlist):
         "wrdata conv.dat v(IOUTP,IOUTN) v(QOUTP,QOUTN)",
         ".endc",
         ".end", ""])
+
+
+def _rx_bench(point, netlist, title, source, record, record_file):
+    return "\n".join([
+        f"* {title}, written by lulgm netlist from {point.source}",
+        *MODELS, f".include {netlist}", ".param vdd=1.2", "",
+        *source, *_lo(), *_dut(), "",
+        ".option method=gear",
+        f".tran 5p {record.stop:.6g} 0 {record.step:.6g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {record_file} v(IOUTP,IOUTN) v(QOUTP,QOUTN)",
+        ".endc",
+        ".end", ""])
+
+
+def rx_gain_bench(point, netlist):
+    return _rx_bench(point, netlist, "rx gain run of rxfe, tones at fLO + 1, 2 and 3 MHz",
+                     _source(point, RX_GAIN.dbm, GAIN_OFFSETS), RX_GAIN, "gain.dat")
+
+
+def rx_tones_bench(point, netlist):
+    return _rx_bench(point, netlist, "rx two-tone run of rxfe, tones at fLO + 10 and 22 MHz",
+                     _source(point, RX_TONES.dbm, BLOCKER_OFFSETS), RX_TONES, "tones.dat")
+
+
+def rx_noise_bench(point, netlist):
+    # The source resistance's noise is a series source whose size lulgm.rx sets at each corner.
+    source = _source(point, RX_NOISE.dbm)[2:]
+    source[0] = "VRF src 0 dc 0"
+    source[1:2] = [".param sigma_source=0",
+                   f"VNRS src rs_in dc 0 trrandom(2 {noise_sources.SAMPLE_SECONDS:g} 0 {{sigma_source}} 0)",
+                   "RS rs_in rs_out 50"]
+    return _rx_bench(point, netlist, "rx noise run of rxfe, transient noise sources", source, RX_NOISE, "noise.dat")
 
 
 def supply_bench(point, netlist):
@@ -230,7 +278,8 @@ def startup_bench(point, netlist):
     return "\n".join(lines)
 
 
-BENCHES = {"conv": conv_bench, "supply": supply_bench, "startup": startup_bench}
+BENCHES = {"conv": conv_bench, "supply": supply_bench, "startup": startup_bench,
+           "rx_gain": rx_gain_bench, "rx_tones": rx_tones_bench, "rx_noise": rx_noise_bench}
 
 
 def write_all(design_path, netlist_path, bench_folder):

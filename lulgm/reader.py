@@ -89,7 +89,9 @@ def element(line):
 
 
 def read(text, where="netlist"):
-    """Subcircuits of a SPICE text by lower-case name, and the lines outside them (keyword lines dropped)."""
+    """Subcircuits of a SPICE text by lower-case name, and the lines outside them (keyword lines dropped).
+
+    A subcircuit defined twice keeps its first definition, as in ngspice."""
     found, top, current = {}, [], None
     for line_number, line in logical_lines(text):
         words = line.split()
@@ -102,7 +104,7 @@ def read(text, where="netlist"):
             elif keyword == ".ends":
                 if current is None:
                     raise NetlistError(".ends without .subckt")
-                found[current.name.lower()] = current
+                found.setdefault(current.name.lower(), current)
                 current = None
             elif keyword.startswith("."):
                 continue

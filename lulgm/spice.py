@@ -1,7 +1,9 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -98,6 +100,11 @@ def prepare(deck_text, corner, vdd=None):
 
 def run(deck_text, folder, name="deck", timeout_minutes=30):
     """One ngspice run, one thread, in a folder of its own. Returns the log."""
+    return run_timed(deck_text, folder, name, timeout_minutes)[0]
+
+
+def run_timed(deck_text, folder, name="deck", timeout_minutes=30):
+    """As run, and the CPU seconds of that ngspice process alone."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -106,18 +113,26 @@ def run(deck_text, folder, name="deck", timeout_minutes=30):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=timeout_minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice ran past {timeout_minutes} minutes on {deck}") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(folder / f"{name}.log", "w+") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, which stays right while other runs share the process
+        timer = threading.Timer(timeout_minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if process.returncode == -signal.SIGKILL:
+            raise SpiceError(f"ngspice ran past {timeout_minutes} minutes on {deck}")
+        log_file.seek(0)
+        log = log_file.read()
     bad = [line for line in log.split("\n")
            if re.search(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|could not find a valid modelname", line)]
-    if done.returncode != 0 or bad:
-        raise SpiceError(f"ngspice failed on {deck}: {(bad or [f'exit code {done.returncode}'])[0].strip()}")
-    return log
+    if process.returncode != 0 or bad:
+        raise SpiceError(f"ngspice failed on {deck}: {(bad or [f'exit code {process.returncode}'])[0].strip()}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def values(log):

@@ -79,7 +79,8 @@ def test_netlist_has_no_multiplier_and_names_its_generator(tmp_path):
     assert len(re.findall(r"(?m)^XMN1_\d+ OUTI GNI VSS VSS sg13_lv_nmos", lnta[2])) == count
     assert len(re.findall(r"(?m)^XMN2_\d+ OUTQ GNQ VSS VSS sg13_lv_nmos", lnta[2])) == count
     for bench in netlist.BENCHES:
-        assert (tmp_path / "benches" / f"{bench}.sp").read_text().startswith(f"* {bench} bench of rxfe, written by lulgm netlist")
+        title = (tmp_path / "benches" / f"{bench}.sp").read_text().split("\n")[0]
+        assert title.startswith(f"* {bench.split('_')[0]} ") and ", written by lulgm netlist from " in title
 
 
 def test_committed_views_equal_a_fresh_write(tmp_path):

@@ -6,13 +6,7 @@ from pathlib import Path
 
 from lulgm.netlist import CONV, FIF
 from lulgm.waveform import WaveformError as PostError
-from lulgm.waveform import read_wrdata, tone_amplitude
-
-SOURCE_OHMS = 50.0
-
-
-def available_voltage(dbm):
-    return math.sqrt(2 * SOURCE_OHMS * 10 ** ((dbm - 30) / 10))
+from lulgm.waveform import available_voltage, read_wrdata, tone_amplitude
 
 
 def figures(gain_i_db, gain_q_db):

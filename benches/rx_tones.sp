@@ -1,0 +1,33 @@
+* rx two-tone run of rxfe, tones at fLO + 10 and 22 MHz, written by lulgm netlist from designs/rxfe.toml
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../netlist/rxfe.spice
+.param vdd=1.2
+
+.param prf=-30
+.param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}
+VRF src src1 dc 0 sin(0 {vemf} 2.45e+09)
+VRF1 src1 0 dc 0 sin(0 {vemf} 2.462e+09)
+RS src rs_out 50
+CBLOCK rs_out blk 100p
+LBW blk RFIN 5.6n
+BLOIP LOIP 0 v={vdd}*min(1,max(0,min(((time+4.098361e-10)-4.098361e-10*floor((time+4.098361e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+4.098361e-10)-4.098361e-10*floor((time+4.098361e-10)/4.098361e-10)))/2.5e-11)))
+BLOIN LOIN 0 v={vdd}*min(1,max(0,min(((time+2.049180e-10)-4.098361e-10*floor((time+2.049180e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+2.049180e-10)-4.098361e-10*floor((time+2.049180e-10)/4.098361e-10)))/2.5e-11)))
+BLOQP LOQP 0 v={vdd}*min(1,max(0,min(((time+3.073770e-10)-4.098361e-10*floor((time+3.073770e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+3.073770e-10)-4.098361e-10*floor((time+3.073770e-10)/4.098361e-10)))/2.5e-11)))
+BLOQN LOQN 0 v={vdd}*min(1,max(0,min(((time+1.024590e-10)-4.098361e-10*floor((time+1.024590e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+1.024590e-10)-4.098361e-10*floor((time+1.024590e-10)/4.098361e-10)))/2.5e-11)))
+VDD VDD 0 {vdd}
+XDUT RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD 0 rxfe
+CLIOUTP IOUTP 0 1p
+CLIOUTN IOUTN 0 1p
+CLQOUTP QOUTP 0 1p
+CLQOUTN QOUTN 0 1p
+
+.option method=gear
+.tran 5p 5.5e-07 0 5e-12
+.control
+set num_threads=1
+run
+wrdata tones.dat v(IOUTP,IOUTN) v(QOUTP,QOUTN)
+.endc
+.end

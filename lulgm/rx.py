@@ -1,0 +1,227 @@
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import netlist, noise_sources, rxpost, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+SWEEP_DBM = (-32.0, -30.0, -28.0, -26.0, -24.0)
+
+
+class RxError(RuntimeError):
+    pass
+
+
+# DECKS
+def bench_deck(template, header, block_path, replace=(), seed=None):
+    """A committed rx deck with its own models and block swapped for the corner's header and the block under test.
+
+    ngspice takes the first .option seed that it reads, so a seed goes ahead of the header's own."""
+    lines = []
+    for line in template.split("\n"):
+        if re.match(r"(?i)\s*\.lib\s+\S*corner\w+\.lib", line) or re.match(r"(?i)\s*\.param\s+vdd\s*=", line):
+            continue
+        if re.match(r"(?i)\s*\.include\s+\S*rxfe\.spice\s*$", line):
+            lines += [f".option seed={seed}"] * (seed is not None)
+            lines += [f".include {Path(header).resolve()}", f".include {Path(block_path).resolve()}"]
+            continue
+        lines.append(line)
+    text = "\n".join(lines)
+    if f".include {Path(block_path).resolve()}" not in text:
+        raise RxError("the rx deck has no .include of rxfe.spice to take over")
+    for old, new in replace:
+        if old not in text:
+            raise RxError(f"the rx deck has no {old!r} to set")
+        text = text.replace(old, new)
+    return text
+
+
+def operating_point_deck(noise_template, header, block_path):
+    """The noise run's circuit at t = 0, every node voltage printed."""
+    text = bench_deck(noise_template, header, block_path)
+    text = re.sub(r"(?ms)^\.tran\b.*?^\.endc\s*$", ".control\nset num_threads=1\nop\nprint all\n.endc", text)
+    if "\nop\n" not in text:
+        raise RxError("the rx noise deck has no .tran and .control to replace with an operating point")
+    return text
+
+
+def node_voltages(log, block, connections):
+    """Voltages of the flattened block's nets, from 'print all' of the bench at t = 0."""
+    found = {name.lower(): value for name, value in
+             re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", log)}
+    voltages = {}
+    nets = {node for device in block.devices for node in device.nodes}
+    for net in nets:
+        if net == "0":
+            continue
+        outer = connections.get(net)
+        key = ("0" if outer == "0" else outer.lower()) if outer else f"xdut.{net.lower()}"
+        if key == "0":
+            voltages[net] = 0.0
+        elif key in found:
+            voltages[net] = float(found[key])
+        else:
+            raise RxError(f"the operating point printed no voltage for {net} ({key})")
+    return voltages
+
+
+def connections_of(template, block):
+    """The bench nodes on the block's ports, from the deck's XDUT line."""
+    match = re.search(r"(?im)^XDUT\s+(.*)\s+rxfe\s*$", template)
+    if not match:
+        raise RxError("the rx deck has no XDUT line for rxfe")
+    nodes = match[1].split()
+    if len(nodes) != len(block.ports):
+        raise RxError(f"XDUT gives {len(nodes)} nodes to rxfe, which has {len(block.ports)} ports")
+    return dict(zip(block.ports, nodes))
+
+
+# RUNS
+def corner_header(corner, folder):
+    """Models, temperature and vdd of a locked corner, as signoff's header gives them."""
+    path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(spice.models(corner) + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]))
+    return path
+
+
+def read_block(netlist_path):
+    try:
+        text = Path(netlist_path).read_text()
+    except OSError as error:
+        raise RxError(f"can't read the netlist under test: {error}") from None
+    return noise_sources.classify(noise_sources.flatten(text, "rxfe", str(netlist_path)))
+
+
+def size_sources(block, header, out, vdd, temperature, benches=None):
+    """Each noisy device's density at the noise run's operating point, and the source resistance's."""
+    quiet_path = out / "rxfe_flat.spice"
+    quiet_path.write_text("* rxfe flattened by lulgm.rx\n" + block.text())
+    noise_template = (Path(benches or BENCHES) / "rx_noise.sp").read_text()
+    log, seconds = spice.run_timed(operating_point_deck(noise_template, header, quiet_path), out / "op", "op", 10)
+    voltages = node_voltages(log, block, connections_of(noise_template, block))
+    deck = noise_sources.sizing_deck(block, voltages, f".include {Path(header).resolve()}", vdd, temperature=temperature)
+    log, more = spice.run_timed(deck, out / "sizing", "sizing", 10)
+    densities, source_density = noise_sources.read_densities(log, block)
+    (out / "sources.txt").write_text("".join(f"{device.name} {device.role} {densities[device.name]:.4e}\n" for device in block.noisy)
+                                     + f"RS source {source_density:.4e}\n")
+    return voltages, densities, source_density, seconds + more
+
+
+def prepare(netlist_path, header, out, vdd, temperature, form="trrandom", benches=None):
+    """Flatten, size and insert the noise sources. Returns the noisy copy and the source resistance's density."""
+    block = read_block(netlist_path)
+    _, densities, source_density, seconds = size_sources(block, header, out, vdd, temperature, benches)
+    noisy = noise_sources.insert(block, densities, form)
+    noise_sources.verify(noisy)
+    noisy_path = out / "rxfe_noisy.spice"
+    noisy_path.write_text(f"* rxfe of {netlist_path}, flattened with one {form} source a noisy device by lulgm.rx\n" + noisy)
+    return block, noisy_path, source_density, seconds
+
+
+def stop_at(deck, stop):
+    text, count = re.subn(r"(?m)^\.tran (\S+) \S+ ", lambda match: f".tran {match[1]} {stop:.6g} ", deck)
+    if count != 1:
+        raise RxError(f"the rx deck has {count} .tran lines where one was expected")
+    return text
+
+
+def noise_deck(template, header, noisy_path, source_density, form, seed, stop):
+    source = noise_sources.source_function(source_density, form)
+    text, count = re.subn(r"(?m)^VNRS src rs_in .*$", f"VNRS src rs_in dc 0 {source}", template)
+    if count != 1:
+        raise RxError("the rx noise deck has no VNRS line for the source resistance's noise")
+    return stop_at(bench_deck(text, header, noisy_path, seed=seed), stop)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lulgm rx", description="the rx bench: DSB NF, out-of-band IIP3 and SFDR")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--corner", help="a corner of the locked limits, for runs outside signoff")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
+    parser.add_argument("--records", type=int, default=1, help="independent noise records, each under its own seed")
+    parser.add_argument("--window", type=float, default=netlist.RX_NOISE.window, help="noise record window in seconds")
+    parser.add_argument("--form", choices=("trrandom", "trnoise"), default="trrandom")
+    parser.add_argument("--sweep", action="store_true", help="run the IIP3 sweep and its slope check too")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--minutes", type=float, default=40)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.corner:
+            corner = spice.corner(arguments.corner)
+            arguments.vdd, arguments.temperature = corner.vdd, corner.temp
+            arguments.header = arguments.header or corner_header(corner, Path(arguments.out or "build/rx") / "header")
+        else:
+            try:
+                arguments.vdd, arguments.temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+            except (KeyError, ValueError):
+                raise RxError("no corner: give --corner or run under signoff, which sets SIGNOFF_VDD and SIGNOFF_TEMP") from None
+        for name in ("netlist", "header", "out"):
+            if not getattr(arguments, name):
+                raise RxError(f"no {name}: give --{name} or run under signoff")
+        found = run(arguments)
+    except (RxError, noise_sources.NoiseSourceError, spice.SpiceError, rxpost.RxPostError, OSError) as error:
+        print(f"lulgm rx: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+def simulate(netlist_path, corner, out, jobs=3, benches=None):
+    """The CI form of the rx bench at one locked corner, outside signoff. Returns its figures."""
+    out = Path(out)
+    arguments = argparse.Namespace(netlist=str(netlist_path), header=str(corner_header(corner, out / "header")), out=str(out),
+                                   seed=1, records=1, window=netlist.RX_NOISE.window, form="trrandom", sweep=False,
+                                   jobs=jobs, minutes=40, vdd=corner.vdd, temperature=corner.temp, benches=benches)
+    return run(arguments)
+
+
+def run(arguments):
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    folder = Path(getattr(arguments, "benches", None) or BENCHES)
+    _, noisy_path, source_density, seconds = prepare(arguments.netlist, arguments.header, out, arguments.vdd,
+                                                     arguments.temperature, arguments.form, folder)
+    print(f"sizing: {seconds:.1f} CPU-s")
+    noise_window = (netlist.RX_NOISE.settle, netlist.RX_NOISE.settle + arguments.window)
+    # The gain run is also the noiseless reference of the noise runs, so it lasts as long as they do
+    gain_stop = max(netlist.RX_GAIN.stop, noise_window[1])
+    jobs = [("gain", stop_at(bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist), gain_stop)),
+            ("tones", bench_deck((folder / "rx_tones.sp").read_text(), arguments.header, arguments.netlist))]
+    noise_template = (folder / "rx_noise.sp").read_text()
+    for record in range(1, arguments.records + 1):
+        seed = arguments.seed if arguments.records == 1 else arguments.seed * 1000 + record
+        jobs.append((f"noise_{record}", noise_deck(noise_template, arguments.header, noisy_path, source_density,
+                                                   arguments.form, seed, noise_window[1])))
+    if arguments.sweep:
+        template = (folder / "rx_tones.sp").read_text()
+        for dbm in SWEEP_DBM:
+            jobs.append((f"sweep_{dbm:g}", bench_deck(template, arguments.header, arguments.netlist,
+                                                      replace=[(f".param prf={netlist.RX_TONES.dbm:g}", f".param prf={dbm:g}")])))
+
+    def one(job):
+        name, deck = job
+        return name, spice.run_timed(deck, out / name, name, arguments.minutes)[1]
+
+    with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+        for name, cpu in pool.map(one, jobs):
+            print(f"{name}: {cpu:.1f} CPU-s")
+    gain_window = (netlist.RX_GAIN.settle, netlist.RX_GAIN.stop)
+    tones_window = (netlist.RX_TONES.settle, netlist.RX_TONES.stop)
+    found = rxpost.figures(out / "gain" / "gain.dat", [out / f"noise_{record}" / "noise.dat" for record in range(1, arguments.records + 1)],
+                           out / "tones" / "tones.dat", gain_window=gain_window, noise_window=noise_window, tones_window=tones_window)
+    if arguments.sweep:
+        slopes = rxpost.check_slopes(rxpost.im3_slopes([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], *tones_window))
+        found |= {f"im3_slope_{channel}": slope for channel, slope in slopes.items()}
+    return found
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,361 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import constants
+
+from .model.checks import ModelError
+from .model.linearity import eq22_sfdr
+from .netlist import FIF
+from .waveform import SOURCE_OHMS, WaveformError, available_voltage, fit_tones, read_wrdata
+
+GAIN_DBM = -60.0
+GAIN_FREQUENCIES = (1e6, 2e6, 3e6)
+TONES_DBM = -30.0
+TONE_FREQUENCIES = (10e6, 22e6)
+BAND = (1e6, 3e6)
+GRID_STEP = 50e-12
+SOURCE_DENSITY = 4 * constants.k * 290 * SOURCE_OHMS
+SFDR_BANDWIDTH = 2e6
+SNR_MIN_DB = 4.0
+# The LO start-up may carry at most this share of the noise density in any bin of the noise window
+SETTLED_SHARE = 0.01
+SLOPE_LIMITS = (2.7, 3.3)
+CHANNELS = {"i": 1, "q": 3}
+
+# A gain tone this far below the strongest, or a gain this low, is a missing tone rather than a gain
+GAIN_SPREAD_DB = 20.0
+MIN_GAIN_DB = -40.0
+# The baseband filter takes less than this from a tone at 10 or 22 MHz, so a weaker one is missing
+BLOCKER_FLOOR_DB = 40.0
+
+
+class RxPostError(WaveformError):
+    pass
+
+
+@dataclass(frozen=True)
+class Gain:
+    """Conversion gain of one channel at the gain tones, from the available voltage, and the fitted decay."""
+    frequencies: tuple
+    values: np.ndarray
+    tau: float | None
+
+
+@dataclass(frozen=True)
+class Spectrum:
+    """One-sided output noise density on the DFT bins of one channel and record, and the share the fit removed."""
+    frequencies: np.ndarray
+    density: np.ndarray
+    loss: np.ndarray
+
+
+# RECORDS
+
+def _label(source):
+    return str(source) if isinstance(source, (str, Path)) else "the record"
+
+
+def record(source):
+    """The four columns of a record, read from a wrdata file or taken from an array already read."""
+    if isinstance(source, np.ndarray):
+        if source.ndim != 2 or source.shape[1] != 4 or len(source) < 10:
+            raise RxPostError(f"a record needs at least 10 rows of 4 columns, found shape {source.shape}")
+        if not np.all(np.isfinite(source)):
+            raise RxPostError("the record holds a value that is not finite")
+        return source
+    try:
+        return read_wrdata(source, 4)
+    except WaveformError as error:
+        raise RxPostError(str(error)) from None
+
+
+def _fit(data, column, frequencies, start, stop, label):
+    try:
+        return fit_tones(data[:, 0], data[:, column], frequencies, start, stop)
+    except WaveformError as error:
+        raise RxPostError(f"{label}: {error}") from None
+
+
+# GAIN
+
+def gains(source, start, stop, dbm=GAIN_DBM, frequencies=GAIN_FREQUENCIES):
+    """Conversion gain of I and Q at the gain tones, from a record without noise."""
+    data, label = record(source), _label(source)
+    reference = available_voltage(dbm)
+    found = {}
+    for channel, column in CHANNELS.items():
+        amplitudes, tau = _fit(data, column, frequencies, start, stop, label)
+        values = amplitudes / reference
+        with np.errstate(divide="ignore"):
+            levels = 20 * np.log10(np.abs(values))
+        strongest = np.max(levels)
+        for frequency, level in zip(frequencies, levels):
+            if not np.isfinite(level) or level < MIN_GAIN_DB or level < strongest - GAIN_SPREAD_DB:
+                raise RxPostError(f"{label}: no tone at {frequency / 1e6:g} MHz in {channel.upper()}, "
+                                  f"its gain reads {level:.1f} dB beside {strongest:.1f} dB")
+        found[channel] = Gain(tuple(frequencies), values, tau)
+    return found
+
+
+def gain_squared(gain, frequencies):
+    """|G|^2 on the parabola through the measured points."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    points = np.asarray(gain.frequencies, dtype=float)
+    levels = np.abs(gain.values) ** 2
+    total = np.zeros_like(frequencies)
+    for index, (point, level) in enumerate(zip(points, levels)):
+        basis = np.ones_like(frequencies)
+        for other in np.delete(points, index):
+            basis *= (frequencies - other) / (point - other)
+        total += level * basis
+    return total
+
+
+def gain_db(gain, frequency=FIF):
+    return 10 * math.log10(float(gain_squared(gain, [frequency])[0]))
+
+
+# NOISE
+
+def noise_density(time, signal, start, stop, tau, step=GRID_STEP, band=BAND):
+    """Output noise density of one channel on the DFT bins of [start, stop] inside the band.
+
+    The record is resampled on a uniform grid no coarser than step and its offset and decay are removed by least
+    squares. The removal also takes a little noise from each bin, so each bin is divided by one less the share of the
+    removed vectors' energy that falls in it, which is the expected loss for locally white noise."""
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise RxPostError(f"the record runs from {time[0]:.3g} s to {time[-1]:.3g} s "
+                          f"and does not cover {start:.3g} s to {stop:.3g} s")
+    length = stop - start
+    count = math.ceil(length / step - 1e-6)
+    spacing = length / count
+    grid = start + spacing * np.arange(count)
+    values = np.interp(grid, time, signal)
+
+    # Exact bins, rectangular window
+    first = math.ceil(band[0] * length - 1e-6)
+    last = math.floor(band[1] * length + 1e-6)
+    if last < first or last >= count // 2:
+        raise RxPostError(f"a window of {length:.3g} s has no DFT bin in {band[0]:.3g} Hz to {band[1]:.3g} Hz")
+    bins = np.arange(first, last + 1)
+
+    # Offset and decay
+    residual = values - np.mean(values)
+    loss = np.zeros(len(bins))
+    if tau is not None:
+        decay = np.exp(-(grid - start) / tau)
+        decay -= np.mean(decay)
+        energy = np.sum(decay ** 2)
+        residual -= decay * (np.sum(residual * decay) / energy)
+        # The offset has no energy off bin 0. The decay's share of each bin follows from its geometric sum.
+        ratio = math.exp(-spacing / tau)
+        transform = (1 - ratio ** count) / (1 - ratio * np.exp(-2j * np.pi * bins / count))
+        loss = np.abs(transform) ** 2 / (count * energy)
+
+    raw = 2 * spacing * np.abs(np.fft.rfft(residual)[bins]) ** 2 / count
+    return Spectrum(bins / length, raw / (1 - loss), loss)
+
+
+def deterministic(gain_source, gain, dbm=GAIN_DBM):
+    """(time, {channel: waveform}) of the gain record with its fitted tones taken out.
+
+    What is left is the LO start-up and ripple of a run without noise, which the noise run shares."""
+    data = record(gain_source)
+    time = data[:, 0]
+    reference = available_voltage(dbm)
+    left = {}
+    for channel, column in CHANNELS.items():
+        tones = sum(np.real(value * reference * np.exp(2j * np.pi * frequency * time))
+                    for frequency, value in zip(gain[channel].frequencies, gain[channel].values))
+        left[channel] = data[:, column] - tones
+    return time, left
+
+
+def noise_spectra(source, start, stop, gain, step=GRID_STEP):
+    """(gain, spectrum) of I and Q from one noise record, its mean taken out."""
+    data, label = record(source), _label(source)
+    spectra = []
+    for channel, column in CHANNELS.items():
+        try:
+            spectrum = noise_density(data[:, 0], data[:, column], start, stop, None, step)
+        except RxPostError as error:
+            raise RxPostError(f"{label}: {error}") from None
+        spectra.append((gain[channel], spectrum))
+    return spectra
+
+
+def settled(reference, start, stop, spectra, share=SETTLED_SHARE, step=GRID_STEP):
+    """Refuse a noise window where the LO start-up still carries a share of the noise in any bin.
+
+    The start-up is read from the run without noise, whose tones were fitted and taken out."""
+    time, left = reference
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise RxPostError(f"the run without noise covers {time[0]:.3g} s to {time[-1]:.3g} s, not the noise window "
+                          f"{start:.3g} s to {stop:.3g} s")
+    for (channel, _), (_, spectrum) in zip(CHANNELS.items(), spectra):
+        start_up = noise_density(time, left[channel], start, stop, None, step)
+        worst = float(np.max(start_up.density) / np.mean(spectrum.density))
+        if worst > share:
+            raise RxPostError(f"the LO start-up in {channel.upper()} still holds {100 * worst:.2g}% of the noise "
+                              f"density in a bin of the noise window; open the window later")
+    return True
+
+
+def source_density(gain, frequencies):
+    """Output density of the source's own noise, from both sidebands.
+
+    G is referred to the available voltage, half the EMF, so the EMF density sees G/2."""
+    return 2 * SOURCE_DENSITY * gain_squared(gain, frequencies) / 4
+
+
+def trapezoid_weights(frequencies, band=BAND):
+    weights = np.ones(len(frequencies))
+    weights[np.isclose(frequencies, band[0], rtol=1e-9) | np.isclose(frequencies, band[1], rtol=1e-9)] = 0.5
+    return weights
+
+
+def noise_figure(spectra):
+    """DSB noise figure of I and Q together from (gain, spectrum) pairs, one per channel and record.
+
+    Each periodogram bin is exponentially distributed, so the relative error of the weighted sum is 1/sqrt(M) with
+    M the effective number of bins under the weights of the source's density."""
+    measured = expected = squares = 0.0
+    bins = 0
+    for gain, spectrum in spectra:
+        weights = trapezoid_weights(spectrum.frequencies)
+        source = source_density(gain, spectrum.frequencies)
+        if not np.all(source > 0):
+            raise RxPostError("the parabola through the measured gains is not positive over the band")
+        measured += float(np.sum(weights * spectrum.density))
+        expected += float(np.sum(weights * source))
+        squares += float(np.sum((weights * source) ** 2))
+        bins += len(spectrum.frequencies)
+    if bins == 0:
+        raise RxPostError("no noise bins to measure")
+    if not (math.isfinite(measured) and math.isfinite(expected) and math.isfinite(squares)):
+        raise RxPostError("the noise density is not finite")
+    if measured <= 0:
+        raise RxPostError(f"the noise density is {measured:g}, not above zero")
+    factor = measured / expected
+    # No receiver adds less than the source, so this is a noise record without its noise
+    if factor < 1:
+        raise RxPostError(f"the output noise is {10 * math.log10(factor):.1f} dB below the source's own, "
+                          "so the noise record carries no circuit noise")
+    effective = expected ** 2 / squares
+    return {"nf_dsb_db": 10 * math.log10(factor), "nf_error_db": 10 * math.log10(1 + 1 / math.sqrt(effective)),
+            "noise_bins": bins}
+
+
+# LINEARITY
+
+def product_frequencies(first=TONE_FREQUENCIES[0], second=TONE_FREQUENCIES[1], order=3):
+    """Every |m f1 + n f2| above zero with |m| + |n| up to order."""
+    found = set()
+    for m in range(-order, order + 1):
+        for n in range(abs(m) - order, order - abs(m) + 1):
+            frequency = abs(m * first + n * second)
+            if frequency > 0:
+                found.add(frequency)
+    return sorted(found)
+
+
+def im3_amplitudes(source, start, stop, first=TONE_FREQUENCIES[0], second=TONE_FREQUENCIES[1]):
+    """Amplitude of the product at 2 f1 - f2 and of both tones in I and Q, each tone and product fitted jointly."""
+    data, label = record(source), _label(source)
+    frequencies = product_frequencies(first, second)
+    indices = [frequencies.index(abs(2 * first - second)), frequencies.index(first), frequencies.index(second)]
+    found = {}
+    for channel, column in CHANNELS.items():
+        amplitudes, _ = _fit(data, column, frequencies, start, stop, label)
+        product, *tones = np.abs(amplitudes[indices])
+        if not (math.isfinite(product) and product > 0):
+            raise RxPostError(f"{label}: no product at {abs(2 * first - second) / 1e6:g} MHz in {channel.upper()}")
+        found[channel] = {"product": float(product), "tones": [float(tone) for tone in tones]}
+    return found
+
+
+def iip3(product, gain, dbm):
+    """IIP3 in dBm from the product amplitude, the gain at its frequency and the level of each tone."""
+    ratio = product / (gain * available_voltage(dbm))
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise RxPostError(f"a product of {product:g} V with a gain of {gain:g} gives no intercept")
+    return dbm - 10 * math.log10(ratio)
+
+
+def intercepts(source, start, stop, gain, dbm=TONES_DBM, first=TONE_FREQUENCIES[0], second=TONE_FREQUENCIES[1]):
+    """Out-of-band IIP3 of I and Q and the lower of the two, in dBm."""
+    label = _label(source)
+    product_frequency = abs(2 * first - second)
+    found = {}
+    for channel, amplitudes in im3_amplitudes(source, start, stop, first, second).items():
+        in_band = math.sqrt(float(gain_squared(gain[channel], [product_frequency])[0]))
+        floor = in_band * available_voltage(dbm) * 10 ** (-BLOCKER_FLOOR_DB / 20)
+        for frequency, tone in zip((first, second), amplitudes["tones"]):
+            if tone < floor:
+                raise RxPostError(f"{label}: no tone at {frequency / 1e6:g} MHz in {channel.upper()}, "
+                                  f"it reads {tone:.3g} V")
+        found[f"iip3_{channel}_dbm"] = iip3(amplitudes["product"], in_band, dbm)
+    found["iip3_oob_dbm"] = min(found.values())
+    return found
+
+
+def im3_slopes(sweep, start, stop, first=TONE_FREQUENCIES[0], second=TONE_FREQUENCIES[1]):
+    """Slope of 20 log10 of the product against the tone level in dBm, per channel, over (dBm, record) pairs."""
+    sweep = list(sweep)
+    if len({dbm for dbm, _ in sweep}) < 2:
+        raise RxPostError("a slope needs records at two tone levels at least")
+    levels = [dbm for dbm, _ in sweep]
+    products = [im3_amplitudes(source, start, stop, first, second) for _, source in sweep]
+    return {channel: float(np.polyfit(levels, [20 * math.log10(found[channel]["product"]) for found in products], 1)[0])
+            for channel in CHANNELS}
+
+
+def check_slopes(slopes, limits=SLOPE_LIMITS):
+    """The slopes, once each is found near 3 dB per dB, as a third-order product's should be."""
+    low, high = limits
+    for channel, slope in slopes.items():
+        if not low <= slope <= high:
+            raise RxPostError(f"the product in {channel.upper()} grows {slope:.2f} dB per dB of tone level, "
+                              f"outside {low:g} to {high:g}, so it is not the third-order product")
+    return slopes
+
+
+def sfdr(iip3_dbm, nf_db, bandwidth=SFDR_BANDWIDTH, snr_min_db=SNR_MIN_DB):
+    try:
+        return eq22_sfdr(iip3_dbm, nf_db, bandwidth, snr_min_db)
+    except ModelError as error:
+        raise RxPostError(str(error)) from None
+
+
+# FIGURES
+
+def figures(gain_path, noise_paths, tones_path, *, gain_window, noise_window, tones_window,
+            gain_dbm=GAIN_DBM, tones_dbm=TONES_DBM, step=GRID_STEP):
+    """NF, out-of-band IIP3 and SFDR of the rx bench from its gain, noise and tones records.
+
+    The gain record, without noise and as long as the noise records, shows what the LO start-up leaves in the noise
+    window. Several noise records are pooled bin by bin."""
+    gain_data = record(gain_path)
+    gain = gains(gain_data, *gain_window, dbm=gain_dbm)
+    reference = deterministic(gain_data, gain, gain_dbm)
+    noise_paths = list(noise_paths)
+    if not noise_paths:
+        raise RxPostError("no noise record")
+    spectra = []
+    for path in noise_paths:
+        found = noise_spectra(path, *noise_window, gain, step)
+        settled(reference, *noise_window, found, step=step)
+        spectra += found
+    noise = noise_figure(spectra)
+    linearity = intercepts(tones_path, *tones_window, gain, dbm=tones_dbm)
+    found = {"nf_dsb_db": noise["nf_dsb_db"], "nf_error_db": noise["nf_error_db"],
+             "iip3_oob_dbm": linearity["iip3_oob_dbm"],
+             "sfdr_db": sfdr(linearity["iip3_oob_dbm"], noise["nf_dsb_db"]),
+             "gain_i_db": gain_db(gain["i"]), "gain_q_db": gain_db(gain["q"]),
+             "iip3_i_dbm": linearity["iip3_i_dbm"], "iip3_q_dbm": linearity["iip3_q_dbm"]}
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise RxPostError(f"{name} is {value}, not a finite figure")
+    return found

@@ -1,0 +1,106 @@
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lulgm import netlist, noise_sources, rx, rxpost, spice
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_noise_sources import extracted_style  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "netlist" / "rxfe.spice"
+STANDIN = ROOT / "tests" / "cases" / "rx_standin.spice"
+NOISE = (ROOT / "benches" / "rx_noise.sp").read_text()
+
+
+# DECKS
+def test_bench_deck_takes_the_header_block_and_seed(tmp_path):
+    deck = rx.bench_deck(NOISE, tmp_path / "header.spice", tmp_path / "block.spice", seed=7)
+    lines = deck.split("\n")
+    assert not any(line.startswith(".lib") or line.startswith(".param vdd") for line in lines)
+    first = lines.index(".option seed=7")
+    assert lines[first + 1] == f".include {(tmp_path / 'header.spice').resolve()}"
+    assert lines[first + 2] == f".include {(tmp_path / 'block.spice').resolve()}"
+    with pytest.raises(rx.RxError, match="no .include"):
+        rx.bench_deck(NOISE.replace("rxfe.spice", "other.spice"), tmp_path / "h", tmp_path / "b")
+    with pytest.raises(rx.RxError, match="no 'VQQ'"):
+        rx.bench_deck(NOISE, tmp_path / "h", tmp_path / "b", replace=[("VQQ", "")])
+
+
+def test_noise_deck_sizes_the_source_resistance_at_290_kelvin(tmp_path):
+    density = 4 * noise_sources.BOLTZMANN * 290 * 50
+    deck = rx.noise_deck(NOISE, tmp_path / "h", tmp_path / "b", density, "trrandom", 3, 2e-6)
+    # 4kTR of 50 ohm at 290 K over twice 10 ps is a sigma of 200.1 uV
+    assert "VNRS src rs_in dc 0 trrandom(2 1e-11 0 2.000970e-04 0)" in deck
+    assert ".tran 5p 2e-06 0 5e-12" in deck
+    with pytest.raises(rx.RxError, match="VNRS"):
+        rx.noise_deck(NOISE.replace("VNRS", "VXRS"), tmp_path / "h", tmp_path / "b", density, "trrandom", 3, 2e-6)
+
+
+def test_node_voltages_follow_ports_and_refuse_a_missing_net():
+    block = noise_sources.classify(noise_sources.flatten(NETLIST.read_text()))
+    connections = rx.connections_of(NOISE, block)
+    assert connections["VSS"] == "0" and connections["RFIN"] == "RFIN"
+    nets = {node for device in block.devices for node in device.nodes} - set(block.ports) - {"0"}
+    log = "\n".join([f"xdut.{net.lower()} = 0.5" for net in nets] + [f"{port.lower()} = 0.25" for port in block.ports])
+    voltages = rx.node_voltages(log, block, connections)
+    assert voltages["XIP"] == 0.5 and voltages["VDD"] == 0.25 and voltages["VSS"] == 0.0
+    with pytest.raises(rx.RxError, match="no voltage for XIP"):
+        rx.node_voltages(log.replace("xdut.xip = 0.5", ""), block, connections)
+
+
+# SOURCES IN A COPY OF THE NETLIST UNDER TEST
+def test_every_device_of_an_extracted_style_copy_is_sized(tmp_path):
+    corner = spice.corner("tt")
+    copy = tmp_path / "cells.spice"
+    copy.write_text(extracted_style(NETLIST.read_text()))
+    before = copy.read_text()
+    header = rx.corner_header(corner, tmp_path / "header")
+    block, noisy_path, source_density, _ = rx.prepare(copy, header, tmp_path, corner.vdd, corner.temp)
+    assert copy.read_text() == before
+    assert len(block.noisy) == 60
+    assert source_density == pytest.approx(4 * noise_sources.BOLTZMANN * 290 * 50, rel=1e-3)
+    table = {line.split()[0]: float(line.split()[2]) for line in (tmp_path / "sources.txt").read_text().splitlines()}
+    assert all(value > 0 for value in table.values()) and len(table) == 61
+    assert len(noise_sources.verify(noisy_path.read_text()).noisy) == 60
+
+
+def test_noise_run_repeats_under_one_seed(tmp_path):
+    corner = spice.corner("tt")
+    header = rx.corner_header(corner, tmp_path / "header")
+    _, noisy_path, source_density, _ = rx.prepare(STANDIN, header, tmp_path, corner.vdd, corner.temp)
+
+    def record(name, seed):
+        deck = rx.noise_deck(NOISE, header, noisy_path, source_density, "trrandom", seed, 60e-9)
+        spice.run(deck, tmp_path / name, name)
+        return np.loadtxt(tmp_path / name / "noise.dat")
+
+    with ThreadPoolExecutor(3) as pool:
+        first, again, other = pool.map(lambda job: record(*job), [("first", 3), ("again", 3), ("other", 4)])
+    assert np.array_equal(first, again)
+    late = first[:, 0] > 20e-9
+    assert not np.allclose(first[late, 1], np.interp(first[late, 0], other[:, 0], other[:, 1]), atol=1e-6)
+
+
+# COMMAND
+def test_command_fails_without_a_netlist_or_corner(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert rx.main(["--corner", "tt", "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path)]) == 1
+    assert "can't read the netlist under test" in capsys.readouterr().err
+    assert rx.main(["--netlist", str(NETLIST), "--out", str(tmp_path)]) == 1
+    assert "no corner" in capsys.readouterr().err
+    assert rx.main(["--corner", "nokit", "--netlist", str(NETLIST), "--out", str(tmp_path)]) == 1
+    assert "no corner nokit" in capsys.readouterr().err
+
+
+def test_command_fails_on_an_ngspice_error(tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".include /nonexistent/models.lib\n")
+    code = rx.main(["--corner", "tt", "--header", str(header), "--netlist", str(STANDIN), "--out", str(tmp_path)])
+    assert code == 1
+    assert "ngspice failed" in capsys.readouterr().err

@@ -1,0 +1,539 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import optimize
+
+from lulgm import rxpost
+from lulgm.waveform import available_voltage, fit_tones, tone_amplitude
+
+FLO = 2.44e9
+START = 50e-9
+NOISE_START = 0.1e-6
+GAIN_WINDOW = (START, START + 1e-6)
+NOISE_WINDOW = (NOISE_START, NOISE_START + 2e-6)
+# The full form's noise window, its gain run extended to cover it and the gain window staying as in CI
+FULL_NOISE_WINDOW = (NOISE_START, NOISE_START + 6e-6)
+TONES_WINDOW = (START, START + 0.5e-6)
+GAIN_FREQUENCIES = (1e6, 2e6, 3e6)
+# 50 nV/rtHz one-sided in each channel
+DENSITY = 2.5e-15
+NODE = 1e-9
+# 4 k 290 K 50 ohm
+EMF_DENSITY = 8.0077642e-19
+LOW_GAINS = {"i": 30.0, "q": 25.0}
+# A slow switch offset, for the fits that take an exponential out
+OFFSETS = {"i": (50e-3, 80e-9), "q": (-50e-3, 120e-9)}
+# The block's LO start-up, all but gone when the noise window opens
+START_UP = {"i": (50e-3, 12e-9), "q": (-50e-3, 12e-9)}
+
+
+# RECORDS
+
+def record_times(stop, shortest, longest, rng):
+    steps = rng.uniform(shortest, longest, int(2.1 * stop / (shortest + longest)) + 100)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    assert time[-1] > stop
+    return time[:np.searchsorted(time, stop) + 1]
+
+
+def decay(time, channel):
+    level, tau = OFFSETS[channel]
+    return level * np.exp(-time / tau)
+
+
+def start_up(time, channel):
+    level, tau = START_UP[channel]
+    return level * np.exp(-time / tau)
+
+
+def no_start_up(time, channel):
+    return np.zeros_like(time)
+
+
+def in_one_channel(channel, shape):
+    def transient(time, name):
+        return shape(time) if name == channel else np.zeros_like(time)
+    return transient
+
+
+def ripple(time):
+    return 1e-3 * np.cos(2 * np.pi * FLO * time + 0.4) + 0.3e-3 * np.cos(4 * np.pi * FLO * time + 1.0)
+
+
+def white(time, rng, density=DENSITY):
+    # Gaussian samples every NODE joined by straight lines, of one-sided density 2 sigma^2 NODE sinc^4(f NODE)
+    nodes = np.arange(0, time[-1] + 2 * NODE, NODE)
+    return np.interp(time, nodes, rng.normal(0, math.sqrt(density / (2 * NODE)), nodes.size))
+
+
+def one_pole(frequency, channel):
+    return LOW_GAINS[channel] / (1 + 1j * np.asarray(frequency) / 3e6)
+
+
+def gain_record(rng, missing=(), stop=NOISE_WINDOW[1] + 10e-9, transient=start_up):
+    # As in the bench, the gain run lasts as long as the noise run and starts up as it does
+    time = record_times(stop, 0.5e-12, 10e-12, rng)
+    columns = []
+    for channel, turn in (("i", 1), ("q", -1j)):
+        signal = transient(time, channel) + ripple(time)
+        for frequency in GAIN_FREQUENCIES:
+            if frequency not in missing:
+                phasor = turn * one_pole(frequency, channel) * available_voltage(-60)
+                signal += np.real(phasor * np.exp(2j * np.pi * frequency * time))
+        columns += [time, signal]
+    return np.column_stack(columns)
+
+
+def noise_record(rng, stop, noise=True, transient=start_up):
+    time = record_times(stop + 5e-9, 10e-12, 90e-12, rng)
+    common = ripple(time)
+    columns = []
+    for channel in ("i", "q"):
+        signal = transient(time, channel) + common
+        if noise:
+            signal += white(time, rng)
+        columns += [time, signal]
+    return np.column_stack(columns)
+
+
+def tones_record(rng, dbm=-30.0, linear=3.0, cubic=None, spur=0.0):
+    """Two tones through y = a1 x + a3 x^3 in each channel, and a spur at 2 f1 - f2 of a fixed share of the tones."""
+    cubic = cubic or {"i": 400.0, "q": 400.0}
+    time = record_times(TONES_WINDOW[1] + 10e-9, 0.5e-12, 10e-12, rng)
+    level = available_voltage(dbm)
+    columns = []
+    for channel, shift in (("i", 0.0), ("q", -np.pi / 2)):
+        first, second = 2 * np.pi * 10e6 * time + 0.3 + shift, 2 * np.pi * 22e6 * time + 1.1 + shift
+        tones = level * (np.cos(first) + np.cos(second))
+        signal = linear * tones + cubic[channel] * tones ** 3 + spur * level * np.cos(2 * first - second)
+        columns += [time, signal + decay(time, channel) + ripple(time)]
+    return np.column_stack(columns)
+
+
+def flat_gain(value=3.0, tau=80e-9):
+    return {channel: rxpost.Gain(GAIN_FREQUENCIES, np.full(3, value, dtype=complex), tau) for channel in ("i", "q")}
+
+
+def pole_gain(tau=80e-9):
+    return {channel: rxpost.Gain(GAIN_FREQUENCIES, one_pole(GAIN_FREQUENCIES, channel), tau) for channel in ("i", "q")}
+
+
+def write(path, data, garble=None):
+    with open(path, "w") as handle:
+        for number, row in enumerate(data):
+            line = " ".join(f"{value:.12e}" for value in row)
+            handle.write((line.replace("e", "x", 1) if number == garble else line) + "\n")
+    return path
+
+
+def hand_iip3(linear, cubic):
+    amplitude_squared = 4 * linear / (3 * abs(cubic))
+    return 10 * math.log10(amplitude_squared / (2 * 50)) + 30
+
+
+def hand_nf(length, node=NODE):
+    frequencies = np.linspace(1e6, 3e6, round(2e6 * length) + 1)
+    weights = np.ones(len(frequencies))
+    weights[[0, -1]] = 0.5
+    output = DENSITY * np.sinc(frequencies * node) ** 4
+    source = sum(2 * EMF_DENSITY * np.abs(one_pole(frequencies, channel)) ** 2 / 4 for channel in ("i", "q"))
+    return 10 * math.log10(2 * np.sum(weights * output) / np.sum(weights * source))
+
+
+@pytest.fixture(scope="module")
+def gains():
+    return rxpost.gains(gain_record(np.random.default_rng(1), transient=decay), *GAIN_WINDOW)
+
+
+# GAIN
+
+def test_gains_of_a_one_pole_record(gains):
+    for channel in ("i", "q"):
+        measured = np.abs(gains[channel].values)
+        assert measured == pytest.approx(np.abs(one_pole(GAIN_FREQUENCIES, channel)), rel=2e-3)
+        assert gains[channel].tau == pytest.approx(OFFSETS[channel][1], rel=0.01)
+
+
+def single_tone_reference(time, signal, frequency, start, stop, points=4096):
+    # The single-tone fit as it stood before the joint fit, kept to hold the conv figures to it
+    grid = np.linspace(start, stop, points)
+    values = np.interp(grid, time, signal)
+    phase = 2 * np.pi * frequency * grid
+    base = [np.cos(phase), np.sin(phase), np.ones_like(grid)]
+
+    def fit(log_tau):
+        columns = base + ([np.exp(-(grid - start) / math.exp(log_tau))] if log_tau is not None else [])
+        matrix = np.column_stack(columns)
+        solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+        return float(np.sum((matrix @ solution - values) ** 2)), solution
+
+    taus = np.log(np.geomspace(10e-9, 2e-6, 40))
+    residuals = [fit(log_tau)[0] for log_tau in taus]
+    best = int(np.argmin(residuals))
+    low, high = taus[max(best - 1, 0)], taus[min(best + 1, len(taus) - 1)]
+    refined = optimize.minimize_scalar(lambda log_tau: fit(log_tau)[0], bounds=(low, high), method="bounded",
+                                       options={"xatol": 1e-4})
+    candidates = [fit(None), fit(taus[best]), fit(float(refined.x))]
+    _, solution = min(candidates, key=lambda candidate: candidate[0])
+    return float(math.hypot(solution[0], solution[1]))
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_single_tone_reads_as_before(seed):
+    rng = np.random.default_rng(seed)
+    time = record_times(0.6e-6, 0.5e-12, 10e-12, rng)
+    signal = (rng.uniform(1e-3, 30e-3) * np.cos(2 * np.pi * 2e6 * time + rng.uniform(0, 6))
+              + rng.uniform(-0.08, 0.08) * np.exp(-time / rng.uniform(50e-9, 200e-9)) + ripple(time)
+              + rng.normal(0, 1e-4, time.size))
+    before = single_tone_reference(time, signal, 2e6, START, 0.55e-6)
+    assert tone_amplitude(time, signal, 2e6, START, 0.55e-6) == pytest.approx(before, rel=1e-12, abs=0)
+
+
+def test_joint_fit_returns_complex_amplitudes_and_decay():
+    time = np.linspace(0, 1.1e-6, 50001)
+    signal = (0.01 * np.cos(2 * np.pi * 1e6 * time + 0.5) - 0.02 * np.sin(2 * np.pi * 3e6 * time)
+              + 0.05 * np.exp(-time / 80e-9))
+    amplitudes, tau = fit_tones(time, signal, [1e6, 3e6], *GAIN_WINDOW)
+    assert amplitudes == pytest.approx([0.01 * np.exp(0.5j), 0.02j], abs=1e-8)
+    assert tau == pytest.approx(80e-9, rel=1e-3)
+
+
+# NOISE
+
+def test_removal_loss_is_the_decays_share_of_each_bin():
+    length, tau = 1e-6, 80e-9
+    spectrum = rxpost.noise_density(np.array([0.0, 2e-6]), np.array([0.0, 1.0]), 0.0, length, tau)
+    count = round(length / rxpost.GRID_STEP)
+    grid = np.arange(count) * length / count
+    vector = np.exp(-grid / tau)
+    vector -= vector.mean()
+    vector /= np.linalg.norm(vector)
+    bins = np.round(spectrum.frequencies * length).astype(int)
+    assert list(bins) == [1, 2, 3]
+    assert spectrum.loss == pytest.approx(np.abs(np.fft.rfft(vector)[bins]) ** 2 / count, rel=1e-9)
+    # About 2 tau / T / (1 + (w tau)^2), that is 15, 9.5 and 5.8 % here
+    assert spectrum.loss == pytest.approx([0.152, 0.0947, 0.0582], abs=1e-3)
+
+
+def test_removal_loss_correction_restores_the_density():
+    # 4000 records of 1 us, each with its offset and decay removed
+    rng = np.random.default_rng(2)
+    time = np.arange(0, START + 1.01e-6, NODE)
+    corrected, raw = [], []
+    for _ in range(4000):
+        signal = rng.normal(0, math.sqrt(DENSITY / (2 * NODE)), time.size) + decay(time, "i")
+        spectrum = rxpost.noise_density(time, signal, START, START + 1e-6, OFFSETS["i"][1], step=NODE)
+        corrected.append(spectrum.density)
+        raw.append(spectrum.density * (1 - spectrum.loss))
+    # One sigma is 1.6 % in each bin and 0.9 % over all three
+    assert np.mean(corrected, axis=0) / DENSITY == pytest.approx([1, 1, 1], abs=0.06)
+    assert np.mean(corrected) / DENSITY == pytest.approx(1, abs=0.04)
+    assert np.mean(raw, axis=0) / DENSITY == pytest.approx(1 - spectrum.loss, abs=0.06)
+    assert np.mean(raw) / DENSITY < 0.94
+
+
+def test_noise_figure_of_a_known_density(gains):
+    # 25 records of 40 us, pooled, for an error of 0.07 dB
+    rng = np.random.default_rng(3)
+    length = 40e-6
+    spectra = []
+    for _ in range(25):
+        spectra += rxpost.noise_spectra(noise_record(rng, NOISE_START + length), NOISE_START, NOISE_START + length,
+                                        gains)
+    found = rxpost.noise_figure(spectra)
+    assert found["noise_bins"] == 25 * 2 * 81
+    assert found["nf_error_db"] == pytest.approx(0.07, abs=0.005)
+    assert found["nf_dsb_db"] == pytest.approx(hand_nf(length), abs=0.3)
+
+
+def test_reported_error_matches_the_spread():
+    # 400 records of 6 us, the record of the full form, each read alone
+    rng = np.random.default_rng(4)
+    gain = pole_gain()
+    length = 6e-6
+    time = np.arange(0, NOISE_START + length + 5 * NODE, NODE)
+    sigma = math.sqrt(DENSITY / (2 * NODE))
+    figures = []
+    for _ in range(400):
+        record = np.column_stack([time, rng.normal(0, sigma, time.size) + start_up(time, "i"),
+                                  time, rng.normal(0, sigma, time.size) + start_up(time, "q")])
+        figures.append(rxpost.noise_figure(rxpost.noise_spectra(record, NOISE_START, NOISE_START + length, gain,
+                                                                step=NODE)))
+    # The log of a sum of some 25 exponential bins is skewed, so the spread in dB runs near 10 % above the error
+    spread = np.std([found["nf_dsb_db"] for found in figures], ddof=1)
+    assert spread / figures[0]["nf_error_db"] == pytest.approx(1, abs=0.25)
+    mean = 10 * math.log10(np.mean([10 ** (found["nf_dsb_db"] / 10) for found in figures]))
+    assert mean == pytest.approx(hand_nf(length, node=0), abs=0.2)
+
+
+def test_noise_record_without_noise_fails(gains):
+    with pytest.raises(rxpost.RxPostError, match="no circuit noise"):
+        rxpost.noise_figure(rxpost.noise_spectra(noise_record(np.random.default_rng(5), NOISE_WINDOW[1], noise=False),
+                                                 *NOISE_WINDOW, gains))
+
+
+def test_deterministic_leaves_the_offset():
+    time = np.linspace(0, GAIN_WINDOW[1] + 10e-9, 20001)
+    amplitude, offsets = 10e-3, {"i": 20e-3, "q": -35e-3}
+    record = np.column_stack([time, amplitude * np.cos(2 * np.pi * 2e6 * time + 0.7) + offsets["i"],
+                              time, amplitude * np.sin(2 * np.pi * 2e6 * time - 1.9) + offsets["q"]])
+    gain = rxpost.gains(record, *GAIN_WINDOW, frequencies=(2e6,))
+    found, left = rxpost.deterministic(record, gain)
+    assert np.array_equal(found, time)
+    for channel in ("i", "q"):
+        assert np.max(np.abs(left[channel] - offsets[channel])) < 1e-6 * amplitude
+
+
+# START-UP
+
+SLOW_START_UPS = {"80 ns": lambda time: 50e-3 * np.exp(-time / 80e-9),
+                  "300 ns": lambda time: 50e-3 * np.exp(-time / 300e-9),
+                  "80 and 300 ns": lambda time: 25e-3 * (np.exp(-time / 80e-9) + np.exp(-time / 300e-9))}
+
+
+@pytest.fixture(scope="module")
+def full_form():
+    # A gain record and 80 noise records of the full form, for an error of 0.1 dB, each test adding its start-up
+    rng = np.random.default_rng(12)
+    gain = gain_record(rng, stop=FULL_NOISE_WINDOW[1] + 10e-9, transient=no_start_up)[::4]
+    noise = [noise_record(rng, FULL_NOISE_WINDOW[1], transient=no_start_up) for _ in range(80)]
+    return gain, noise
+
+
+def with_start_up(data, transient):
+    found = data.copy()
+    for channel, column in rxpost.CHANNELS.items():
+        found[:, column] += transient(found[:, column - 1], channel)
+    return found
+
+
+def shares(time, start_ups, spectra, window=FULL_NOISE_WINDOW):
+    """The highest bin of each channel's start-up over its mean noise density."""
+    return {channel: float(np.max(rxpost.noise_density(time, start_ups[channel], *window, None).density)
+                           / np.mean(spectrum.density))
+            for channel, (_, spectrum) in zip(rxpost.CHANNELS, spectra)}
+
+
+def test_settled_passes_the_block_start_up(full_form):
+    gain, noise = full_form
+    gain = with_start_up(gain, start_up)
+    fitted = rxpost.gains(gain, *GAIN_WINDOW)
+    reference = rxpost.deterministic(gain, fitted)
+    spectra = rxpost.noise_spectra(with_start_up(noise[0], start_up), *FULL_NOISE_WINDOW, fitted)
+    assert rxpost.settled(reference, *FULL_NOISE_WINDOW, spectra)
+    # 50 mV with 12 ns is 12 uV at 0.1 us
+    time = gain[:, 0]
+    own = shares(time, {channel: start_up(time, channel) for channel in rxpost.CHANNELS}, spectra)
+    assert max(own.values()) < 1e-5
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+@pytest.mark.parametrize("shape", SLOW_START_UPS.values(), ids=SLOW_START_UPS.keys())
+def test_settled_refuses_a_slow_start_up(full_form, shape, channel):
+    gain, noise = full_form
+    transient = in_one_channel(channel, shape)
+    gain = with_start_up(gain, transient)
+    fitted = rxpost.gains(gain, *GAIN_WINDOW)
+    spectra = rxpost.noise_spectra(with_start_up(noise[0], transient), *FULL_NOISE_WINDOW, fitted)
+    with pytest.raises(rxpost.RxPostError, match=f"start-up in {channel.upper()} .*open the window later"):
+        rxpost.settled(rxpost.deterministic(gain, fitted), *FULL_NOISE_WINDOW, spectra)
+
+
+FIT_ERROR = pytest.mark.xfail(
+    strict=True, raises=rxpost.RxPostError,
+    reason="beside the LO ripple, gains() reads a 300 ns start-up with its 1 MHz gain off by about 1e-3, and "
+    "deterministic() leaves that error as a tone in the 1 MHz bin, where settled() reads it as start-up: some 5 % "
+    "of the noise density where the start-up's own share is 0.8 %")
+
+
+@pytest.mark.parametrize("name, share, refused", [
+    ("80 ns", 0.012, True), ("80 ns", 0.008, False),
+    ("300 ns", 0.012, True), pytest.param("300 ns", 0.008, False, marks=FIT_ERROR),
+    ("80 and 300 ns", 0.012, True), pytest.param("80 and 300 ns", 0.008, False, marks=FIT_ERROR)])
+def test_settled_at_its_limit(full_form, name, share, refused):
+    gain, noise = full_form
+    spectra = rxpost.noise_spectra(noise[0], *FULL_NOISE_WINDOW, rxpost.gains(gain, *GAIN_WINDOW))
+
+    # Start-up scaled on its own periodogram
+    time = gain[:, 0]
+    shape = SLOW_START_UPS[name]
+    levels = {channel: math.sqrt(share / found)
+              for channel, found in shares(time, dict.fromkeys(rxpost.CHANNELS, shape(time)), spectra).items()}
+    scaled = with_start_up(gain, lambda time, channel: levels[channel] * shape(time))
+    fitted = rxpost.gains(scaled, *GAIN_WINDOW)
+    reference = rxpost.deterministic(scaled, fitted)
+    if refused:
+        with pytest.raises(rxpost.RxPostError, match="start-up in I .*open the window later"):
+            rxpost.settled(reference, *FULL_NOISE_WINDOW, spectra)
+    else:
+        assert rxpost.settled(reference, *FULL_NOISE_WINDOW, spectra)
+
+
+# LINEARITY
+
+def test_product_frequencies():
+    found = [frequency / 1e6 for frequency in rxpost.product_frequencies()]
+    assert found == [2, 10, 12, 20, 22, 30, 32, 34, 42, 44, 54, 66]
+
+
+@pytest.mark.parametrize("cubic", [{"i": 400.0, "q": -800.0}, {"i": -800.0, "q": 400.0}])
+def test_iip3_of_a_cubic_and_the_lower_channel(cubic):
+    # 30 mV tones and a product of 0.3 mV at -30 dBm, so IIP3 is -10 dBm for a3 = 400
+    record = tones_record(np.random.default_rng(6), cubic=cubic)
+    found = rxpost.intercepts(record, *TONES_WINDOW, flat_gain())
+    for channel in ("i", "q"):
+        assert found[f"iip3_{channel}_dbm"] == pytest.approx(hand_iip3(3.0, cubic[channel]), abs=0.3)
+    assert hand_iip3(3.0, 400) == pytest.approx(-10)
+    assert found["iip3_oob_dbm"] == pytest.approx(hand_iip3(3.0, 800), abs=0.3)
+    assert found["iip3_oob_dbm"] == min(found["iip3_i_dbm"], found["iip3_q_dbm"])
+
+
+def test_lone_fit_misreads_the_product():
+    record = tones_record(np.random.default_rng(7))
+    joint = rxpost.im3_amplitudes(record, *TONES_WINDOW)
+    for channel, column in rxpost.CHANNELS.items():
+        lone = tone_amplitude(record[:, 0], record[:, column], 2e6, *TONES_WINDOW)
+        assert 20 * math.log10(joint[channel]["product"] / 0.3e-3) == pytest.approx(0, abs=0.3)
+        assert abs(20 * math.log10(lone / 0.3e-3)) > 3
+
+
+def test_slope_of_a_cubic_passes():
+    rng = np.random.default_rng(8)
+    sweep = [(dbm, tones_record(rng, dbm=dbm)) for dbm in (-36.0, -33.0, -30.0)]
+    slopes = rxpost.check_slopes(rxpost.im3_slopes(sweep, *TONES_WINDOW))
+    # The ripple moves the fitted decay and with it the 38 uV product at -36 dBm by about 1.5 uV
+    assert slopes == pytest.approx({"i": 3.0, "q": 3.0}, abs=0.1)
+
+
+def test_slope_of_a_linear_spur_fails():
+    rng = np.random.default_rng(9)
+    sweep = [(dbm, tones_record(rng, dbm=dbm, cubic={"i": 0.0, "q": 0.0}, spur=0.03)) for dbm in (-36.0, -33.0, -30.0)]
+    slopes = rxpost.im3_slopes(sweep, *TONES_WINDOW)
+    assert slopes == pytest.approx({"i": 1.0, "q": 1.0}, abs=0.1)
+    with pytest.raises(rxpost.RxPostError, match="not the third-order product"):
+        rxpost.check_slopes(slopes)
+
+
+def test_slope_needs_two_levels():
+    with pytest.raises(rxpost.RxPostError, match="two tone levels"):
+        rxpost.im3_slopes([(-30.0, tones_record(np.random.default_rng(10)))], *TONES_WINDOW)
+
+
+# FORMULAS BY HAND
+
+def test_source_density_by_hand():
+    # |G| = 100 from the available voltage: 2 sidebands x 8.008e-19 V^2/Hz x (100 / 2)^2 = 4.004e-15 V^2/Hz
+    gain = flat_gain(100.0)["i"]
+    assert rxpost.source_density(gain, [2e6]) == pytest.approx([4.0039e-15], rel=1e-4)
+
+
+def test_gain_parabola_by_hand():
+    # |G|^2 of 1, 4 and 9 at 1, 2 and 3 MHz lies on f^2 in MHz
+    gain = rxpost.Gain(GAIN_FREQUENCIES, np.array([1, 2j, -3]), None)
+    assert rxpost.gain_squared(gain, [1.5e6, 2e6, 2.5e6]) == pytest.approx([2.25, 4, 6.25], rel=1e-12)
+
+
+def test_noise_figure_and_error_by_hand():
+    # Three bins at 1, 2 and 3 MHz weighted 1/2, 1, 1/2, at twice the source's density: F = 2.
+    # M = 2^2 / 1.5 = 2.667 bins, so the error is 10 log10(1 + 0.612) = 2.075 dB.
+    gain = flat_gain(100.0)["i"]
+    frequencies = np.array(GAIN_FREQUENCIES)
+    spectrum = rxpost.Spectrum(frequencies, np.full(3, 2 * 4.0039e-15), np.zeros(3))
+    found = rxpost.noise_figure([(gain, spectrum)])
+    assert found["nf_dsb_db"] == pytest.approx(3.0103, abs=1e-3)
+    assert found["nf_error_db"] == pytest.approx(2.075, abs=1e-3)
+    assert found["noise_bins"] == 3
+
+
+def test_iip3_by_hand():
+    # 0.3 mV of product through a gain of 3 is 0.1 mV at the input, 1/100 of the 10 mV tones: IIP3 = -30 + 20 dBm
+    assert rxpost.iip3(0.3e-3, 3.0, -30.0) == pytest.approx(-10.0, abs=1e-9)
+    assert rxpost.iip3(0.6e-3, 3.0, -30.0) == pytest.approx(-13.010, abs=1e-3)
+
+
+def test_sfdr_by_hand():
+    # 2 (-10 + 174 - 8 - 63.010) / 3 - 4
+    assert rxpost.sfdr(-10.0, 8.0) == pytest.approx(57.993, abs=1e-3)
+
+
+# FIGURES
+
+# With a1 = |G(2 MHz)| = 24.96 in I, a3 = 3328 puts IIP3 at -10 dBm
+CUBIC = {"i": 3328.0, "q": 3328.0}
+
+
+@pytest.fixture(scope="module")
+def files(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rx")
+    rng = np.random.default_rng(11)
+    gain = gain_record(rng)
+    return {"gain": write(folder / "gain.dat", gain[::4]),
+            "noise": [write(folder / f"noise{index}.dat", noise_record(rng, NOISE_WINDOW[1]))
+                      for index in range(2)],
+            "tones": write(folder / "tones.dat", tones_record(rng, linear=24.96, cubic=CUBIC)[::4]),
+            "folder": folder, "rng": rng}
+
+
+def figures(files, noise_window=NOISE_WINDOW, **changes):
+    paths = {"gain_path": files["gain"], "noise_paths": files["noise"], "tones_path": files["tones"], **changes}
+    return rxpost.figures(**paths, gain_window=GAIN_WINDOW, noise_window=noise_window, tones_window=TONES_WINDOW)
+
+
+def test_figures_of_the_three_records(files):
+    found = figures(files)
+    assert set(found) == {"nf_dsb_db", "nf_error_db", "iip3_oob_dbm", "sfdr_db", "gain_i_db", "gain_q_db",
+                          "iip3_i_dbm", "iip3_q_dbm"}
+    assert found["gain_i_db"] == pytest.approx(20 * math.log10(abs(one_pole(2e6, "i"))), abs=0.02)
+    assert found["gain_q_db"] == pytest.approx(20 * math.log10(abs(one_pole(2e6, "q"))), abs=0.02)
+    assert found["nf_dsb_db"] == pytest.approx(hand_nf(2e-6), abs=3 * found["nf_error_db"])
+    # The same product in Q refers to its lower gain
+    assert found["iip3_i_dbm"] == pytest.approx(hand_iip3(24.96, CUBIC["i"]), abs=0.3)
+    lower = 10 * math.log10(abs(one_pole(2e6, "i")) / abs(one_pole(2e6, "q")))
+    assert found["iip3_q_dbm"] == pytest.approx(hand_iip3(24.96, CUBIC["q"]) - lower, abs=0.3)
+    assert found["iip3_oob_dbm"] == found["iip3_q_dbm"]
+    assert found["sfdr_db"] == pytest.approx(rxpost.sfdr(found["iip3_oob_dbm"], found["nf_dsb_db"]), abs=1e-12)
+
+
+def test_figures_through_the_block_start_up(files, full_form):
+    gain, noise = full_form
+    found = figures(files, noise_window=FULL_NOISE_WINDOW, gain_path=with_start_up(gain, start_up),
+                    noise_paths=[with_start_up(record, start_up) for record in noise])
+    assert found["nf_error_db"] == pytest.approx(0.1, abs=0.01)
+    assert found["nf_dsb_db"] == pytest.approx(hand_nf(FULL_NOISE_WINDOW[1] - FULL_NOISE_WINDOW[0]), abs=0.3)
+
+
+def test_garbled_line_fails(files):
+    path = write(files["folder"] / "garbled.dat", gain_record(files["rng"])[::4], garble=500)
+    with pytest.raises(rxpost.RxPostError, match="not a row of numbers"):
+        figures(files, gain_path=path)
+
+
+def test_gain_record_short_of_the_noise_window_fails(files):
+    path = write(files["folder"] / "short_gain.dat", gain_record(files["rng"], stop=GAIN_WINDOW[1] + 10e-9)[::4])
+    with pytest.raises(rxpost.RxPostError, match="run without noise covers .* not the noise window"):
+        figures(files, gain_path=path)
+
+
+def test_record_short_of_the_window_fails(files):
+    path = write(files["folder"] / "short.dat", noise_record(files["rng"], 1.5e-6))
+    with pytest.raises(rxpost.RxPostError, match="does not cover"):
+        figures(files, noise_paths=[files["noise"][0], path])
+
+
+def test_missing_record_fails(files):
+    with pytest.raises(rxpost.RxPostError, match="no such waveform file"):
+        figures(files, tones_path=files["folder"] / "absent.dat")
+
+
+def test_gain_record_without_its_middle_tone_fails(files):
+    path = write(files["folder"] / "no2.dat", gain_record(files["rng"], missing=(2e6,))[::4])
+    with pytest.raises(rxpost.RxPostError, match="no tone at 2 MHz"):
+        figures(files, gain_path=path)
+
+
+def test_tones_record_without_tones_fails(files):
+    quiet = tones_record(files["rng"], linear=0.0, cubic={"i": 0.0, "q": 0.0}, spur=0.01)
+    path = write(files["folder"] / "quiet.dat", quiet[::4])
+    with pytest.raises(rxpost.RxPostError, match="no tone at 10 MHz"):
+        figures(files, tones_path=path)

@@ -30,7 +30,7 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 | signoff | 1715 | 56.1 | 138.6 |
 | total | 1872 | 59.3 | 141.4 |
 
-The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six cores (`taskset -c 2-7`), which took 1676 s of wall time. Most of the fall is the conv bench, whose cost and accuracy are in doc/design_review.rst (Cost of the conv bench). The rx and s11 benches, the rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
+The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six cores (`taskset -c 2-7`), which took 1676 s of wall time. Most of the fall is the conv bench, whose cost and accuracy are in doc/design_review.rst (Cost of the conv bench). The s11 bench, the rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
 
 ## Sizing
 
@@ -56,6 +56,24 @@ designs/zigbee.toml is what `lulgm size` wrote from specs/zigbee.toml with the c
 Node by node, the corrected form of the hand point reads RFIN 1.2 dB low, the LNTA output 2.1 dB low and the TIA input 1.3 dB high. That of zigbee.toml reads RFIN 1.9 dB low, the LNTA output within 0.1 dB and the TIA input 2.4 dB high. The step from the LNTA output to the TIA input (equation 3 with its R_sh) drifts most, and the predicted RFIN resistance runs 20 to 45% low.
 
 `signoff sim signoff/rxfe.toml conv supply startup --schematic` on a copy of the project at a4dabf4 whose design point was zigbee.toml met gain (32.53 to 35.32 dB), idd (0.719 to 0.740 mA) and startup at the three corners, but its 40-sample I/Q mismatch sigma was 0.243 dB against the row's 0.2 dB. The optimiser has no mismatch constraint, and its LNTA and common-gate devices are less than half the hand point's widths. The hand point therefore stays the signed-off design, and signoff/pending lists the optimiser's point. One `make benchmark` took 40.8 s.
+
+## The rx bench
+
+The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a signoff command bench (`lulgm rx`), so that its noise sources go into the netlist under test. At each corner it:
+
+- writes $SIGNOFF_NETLIST out flat and finds every noisy device: each MOS, each rppd and each plain resistor. A switch is the nmos whose gate is on an LO port, an RF device is one on the LNTA outputs, their gates or RFIN, and every other is a baseband device. A device kind that it does not know, a noisy device without its one source in the written copy, an unreadable netlist or an ngspice error ends the run with exit code 1;
+- runs an operating point of the noise run at t = 0 and sizes each source by .noise of an isolated copy of its device at that point. RF devices and the 50 ohm source (at 290 K) take their mean density over 2.40 to 2.48 GHz, the others over 1 to 3 MHz. A switch is sized on, with its gate at VDD, whatever its LO at t = 0;
+- writes a copy with one trrandom source for each: a series voltage with each switch, a current across every other device (a trrandom voltage into a unit transconductance), held 10 ps per sample under the seed of $SIGNOFF_SEED;
+- runs three decks that `lulgm netlist` writes: benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz, -60 dBm, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -30 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and prints the CPU time of each.
+
+| figure | how |
+|---|---|
+| nf_dsb_db | output noise of I and Q over 1 to 3 MHz, over the source's own at the fundamental in both sidebands, 2 (4kT0 50 ohm) \|G/2\|^2, with \|G\|^2 on the parabola through the three gain tones |
+| nf_error_db | one sigma of that ratio from the number of independent bins |
+| iip3_oob_dbm | the lower of I and Q, the product at 2 MHz fitted jointly with every tone and product up to third order and referred through the 2 MHz gain |
+| sfdr_db | equation 22 with B = 2 MHz and SNRmin = 4 dB |
+
+The noise window runs from 0.1 to 1.05 us in CI. The gain run lasts as long, and a noise window where the LO start-up, read from the gain run, still holds over 1% of the noise density in a bin is refused. `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
 ## Device tables and headroom
 
