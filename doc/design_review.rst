@@ -230,3 +230,28 @@ Headroom
    LNTA pmos source    510 mV          ss_hot_bcs
    switch dc current   2.98 uA         sf_cold, sf_hot
    ==================  ==============  ================
+
+The rx bench
+   lulgm.rx sizes one source for each of the 60 noisy devices of the hand point (56 currents, 4 switch voltages) and one for the source resistance. Sizing took under 1.1 CPU-s a corner. These findings set its form, each from one-off decks of the hand point at tt, not committed:
+
+   - A trrandom current source drew its first two values and then held them, once any trrandom voltage source shared the run (ngspice 45, with or without gear). Each current is therefore a trrandom voltage into a unit transconductance, and tests/test_noise_sources.py holds both forms to a sigma of 1 within 6% over 2,000 draws.
+   - Sources with two sample times (10 ps and 1 ns, or 2^-37 and 2^-28 s) put pairs of breakpoints a rounding error apart. One deck stopped with a time step too small, and another took 231,781 Newton iterations over 30 ns against 38,725 with one sample time for all. Every source now takes 10 ps.
+   - With every source at 10 ps, 30 ns of the noise run took 38,725 iterations against 18,180 without sources, so a noise run costs about 2.1 times a run without noise.
+   - ngspice takes the first `.option seed` that it reads, so the seed goes ahead of signoff's header.
+   - The LO start-up of the hand point decays with about 12 ns. In the tt gain record it leaves under 1e-18 V^2/Hz in the 1 to 3 MHz bins from 0.1 us on, against about 2.5e-15 of noise, so the noise record has only its mean removed. A fitted exponential moved those bins more than the start-up itself did (about 2e-19 against 5e-20 V^2/Hz in I from 0.1 us), and on synthetic records a reference with its fitted tones taken out carried the tone-fit error into the noise bins.
+
+   The check with each switch as its on-resistance (about 101 ohm at tt), `lulgm noise-check` with the code of commit f2e02af, gave transient over .noise of -0.09 dB at the LNTA outputs from 1.94 to 2.94 GHz and -0.08 dB at the baseband outputs over 1 to 3 MHz, each over 702 bins with a one-sigma error of 0.16 dB, for 83 and 70 CPU-s. Its baseband run holds the TIA and bias sources only, each held 5 ns rather than 10 ps, so that a 175 us record stays that cheap, and its .noise takes the on-resistances as noiseless. An earlier run whose .noise still held their noise read -0.34 dB there. The RF run holds every source exactly as the bench writes it.
+
+   An ac run of each RF source and switch into the LTI circuit at 2.44 GHz put the noise at OUTI as follows: the source resistance 27%, each I switch 19.5%, each of the two LNTA pmos instances 7.5%, each nmos 5.4%, RF1 5.5%. Their sum came within 0.08 dB of .noise. The planted fault double_source_density doubles the source resistance's density, which moves the RF comparison by about 1 dB, and the check fails on it in signoff's fault group.
+
+   `.ci/run` at commit f2e02af, on the schematic:
+
+   ========  =========  ===========  ============  =======
+   corner    nf_dsb_db  nf_error_db  iip3_oob_dbm  sfdr_db
+   ========  =========  ===========  ============  =======
+   tt        5.67       1.76         -8.46         60.6
+   ss_hot    7.55       1.76         -10.00        58.3
+   ff_cold   4.07       1.76         -10.82        60.1
+   ========  =========  ===========  ============  =======
+
+   The CI window runs from 0.1 to 1.05 us, which leaves two bins a channel in 1 to 3 MHz, hence the 1.76 dB. The gain run at 2 MHz read 32.21, 30.01 and 33.96 dB, within 0.03 dB of the conv bench.

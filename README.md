@@ -75,6 +75,16 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 
 The noise window runs from 0.1 to 1.05 us in CI. The gain run lasts as long, and a noise window where the LO start-up, read from the gain run, still holds over 1% of the noise density in a bin is refused. `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
+`.ci/run` on a clean clone of commit f2e02af (8 cores, other runs sharing the machine) gave these figures of the hand point on the schematic. The model's predictions are those of its corrected form for the same design at the same corners.
+
+| corner | nf_dsb_db | nf_error_db | iip3_oob_dbm | sfdr_db | gain at 2 MHz | predicted NF, IIP3 | rx CPU-s |
+|---|---|---|---|---|---|---|---|
+| tt | 5.67 | 1.76 | -8.46 | 60.6 | 32.21 dB | 3.79 dB, -2.9 dBm | 555 |
+| ss_hot | 7.55 | 1.76 | -10.00 | 58.3 | 30.01 dB | 3.98 dB, -3.1 dBm | 532 |
+| ff_cold | 4.07 | 1.76 | -10.82 | 60.1 | 33.96 dB | 3.64 dB, -2.5 dBm | 567 |
+
+The three rx runs took 27.6 CPU-minutes in all, against about 24 in the budget, on a machine that other runs loaded. The model reads IIP3 5.6 to 8.3 dB high, since equations 13 and 14 leave out the switches.
+
 ## Device tables and headroom
 
 | command | what it does |
