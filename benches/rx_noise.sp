@@ -26,6 +26,7 @@ CLQOUTN QOUTN 0 1p
 .tran 5p 1.05e-06 0 5e-12
 .control
 set num_threads=1
+save v(IOUTP) v(IOUTN) v(QOUTP) v(QOUTN)
 run
 wrdata noise.dat v(IOUTP,IOUTN) v(QOUTP,QOUTN)
 .endc

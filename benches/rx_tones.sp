@@ -27,6 +27,7 @@ CLQOUTN QOUTN 0 1p
 .tran 5p 5.5e-07 0 5e-12
 .control
 set num_threads=1
+save v(IOUTP) v(IOUTN) v(QOUTP) v(QOUTN)
 run
 wrdata tones.dat v(IOUTP,IOUTN) v(QOUTP,QOUTN)
 .endc

@@ -178,6 +178,9 @@ def conv_bench(point, netlist):
         ".end", ""])
 
 
+SAVED = "v(IOUTP) v(IOUTN) v(QOUTP) v(QOUTN)"
+
+
 def _rx_bench(point, netlist, title, source, record, record_file):
     return "\n".join([
         f"* {title}, written by lulgm netlist from {point.source}",
@@ -187,6 +190,8 @@ def _rx_bench(point, netlist, title, source, record, record_file):
         f".tran 5p {record.stop:.6g} 0 {record.step:.6g}",
         ".control",
         "set num_threads=1",
+        # Every vector of a 6 us noise run took 4.3 GB, and the full form ran out of memory
+        f"save {SAVED}",
         "run",
         f"wrdata {record_file} v(IOUTP,IOUTN) v(QOUTP,QOUTN)",
         ".endc",

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import noise_sources, rx, spice, waveform
+from . import netlist, noise_sources, rx, spice, waveform
 
 # Bands and records. Each record gives about 700 independent bins in its band, so its own
 # one-sigma error is near 0.16 dB against the 0.5 dB that the check allows.
@@ -109,6 +109,8 @@ def noise_deck(template, header, block_path, temperature, analyses):
 def transient_deck(template, header, block_path, source_density, record, step, probes, seed):
     deck = rx.noise_deck(template, header, block_path, source_density, "trrandom", seed, record[1])
     deck = re.sub(r"(?m)^\.tran\b.*$", f".tran {step:g} {record[1]:.6g} 0 {step:g}", deck)
+    nodes = " ".join(probe for probe in probes if "," not in probe)
+    deck = deck.replace(f"save {netlist.SAVED}", f"save {netlist.SAVED} {nodes}".rstrip())
     return re.sub(r"(?m)^wrdata .*$", f"wrdata record.dat {' '.join(probes)}", deck)
 
 
