@@ -10,7 +10,7 @@ VRF src 0 dc 0
 VNRS src rs_in dc 0 trrandom(2 1e-11 0 {sigma_source} 0)
 RS rs_in rs_out 50
 CBLOCK rs_out blk 100p
-LBW blk RFIN 5.6n
+LBW blk RFIN 7n
 BLOIP LOIP 0 v={vdd}*min(1,max(0,min(((time+4.098361e-10)-4.098361e-10*floor((time+4.098361e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+4.098361e-10)-4.098361e-10*floor((time+4.098361e-10)/4.098361e-10)))/2.5e-11)))
 BLOIN LOIN 0 v={vdd}*min(1,max(0,min(((time+2.049180e-10)-4.098361e-10*floor((time+2.049180e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+2.049180e-10)-4.098361e-10*floor((time+2.049180e-10)/4.098361e-10)))/2.5e-11)))
 BLOQP LOQP 0 v={vdd}*min(1,max(0,min(((time+3.073770e-10)-4.098361e-10*floor((time+3.073770e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+3.073770e-10)-4.098361e-10*floor((time+3.073770e-10)/4.098361e-10)))/2.5e-11)))

@@ -38,8 +38,8 @@ Findings of the first review
    * - R5
      - The LNTAs give under 0.2 pF at RFIN, short of the 0.4 to 0.65 pF the match needs.
      - high
-     - CIN is on the block and sized by the design point. The second review turned this around, see S4.
-     - The s11 row (pending, no bench yet) and the gain row.
+     - The first point put CIN on the block. With the LO running the LNTAs alone gave about 0.74 pF (0.89 pF less CIN's 0.15 pF), not under 0.2 pF, so the second point has no CIN (its entry stays at no instances) and narrower LNTA devices, see S4 and the note on the second design point.
+     - The s11 bench (benches/s11.sp with benches/post/s11.py) at three corners, and tests/test_s11.py, which reads a known 200 ohm in parallel with 0.5 pF within 0.06 dB of the hand value.
    * - R6
      - Tables without VSB under-predict switch Ron by 2.1 times.
      - medium
@@ -134,8 +134,8 @@ Cases of the second review
      - Pending, lulgm:noise:nf_margin.
    * - S4
      - An LNTA wide enough for a series header is too large for the input match.
-     - The headroom probe holds. Diode-connected probes at 0.4 mA, ss and -40 C gave 0.53 V of nmos VGS and 0.56 V of pmos VSG with 160 um and 240 um of width, which leaves a header 53 mV at 1.14 V. We dropped the header. The pmos gate is ac-coupled to RFIN and biased through an rppd from a mirror, so the pmos sets the current. With the LO running, RFIN shows 0.86 to 0.91 pF over the three corners (see the note on the RFIN admittance below), above the 0.65 pF that any match allows, so the match is not met. Still open.
-     - Pending, lulgm:design:rfin_capacitance, with the figures.
+     - The headroom probe holds, and we dropped the header. The pmos gate is ac-coupled to RFIN and biased through an rppd from a mirror, so the pmos sets the current. With the LO running the first point showed 0.86 to 0.91 pF at RFIN, above the 0.65 pF that any match allows, and S11 of -4.8 dB at tt. The second point removes CIN, takes the LNTA nmos from 80 to 64 um and the pmos from 60 to 40 um an instance at the same current, and tunes the bondwire to 7.0 nH. RFIN then shows 0.54 to 0.61 pF with the LO running and S11 stays below -8.7 dB from 2.404 to 2.480 GHz at the three corners. The optimiser's match constraint, fed the model's prediction, reads the point 0.16 pF over at ff_cold, since the prediction put C 0.09 to 0.10 pF high and R 32 to 37 ohm low on each of the four points tried. The same condition on the transient's R and C holds at ss_hot and misses by 0.03 and 0.08 pF at tt and ff_cold, where R/(1 + (wRC)^2) comes to about 46 and 40 ohm in place of 50. A match that close still reads S11 below -8 dB, so the s11 bench decided. See the note on the second design point.
+     - The s11 stretch row at three corners. `lulgm run` prints the predicted R and C beside the transient's at each corner.
    * - S5
      - The conv bench measures before the LO start-up offset has decayed.
      - The conv post script fits an offset and a decaying exponential beside the tone, with the time constant searched. A synthetic record with 75 mV decaying in 80 ns beside an 11 mV tone reads within 0.02 dB. Fixed.

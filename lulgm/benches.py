@@ -7,7 +7,7 @@ from pathlib import Path
 from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-POSTS = {"conv": "benches/post/conv.py"}
+POSTS = {"conv": "benches/post/conv.py", "s11": "benches/post/s11.py"}
 # The supply row is measured at 1.2 V at every corner's process and temperature.
 FIXED_VDD = {"supply": 1.2}
 

@@ -1,11 +1,13 @@
 import argparse
 import importlib
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, compare, design, netlist, noise_sources, optimise, rfin, rx, rxpost, sizing, spec, spice, tables
+from . import (benches, compare, design, netlist, noise_sources, optimise, predict, rfin, rx, rxpost, sizing, spec, spice,
+               tables)
 
 
 def command_netlist(arguments):
@@ -100,11 +102,16 @@ def command_run(arguments):
         raise optimise.OptimiseError(f"{point_path} cannot be predicted: {evaluation.error}")
     tt = spice.corner("tt")
     figures = evaluation.figures["tt"]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    corners = spice.locked_corners()
+    with ThreadPoolExecutor(max_workers=spice.CORES) as pool:
         nodes = pool.submit(compare.simulate, netlist_path, tt, build / "conv_tt", bench_folder / "conv.sp")
         supply = pool.submit(benches.simulate, "supply", tt, netlist_path, build, bench_folder)
-        admittance = pool.submit(rfin.simulate, netlist_path, tt, build / "rfin", True, bench_folder / "conv.sp")
-        simulated_nodes, simulated_supply, simulated_rfin = nodes.result(), supply.result(), admittance.result()
+        match = pool.submit(benches.simulate, "s11", tt, netlist_path, build, bench_folder)
+        admittances = [pool.submit(rfin.simulate, netlist_path, corner, build / "rfin", True, bench_folder / "conv.sp")
+                       for corner in corners]
+        simulated_nodes, simulated_supply, simulated_match = nodes.result(), supply.result(), match.result()
+        simulated_admittances = [admittance.result() for admittance in admittances]
+    simulated_rfin = simulated_admittances[[corner.name for corner in corners].index("tt")]
     simulated_rx = None if arguments.no_rx else rx.simulate(netlist_path, tt, build / "rx_tt", 3, bench_folder)
     conv = benches.post("conv", build / "conv_tt")
     print(f"\n{point_path} at tt on the schematic, predicted beside ngspice")
@@ -126,6 +133,20 @@ def command_run(arguments):
         print(f"{'iip3_oob_dbm':<16} {'-':>9} {figures.iip3_dbm:>9.3f} {simulated_rx['iip3_oob_dbm']:>9.3f} "
               f"{figures.iip3_dbm - simulated_rx['iip3_oob_dbm']:>10.3f}")
     print(f"iq_mismatch_db {conv['iq_mismatch_db']:.4f} on ngspice, with no mismatch drawn")
+    print(f"s11_worst_db {simulated_match['s11_worst_db']:.3f} on ngspice, {simulated_match['s11_worst_pad_db']:.3f} with "
+          f"{netlist.PAD_FARADS * 1e15:g} fF of pad at RFIN")
+    print("\nRFIN with the LO running, predicted beside the transient; C max is the largest C that a series inductor "
+          "matches at that R")
+    print(f"{'corner':<10} {'predicted R, C, C max':>28} {'ngspice R, C, C max':>28}")
+    omega = 2 * math.pi * (netlist.FLO + netlist.FIF)
+    for corner, admittance in zip(corners, simulated_admittances):
+        predicted = evaluation.figures[corner.name]
+        limit = predict.match_capacitance(admittance.resistance, omega)
+        print(f"{corner.name:<10} {predicted.rfin_r:>6.0f} ohm {predicted.rfin_c * 1e12:>6.3f} {predicted.match_c_max * 1e12:>6.3f} pF "
+              f"{admittance.resistance:>6.0f} ohm {admittance.capacitance * 1e12:>6.3f} {limit * 1e12:>6.3f} pF")
+    print(f"\n{point_path}, predicted at the worst of {len(problem.corners)} conditions")
+    for line in report(None, evaluation)[1:]:
+        print(line)
     print("\nnode by node, gain from the available source voltage")
     for line in compare.table(figures, simulated_nodes):
         print(line)

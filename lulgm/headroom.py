@@ -115,7 +115,8 @@ def parse(log, found, corner, phase):
             currents[group] = currents.get(group, 0.0) + values[(path, "ids")]
         else:
             margins.append(Margin(corner.name, phase, group, path, abs(values[(path, "vds")]), abs(values[(path, "vdss")])))
-    return margins, [SwitchCurrent(corner.name, phase, group, current) for group, current in currents.items()]
+    # PSP gives ids in the device's own effective orientation, so only its size says anything
+    return margins, [SwitchCurrent(corner.name, phase, group, abs(current)) for group, current in currents.items()]
 
 
 def measure(netlist, corner, phase, build):

@@ -35,6 +35,12 @@ CONV = Record(dbm=-60.0, settle=50e-9, window=0.5e-6, step=5e-12)
 RX_GAIN = Record(dbm=-60.0, settle=50e-9, window=1e-6, step=5e-12)
 RX_TONES = Record(dbm=-30.0, settle=50e-9, window=0.5e-6, step=5e-12)
 RX_NOISE = Record(dbm=-200.0, settle=100e-9, window=0.95e-6, step=5e-12)
+# Input match with the LO running. The tones sit on a 4 MHz grid near 2.40, 2.44 and 2.48 GHz, and
+# none lands on another's image about fLO (2.476, 2.436 and 2.400 GHz), so each reads its own reflection.
+# Gear at 5 ps damps the bondwire network enough to read a -28 dB match 0.6 dB low, hence 2.5 ps.
+S11 = Record(dbm=-50.0, settle=50e-9, window=0.25e-6, step=2.5e-12)
+S11_TONES = (2.404e9, 2.444e9, 2.480e9)
+PAD_FARADS = 60e-15
 GAIN_OFFSETS = (1e6, 2e6, 3e6)
 BLOCKER_OFFSETS = (10e6, 22e6)
 
@@ -218,6 +224,28 @@ def rx_noise_bench(point, netlist):
     return _rx_bench(point, netlist, "rx noise run of rxfe, transient noise sources", source, RX_NOISE, "noise.dat")
 
 
+def s11_bench(point, netlist):
+    source = _source(point, S11.dbm, [frequency - FLO for frequency in S11_TONES])
+    return "\n".join([
+        f"* s11 bench of rxfe, tones near 2.40, 2.44 and 2.48 GHz with the LO running, written by lulgm netlist from {point.source}",
+        *MODELS, f".include {netlist}", ".param vdd=1.2", "",
+        *source,
+        # A pad and its ESD diodes stand in as a capacitor at RFIN, in the second run only
+        ".param cpad=0", "CPAD RFIN 0 {cpad}",
+        *_lo(), *_dut(), "",
+        ".option method=gear",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {S11.stop:.6g} 0 {S11.step:.6g}",
+        "wrdata s11.dat v(src) v(rs_out)",
+        f"alterparam cpad={PAD_FARADS:g}",
+        "reset",
+        f"tran 5p {S11.stop:.6g} 0 {S11.step:.6g}",
+        "wrdata s11_pad.dat v(src) v(rs_out)",
+        ".endc",
+        ".end", ""])
+
+
 def supply_bench(point, netlist):
     period = 1 / FLO
     stop = 20e-9
@@ -284,7 +312,7 @@ def startup_bench(point, netlist):
 
 
 BENCHES = {"conv": conv_bench, "supply": supply_bench, "startup": startup_bench,
-           "rx_gain": rx_gain_bench, "rx_tones": rx_tones_bench, "rx_noise": rx_noise_bench}
+           "rx_gain": rx_gain_bench, "rx_tones": rx_tones_bench, "rx_noise": rx_noise_bench, "s11": s11_bench}
 
 
 def write_all(design_path, netlist_path, bench_folder):

@@ -51,6 +51,24 @@ def tone(time, signal, frequency, start, stop):
     return 2 / (time[-1] - time[0]) * np.trapezoid(signal * np.exp(-2j * np.pi * frequency * time), time)
 
 
+def reflections(path, frequencies=netlist.S11_TONES, start=netlist.S11.settle, stop=netlist.S11.stop):
+    """S11 in dB at each tone, from a record of the source's EMF and the 50 ohm port after its resistance.
+
+    With the EMF E behind 50 ohm, the port's V + 50 I is E, so the reflection is (V - 50 I) / E = 2 V / E - 1."""
+    try:
+        data = waveform.read_wrdata(path, 4)
+    except waveform.WaveformError as error:
+        raise RfinError(str(error)) from None
+    time = data[:, 0]
+    found = []
+    for frequency in frequencies:
+        emf = tone(time, data[:, 1], frequency, start, stop)
+        if abs(emf) == 0:
+            raise RfinError(f"{path}: the source has no tone at {frequency:.5g} Hz")
+        found.append(20 * math.log10(abs(2 * tone(time, data[:, 3], frequency, start, stop) / emf - 1)))
+    return found
+
+
 def measure(path, frequency=netlist.FLO + netlist.FIF, start=netlist.CONV.settle, stop=netlist.CONV.stop):
     """Parallel resistance and capacitance at RFIN from a record of V(RFIN) and the current into it."""
     try:

@@ -22,9 +22,9 @@ def test_default_point_reads():
     (lambda text: text.replace("[mixer]", "[mixes]"), "group \\[mixer\\] is missing"),
     (lambda text: re.sub(r"(?m)^rf = .*\n", "", text), "has no rf"),
     (lambda text: text.replace("rs = {w = 0.5,", "rs = {"), "rs: w is missing"),
-    (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = \"5.6n\""), "is not a number"),
-    (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = 10.01"), "outside 3.0 to 10.0"),
-    (lambda text: text.replace("lbw_nh = 5.6", "lbw_nh = 2.99"), "outside 3.0 to 10.0"),
+    (lambda text: re.sub(r"lbw_nh = \S+", "lbw_nh = \"5.6n\"", text), "is not a number"),
+    (lambda text: re.sub(r"lbw_nh = \S+", "lbw_nh = 10.01", text), "outside 3.0 to 10.0"),
+    (lambda text: re.sub(r"lbw_nh = \S+", "lbw_nh = 2.99", text), "outside 3.0 to 10.0"),
     (lambda text: text.replace("cin = {w = 10,", "cin = {w = -10,"), "outside"),
     (lambda text: text.replace("ng = 16, count = 2}", "ng = 16, count = 1}", 1), "below the 2 instances"),
     (lambda text: text.replace("ng = 4, count = 2}", "ng = 4, count = 1}", 1), "below the 2 instances"),
@@ -92,8 +92,9 @@ def test_committed_views_equal_a_fresh_write(tmp_path):
 
 
 def test_cin_may_be_left_out_but_is_kept_by_default(tmp_path):
-    assert design.parse(POINT)["lnta.cin"].count == 1
-    point = POINT.replace("cin = {w = 10, l = 10}", "cin = {w = 10, l = 10, count = 0}")
+    kept = re.sub(r"(?m)^cin = .*$", "cin = {w = 10, l = 10}", POINT)
+    assert design.parse(kept)["lnta.cin"].count == 1
+    point = re.sub(r"(?m)^cin = .*$", "cin = {w = 10, l = 10, count = 0}", POINT)
     assert design.parse(point)["lnta.cin"].count == 0
     path = tmp_path / "point.toml"
     path.write_text(point)

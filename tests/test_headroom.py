@@ -92,8 +92,9 @@ def test_report_agrees_with_node_voltages_and_kirchhoff(tmp_path):
     replica = [row for row in margins if row.group == "MRF"]
     assert replica and replica[0].vds == pytest.approx(feed, abs=1e-4)
     switch = next(row for row in switches if row.switch == "MSIP")
-    # The sink takes what the common-gate device and the switch bring into the node
-    assert switch.current == pytest.approx(currents["mbip"] - currents["mcgip"], abs=0.05e-6)
+    # The sink takes what the common-gate device and the switch bring into the node. The switch's
+    # current flows either way between its ends, and the report keeps its size.
+    assert switch.current == pytest.approx(abs(currents["mbip"] - currents["mcgip"]), abs=0.05e-6)
 
 
 def test_sink_vdsat_sits_at_the_knee_of_its_own_vds_sweep(tmp_path):

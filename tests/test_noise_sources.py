@@ -130,7 +130,7 @@ def test_every_source_draws_beside_the_others(tmp_path):
     # A trrandom current source froze at its first values beside a trrandom voltage source, which is why
     # currents come from a voltage and a unit transconductance. Each source here must change every 10 ps.
     deck = "\n".join([
-        "source forms", "VNS a 0 dc 0 " + noise_sources.source_function(2e-11), "Ra a 0 1",
+        "source forms", ".option seed=1", "VNS a 0 dc 0 " + noise_sources.source_function(2e-11), "Ra a 0 1",
         "GNS 0 b c 0 1", "VNC c 0 dc 0 " + noise_sources.source_function(2e-11), "Rb b 0 1",
         ".tran 5p 20n 0 5p", ".control", "run", "wrdata record.dat v(a) v(b)", ".endc", ".end", ""])
     spice.run(deck, tmp_path, "forms")

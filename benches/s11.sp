@@ -1,0 +1,39 @@
+* s11 bench of rxfe, tones near 2.40, 2.44 and 2.48 GHz with the LO running, written by lulgm netlist from designs/rxfe.toml
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../netlist/rxfe.spice
+.param vdd=1.2
+
+.param prf=-50
+.param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}
+VRF src src1 dc 0 sin(0 {vemf} 2.404e+09)
+VRF1 src1 src2 dc 0 sin(0 {vemf} 2.444e+09)
+VRF2 src2 0 dc 0 sin(0 {vemf} 2.48e+09)
+RS src rs_out 50
+CBLOCK rs_out blk 100p
+LBW blk RFIN 7n
+.param cpad=0
+CPAD RFIN 0 {cpad}
+BLOIP LOIP 0 v={vdd}*min(1,max(0,min(((time+4.098361e-10)-4.098361e-10*floor((time+4.098361e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+4.098361e-10)-4.098361e-10*floor((time+4.098361e-10)/4.098361e-10)))/2.5e-11)))
+BLOIN LOIN 0 v={vdd}*min(1,max(0,min(((time+2.049180e-10)-4.098361e-10*floor((time+2.049180e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+2.049180e-10)-4.098361e-10*floor((time+2.049180e-10)/4.098361e-10)))/2.5e-11)))
+BLOQP LOQP 0 v={vdd}*min(1,max(0,min(((time+3.073770e-10)-4.098361e-10*floor((time+3.073770e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+3.073770e-10)-4.098361e-10*floor((time+3.073770e-10)/4.098361e-10)))/2.5e-11)))
+BLOQN LOQN 0 v={vdd}*min(1,max(0,min(((time+1.024590e-10)-4.098361e-10*floor((time+1.024590e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+1.024590e-10)-4.098361e-10*floor((time+1.024590e-10)/4.098361e-10)))/2.5e-11)))
+VDD VDD 0 {vdd}
+XDUT RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD 0 rxfe
+CLIOUTP IOUTP 0 1p
+CLIOUTN IOUTN 0 1p
+CLQOUTP QOUTP 0 1p
+CLQOUTN QOUTN 0 1p
+
+.option method=gear
+.control
+set num_threads=1
+tran 5p 3e-07 0 2.5e-12
+wrdata s11.dat v(src) v(rs_out)
+alterparam cpad=6e-14
+reset
+tran 5p 3e-07 0 2.5e-12
+wrdata s11_pad.dat v(src) v(rs_out)
+.endc
+.end

@@ -2,7 +2,7 @@
 
 lulgm sizes and builds the I/Q receiver front end `rxfe` of the split-LNTA + 50% LO receiver on IHP SG13G2 at 1.2 V. Two self-biased inverter LNTAs share the input RFIN and feed dc-coupled passive mixers and common-gate TIAs with C1 and CM. A front-end specification goes in. Sizes for sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim come out, together with the netlist, the ngspice benches and the layout.
 
-The main job sizes specs/zigbee.toml into a design point, writes its netlist and benches under build/run, simulates conv, supply and the RFIN admittance at tt on the schematic, and prints each prediction beside ngspice. The signed-off block is still built from designs/rxfe.toml, the hand-chosen point (see Sizing).
+The main job sizes specs/zigbee.toml into a design point, writes its netlist and benches under build/run, simulates conv, supply, s11 and rx at tt and the RFIN admittance at each locked corner on the schematic, and prints each prediction beside ngspice (`--no-rx` leaves out the rx bench, about 9 CPU-minutes). The signed-off block is still built from designs/rxfe.toml, the second hand-chosen point (see Input match).
 
 ## Set-up and use
 
@@ -85,6 +85,21 @@ The noise window runs from 0.1 to 1.05 us in CI. The gain run lasts as long, and
 
 The three rx runs took 27.6 CPU-minutes in all, against about 24 in the budget, on a machine that other runs loaded. The model reads IIP3 5.6 to 8.3 dB high, since equations 13 and 14 leave out the switches.
 
+## Input match
+
+The bondwire in series and the capacitance at RFIN form the match, so RFIN may hold at most about 0.6 pF with the LO running. The first point held 0.86 to 0.91 pF and read S11 of -4.8 dB at tt. designs/rxfe.toml is now the second hand-chosen point:
+
+| change | from | to | why |
+|---|---|---|---|
+| CIN | 10 x 10 um | none | 0.15 pF at RFIN for no benefit |
+| LNTA nmos, pmos an instance | 80 and 60 um | 64 and 40 um | gate capacitance at RFIN |
+| LNTA mirror diode, LNTA replica | 5 and 5 um | 3.33 and 4 um | the same current and the replica's current density |
+| RL unit | 14 um | 13.5 um | common-gate headroom, which the higher LNTA output had cut to 44 mV |
+| C1, CM units | 8 and 12 | 10 and 20 | out-of-band IIP3, which the better match had cut to -12.7 dBm at ss_hot |
+| bondwire | 5.6 nH | 7.0 nH | best worst-case S11 of 5.6 to 7.5 nH |
+
+The s11 bench (benches/s11.sp, benches/post/s11.py) runs the LO at 2.44 GHz with tones at 2.404, 2.444 and 2.480 GHz, on a 4 MHz grid so that no tone lands on another's image, at -50 dBm each. S11 at the 50 ohm port is 2V/E - 1, V the port voltage and E the source's EMF. s11_worst_db is the highest of the three. s11_worst_pad_db is the same with 60 fF at RFIN in the bench only, for a pad and its ESD diodes. On a known 200 ohm in parallel with 0.5 pF the bench reads within 0.06 dB of the hand value, and 0.15 dB with the pad (tests/test_s11.py). Its step is 2.5 ps, since gear at 5 ps read a -28 dB match 0.6 dB low.
+
 ## Device tables and headroom
 
 | command | what it does |
@@ -124,7 +139,7 @@ lnta_pair is drawn by `make layout` into build/gds/lnta_pair.gds. laygo2 places 
 | path | contents |
 |---|---|
 | lulgm/ | the package: design point reader, netlist and bench writer, ngspice runner, layout generator, extraction |
-| designs/rxfe.toml | the hand-chosen first design point |
+| designs/rxfe.toml | the second hand-chosen design point |
 | netlist/rxfe.spice | the schematic, written by `lulgm netlist` |
 | benches/ | ngspice decks written by `lulgm netlist`, and post scripts in benches/post/ |
 | signoff/ | rxfe.toml, the locked limits copy and the pending list |
