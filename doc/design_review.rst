@@ -255,3 +255,34 @@ The rx bench
    ========  =========  ===========  ============  =======
 
    The CI window runs from 0.1 to 1.05 us, which leaves two bins a channel in 1 to 3 MHz, hence the 1.76 dB. The gain run at 2 MHz read 32.21, 30.01 and 33.96 dB, within 0.03 dB of the conv bench.
+
+   The full form, `make rx-full`'s two commands run side by side at commit ad5b1bf on the first design point at tt: ten 6 us noise records under ten seeds, 260 bins in all.
+
+   ===================  =========  ===========  ============  =======
+   sources              nf_dsb_db  nf_error_db  iip3_oob_dbm  sfdr_db
+   ===================  =========  ===========  ============  =======
+   trrandom             6.56       0.27         -8.46         60.0
+   trnoise              6.44       0.27         -8.46         60.1
+   ===================  =========  ===========  ============  =======
+
+   The two source forms agree within 0.13 dB, and the CI record's 5.67 dB lies 0.9 dB below, inside its own 1.76 dB. Each noise record took about 1,600 to 1,700 CPU-s. settled() refused both forms: over 6 us the gain run's fitted tones leave slow sidebands in the bins beside 1, 2 and 3 MHz, which the noise run, having no tones, does not carry. The figures above were read from the same records with that check left out, and signoff/pending lists it. The IIP3 sweep read the 2 MHz product at -57.8, -50.9, -40.4, -31.3 and -25.8 dB(V) for tones of -32 to -24 dBm, a slope of 4.2 dB/dB, which the slope check refuses. The figure at -30 dBm is therefore not yet a clean third-order intercept, and signoff/pending lists that too. A first attempt at the full form ran out of memory with every vector saved, 4.3 GB a run, so the rx runs now save the baseband outputs only.
+
+Second design point
+   The first point could not be matched, so the second point (designs/rxfe.toml) changes the LNTA and the baseband. Each step below ran on the schematic, `lulgm headroom`, `lulgm rfin` and the s11 bench on copies of the project, not committed.
+
+   - CIN removed and the LNTA nmos and pmos taken to 0.65 and 0.67 of their widths, with the LNTA mirror's diode and replica scaled to hold the current and the replica's density: RFIN read 227 ohm and 0.53 pF at tt with the LO running, but the higher LNTA output left the common-gate devices 13 mV of headroom at ss_hot_bcs.
+   - nmos at 0.8 instead: 219 ohm and 0.58 pF, and 44 mV. RL units of 13.5 um in place of 14 brought the worst common-gate margin to 60 mV and the worst switch current to 2.5 uA.
+   - Bondwire from 5.6 to 7.5 nH: the tone at 2.404 GHz sets the worst S11, since the translated baseband impedance 40 MHz from the LO differs from that at 2 MHz. 7.0 nH gave the best worst case at ff_cold.
+   - That point met gain, nf, idd, startup and a 40-sample I/Q sigma of 0.103 dB (`signoff sim` on the copy), but read IIP3 of -12.7 dBm at ss_hot. C1 of 10 units or CM of 20 each gave about 0.8 dB. Both together read -10.3, -7.8 and -10.0 dBm at ss_hot, tt and ff_cold (conv gain and the two-tone deck), and S11 of -16.0, -11.7 and -8.8 dB at the three corners.
+
+   `lulgm run --design designs/rxfe.toml --no-rx` on the committed point, code of commit 87cce7c:
+
+   ========  ===================  ===================
+   corner    predicted R, C       transient R, C
+   ========  ===================  ===================
+   tt        187 ohm, 0.669 pF    220 ohm, 0.577 pF
+   ss_hot    176 ohm, 0.616 pF    194 ohm, 0.542 pF
+   ff_cold   198 ohm, 0.722 pF    237 ohm, 0.608 pF
+   ========  ===================  ===================
+
+   It also read 33.61 dB of gain at tt against 33.99 dB corrected, and predicted a baseband settle time of 68.6 ns against the optimiser's own 40 ns setting and an area of 69,640 um2.
