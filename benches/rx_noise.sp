@@ -23,7 +23,7 @@ CLQOUTP QOUTP 0 1p
 CLQOUTN QOUTN 0 1p
 
 .option method=gear
-.tran 5p 1.05e-06 0 5e-12
+.tran 5p 8.5e-07 0 5e-12
 .control
 set num_threads=1
 save v(IOUTP) v(IOUTN) v(QOUTP) v(QOUTN)

@@ -267,6 +267,19 @@ The rx bench
 
    The two source forms agree within 0.13 dB, and the CI record's 5.67 dB lies 0.9 dB below, inside its own 1.76 dB. Each noise record took about 1,600 to 1,700 CPU-s. settled() refused both forms: over 6 us the gain run's fitted tones leave slow sidebands in the bins beside 1, 2 and 3 MHz, which the noise run, having no tones, does not carry. The figures above were read from the same records with that check left out, and signoff/pending lists it. The IIP3 sweep read the 2 MHz product at -57.8, -50.9, -40.4, -31.3 and -25.8 dB(V) for tones of -32 to -24 dBm, a slope of 4.2 dB/dB, which the slope check refuses. The figure at -30 dBm is therefore not yet a clean third-order intercept, and signoff/pending lists that too. A first attempt at the full form ran out of memory with every vector saved, 4.3 GB a run, so the rx runs now save the baseband outputs only.
 
+The start-up check
+   The first form of the check read the start-up from the gain run with its fitted tones taken out, against the mean of the noise record's own bins. CI at commit b767b7f refused ss_hot at 2.3%, and the same records read with windows opening later were refused at ff_cold and passed at ss_hot by turns. One-off runs of the noise deck with neither noise nor tones, on the second point at the three corners with the code of b767b7f, gave the start-up's highest bin against the source's own output density:
+
+   ========  ======================  ======================
+   corner    window from 0.10 us     window from 0.15 us
+   ========  ======================  ======================
+   tt        0.026%                  0.0026%
+   ss_hot    4.6%                    0.045%
+   ff_cold   0.010%                  0.0006%
+   ========  ======================  ======================
+
+   ss_hot had therefore not settled at 0.1 us, and the fitted tones had made the check's reading unreliable at every corner. The bench now adds this quiet run, reads the start-up from it against the source's own density, which the gain gives and which lies below the total noise, and opens a 0.7 us window at 0.15 us. That window holds the same two bins a channel as the 0.95 us one. With the quiet run taken out of the gain and two-tone records, the gains moved by under 0.001 dB and IIP3 by under 0.002 dB, so those fits read the records as they are. A gain window of 0.5 us instead of 1 us moved the 1 MHz gain by up to 3 dB, so the gain run keeps its length. The quiet run took 104 to 119 CPU-s a corner.
+
 Second design point
    The first point could not be matched, so the second point (designs/rxfe.toml) changes the LNTA and the baseband. Each step below ran on the schematic, `lulgm headroom`, `lulgm rfin` and the s11 bench on copies of the project, not committed.
 

@@ -130,6 +130,15 @@ def stop_at(deck, stop):
     return text
 
 
+def quiet_deck(template, header, block_path, stop):
+    """The noise run's circuit with neither tones nor noise, the block under test as it is."""
+    text, count = re.subn(r"(?m)^VNRS src rs_in .*$", "VNRS src rs_in dc 0", template)
+    text, more = re.subn(r"(?m)^wrdata noise\.dat ", "wrdata quiet.dat ", text)
+    if count != 1 or more != 1:
+        raise RxError("the rx noise deck has no VNRS line or no wrdata of noise.dat to turn into the quiet run")
+    return stop_at(bench_deck(text, header, block_path), stop)
+
+
 def noise_deck(template, header, noisy_path, source_density, form, seed, stop):
     source = noise_sources.source_function(source_density, form)
     text, count = re.subn(r"(?m)^VNRS src rs_in .*$", f"VNRS src rs_in dc 0 {source}", template)
@@ -191,11 +200,10 @@ def run(arguments):
                                                      arguments.temperature, arguments.form, folder)
     print(f"sizing: {seconds:.1f} CPU-s")
     noise_window = (netlist.RX_NOISE.settle, netlist.RX_NOISE.settle + arguments.window)
-    # The gain run is also the noiseless reference of the noise runs, so it lasts as long as they do
-    gain_stop = max(netlist.RX_GAIN.stop, noise_window[1])
-    jobs = [("gain", stop_at(bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist), gain_stop)),
-            ("tones", bench_deck((folder / "rx_tones.sp").read_text(), arguments.header, arguments.netlist))]
     noise_template = (folder / "rx_noise.sp").read_text()
+    jobs = [("gain", bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist)),
+            ("tones", bench_deck((folder / "rx_tones.sp").read_text(), arguments.header, arguments.netlist)),
+            ("quiet", quiet_deck(noise_template, arguments.header, arguments.netlist, noise_window[1]))]
     for record in range(1, arguments.records + 1):
         seed = arguments.seed if arguments.records == 1 else arguments.seed * 1000 + record
         jobs.append((f"noise_{record}", noise_deck(noise_template, arguments.header, noisy_path, source_density,
@@ -216,7 +224,8 @@ def run(arguments):
     gain_window = (netlist.RX_GAIN.settle, netlist.RX_GAIN.stop)
     tones_window = (netlist.RX_TONES.settle, netlist.RX_TONES.stop)
     found = rxpost.figures(out / "gain" / "gain.dat", [out / f"noise_{record}" / "noise.dat" for record in range(1, arguments.records + 1)],
-                           out / "tones" / "tones.dat", gain_window=gain_window, noise_window=noise_window, tones_window=tones_window)
+                           out / "tones" / "tones.dat", out / "quiet" / "quiet.dat",
+                           gain_window=gain_window, noise_window=noise_window, tones_window=tones_window)
     if arguments.sweep:
         slopes = rxpost.check_slopes(rxpost.im3_slopes([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], *tones_window))
         found |= {f"im3_slope_{channel}": slope for channel, slope in slopes.items()}

@@ -19,7 +19,7 @@ GRID_STEP = 50e-12
 SOURCE_DENSITY = 4 * constants.k * 290 * SOURCE_OHMS
 SFDR_BANDWIDTH = 2e6
 SNR_MIN_DB = 4.0
-# The LO start-up may carry at most this share of the noise density in any bin of the noise window
+# The LO start-up may carry at most this share of the source's own noise density in any bin of the noise window
 SETTLED_SHARE = 0.01
 SLOPE_LIMITS = (2.7, 3.3)
 CHANNELS = {"i": 1, "q": 3}
@@ -158,21 +158,6 @@ def noise_density(time, signal, start, stop, tau, step=GRID_STEP, band=BAND):
     return Spectrum(bins / length, raw / (1 - loss), loss)
 
 
-def deterministic(gain_source, gain, dbm=GAIN_DBM):
-    """(time, {channel: waveform}) of the gain record with its fitted tones taken out.
-
-    What is left is the LO start-up and ripple of a run without noise, which the noise run shares."""
-    data = record(gain_source)
-    time = data[:, 0]
-    reference = available_voltage(dbm)
-    left = {}
-    for channel, column in CHANNELS.items():
-        tones = sum(np.real(value * reference * np.exp(2j * np.pi * frequency * time))
-                    for frequency, value in zip(gain[channel].frequencies, gain[channel].values))
-        left[channel] = data[:, column] - tones
-    return time, left
-
-
 def noise_spectra(source, start, stop, gain, step=GRID_STEP):
     """(gain, spectrum) of I and Q from one noise record, its mean taken out."""
     data, label = record(source), _label(source)
@@ -186,20 +171,24 @@ def noise_spectra(source, start, stop, gain, step=GRID_STEP):
     return spectra
 
 
-def settled(reference, start, stop, spectra, share=SETTLED_SHARE, step=GRID_STEP):
-    """Refuse a noise window where the LO start-up still carries a share of the noise in any bin.
+def settled(quiet, start, stop, gain, share=SETTLED_SHARE, step=GRID_STEP):
+    """Refuse a noise window where the LO start-up carries a share of the source's own noise in any bin.
 
-    The start-up is read from the run without noise, whose tones were fitted and taken out."""
-    time, left = reference
+    The start-up is read from the quiet run. The source's own output density follows from the gain and lies below
+    the total, so the check is stricter than one against the noise record and is not drawn at random with it."""
+    data = record(quiet)
+    time = data[:, 0]
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
-        raise RxPostError(f"the run without noise covers {time[0]:.3g} s to {time[-1]:.3g} s, not the noise window "
+        raise RxPostError(f"the quiet run covers {time[0]:.3g} s to {time[-1]:.3g} s, not the noise window "
                           f"{start:.3g} s to {stop:.3g} s")
-    for (channel, _), (_, spectrum) in zip(CHANNELS.items(), spectra):
-        start_up = noise_density(time, left[channel], start, stop, None, step)
-        worst = float(np.max(start_up.density) / np.mean(spectrum.density))
+    for channel, column in CHANNELS.items():
+        start_up = noise_density(time, data[:, column], start, stop, None, step)
+        worst = float(np.max(start_up.density / source_density(gain[channel], start_up.frequencies)))
+        if not (math.isfinite(worst) and worst >= 0):
+            raise RxPostError(f"the LO start-up in {channel.upper()} has no finite share of the source's noise")
         if worst > share:
-            raise RxPostError(f"the LO start-up in {channel.upper()} still holds {100 * worst:.2g}% of the noise "
-                              f"density in a bin of the noise window; open the window later")
+            raise RxPostError(f"the LO start-up in {channel.upper()} still holds {100 * worst:.2g}% of the source's "
+                              f"own noise density in a bin of the noise window; open the window later")
     return True
 
 
@@ -331,23 +320,19 @@ def sfdr(iip3_dbm, nf_db, bandwidth=SFDR_BANDWIDTH, snr_min_db=SNR_MIN_DB):
 
 # FIGURES
 
-def figures(gain_path, noise_paths, tones_path, *, gain_window, noise_window, tones_window,
+def figures(gain_path, noise_paths, tones_path, quiet_path, *, gain_window, noise_window, tones_window,
             gain_dbm=GAIN_DBM, tones_dbm=TONES_DBM, step=GRID_STEP):
-    """NF, out-of-band IIP3 and SFDR of the rx bench from its gain, noise and tones records.
+    """NF, out-of-band IIP3 and SFDR of the rx bench from its gain, noise, tones and quiet records.
 
-    The gain record, without noise and as long as the noise records, shows what the LO start-up leaves in the noise
-    window. Several noise records are pooled bin by bin."""
-    gain_data = record(gain_path)
-    gain = gains(gain_data, *gain_window, dbm=gain_dbm)
-    reference = deterministic(gain_data, gain, gain_dbm)
+    The quiet run shows what the LO start-up leaves in the noise window. Several noise records are pooled bin by bin."""
+    gain = gains(gain_path, *gain_window, dbm=gain_dbm)
+    settled(quiet_path, *noise_window, gain, step=step)
     noise_paths = list(noise_paths)
     if not noise_paths:
         raise RxPostError("no noise record")
     spectra = []
     for path in noise_paths:
-        found = noise_spectra(path, *noise_window, gain, step)
-        settled(reference, *noise_window, found, step=step)
-        spectra += found
+        spectra += noise_spectra(path, *noise_window, gain, step)
     noise = noise_figure(spectra)
     linearity = intercepts(tones_path, *tones_window, gain, dbm=tones_dbm)
     found = {"nf_dsb_db": noise["nf_dsb_db"], "nf_error_db": noise["nf_error_db"],

@@ -41,6 +41,18 @@ def test_noise_deck_sizes_the_source_resistance_at_290_kelvin(tmp_path):
         rx.noise_deck(NOISE.replace("VNRS", "VXRS"), tmp_path / "h", tmp_path / "b", density, "trrandom", 3, 2e-6)
 
 
+def test_quiet_deck_keeps_the_circuit_without_noise(tmp_path):
+    deck = rx.quiet_deck(NOISE, tmp_path / "h", tmp_path / "b", 0.85e-6)
+    assert "VNRS src rs_in dc 0\n" in deck
+    assert "trrandom" not in deck
+    assert "wrdata quiet.dat v(IOUTP,IOUTN) v(QOUTP,QOUTN)" in deck
+    assert ".tran 5p 8.5e-07 0 5e-12" in deck
+    assert f".include {(tmp_path / 'b').resolve()}" in deck
+    assert ".option seed" not in deck
+    with pytest.raises(rx.RxError, match="quiet run"):
+        rx.quiet_deck(NOISE.replace("wrdata noise.dat", "wrdata other.dat"), tmp_path / "h", tmp_path / "b", 1e-6)
+
+
 def test_node_voltages_follow_ports_and_refuse_a_missing_net():
     block = noise_sources.classify(noise_sources.flatten(NETLIST.read_text()))
     connections = rx.connections_of(NOISE, block)

@@ -97,6 +97,15 @@ def noise_record(rng, stop, noise=True, transient=start_up):
     return np.column_stack(columns)
 
 
+def quiet_record(rng, stop, transient=start_up):
+    # As the gain run, the quiet run holds the LO ripple on steps of a few ps
+    time = record_times(stop + 5e-9, 0.5e-12, 10e-12, rng)
+    columns = []
+    for channel in ("i", "q"):
+        columns += [time, transient(time, channel) + ripple(time)]
+    return np.column_stack(columns)
+
+
 def tones_record(rng, dbm=-30.0, linear=3.0, cubic=None, spur=0.0):
     """Two tones through y = a1 x + a3 x^3 in each channel, and a spur at 2 f1 - f2 of a fixed share of the tones."""
     cubic = cubic or {"i": 400.0, "q": 400.0}
@@ -273,18 +282,6 @@ def test_noise_record_without_noise_fails(gains):
                                                  *NOISE_WINDOW, gains))
 
 
-def test_deterministic_leaves_the_offset():
-    time = np.linspace(0, GAIN_WINDOW[1] + 10e-9, 20001)
-    amplitude, offsets = 10e-3, {"i": 20e-3, "q": -35e-3}
-    record = np.column_stack([time, amplitude * np.cos(2 * np.pi * 2e6 * time + 0.7) + offsets["i"],
-                              time, amplitude * np.sin(2 * np.pi * 2e6 * time - 1.9) + offsets["q"]])
-    gain = rxpost.gains(record, *GAIN_WINDOW, frequencies=(2e6,))
-    found, left = rxpost.deterministic(record, gain)
-    assert np.array_equal(found, time)
-    for channel in ("i", "q"):
-        assert np.max(np.abs(left[channel] - offsets[channel])) < 1e-6 * amplitude
-
-
 # START-UP
 
 SLOW_START_UPS = {"80 ns": lambda time: 50e-3 * np.exp(-time / 80e-9),
@@ -294,11 +291,13 @@ SLOW_START_UPS = {"80 ns": lambda time: 50e-3 * np.exp(-time / 80e-9),
 
 @pytest.fixture(scope="module")
 def full_form():
-    # A gain record and 80 noise records of the full form, for an error of 0.1 dB, each test adding its start-up
+    # A gain record, 80 noise records of the full form for an error of 0.1 dB, and a quiet run, each test adding
+    # its start-up
     rng = np.random.default_rng(12)
-    gain = gain_record(rng, stop=FULL_NOISE_WINDOW[1] + 10e-9, transient=no_start_up)[::4]
+    gain = gain_record(rng, stop=GAIN_WINDOW[1] + 10e-9, transient=no_start_up)[::4]
     noise = [noise_record(rng, FULL_NOISE_WINDOW[1], transient=no_start_up) for _ in range(80)]
-    return gain, noise
+    quiet = quiet_record(rng, FULL_NOISE_WINDOW[1], transient=no_start_up)
+    return gain, noise, quiet
 
 
 def with_start_up(data, transient):
@@ -308,66 +307,76 @@ def with_start_up(data, transient):
     return found
 
 
-def shares(time, start_ups, spectra, window=FULL_NOISE_WINDOW):
-    """The highest bin of each channel's start-up over its mean noise density."""
-    return {channel: float(np.max(rxpost.noise_density(time, start_ups[channel], *window, None).density)
-                           / np.mean(spectrum.density))
-            for channel, (_, spectrum) in zip(rxpost.CHANNELS, spectra)}
+def shares(time, start_ups, gain, window=FULL_NOISE_WINDOW):
+    """The highest bin of each channel's start-up over the source's own output density there."""
+    found = {}
+    for channel in rxpost.CHANNELS:
+        spectrum = rxpost.noise_density(time, start_ups[channel], *window, None)
+        found[channel] = float(np.max(spectrum.density / rxpost.source_density(gain[channel], spectrum.frequencies)))
+    return found
 
 
 def test_settled_passes_the_block_start_up(full_form):
-    gain, noise = full_form
-    gain = with_start_up(gain, start_up)
+    gain, _, quiet = full_form
     fitted = rxpost.gains(gain, *GAIN_WINDOW)
-    reference = rxpost.deterministic(gain, fitted)
-    spectra = rxpost.noise_spectra(with_start_up(noise[0], start_up), *FULL_NOISE_WINDOW, fitted)
-    assert rxpost.settled(reference, *FULL_NOISE_WINDOW, spectra)
+    assert rxpost.settled(with_start_up(quiet, start_up), *FULL_NOISE_WINDOW, fitted)
     # 50 mV with 12 ns is 12 uV at 0.1 us
-    time = gain[:, 0]
-    own = shares(time, {channel: start_up(time, channel) for channel in rxpost.CHANNELS}, spectra)
-    assert max(own.values()) < 1e-5
+    time = quiet[:, 0]
+    own = shares(time, {channel: start_up(time, channel) for channel in rxpost.CHANNELS}, fitted)
+    assert max(own.values()) < 1e-4
 
 
 @pytest.mark.parametrize("channel", ["i", "q"])
 @pytest.mark.parametrize("shape", SLOW_START_UPS.values(), ids=SLOW_START_UPS.keys())
 def test_settled_refuses_a_slow_start_up(full_form, shape, channel):
-    gain, noise = full_form
-    transient = in_one_channel(channel, shape)
-    gain = with_start_up(gain, transient)
+    gain, _, quiet = full_form
     fitted = rxpost.gains(gain, *GAIN_WINDOW)
-    spectra = rxpost.noise_spectra(with_start_up(noise[0], transient), *FULL_NOISE_WINDOW, fitted)
     with pytest.raises(rxpost.RxPostError, match=f"start-up in {channel.upper()} .*open the window later"):
-        rxpost.settled(rxpost.deterministic(gain, fitted), *FULL_NOISE_WINDOW, spectra)
-
-
-FIT_ERROR = pytest.mark.xfail(
-    strict=True, raises=rxpost.RxPostError,
-    reason="beside the LO ripple, gains() reads a 300 ns start-up with its 1 MHz gain off by about 1e-3, and "
-    "deterministic() leaves that error as a tone in the 1 MHz bin, where settled() reads it as start-up: some 5 % "
-    "of the noise density where the start-up's own share is 0.8 %")
+        rxpost.settled(with_start_up(quiet, in_one_channel(channel, shape)), *FULL_NOISE_WINDOW, fitted)
 
 
 @pytest.mark.parametrize("name, share, refused", [
     ("80 ns", 0.012, True), ("80 ns", 0.008, False),
-    ("300 ns", 0.012, True), pytest.param("300 ns", 0.008, False, marks=FIT_ERROR),
-    ("80 and 300 ns", 0.012, True), pytest.param("80 and 300 ns", 0.008, False, marks=FIT_ERROR)])
+    ("300 ns", 0.012, True), ("300 ns", 0.008, False),
+    ("80 and 300 ns", 0.012, True), ("80 and 300 ns", 0.008, False)])
 def test_settled_at_its_limit(full_form, name, share, refused):
-    gain, noise = full_form
-    spectra = rxpost.noise_spectra(noise[0], *FULL_NOISE_WINDOW, rxpost.gains(gain, *GAIN_WINDOW))
+    gain, _, quiet = full_form
+    fitted = rxpost.gains(gain, *GAIN_WINDOW)
 
     # Start-up scaled on its own periodogram
-    time = gain[:, 0]
+    time = quiet[:, 0]
     shape = SLOW_START_UPS[name]
     levels = {channel: math.sqrt(share / found)
-              for channel, found in shares(time, dict.fromkeys(rxpost.CHANNELS, shape(time)), spectra).items()}
-    scaled = with_start_up(gain, lambda time, channel: levels[channel] * shape(time))
-    fitted = rxpost.gains(scaled, *GAIN_WINDOW)
-    reference = rxpost.deterministic(scaled, fitted)
+              for channel, found in shares(time, dict.fromkeys(rxpost.CHANNELS, shape(time)), fitted).items()}
+    scaled = with_start_up(quiet, lambda time, channel: levels[channel] * shape(time))
     if refused:
         with pytest.raises(rxpost.RxPostError, match="start-up in I .*open the window later"):
-            rxpost.settled(reference, *FULL_NOISE_WINDOW, spectra)
+            rxpost.settled(scaled, *FULL_NOISE_WINDOW, fitted)
     else:
-        assert rxpost.settled(reference, *FULL_NOISE_WINDOW, spectra)
+        assert rxpost.settled(scaled, *FULL_NOISE_WINDOW, fitted)
+
+
+@pytest.mark.parametrize("share, refused", [(0.0104, True), (0.0096, False)])
+def test_settled_share_by_hand(share, refused):
+    # A 2 MHz sine of amplitude A over 1 us puts A^2 T / 2 in its bin. Through a flat gain of 3 the source's own
+    # density is 2 (4 k 290 K 50) 9 / 4, so A = sqrt(share 9 EMF_DENSITY / T) sits at that share.
+    length = 1e-6
+    amplitude = math.sqrt(share * 9 * EMF_DENSITY / length)
+    time = np.linspace(0, NOISE_START + length + 10e-9, 200001)
+    sine = amplitude * np.cos(2 * np.pi * 2e6 * (time - NOISE_START) + 0.4)
+    quiet = np.column_stack([time, 0.3 * amplitude * np.cos(2 * np.pi * 2e6 * time), time, sine])
+    window = (NOISE_START, NOISE_START + length)
+    if refused:
+        with pytest.raises(rxpost.RxPostError, match="start-up in Q still holds 1% "):
+            rxpost.settled(quiet, *window, flat_gain())
+    else:
+        assert rxpost.settled(quiet, *window, flat_gain())
+
+
+def test_quiet_run_short_of_the_window_fails(full_form):
+    gain, _, quiet = full_form
+    with pytest.raises(rxpost.RxPostError, match="quiet run covers .* not the noise window"):
+        rxpost.settled(quiet[quiet[:, 0] < 3e-6], *FULL_NOISE_WINDOW, rxpost.gains(gain, *GAIN_WINDOW))
 
 
 # LINEARITY
@@ -472,15 +481,17 @@ def files(tmp_path_factory):
             "noise": [write(folder / f"noise{index}.dat", noise_record(rng, NOISE_WINDOW[1]))
                       for index in range(2)],
             "tones": write(folder / "tones.dat", tones_record(rng, linear=24.96, cubic=CUBIC)[::4]),
+            "quiet": write(folder / "quiet.dat", quiet_record(rng, NOISE_WINDOW[1])[::2]),
             "folder": folder, "rng": rng}
 
 
 def figures(files, noise_window=NOISE_WINDOW, **changes):
-    paths = {"gain_path": files["gain"], "noise_paths": files["noise"], "tones_path": files["tones"], **changes}
+    paths = {"gain_path": files["gain"], "noise_paths": files["noise"], "tones_path": files["tones"],
+             "quiet_path": files["quiet"], **changes}
     return rxpost.figures(**paths, gain_window=GAIN_WINDOW, noise_window=noise_window, tones_window=TONES_WINDOW)
 
 
-def test_figures_of_the_three_records(files):
+def test_figures_of_the_four_records(files):
     found = figures(files)
     assert set(found) == {"nf_dsb_db", "nf_error_db", "iip3_oob_dbm", "sfdr_db", "gain_i_db", "gain_q_db",
                           "iip3_i_dbm", "iip3_q_dbm"}
@@ -496,9 +507,10 @@ def test_figures_of_the_three_records(files):
 
 
 def test_figures_through_the_block_start_up(files, full_form):
-    gain, noise = full_form
+    gain, noise, quiet = full_form
     found = figures(files, noise_window=FULL_NOISE_WINDOW, gain_path=with_start_up(gain, start_up),
-                    noise_paths=[with_start_up(record, start_up) for record in noise])
+                    noise_paths=[with_start_up(record, start_up) for record in noise],
+                    quiet_path=with_start_up(quiet, start_up))
     assert found["nf_error_db"] == pytest.approx(0.1, abs=0.01)
     assert found["nf_dsb_db"] == pytest.approx(hand_nf(FULL_NOISE_WINDOW[1] - FULL_NOISE_WINDOW[0]), abs=0.3)
 
@@ -509,10 +521,16 @@ def test_garbled_line_fails(files):
         figures(files, gain_path=path)
 
 
-def test_gain_record_short_of_the_noise_window_fails(files):
-    path = write(files["folder"] / "short_gain.dat", gain_record(files["rng"], stop=GAIN_WINDOW[1] + 10e-9)[::4])
-    with pytest.raises(rxpost.RxPostError, match="run without noise covers .* not the noise window"):
-        figures(files, gain_path=path)
+def test_quiet_record_short_of_the_noise_window_fails(files):
+    path = write(files["folder"] / "short_quiet.dat", quiet_record(files["rng"], 1.5e-6)[::2])
+    with pytest.raises(rxpost.RxPostError, match="quiet run covers .* not the noise window"):
+        figures(files, quiet_path=path)
+
+
+def test_garbled_quiet_record_fails(files):
+    path = write(files["folder"] / "garbled_quiet.dat", quiet_record(files["rng"], NOISE_WINDOW[1])[::2], garble=700)
+    with pytest.raises(rxpost.RxPostError, match="not a row of numbers"):
+        figures(files, quiet_path=path)
 
 
 def test_record_short_of_the_window_fails(files):
@@ -533,7 +551,7 @@ def test_gain_record_without_its_middle_tone_fails(files):
 
 
 def test_tones_record_without_tones_fails(files):
-    quiet = tones_record(files["rng"], linear=0.0, cubic={"i": 0.0, "q": 0.0}, spur=0.01)
-    path = write(files["folder"] / "quiet.dat", quiet[::4])
+    spur_only = tones_record(files["rng"], linear=0.0, cubic={"i": 0.0, "q": 0.0}, spur=0.01)
+    path = write(files["folder"] / "spur_only.dat", spur_only[::4])
     with pytest.raises(rxpost.RxPostError, match="no tone at 10 MHz"):
         figures(files, tones_path=path)

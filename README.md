@@ -64,7 +64,7 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 - writes $SIGNOFF_NETLIST out flat and finds every noisy device: each MOS, each rppd and each plain resistor. A switch is the nmos whose gate is on an LO port, an RF device is one on the LNTA outputs, their gates or RFIN, and every other is a baseband device. A device kind that it does not know, a noisy device without its one source in the written copy, an unreadable netlist or an ngspice error ends the run with exit code 1;
 - runs an operating point of the noise run at t = 0 and sizes each source by .noise of an isolated copy of its device at that point. RF devices and the 50 ohm source (at 290 K) take their mean density over 2.40 to 2.48 GHz, the others over 1 to 3 MHz. A switch is sized on, with its gate at VDD, whatever its LO at t = 0;
 - writes a copy with one trrandom source for each: a series voltage with each switch, a current across every other device (a trrandom voltage into a unit transconductance), held 10 ps per sample under the seed of $SIGNOFF_SEED;
-- runs three decks that `lulgm netlist` writes: benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz, -60 dBm, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -30 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and prints the CPU time of each.
+- runs three decks that `lulgm netlist` writes, benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz, -60 dBm, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -30 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and a quiet run, the noise deck on the netlist under test with neither tones nor noise. It prints the CPU time of each.
 
 | figure | how |
 |---|---|
@@ -73,7 +73,7 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 | iip3_oob_dbm | the lower of I and Q, the product at 2 MHz fitted jointly with every tone and product up to third order and referred through the 2 MHz gain |
 | sfdr_db | equation 22 with B = 2 MHz and SNRmin = 4 dB |
 
-The noise window runs from 0.1 to 1.05 us in CI. The gain run lasts as long, and a noise window where the LO start-up, read from the gain run, still holds over 1% of the noise density in a bin is refused. `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
+The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel, at 1.43 and 2.86 MHz. The quiet run shows what the LO start-up leaves in that window, and a window where it holds over 1% of the source's own output density in a bin is refused. `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
 `.ci/run` on a clean clone of commit f2e02af (8 cores, other runs sharing the machine) gave these figures of the hand point on the schematic. The model's predictions are those of its corrected form for the same design at the same corners.
 
