@@ -278,7 +278,7 @@ The start-up check
    ff_cold   0.010%                  0.0006%
    ========  ======================  ======================
 
-   ss_hot had therefore not settled at 0.1 us, and the fitted tones had made the check's reading unreliable at every corner. The bench now adds this quiet run, reads the start-up from it against the source's own density, which the gain gives and which lies below the total noise, and opens a 0.7 us window at 0.15 us. That window holds the same two bins a channel as the 0.95 us one. With the quiet run taken out of the gain and two-tone records, the gains moved by under 0.001 dB and IIP3 by under 0.002 dB, so those fits read the records as they are. A gain window of 0.5 us instead of 1 us moved the 1 MHz gain by up to 3 dB, so the gain run keeps its length. The quiet run took 104 to 119 CPU-s a corner.
+   ss_hot had therefore not settled at 0.1 us, and the fitted tones had made the check's reading unreliable at every corner. The bench now adds this quiet run, reads the start-up from it against the source's own density, which the gain gives and which lies below the total noise, and opens a 0.7 us window at 0.15 us. That window holds the same two bins a channel as the 0.95 us one. With the quiet run taken out of the gain and two-tone records, the gains moved by under 0.001 dB and IIP3 by under 0.002 dB, so those fits read the records as they are. A gain window of 0.5 us instead of 1 us moved the 1 MHz gain by up to 3 dB, so the gain run keeps its length. The quiet run took 104 to 119 CPU-s a corner. `.ci/run` at commit 4ebb901 on two cores passed the check at all three corners, and its rx runs took 28.1 CPU-minutes against the budget's 24.
 
 Second design point
    The first point could not be matched, so the second point (designs/rxfe.toml) changes the LNTA and the baseband. Each step below ran on the schematic, `lulgm headroom`, `lulgm rfin` and the s11 bench on copies of the project, not committed.

@@ -180,6 +180,11 @@ def main(argv=None):
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
+    try:
+        check(found)
+    except rxpost.RxPostError as error:
+        print(f"lulgm rx: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -227,9 +232,16 @@ def run(arguments):
                            out / "tones" / "tones.dat", out / "quiet" / "quiet.dat",
                            gain_window=gain_window, noise_window=noise_window, tones_window=tones_window)
     if arguments.sweep:
-        slopes = rxpost.check_slopes(rxpost.im3_slopes([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], *tones_window))
+        slopes = rxpost.im3_slopes([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], *tones_window)
         found |= {f"im3_slope_{channel}": slope for channel, slope in slopes.items()}
     return found
+
+
+def check(found):
+    """The sweep's slope check, once the figures are printed."""
+    slopes = {name.removeprefix("im3_slope_"): value for name, value in found.items() if name.startswith("im3_slope_")}
+    if slopes:
+        rxpost.check_slopes(slopes)
 
 
 if __name__ == "__main__":

@@ -116,3 +116,13 @@ def test_command_fails_on_an_ngspice_error(tmp_path, capsys):
     code = rx.main(["--corner", "tt", "--header", str(header), "--netlist", str(STANDIN), "--out", str(tmp_path)])
     assert code == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_slope_check_follows_the_printed_figures():
+    found = {"nf_dsb_db": 6.0, "im3_slope_i": 3.05, "im3_slope_q": 4.2}
+    with pytest.raises(rxpost.RxPostError, match="in Q grows 4.20 dB per dB"):
+        rx.check(found)
+    with pytest.raises(rxpost.RxPostError, match="in I grows 2.60 dB per dB"):
+        rx.check({"im3_slope_i": 2.6, "im3_slope_q": 3.0})
+    rx.check({"nf_dsb_db": 6.0, "im3_slope_i": 2.9, "im3_slope_q": 3.1})
+    rx.check({"nf_dsb_db": 6.0})

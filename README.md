@@ -75,15 +75,15 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 
 The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel, at 1.43 and 2.86 MHz. The quiet run shows what the LO start-up leaves in that window, and a window where it holds over 1% of the source's own output density in a bin is refused. `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
-`.ci/run` on a clean clone of commit f2e02af (8 cores, other runs sharing the machine) gave these figures of the hand point on the schematic. The model's predictions are those of its corrected form for the same design at the same corners.
+`.ci/run` on a clean clone of commit 4ebb901, held to two cores by taskset with an empty HOME, ended SIGNOFF OPEN with exit code 0 after 3273 s. It gave these figures of the second point on the schematic. The predictions are the model's corrected form for the same design at the same corners.
 
 | corner | nf_dsb_db | nf_error_db | iip3_oob_dbm | sfdr_db | gain at 2 MHz | predicted NF, IIP3 | rx CPU-s |
 |---|---|---|---|---|---|---|---|
-| tt | 5.67 | 1.76 | -8.46 | 60.6 | 32.21 dB | 3.79 dB, -2.9 dBm | 555 |
-| ss_hot | 7.55 | 1.76 | -10.00 | 58.3 | 30.01 dB | 3.98 dB, -3.1 dBm | 532 |
-| ff_cold | 4.07 | 1.76 | -10.82 | 60.1 | 33.96 dB | 3.64 dB, -2.5 dBm | 567 |
+| tt | 5.40 | 1.76 | -7.75 | 61.2 | 33.61 dB | 3.32 dB, -4.5 dBm | 559 |
+| ss_hot | 6.26 | 1.76 | -10.31 | 59.0 | 31.25 dB | 3.58 dB, -4.2 dBm | 532 |
+| ff_cold | 4.73 | 1.76 | -9.97 | 60.2 | 35.38 dB | 3.15 dB, -4.4 dBm | 593 |
 
-The three rx runs took 27.6 CPU-minutes in all, against about 24 in the budget, on a machine that other runs loaded. The model reads IIP3 5.6 to 8.3 dB high, since equations 13 and 14 leave out the switches.
+The rx runs took 28.1 CPU-minutes for the three corners, against about 24 in the budget, and the quiet runs 350 CPU-s of that. The model reads NF 1.6 to 2.7 dB low and IIP3 3.2 to 6.1 dB high, since equations 13 and 14 leave out the switches.
 
 ## Input match
 
@@ -97,6 +97,19 @@ The bondwire in series and the capacitance at RFIN form the match, so RFIN may h
 | RL unit | 14 um | 13.5 um | common-gate headroom, which the higher LNTA output had cut to 44 mV |
 | C1, CM units | 8 and 12 | 10 and 20 | out-of-band IIP3, which the better match had cut to -12.7 dBm at ss_hot |
 | bondwire | 5.6 nH | 7.0 nH | best worst-case S11 of 5.6 to 7.5 nH |
+
+The same CI run read, at tt, ss_hot and ff_cold:
+
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| s11_worst_db | -11.65 | -16.03 | -8.77 |
+| s11_worst_pad_db | -9.02 | -12.08 | -6.96 |
+| gain_db | 33.61 | 31.23 | 35.37 |
+| idd_ma | 0.917 | 0.889 | 0.915 |
+| startup, low and high ratio | 1.0000, 1.0003 | 1.0000, 1.0004 | 1.0000, 1.0002 |
+| nf_dsb_db, iip3_oob_dbm | 5.40, -7.75 | 6.26, -10.31 | 4.73, -9.97 |
+
+The 40-sample I/Q mismatch sigma at tt was 0.108 dB. The match holds at all three corners with 0.77 dB to spare at ff_cold, but not with 60 fF of pad there.
 
 The s11 bench (benches/s11.sp, benches/post/s11.py) runs the LO at 2.44 GHz with tones at 2.404, 2.444 and 2.480 GHz, on a 4 MHz grid so that no tone lands on another's image, at -50 dBm each. S11 at the 50 ohm port is 2V/E - 1, V the port voltage and E the source's EMF. s11_worst_db is the highest of the three. s11_worst_pad_db is the same with 60 fF at RFIN in the bench only, for a pad and its ESD diodes. On a known 200 ohm in parallel with 0.5 pF the bench reads within 0.06 dB of the hand value, and 0.15 dB with the pad (tests/test_s11.py). Its step is 2.5 ps, since gear at 5 ps read a -28 dB match 0.6 dB low.
 
