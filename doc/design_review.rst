@@ -280,6 +280,20 @@ The start-up check
 
    ss_hot had therefore not settled at 0.1 us, and the fitted tones had made the check's reading unreliable at every corner. The bench now adds this quiet run, reads the start-up from it against the source's own density, which the gain gives and which lies below the total noise, and opens a 0.7 us window at 0.15 us. That window holds the same two bins a channel as the 0.95 us one. With the quiet run taken out of the gain and two-tone records, the gains moved by under 0.001 dB and IIP3 by under 0.002 dB, so those fits read the records as they are. A gain window of 0.5 us instead of 1 us moved the 1 MHz gain by up to 3 dB, so the gain run keeps its length. The quiet run took 104 to 119 CPU-s a corner. `.ci/run` at commit 4ebb901 on two cores passed the check at all three corners, and its rx runs took 28.1 CPU-minutes against the budget's 24.
 
+The full form on the second point
+   `lulgm rx` with the arguments of `make rx-full`, both source forms side by side with three jobs each, ran at tt on the schematic of the second point with the code of commit 4ebb901. The trrandom command stopped at the slope check before printing, as that code did, so its figures were read from the same records by rxpost.figures, which is what commit 9f6fae4's command prints ahead of its slope check.
+
+   ===================  =========  ===========  ============  =======
+   sources              nf_dsb_db  nf_error_db  iip3_oob_dbm  sfdr_db
+   ===================  =========  ===========  ============  =======
+   trrandom             5.71       0.27         -7.75         61.0
+   trnoise              6.38       0.27         -7.75         60.6
+   ===================  =========  ===========  ============  =======
+
+   The start-up check passed for both. The two forms differ by 0.67 dB, 1.8 times the error of their difference, and the CI record's 5.40 dB lies inside its own 1.76 dB of both. Each 6.15 us noise record took 1,670 to 1,980 CPU-s and the quiet run 837 CPU-s.
+
+   The IIP3 sweep read the 2 MHz product in I at -59.0, -50.9, -39.3, -30.8 and -25.6 dB(V) for tones of -32 to -24 dBm, a slope of 4.33 dB/dB in I and 4.34 in Q, which the check refuses. The 10 MHz tone at the output read -12.1 dB(V) at -32 dBm and grew by 1.9, 1.8, 1.4 and 1.1 dB over the four 2 dB steps. The baseband filter takes only 3.7 dB from it against the 2 MHz gain, so the TIA output is already swinging a quarter of a volt at -32 dBm and compresses from -28 dBm on. The product then grows faster than the cube of the tone level, and the figure at -30 dBm is not yet a clean third-order intercept.
+
 Second design point
    The first point could not be matched, so the second point (designs/rxfe.toml) changes the LNTA and the baseband. Each step below ran on the schematic, `lulgm headroom`, `lulgm rfin` and the s11 bench on copies of the project, not committed.
 

@@ -73,7 +73,7 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 | iip3_oob_dbm | the lower of I and Q, the product at 2 MHz fitted jointly with every tone and product up to third order and referred through the 2 MHz gain |
 | sfdr_db | equation 22 with B = 2 MHz and SNRmin = 4 dB |
 
-The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel, at 1.43 and 2.86 MHz. The quiet run shows what the LO start-up leaves in that window, and a window where it holds over 1% of the source's own output density in a bin is refused. `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
+The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel, at 1.43 and 2.86 MHz. The quiet run shows what the LO start-up leaves in that window, and a window where it holds over 1% of the source's own output density in a bin is refused. `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. It prints its figures before the slope check, so a refused sweep still shows them. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
 `.ci/run` on a clean clone of commit 4ebb901, held to two cores by taskset with an empty HOME, ended SIGNOFF OPEN with exit code 0 after 3273 s. It gave these figures of the second point on the schematic. The predictions are the model's corrected form for the same design at the same corners.
 
