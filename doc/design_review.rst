@@ -292,6 +292,8 @@ The full form on the second point
 
    The start-up check passed for both. The two forms differ by 0.67 dB, 1.8 times the error of their difference, and the CI record's 5.40 dB lies inside its own 1.76 dB of both. Each 6.15 us noise record took 1,670 to 1,980 CPU-s and the quiet run 837 CPU-s.
 
+   The same command with trrandom sources and ten records ran at ss_hot with the code of commit 24eaefa. It read 7.71 +- 0.27 dB, IIP3 -10.31 dBm and SFDR 58.0 dB, with each noise record taking 1,860 to 1,950 CPU-s. The CI record there read 6.26 dB, 0.8 of its own error below. Twice the error on the 7.71 dB leaves 1.76 dB to the nf row's 10 dB on the schematic.
+
    The IIP3 sweep read the 2 MHz product in I at -59.0, -50.9, -39.3, -30.8 and -25.6 dB(V) for tones of -32 to -24 dBm, a slope of 4.33 dB/dB in I and 4.34 in Q, which the check refuses. The 10 MHz tone at the output read -12.1 dB(V) at -32 dBm and grew by 1.9, 1.8, 1.4 and 1.1 dB over the four 2 dB steps. The baseband filter takes only 3.7 dB from it against the 2 MHz gain, so the TIA output is already swinging a quarter of a volt at -32 dBm and compresses from -28 dBm on. The product then grows faster than the cube of the tone level, and the figure at -30 dBm is not yet a clean third-order intercept.
 
 Second design point
