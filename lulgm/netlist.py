@@ -33,7 +33,7 @@ CONV = Record(dbm=-60.0, settle=50e-9, window=0.5e-6, step=5e-12)
 # The rx bench's runs. The gain tones sit at 1, 2 and 3 MHz, so their window is a whole
 # period of 1 MHz. The two-tone products are all multiples of 2 MHz, one IF period holds them.
 # A 0.7 us noise window holds two bins in 1 to 3 MHz, as many as 0.95 us would. It opens at
-# 150 ns, when the slow ss_hot start-up has fallen to 0.04% of the source's noise from 4.5% at 100 ns.
+# 150 ns because the ss_hot start-up still holds a few percent of the source's noise at 100 ns.
 RX_GAIN = Record(dbm=-60.0, settle=50e-9, window=1e-6, step=5e-12)
 RX_TONES = Record(dbm=-30.0, settle=50e-9, window=0.5e-6, step=5e-12)
 RX_NOISE = Record(dbm=-200.0, settle=150e-9, window=0.7e-6, step=5e-12)
