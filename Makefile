@@ -1,11 +1,16 @@
 export PDK := ihp-sg13g2
+# pip, uv and matplotlib keep their caches inside the project, so an empty HOME serves
+export XDG_CACHE_HOME ?= $(CURDIR)/build/cache
+export PIP_CACHE_DIR ?= $(CURDIR)/build/cache/pip
+export UV_CACHE_DIR ?= $(CURDIR)/build/cache/uv
+export MPLCONFIGDIR ?= $(CURDIR)/build/cache/matplotlib
 PYTHON_SETUP ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/rxfe.toml
 SPEC := specs/zigbee.toml
 GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp \
-	benches/rx_gain.sp benches/rx_tones.sp benches/rx_noise.sp
+	benches/rx_gain.sp benches/rx_tones.sp benches/rx_noise.sp benches/s11.sp benches/plan.toml
 
 .PHONY: all run size benchmark test netlist layout pex build signoff tables headroom rx-full noise-check clean
 
@@ -18,7 +23,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # NETLIST AND BENCHES
-$(GENERATED) &: $(DESIGN) lulgm/netlist.py lulgm/design.py $(VENV)/installed
+$(GENERATED) &: $(DESIGN) $(SPEC) lulgm/netlist.py lulgm/design.py lulgm/plan.py lulgm/spec.py $(VENV)/installed
 	$(PY) -m lulgm.cli netlist --design $(DESIGN)
 
 netlist: $(GENERATED)
@@ -34,7 +39,8 @@ benchmark: $(VENV)/installed
 	$(PY) -m lulgm.cli tables --corners tt ss ff sf fs --temperatures -40 27 85
 	taskset -c 0 $(PY) -m lulgm.cli size --spec $(SPEC) --out build/benchmark/zigbee.toml --build build/benchmark
 
-test: $(VENV)/installed
+# The extraction tests run kpex, so the test command makes its environment too
+test: $(VENV)/installed .venv-kpex/bin/kpex
 	$(PY) -m pytest -q
 
 include build_layout.mk

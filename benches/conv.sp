@@ -1,4 +1,4 @@
-* conv bench of rxfe, written by lulgm netlist from designs/rxfe.toml
+* conv bench of rxfe, written by lulgm netlist from designs/rxfe.toml at fLO 2.44 GHz and IF 2 MHz
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -7,7 +7,7 @@
 
 .param prf=-60
 .param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}
-VRF src 0 dc 0 sin(0 {vemf} 2.442e+09)
+VRF src 0 dc 0 sin(0 {vemf} 2442000000)
 RS src rs_out 50
 CBLOCK rs_out blk 100p
 LBW blk RFIN 7n

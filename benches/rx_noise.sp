@@ -1,4 +1,4 @@
-* rx noise run of rxfe, transient noise sources, written by lulgm netlist from designs/rxfe.toml
+* rx noise run of rxfe, transient noise sources, written by lulgm netlist from designs/rxfe.toml at fLO 2.44 GHz and IF 2 MHz
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -1,4 +1,4 @@
-* rx two-tone run of rxfe, tones at fLO + 10 and 22 MHz, written by lulgm netlist from designs/rxfe.toml
+* rx two-tone run of rxfe, tones at fLO + 10 and 22 MHz, written by lulgm netlist from designs/rxfe.toml at fLO 2.44 GHz and IF 2 MHz
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -7,8 +7,8 @@
 
 .param prf=-30
 .param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}
-VRF src src1 dc 0 sin(0 {vemf} 2.45e+09)
-VRF1 src1 0 dc 0 sin(0 {vemf} 2.462e+09)
+VRF src src1 dc 0 sin(0 {vemf} 2450000000)
+VRF1 src1 0 dc 0 sin(0 {vemf} 2462000000)
 RS src rs_out 50
 CBLOCK rs_out blk 100p
 LBW blk RFIN 7n

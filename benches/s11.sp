@@ -1,4 +1,4 @@
-* s11 bench of rxfe, tones near 2.40, 2.44 and 2.48 GHz with the LO running, written by lulgm netlist from designs/rxfe.toml
+* s11 bench of rxfe, tones at 2.404, 2.444 and 2.48 GHz with the LO running, written by lulgm netlist from designs/rxfe.toml at fLO 2.44 GHz and IF 2 MHz
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -7,9 +7,9 @@
 
 .param prf=-50
 .param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}
-VRF src src1 dc 0 sin(0 {vemf} 2.404e+09)
-VRF1 src1 src2 dc 0 sin(0 {vemf} 2.444e+09)
-VRF2 src2 0 dc 0 sin(0 {vemf} 2.48e+09)
+VRF src src1 dc 0 sin(0 {vemf} 2404000000)
+VRF1 src1 src2 dc 0 sin(0 {vemf} 2444000000)
+VRF2 src2 0 dc 0 sin(0 {vemf} 2480000000)
 RS src rs_out 50
 CBLOCK rs_out blk 100p
 LBW blk RFIN 7n

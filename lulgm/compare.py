@@ -2,7 +2,8 @@ import math
 import re
 from pathlib import Path
 
-from . import netlist, rfin, spice, waveform
+from . import plan as plan_module
+from . import rfin, spice, waveform
 
 # Nodes of the node-by-node comparison: RFIN and the LNTA-I output at fLO + IF, the I TIA input and output at the IF
 NODES = ("rfin", "vx", "vy", "vout")
@@ -22,17 +23,17 @@ def deck(bench_text, block):
     return text
 
 
-def measure(path, available):
+def measure(path, plan):
     """Each node's tone over the available source voltage, in dB."""
+    available = waveform.available_voltage(plan.conv.dbm)
     try:
         data = waveform.read_wrdata(path, 8)
         time = data[:, 0]
-        start, stop = netlist.CONV.settle, netlist.CONV.stop
-        radio = netlist.FLO + netlist.FIF
-        found = {"rfin": abs(rfin.tone(time, data[:, 1], radio, start, stop)),
-                 "vx": abs(rfin.tone(time, data[:, 3], radio, start, stop)),
-                 "vy": waveform.tone_amplitude(time, data[:, 5], netlist.FIF, start, stop),
-                 "vout": waveform.tone_amplitude(time, data[:, 7], netlist.FIF, start, stop)}
+        start, stop = plan.conv.settle, plan.conv.stop
+        found = {"rfin": abs(rfin.tone(time, data[:, 1], plan.radio, start, stop)),
+                 "vx": abs(rfin.tone(time, data[:, 3], plan.radio, start, stop)),
+                 "vy": waveform.tone_amplitude(time, data[:, 5], plan.f_if, start, stop),
+                 "vout": waveform.tone_amplitude(time, data[:, 7], plan.f_if, start, stop)}
     except (waveform.WaveformError, rfin.RfinError) as error:
         raise CompareError(str(error)) from None
     if min(found.values()) <= 0:
@@ -42,10 +43,9 @@ def measure(path, available):
 
 def simulate(block, corner, folder, bench=None):
     """Node gains of a block from one run of its conv bench, and the folder holding conv.dat beside them."""
-    bench = bench or Path(__file__).resolve().parent.parent / "benches" / "conv.sp"
-    spice.run(spice.prepare(deck(Path(bench).read_text(), block), corner), folder, "conv")
-    available = math.sqrt(2 * 50 * 10 ** ((netlist.CONV.dbm - 30) / 10))
-    return measure(Path(folder) / "nodes.dat", available)
+    bench = Path(bench or Path(__file__).resolve().parent.parent / "benches" / "conv.sp")
+    spice.run(spice.prepare(deck(bench.read_text(), block), corner), folder, "conv", label=f"conv at {corner.name}")
+    return measure(Path(folder) / "nodes.dat", plan_module.load(bench.parent))
 
 
 def table(figures, simulated):

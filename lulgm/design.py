@@ -60,6 +60,7 @@ class Design:
     source: str
     devices: dict
     bench: dict
+    specification: str = ""
 
     def __getitem__(self, key):
         return self.devices[key]
@@ -131,12 +132,21 @@ def parse(text, source="<text>"):
     if not isinstance(bench_table, dict):
         raise DesignError(f"{source}: the group [bench] is missing")
     bench = {key: _number(f"{source}: bench", bench_table, key, *limits) for key, limits in BENCH.items()}
-    if extra := set(data) - set(GROUPS) - {"bench"}:
+    if extra := set(data) - set(GROUPS) - {"bench", "specification"}:
         raise DesignError(f"{source}: unknown groups {', '.join(sorted(extra))}")
-    return Design(source, devices, bench)
+    specification = data.get("specification", "")
+    if not isinstance(specification, str):
+        raise DesignError(f"{source}: specification = {specification!r} is not a path")
+    return Design(source, devices, bench, specification)
 
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def project_path(path):
+    """A path as the project names it: from its root where it lies inside, whole otherwise."""
+    resolved = Path(path).resolve()
+    return (resolved.relative_to(ROOT) if resolved.is_relative_to(ROOT) else resolved).as_posix()
 
 
 def load(path):

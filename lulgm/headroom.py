@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import reader, spice
+from . import Help, reader, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 MARGIN_MIN = 0.050
@@ -167,12 +167,14 @@ def report(margins, switches, corners):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lulgm headroom")
-    parser.add_argument("--netlist", default="netlist/rxfe.spice")
-    parser.add_argument("--limits", default=str(spice.LIMITS))
-    parser.add_argument("--build", default="build/headroom")
-    parser.add_argument("--jobs", type=int, default=spice.CORES)
-    parser.add_argument("--no-crossings", dest="crossings", action="store_false")
+    parser = argparse.ArgumentParser(prog="lulgm headroom", formatter_class=Help,
+                                     description="VDS - Vdsat of every stacked device and the dc current of every mixer "
+                                                 "switch at each locked corner and crossing, in both LO phases")
+    parser.add_argument("--netlist", default="netlist/rxfe.spice", help="the schematic")
+    parser.add_argument("--limits", default=str(spice.LIMITS), help="the locked limits that name the corners")
+    parser.add_argument("--build", default="build/headroom", help="folder of the runs")
+    parser.add_argument("--jobs", type=int, default=spice.CORES, help="ngspice runs at once")
+    parser.add_argument("--no-crossings", dest="crossings", action="store_false", help="the locked corners only")
     arguments = parser.parse_args(argv)
     try:
         corners = spice.locked_corners(arguments.limits) + (CROSSINGS if arguments.crossings else [])

@@ -1,50 +1,14 @@
 import os
-from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_module
-from . import noise_sources
+from . import noise_sources, plan as plan_module, spec as spec_module
+from .plan import EDGE, PAD_FARADS
 
 PORTS = "RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD VSS"
 LNTA_PORTS = "GNI GNQ PGI PGQ OUTI OUTQ VDD VSS"
 BRANCHES = (("IP", "OUTI", "LOIP", "IOUTP"), ("IN", "OUTI", "LOIN", "IOUTN"),
             ("QP", "OUTQ", "LOQP", "QOUTP"), ("QN", "OUTQ", "LOQN", "QOUTN"))
-FLO = 2.44e9
-FIF = 2e6
-EDGE = 25e-12
-
-
-@dataclass(frozen=True)
-class Record:
-    dbm: float
-    settle: float
-    window: float
-    step: float
-
-    @property
-    def stop(self):
-        return self.settle + self.window
-
-
-# Conversion gain record, read by the bench writer and the post script alike. The window is one
-# IF period. A 5 ps step limit keeps the I/Q difference of the time discretisation near 0.01 dB.
-CONV = Record(dbm=-60.0, settle=50e-9, window=0.5e-6, step=5e-12)
-
-# The rx bench's runs. The gain tones sit at 1, 2 and 3 MHz, so their window is a whole
-# period of 1 MHz. The two-tone products are all multiples of 2 MHz, one IF period holds them.
-# A 0.7 us noise window holds two bins in 1 to 3 MHz, as many as 0.95 us would. It opens at
-# 150 ns because the ss_hot start-up still holds a few percent of the source's noise at 100 ns.
-RX_GAIN = Record(dbm=-60.0, settle=50e-9, window=1e-6, step=5e-12)
-RX_TONES = Record(dbm=-30.0, settle=50e-9, window=0.5e-6, step=5e-12)
-RX_NOISE = Record(dbm=-200.0, settle=150e-9, window=0.7e-6, step=5e-12)
-# Input match with the LO running. The tones sit on a 4 MHz grid near 2.40, 2.44 and 2.48 GHz, and
-# none lands on another's image about fLO (2.476, 2.436 and 2.400 GHz), so each reads its own reflection.
-# Gear at 5 ps damps the bondwire network enough to read a -28 dB match 0.6 dB low, hence 2.5 ps.
-S11 = Record(dbm=-50.0, settle=50e-9, window=0.25e-6, step=2.5e-12)
-S11_TONES = (2.404e9, 2.444e9, 2.480e9)
-PAD_FARADS = 60e-15
-GAIN_OFFSETS = (1e6, 2e6, 3e6)
-BLOCKER_OFFSETS = (10e6, 22e6)
 
 
 def _um(value):
@@ -138,14 +102,15 @@ def write_netlist(point, path):
 MODELS = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
 
 
-def _source(point, dbm, offsets=(FIF,)):
+def _source(point, plan, dbm, offsets=None):
     # Several tones are sources in series, from src down to ground
+    offsets = (plan.f_if,) if offsets is None else offsets
     nodes = ["src"] + [f"src{k}" for k in range(1, len(offsets))] + ["0"]
     names = ["VRF"] + [f"VRF{k}" for k in range(1, len(offsets))]
     return [
         f".param prf={dbm:g}",
         ".param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}",
-        *[f"{name} {plus} {minus} dc 0 sin(0 {{vemf}} {FLO + offset:.6g})"
+        *[f"{name} {plus} {minus} dc 0 sin(0 {{vemf}} {plan.f_lo + offset:.10g})"
           for name, plus, minus, offset in zip(names, nodes, nodes[1:], offsets)],
         "RS src rs_out 50",
         # Board coupling capacitor and bondwire: ideal, bench only.
@@ -154,10 +119,10 @@ def _source(point, dbm, offsets=(FIF,)):
     ]
 
 
-def _lo():
+def _lo(plan):
     # Trapezoids from the time variable: a pulse source's eight breakpoints a period cut
     # ngspice's step to 2.5 ps, which made the conv bench four times slower for the same waveform.
-    period = 1 / FLO
+    period = 1 / plan.f_lo
     lines = []
     for name, delay in (("LOIP", 0), ("LOIN", period / 2), ("LOQP", period / 4), ("LOQN", 3 * period / 4)):
         shifted = f"(time+{period - delay:.6e})"
@@ -171,13 +136,18 @@ def _dut():
         f"CL{name} {name} 0 1p" for name in ("IOUTP", "IOUTN", "QOUTP", "QOUTN")]
 
 
-def conv_bench(point, netlist):
+def _title(point, plan, what):
+    return f"* {what}, written by lulgm netlist from {point.source} at fLO {plan.f_lo / 1e9:.6g} GHz and IF {plan.f_if / 1e6:.6g} MHz"
+
+
+def conv_bench(point, netlist, plan):
+    record = plan.conv
     return "\n".join([
-        f"* conv bench of rxfe, written by lulgm netlist from {point.source}",
+        _title(point, plan, "conv bench of rxfe"),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
-        *_source(point, CONV.dbm), *_lo(), *_dut(), "",
+        *_source(point, plan, record.dbm), *_lo(plan), *_dut(), "",
         ".option method=gear",
-        f".tran 5p {CONV.stop:.6g} 0 {CONV.step:.6g}",
+        f".tran 5p {record.stop:.6g} 0 {record.step:.6g}",
         ".control",
         "set num_threads=1",
         "run",
@@ -189,11 +159,11 @@ def conv_bench(point, netlist):
 SAVED = "v(IOUTP) v(IOUTN) v(QOUTP) v(QOUTN)"
 
 
-def _rx_bench(point, netlist, title, source, record, record_file):
+def _rx_bench(point, netlist, plan, title, source, record, record_file):
     return "\n".join([
-        f"* {title}, written by lulgm netlist from {point.source}",
+        _title(point, plan, title),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
-        *source, *_lo(), *_dut(), "",
+        *source, *_lo(plan), *_dut(), "",
         ".option method=gear",
         f".tran 5p {record.stop:.6g} 0 {record.step:.6g}",
         ".control",
@@ -206,55 +176,63 @@ def _rx_bench(point, netlist, title, source, record, record_file):
         ".end", ""])
 
 
-def rx_gain_bench(point, netlist):
-    return _rx_bench(point, netlist, "rx gain run of rxfe, tones at fLO + 1, 2 and 3 MHz",
-                     _source(point, RX_GAIN.dbm, GAIN_OFFSETS), RX_GAIN, "gain.dat")
+def _offsets(values):
+    words = [f"{value / 1e6:g}" for value in values]
+    return ", ".join(words[:-1]) + f" and {words[-1]}"
 
 
-def rx_tones_bench(point, netlist):
-    return _rx_bench(point, netlist, "rx two-tone run of rxfe, tones at fLO + 10 and 22 MHz",
-                     _source(point, RX_TONES.dbm, BLOCKER_OFFSETS), RX_TONES, "tones.dat")
+def rx_gain_bench(point, netlist, plan):
+    return _rx_bench(point, netlist, plan, f"rx gain run of rxfe, tones at fLO + {_offsets(plan.gain_offsets)} MHz",
+                     _source(point, plan, plan.rx_gain.dbm, plan.gain_offsets), plan.rx_gain, "gain.dat")
 
 
-def rx_noise_bench(point, netlist):
+def rx_tones_bench(point, netlist, plan):
+    return _rx_bench(point, netlist, plan, f"rx two-tone run of rxfe, tones at fLO + {_offsets(plan.blocker_offsets)} MHz",
+                     _source(point, plan, plan.rx_tones.dbm, plan.blocker_offsets), plan.rx_tones, "tones.dat")
+
+
+def rx_noise_bench(point, netlist, plan):
     # The source resistance's noise is a series source whose size lulgm.rx sets at each corner.
-    source = _source(point, RX_NOISE.dbm)[2:]
+    source = _source(point, plan, plan.rx_noise.dbm)[2:]
     source[0] = "VRF src 0 dc 0"
     source[1:2] = [".param sigma_source=0",
                    f"VNRS src rs_in dc 0 trrandom(2 {noise_sources.SAMPLE_SECONDS:g} 0 {{sigma_source}} 0)",
                    "RS rs_in rs_out 50"]
-    return _rx_bench(point, netlist, "rx noise run of rxfe, transient noise sources", source, RX_NOISE, "noise.dat")
+    return _rx_bench(point, netlist, plan, "rx noise run of rxfe, transient noise sources", source, plan.rx_noise,
+                     "noise.dat")
 
 
-def s11_bench(point, netlist):
-    source = _source(point, S11.dbm, [frequency - FLO for frequency in S11_TONES])
+def s11_bench(point, netlist, plan):
+    record = plan.s11
+    source = _source(point, plan, record.dbm, [frequency - plan.f_lo for frequency in plan.s11_tones])
+    tones = _offsets([frequency * 1e-3 for frequency in plan.s11_tones])
     return "\n".join([
-        f"* s11 bench of rxfe, tones near 2.40, 2.44 and 2.48 GHz with the LO running, written by lulgm netlist from {point.source}",
+        _title(point, plan, f"s11 bench of rxfe, tones at {tones} GHz with the LO running"),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
         *source,
         # A pad and its ESD diodes stand in as a capacitor at RFIN, in the second run only
         ".param cpad=0", "CPAD RFIN 0 {cpad}",
-        *_lo(), *_dut(), "",
+        *_lo(plan), *_dut(), "",
         ".option method=gear",
         ".control",
         "set num_threads=1",
-        f"tran 5p {S11.stop:.6g} 0 {S11.step:.6g}",
+        f"tran 5p {record.stop:.6g} 0 {record.step:.6g}",
         "wrdata s11.dat v(src) v(rs_out)",
         f"alterparam cpad={PAD_FARADS:g}",
         "reset",
-        f"tran 5p {S11.stop:.6g} 0 {S11.step:.6g}",
+        f"tran 5p {record.stop:.6g} 0 {record.step:.6g}",
         "wrdata s11_pad.dat v(src) v(rs_out)",
         ".endc",
         ".end", ""])
 
 
-def supply_bench(point, netlist):
-    period = 1 / FLO
+def supply_bench(point, netlist, plan):
+    period = 1 / plan.f_lo
     stop = 20e-9
     return "\n".join([
-        f"* supply bench of rxfe, written by lulgm netlist from {point.source}",
+        _title(point, plan, "supply bench of rxfe"),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
-        *_source(point, -200), *_lo(), *_dut(), "",
+        *_source(point, plan, -200), *_lo(plan), *_dut(), "",
         f".tran 5p {stop:.6e} 0 20p",
         ".control",
         "set num_threads=1",
@@ -264,12 +242,10 @@ def supply_bench(point, netlist):
         "print idd_ma",
         ".endc",
         ".end", ""])
-
-
-def startup_bench(point, netlist):
+def startup_bench(point, netlist, plan):
     # Every node starts at 0 V (uic) and VDD ramps, so a reference that can rest at zero current shows it here.
     lines = [
-        f"* startup bench of rxfe, written by lulgm netlist from {point.source}",
+        _title(point, plan, "startup bench of rxfe"),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
         "VRAMP VDD 0 pwl(0 {vstart} {tramp} {vdd})", ".param tramp=1u vstart={vdd}",
         "XDUT RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD 0 rxfe",
@@ -317,12 +293,24 @@ BENCHES = {"conv": conv_bench, "supply": supply_bench, "startup": startup_bench,
            "rx_gain": rx_gain_bench, "rx_tones": rx_tones_bench, "rx_noise": rx_noise_bench, "s11": s11_bench}
 
 
-def write_all(design_path, netlist_path, bench_folder):
+def plan_of(point, plan=None):
+    """The given plan, or that of the specification the design point records, or the default one."""
+    if plan is not None:
+        return plan
+    if point.specification:
+        path = design_module.ROOT / point.specification
+        return plan_module.for_spec(spec_module.load(path), source=point.specification)
+    return plan_module.default()
+
+
+def write_all(design_path, netlist_path, bench_folder, plan=None):
     point = design_module.load(design_path)
+    plan = plan_of(point, plan)
     write_netlist(point, netlist_path)
     folder = Path(bench_folder)
     folder.mkdir(parents=True, exist_ok=True)
     include = Path(os.path.relpath(Path(netlist_path).resolve(), folder.resolve()))
     for name, maker in BENCHES.items():
-        (folder / f"{name}.sp").write_text(maker(point, include.as_posix()))
-    return point
+        (folder / f"{name}.sp").write_text(maker(point, include.as_posix(), plan))
+    plan_module.write(plan, folder)
+    return point, plan

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, noise_sources, rx, spice, waveform
+from . import Help, netlist, noise_sources, rx, spice, waveform
+from . import plan as plan_module
 
 # Bands and records. Each record gives about 700 independent bins in its band, so its own
 # one-sigma error is near 0.16 dB against the 0.5 dB that the check allows.
@@ -204,15 +205,17 @@ def check(netlist_path, corner, out, jobs=2, seed=1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lulgm noise-check",
-                                     description="transient noise sources against .noise, each switch as its on-resistance")
-    parser.add_argument("--netlist", default="netlist/rxfe.spice")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--build", default="build/noise_check")
-    parser.add_argument("--jobs", type=int, default=min(2, spice.CORES))
+                                     description="transient noise sources against .noise, each switch as its on-resistance",
+                                     formatter_class=Help)
+    parser.add_argument("--netlist", default="netlist/rxfe.spice", help="the schematic")
+    parser.add_argument("--corner", default="tt", help="a corner of the locked limits")
+    parser.add_argument("--build", default="build/noise_check", help="folder of the runs")
+    parser.add_argument("--jobs", type=int, default=min(2, spice.CORES), help="ngspice runs at once")
     arguments = parser.parse_args(argv)
     try:
         results, seconds = check(arguments.netlist, spice.corner(arguments.corner), arguments.build, arguments.jobs)
-    except (CheckError, rx.RxError, noise_sources.NoiseSourceError, spice.SpiceError, waveform.WaveformError) as error:
+    except (CheckError, rx.RxError, noise_sources.NoiseSourceError, spice.SpiceError, waveform.WaveformError,
+            plan_module.PlanError) as error:
         print(f"lulgm noise-check: {error}", file=sys.stderr)
         return 1
     for name, cpu in seconds.items():

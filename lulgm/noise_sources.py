@@ -186,14 +186,14 @@ def _isolated(device, index, voltages, vdd):
     return lines, f"{tag}o", f"V{tag}t0"
 
 
-def sizing_deck(block, voltages, header, vdd, source_ohms=50.0, temperature=27.0):
+def sizing_deck(block, voltages, header, vdd, source_ohms=50.0, temperature=27.0, rf_band=RF_BAND, if_band=IF_BAND):
     lines = ["* noise source sizing, written by lulgm.noise_sources", header, ""]
     control = [".control", "set num_threads=1"]
     analyses = 0
     for index, device in enumerate(block.noisy):
         circuit, output, source = _isolated(device, index, voltages, vdd)
         lines += circuit
-        low, high = RF_BAND if device.role == "rf" else IF_BAND
+        low, high = rf_band if device.role == "rf" else if_band
         points = 5 if device.role == "rf" else 11
         analyses += 1
         control += [f"noise v({output}) {source} lin {points} {low:g} {high:g}",
@@ -202,7 +202,7 @@ def sizing_deck(block, voltages, header, vdd, source_ohms=50.0, temperature=27.0
     lines += [f"Rsource source 0 {source_ohms:g} dtemp={SOURCE_KELVIN - 273.15 - temperature:.6g}", "Vsource_in source_in 0 dc 0 ac 1",
               "Rsource_in source_in 0 1"]
     analyses += 1
-    control += [f"noise v(source) Vsource_in lin 5 {RF_BAND[0]:g} {RF_BAND[1]:g}",
+    control += [f"noise v(source) Vsource_in lin 5 {rf_band[0]:g} {rf_band[1]:g}",
                 f"let density_source = mean(noise{2 * analyses - 1}.onoise_spectrum^2)", "print density_source"]
     return "\n".join(lines + [""] + control + [".endc", ".end", ""])
 

@@ -10,7 +10,10 @@ from scipy import optimize
 from . import design, headroom, netlist, predict, sizing, spice, tables
 
 # The tool's own margins on the specification's rows, printed with every result. They never change a row.
-MARGINS = {"gain": 3.0, "iip3": 2.0, "idd": 0.25}
+# NF keeps 1.5 dB for the short bench's statistical error. A figure that cannot fall below zero
+# keeps at most half its limit as margin, so that no target passes zero.
+MARGINS = {"gain": 3.0, "nf": 1.5, "iip3": 2.0, "idd": 0.25}
+POSITIVE = ("nf", "idd")
 HEADROOM_V = 0.050
 # The conv bench settles for 50 ns and fits one decaying exponential, which read the hand point, whose
 # baseband time constant R_TIA (CM + 2 C1) is 35 ns, within 0.01 dB. A point of 106 ns read 0.13 dB of
@@ -38,6 +41,15 @@ class Constraint:
     bound: str
     corner: str
     unit: str
+    limit: float | None = None
+    allowance: float = 0.0
+
+    def describe(self):
+        """What the constraint holds to: the row's limit and the tool's margin, or the tool's own target."""
+        if self.limit is None:
+            return f"target {self.target:.4g} {self.unit}, the tool's own"
+        return (f"limit {self.limit:.4g} {self.unit}, tool margin {self.allowance:.4g} {self.unit}, "
+                f"target {self.target:.4g} {self.unit}")
 
     @property
     def margin(self):
@@ -65,7 +77,20 @@ class Evaluation:
 
 
 # Sizes of one unit of each constraint, so that SLSQP weighs them alike
-SCALE = {"gain": 1.0, "iip3": 1.0, "idd": 0.05, "headroom": 0.01, "match": 0.05e-12, "area": 2000.0, "settle": 4e-9}
+SCALE = {"gain": 1.0, "nf": 0.5, "iip3": 1.0, "idd": 0.05, "headroom": 0.01, "match": 0.05e-12, "area": 2000.0,
+         "settle": 4e-9}
+
+
+def allowance(row, margin):
+    """The tool's margin on a row, at most half the limit where the figure cannot fall below zero."""
+    if row.name in POSITIVE:
+        return min(margin, row.limit / 2)
+    return margin
+
+
+def target(row, margin):
+    """The row's limit moved inward by the tool's margin."""
+    return row.limit + margin if row.bound == "min" else row.limit - margin
 
 
 def worst(values, bound):
@@ -78,9 +103,8 @@ class Problem:
     def __init__(self, spec, corners, tables_by_corner, spread, hand):
         self.spec, self.corners, self.tables, self.spread = spec, corners, tables_by_corner, spread
         self.hand = hand
-        rows = spec.rows
-        self.targets = {"gain": rows["gain"].limit + MARGINS["gain"], "iip3": rows["iip3"].limit + MARGINS["iip3"],
-                        "idd": rows["idd"].limit - MARGINS["idd"], "area": rows["area"].limit}
+        self.allowances = {name: allowance(spec.rows[name], MARGINS[name]) for name in MARGINS} | {"area": 0.0}
+        self.targets = {name: target(spec.rows[name], self.allowances[name]) for name in self.allowances}
         self.count = 0
         self.nearest = None
 
@@ -102,12 +126,12 @@ class Problem:
             return found
         figures = found.figures
         found.nf_corner, found.nf_db = worst({name: item.nf_db for name, item in figures.items()}, "max")
-        pairs = [("gain", "min", "dB", {name: item.gain_db for name, item in figures.items()}),
-                 ("iip3", "min", "dBm", {name: item.iip3_dbm for name, item in figures.items()}),
-                 ("idd", "max", "mA", {name: item.idd_ma for name, item in figures.items()})]
-        for name, bound, unit, values in pairs:
-            corner, value = worst(values, bound)
-            found.constraints.append(Constraint(name, value, self.targets[name], bound, corner, unit))
+        pairs = [("gain", {name: item.gain_db for name, item in figures.items()}),
+                 ("nf", {name: item.nf_db for name, item in figures.items()}),
+                 ("iip3", {name: item.iip3_dbm for name, item in figures.items()}),
+                 ("idd", {name: item.idd_ma for name, item in figures.items()})]
+        for name, values in pairs:
+            found.constraints.append(self.row_constraint(name, *worst(values, self.spec.rows[name].bound)))
         corner, value = worst({f"{name} {device}": margin for name, item in figures.items()
                                for device, margin in item.margins.items()}, "min")
         found.constraints.append(Constraint("headroom", value, HEADROOM_V, "min", corner, "V"))
@@ -115,10 +139,14 @@ class Problem:
         found.constraints.append(Constraint("match", value, 0.0, "min", corner, "F"))
         corner, value = worst({name: item.baseband_tau for name, item in figures.items()}, "max")
         found.constraints.append(Constraint("settle", value, BASEBAND_TAU, "max", corner, "s"))
-        found.constraints.append(Constraint("area", predict.area_um2(sizes), self.targets["area"], "max", "", "um2"))
+        found.constraints.append(self.row_constraint("area", "", predict.area_um2(sizes)))
         if self.nearest is None or self.score(found) > self.score(self.nearest):
             self.nearest = found
         return found
+
+    def row_constraint(self, name, corner, value):
+        row = self.spec.rows[name]
+        return Constraint(name, value, self.targets[name], row.bound, corner, row.unit, row.limit, self.allowances[name])
 
     @staticmethod
     def score(found):
@@ -240,8 +268,7 @@ def conditions():
 def load_tables(corners, folder, report=print):
     """The device table of each corner's process and temperature, built where missing."""
     wanted = sorted({(corner.process, float(corner.temp)) for corner in corners})
-    for process, temperature in wanted:
-        tables.build([process], [temperature], folder, report=report)
+    tables.build(folder=folder, report=report, pairs=wanted)
     return {key: tables.Table.load(*key, folder) for key in wanted}
 
 

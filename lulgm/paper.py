@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import Help, model
 from .model import ModelError, positive, positives, real, reals
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,7 +145,7 @@ def plot(noise, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lulgm paper", description="recompute the paper's worked figures")
+    parser = argparse.ArgumentParser(prog="lulgm paper", description="recompute the paper's worked figures", formatter_class=Help)
     parser.add_argument("--figures", default=str(FIGURES), help="TOML of the paper's inputs and values")
     parser.add_argument("--plot", default=str(PLOT), help="PNG of the delta-NF curve")
     arguments = parser.parse_args(argv)

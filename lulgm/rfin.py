@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, spice, waveform
+from . import plan as plan_module
+from . import Help, spice, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 # Static LO levels as a fraction of VDD, one switch of each pair on
@@ -51,7 +52,7 @@ def tone(time, signal, frequency, start, stop):
     return 2 / (time[-1] - time[0]) * np.trapezoid(signal * np.exp(-2j * np.pi * frequency * time), time)
 
 
-def reflections(path, frequencies=netlist.S11_TONES, start=netlist.S11.settle, stop=netlist.S11.stop):
+def reflections(path, frequencies, start, stop):
     """S11 in dB at each tone, from a record of the source's EMF and the 50 ohm port after its resistance.
 
     With the EMF E behind 50 ohm, the port's V + 50 I is E, so the reflection is (V - 50 I) / E = 2 V / E - 1."""
@@ -69,7 +70,7 @@ def reflections(path, frequencies=netlist.S11_TONES, start=netlist.S11.settle, s
     return found
 
 
-def measure(path, frequency=netlist.FLO + netlist.FIF, start=netlist.CONV.settle, stop=netlist.CONV.stop):
+def measure(path, frequency, start, stop):
     """Parallel resistance and capacitance at RFIN from a record of V(RFIN) and the current into it."""
     try:
         data = waveform.read_wrdata(path, 4)
@@ -85,23 +86,28 @@ def measure(path, frequency=netlist.FLO + netlist.FIF, start=netlist.CONV.settle
 def simulate(block, corner, build, lo_running=True, bench=ROOT / "benches" / "conv.sp"):
     lo = "running" if lo_running else "static"
     folder = Path(build) / f"{corner.name}_{lo}"
-    spice.run(spice.prepare(deck(Path(bench).read_text(), block, lo_running), corner), folder, "rfin")
-    return Admittance(corner.name, lo, *measure(folder / "rfin.dat"))
+    plan = plan_module.load(Path(bench).parent)
+    spice.run(spice.prepare(deck(Path(bench).read_text(), block, lo_running), corner), folder, "rfin",
+              label=f"RFIN admittance at {corner.name}, LO {lo}")
+    return Admittance(corner.name, lo, *measure(folder / "rfin.dat", plan.radio, plan.conv.settle, plan.conv.stop))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lulgm rfin", description="resistance and capacitance at RFIN at fLO + IF")
-    parser.add_argument("--netlist", default="netlist/rxfe.spice")
+    parser = argparse.ArgumentParser(prog="lulgm rfin", description="resistance and capacitance at RFIN at fLO + IF",
+                                     formatter_class=Help)
+    parser.add_argument("--netlist", default="netlist/rxfe.spice", help="the schematic")
+    parser.add_argument("--benches", default=str(ROOT / "benches"), help="folder of the conv bench and its plan")
     parser.add_argument("--corner", action="append", help="a corner of the locked limits; all of them if none is given")
-    parser.add_argument("--build", default="build/rfin")
-    parser.add_argument("--jobs", type=int, default=spice.CORES)
+    parser.add_argument("--build", default="build/rfin", help="folder of the runs")
+    parser.add_argument("--jobs", type=int, default=spice.CORES, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
     try:
         corners = [spice.corner(name) for name in arguments.corner] if arguments.corner else spice.locked_corners()
         jobs = [(corner, running) for corner in corners for running in (True, False)]
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-            found = list(pool.map(lambda job: simulate(arguments.netlist, job[0], arguments.build, job[1]), jobs))
-    except (RfinError, spice.SpiceError) as error:
+            found = list(pool.map(lambda job: simulate(arguments.netlist, job[0], arguments.build, job[1],
+                                                       Path(arguments.benches) / "conv.sp"), jobs))
+    except (RfinError, spice.SpiceError, plan_module.PlanError) as error:
         print(f"lulgm rfin: {error}", file=sys.stderr)
         return 2
     print(f"{'corner':<9} {'LO':<8} {'R, ohm':>8} {'C, pF':>7}")

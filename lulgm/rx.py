@@ -5,7 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import netlist, noise_sources, rxpost, spice
+from . import Help, noise_sources, rxpost, spice
+from . import plan as plan_module
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -99,13 +100,17 @@ def read_block(netlist_path):
 
 def size_sources(block, header, out, vdd, temperature, benches=None):
     """Each noisy device's density at the noise run's operating point, and the source resistance's."""
+    folder = Path(benches or BENCHES)
+    plan = plan_module.load(folder)
     quiet_path = out / "rxfe_flat.spice"
     quiet_path.write_text("* rxfe flattened by lulgm.rx\n" + block.text())
-    noise_template = (Path(benches or BENCHES) / "rx_noise.sp").read_text()
-    log, seconds = spice.run_timed(operating_point_deck(noise_template, header, quiet_path), out / "op", "op", 10)
+    noise_template = (folder / "rx_noise.sp").read_text()
+    log, seconds = spice.run_timed(operating_point_deck(noise_template, header, quiet_path), out / "op", "op", 10,
+                                   f"rx operating point{_at(out)}")
     voltages = node_voltages(log, block, connections_of(noise_template, block))
-    deck = noise_sources.sizing_deck(block, voltages, f".include {Path(header).resolve()}", vdd, temperature=temperature)
-    log, more = spice.run_timed(deck, out / "sizing", "sizing", 10)
+    deck = noise_sources.sizing_deck(block, voltages, f".include {Path(header).resolve()}", vdd, temperature=temperature,
+                                     rf_band=plan.rf_band, if_band=plan.noise_band)
+    log, more = spice.run_timed(deck, out / "sizing", "sizing", 10, f"rx source sizing{_at(out)}")
     densities, source_density = noise_sources.read_densities(log, block)
     (out / "sources.txt").write_text("".join(f"{device.name} {device.role} {densities[device.name]:.4e}\n" for device in block.noisy)
                                      + f"RS source {source_density:.4e}\n")
@@ -123,43 +128,55 @@ def prepare(netlist_path, header, out, vdd, temperature, form="trrandom", benche
     return block, noisy_path, source_density, seconds
 
 
-def stop_at(deck, stop):
-    text, count = re.subn(r"(?m)^\.tran (\S+) \S+ ", lambda match: f".tran {match[1]} {stop:.6g} ", deck)
+def stop_at(deck, stop, step=None):
+    """The deck's transient stopped at stop, and with its step limit set to step where one is given."""
+    def tran(match):
+        return f".tran {match[1]} {stop:.6g} {match[2]} {match[3] if step is None else f'{step:.6g}'}"
+
+    text, count = re.subn(r"(?m)^\.tran (\S+) \S+ (\S+) (\S+)$", tran, deck)
     if count != 1:
         raise RxError(f"the rx deck has {count} .tran lines where one was expected")
     return text
 
 
-def quiet_deck(template, header, block_path, stop):
+def quiet_deck(template, header, block_path, stop, step=None):
     """The noise run's circuit with neither tones nor noise, the block under test as it is."""
     text, count = re.subn(r"(?m)^VNRS src rs_in .*$", "VNRS src rs_in dc 0", template)
     text, more = re.subn(r"(?m)^wrdata noise\.dat ", "wrdata quiet.dat ", text)
     if count != 1 or more != 1:
         raise RxError("the rx noise deck has no VNRS line or no wrdata of noise.dat to turn into the quiet run")
-    return stop_at(bench_deck(text, header, block_path), stop)
+    return stop_at(bench_deck(text, header, block_path), stop, step)
 
 
-def noise_deck(template, header, noisy_path, source_density, form, seed, stop):
+def noise_deck(template, header, noisy_path, source_density, form, seed, stop, step=None):
     source = noise_sources.source_function(source_density, form)
     text, count = re.subn(r"(?m)^VNRS src rs_in .*$", f"VNRS src rs_in dc 0 {source}", template)
     if count != 1:
         raise RxError("the rx noise deck has no VNRS line for the source resistance's noise")
-    return stop_at(bench_deck(text, header, noisy_path, seed=seed), stop)
+    return stop_at(bench_deck(text, header, noisy_path, seed=seed), stop, step)
+
+
+def _at(out):
+    return f" in {Path(out).name}"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lulgm rx", description="the rx bench: DSB NF, out-of-band IIP3 and SFDR")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser = argparse.ArgumentParser(prog="lulgm rx", description="the rx bench: DSB NF, out-of-band IIP3 and SFDR",
+                                     formatter_class=Help)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="netlist under test; $SIGNOFF_NETLIST")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models, temperature and vdd; $SIGNOFF_HEADER, or written from --corner")
     parser.add_argument("--corner", help="a corner of the locked limits, for runs outside signoff")
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder; $SIGNOFF_DIR")
+    parser.add_argument("--benches", default=str(BENCHES), help="folder of the rx decks and their plan.toml")
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1),
+                        help="seed of the noise sources; $SIGNOFF_SEED")
     parser.add_argument("--records", type=int, default=1, help="independent noise records, each under its own seed")
-    parser.add_argument("--window", type=float, default=netlist.RX_NOISE.window, help="noise record window in seconds")
-    parser.add_argument("--form", choices=("trrandom", "trnoise"), default="trrandom")
+    parser.add_argument("--window", type=float, help="noise record window in seconds; the plan's if not given")
+    parser.add_argument("--form", choices=("trrandom", "trnoise"), default="trrandom", help="noise source form")
     parser.add_argument("--sweep", action="store_true", help="run the IIP3 sweep and its slope check too")
-    parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--minutes", type=float, default=40)
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--minutes", type=float, default=40, help="limit of one ngspice run")
     arguments = parser.parse_args(argv)
     try:
         if arguments.corner:
@@ -175,7 +192,8 @@ def main(argv=None):
             if not getattr(arguments, name):
                 raise RxError(f"no {name}: give --{name} or run under signoff")
         found = run(arguments)
-    except (RxError, noise_sources.NoiseSourceError, spice.SpiceError, rxpost.RxPostError, OSError) as error:
+    except (RxError, noise_sources.NoiseSourceError, spice.SpiceError, rxpost.RxPostError, plan_module.PlanError,
+            OSError) as error:
         print(f"lulgm rx: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
@@ -192,49 +210,93 @@ def simulate(netlist_path, corner, out, jobs=3, benches=None):
     """The CI form of the rx bench at one locked corner, outside signoff. Returns its figures."""
     out = Path(out)
     arguments = argparse.Namespace(netlist=str(netlist_path), header=str(corner_header(corner, out / "header")), out=str(out),
-                                   seed=1, records=1, window=netlist.RX_NOISE.window, form="trrandom", sweep=False,
-                                   jobs=jobs, minutes=40, vdd=corner.vdd, temperature=corner.temp, benches=benches)
+                                   seed=1, records=1, window=None, form="trrandom", sweep=False, jobs=jobs, minutes=40,
+                                   vdd=corner.vdd, temperature=corner.temp, benches=str(benches or BENCHES))
     return run(arguments)
+
+
+# Steps of the noise window's start when the quiet run shows the LO start-up in it
+SETTLE_STEP = 50e-9
 
 
 def run(arguments):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     folder = Path(getattr(arguments, "benches", None) or BENCHES)
+    plan = plan_module.load(folder)
     _, noisy_path, source_density, seconds = prepare(arguments.netlist, arguments.header, out, arguments.vdd,
                                                      arguments.temperature, arguments.form, folder)
     print(f"sizing: {seconds:.1f} CPU-s")
-    noise_window = (netlist.RX_NOISE.settle, netlist.RX_NOISE.settle + arguments.window)
+    length = arguments.window or plan.rx_noise.window
     noise_template = (folder / "rx_noise.sp").read_text()
+    seeds = [arguments.seed if arguments.records == 1 else arguments.seed * 1000 + record
+             for record in range(1, arguments.records + 1)]
+
+    def noise_jobs(start, step=None):
+        return [(f"noise_{record}", noise_deck(noise_template, arguments.header, noisy_path, source_density, arguments.form,
+                                               seed, start + length, step)) for record, seed in enumerate(seeds, 1)]
+
+    start, step = plan.rx_noise.settle, plan.rx_noise.step
     jobs = [("gain", bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist)),
             ("tones", bench_deck((folder / "rx_tones.sp").read_text(), arguments.header, arguments.netlist)),
-            ("quiet", quiet_deck(noise_template, arguments.header, arguments.netlist, noise_window[1]))]
-    for record in range(1, arguments.records + 1):
-        seed = arguments.seed if arguments.records == 1 else arguments.seed * 1000 + record
-        jobs.append((f"noise_{record}", noise_deck(noise_template, arguments.header, noisy_path, source_density,
-                                                   arguments.form, seed, noise_window[1])))
+            ("quiet", quiet_deck(noise_template, arguments.header, arguments.netlist, start + length)), *noise_jobs(start)]
     if arguments.sweep:
         template = (folder / "rx_tones.sp").read_text()
         for dbm in SWEEP_DBM:
             jobs.append((f"sweep_{dbm:g}", bench_deck(template, arguments.header, arguments.netlist,
-                                                      replace=[(f".param prf={netlist.RX_TONES.dbm:g}", f".param prf={dbm:g}")])))
+                                                      replace=[(f".param prf={plan.rx_tones.dbm:g}", f".param prf={dbm:g}")])))
+    simulate_jobs(jobs, out, arguments)
 
+    # Noise window
+    # The quiet run shows what the LO start-up and the time step leave in the noise bins. A start-up that
+    # outlasts the plan's start moves the window later. What no later window clears is the step's own error,
+    # which a run at half the step takes down. Either way the noise records run again to match.
+    gain = rxpost.gains(out / "gain" / "gain.dat", plan.rx_gain.settle, plan.rx_gain.stop, dbm=plan.rx_gain.dbm,
+                        frequencies=plan.gain_offsets)
+    quiet_path = out / "quiet" / "quiet.dat"
+    try:
+        rxpost.settled(quiet_path, start, start + length, gain, band=plan.noise_band)
+    except rxpost.Unsettled as refusal:
+        count = int(round((plan.noise_latest - start) / SETTLE_STEP))
+        starts = [start + SETTLE_STEP * index for index in range(count + 1)]
+        for name, tried in (("quiet_late", step), ("quiet_fine", step / 2)):
+            print(f"{refusal}; a quiet run at a {tried * 1e12:g} ps step looks for a window opening by "
+                  f"{plan.noise_latest * 1e6:.3g} us")
+            simulate_jobs([(name, quiet_deck(noise_template, arguments.header, arguments.netlist,
+                                             plan.noise_latest + length, tried))], out, arguments)
+            quiet_path = out / name / "quiet.dat"
+            try:
+                start = rxpost.first_settled(quiet_path, starts, length, gain, band=plan.noise_band)
+            except rxpost.NeverSettled as error:
+                refusal = error.refusal
+                continue
+            step = tried
+            break
+        else:
+            raise rxpost.RxPostError(f"{refusal}, the latest window at the finest step, {step / 2 * 1e12:g} ps, so "
+                                     "the block does not settle within the rx bench's longest record")
+        print(f"the noise window opens at {start * 1e6:.3g} us at a {step * 1e12:g} ps step")
+        simulate_jobs(noise_jobs(start, step), out, arguments)
+    noise_window = (start, start + length)
+    found = rxpost.figures(out / "gain" / "gain.dat", [out / f"noise_{record}" / "noise.dat" for record in range(1, len(seeds) + 1)],
+                           out / "tones" / "tones.dat", quiet_path, plan=plan, noise_window=noise_window)
+    found["noise_start_us"] = start * 1e6
+    found["noise_step_ps"] = step * 1e12
+    if arguments.sweep:
+        slopes = rxpost.im3_slopes([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], plan.rx_tones.settle,
+                                   plan.rx_tones.stop, first=plan.blocker_offsets[0], second=plan.blocker_offsets[1])
+        found |= {f"im3_slope_{channel}": slope for channel, slope in slopes.items()}
+    return found
+
+
+def simulate_jobs(jobs, out, arguments):
     def one(job):
         name, deck = job
-        return name, spice.run_timed(deck, out / name, name, arguments.minutes)[1]
+        return name, spice.run_timed(deck, out / name, name, arguments.minutes, f"rx {name}{_at(out)}")[1]
 
     with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
         for name, cpu in pool.map(one, jobs):
             print(f"{name}: {cpu:.1f} CPU-s")
-    gain_window = (netlist.RX_GAIN.settle, netlist.RX_GAIN.stop)
-    tones_window = (netlist.RX_TONES.settle, netlist.RX_TONES.stop)
-    found = rxpost.figures(out / "gain" / "gain.dat", [out / f"noise_{record}" / "noise.dat" for record in range(1, arguments.records + 1)],
-                           out / "tones" / "tones.dat", out / "quiet" / "quiet.dat",
-                           gain_window=gain_window, noise_window=noise_window, tones_window=tones_window)
-    if arguments.sweep:
-        slopes = rxpost.im3_slopes([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], *tones_window)
-        found |= {f"im3_slope_{channel}": slope for channel, slope in slopes.items()}
-    return found
 
 
 def check(found):

@@ -7,7 +7,6 @@ from scipy import constants
 
 from .model.checks import ModelError
 from .model.linearity import eq22_sfdr
-from .netlist import FIF
 from .waveform import SOURCE_OHMS, WaveformError, available_voltage, fit_tones, read_wrdata
 
 GAIN_DBM = -60.0
@@ -33,6 +32,23 @@ BLOCKER_FLOOR_DB = 40.0
 
 class RxPostError(WaveformError):
     pass
+
+
+class Unsettled(RxPostError):
+    """The quiet run still holds more than its share of the source's noise in a bin of the noise window."""
+
+    def __init__(self, channel, share, start, stop):
+        self.channel, self.share, self.start, self.stop = channel, share, start, stop
+        super().__init__(f"the quiet run still holds {100 * share:.2g}% of the source's own noise density in a bin of "
+                         f"{channel.upper()} over the noise window {start * 1e6:.3g} to {stop * 1e6:.3g} us")
+
+
+class NeverSettled(RxPostError):
+    """No start that was tried gives a noise window that the quiet run leaves."""
+
+    def __init__(self, refusal):
+        self.refusal = refusal
+        super().__init__(f"{refusal}, the latest that was tried")
 
 
 @dataclass(frozen=True)
@@ -113,7 +129,7 @@ def gain_squared(gain, frequencies):
     return total
 
 
-def gain_db(gain, frequency=FIF):
+def gain_db(gain, frequency):
     return 10 * math.log10(float(gain_squared(gain, [frequency])[0]))
 
 
@@ -158,38 +174,52 @@ def noise_density(time, signal, start, stop, tau, step=GRID_STEP, band=BAND):
     return Spectrum(bins / length, raw / (1 - loss), loss)
 
 
-def noise_spectra(source, start, stop, gain, step=GRID_STEP):
+def noise_spectra(source, start, stop, gain, step=GRID_STEP, band=BAND):
     """(gain, spectrum) of I and Q from one noise record, its mean taken out."""
     data, label = record(source), _label(source)
     spectra = []
     for channel, column in CHANNELS.items():
         try:
-            spectrum = noise_density(data[:, 0], data[:, column], start, stop, None, step)
+            spectrum = noise_density(data[:, 0], data[:, column], start, stop, None, step, band)
         except RxPostError as error:
             raise RxPostError(f"{label}: {error}") from None
         spectra.append((gain[channel], spectrum))
     return spectra
 
 
-def settled(quiet, start, stop, gain, share=SETTLED_SHARE, step=GRID_STEP):
-    """Refuse a noise window where the LO start-up carries a share of the source's own noise in any bin.
+def settled(quiet, start, stop, gain, share=SETTLED_SHARE, step=GRID_STEP, band=BAND):
+    """Refuse a noise window where the quiet run carries a share of the source's own noise in any bin.
 
-    The start-up is read from the quiet run. The source's own output density follows from the gain and lies below
-    the total, so the check is stricter than one against the noise record and is not drawn at random with it."""
+    The quiet run has neither tones nor noise, so what it holds in the band is the LO start-up and the simulator's own
+    error. The source's own output density follows from the gain and lies below the total, so the check is stricter
+    than one against the noise record and is not drawn at random with it."""
     data = record(quiet)
     time = data[:, 0]
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise RxPostError(f"the quiet run covers {time[0]:.3g} s to {time[-1]:.3g} s, not the noise window "
                           f"{start:.3g} s to {stop:.3g} s")
     for channel, column in CHANNELS.items():
-        start_up = noise_density(time, data[:, column], start, stop, None, step)
+        start_up = noise_density(time, data[:, column], start, stop, None, step, band)
         worst = float(np.max(start_up.density / source_density(gain[channel], start_up.frequencies)))
         if not (math.isfinite(worst) and worst >= 0):
-            raise RxPostError(f"the LO start-up in {channel.upper()} has no finite share of the source's noise")
+            raise RxPostError(f"the quiet run in {channel.upper()} has no finite share of the source's noise")
         if worst > share:
-            raise RxPostError(f"the LO start-up in {channel.upper()} still holds {100 * worst:.2g}% of the source's "
-                              f"own noise density in a bin of the noise window; open the window later")
+            raise Unsettled(channel, worst, start, stop)
     return True
+
+
+def first_settled(quiet, starts, length, gain, share=SETTLED_SHARE, step=GRID_STEP, band=BAND):
+    """The earliest of the starts whose noise window of the given length the quiet run has left, by settled."""
+    refusal = None
+    for start in starts:
+        try:
+            settled(quiet, start, start + length, gain, share, step, band)
+            return start
+        except Unsettled as error:
+            refusal = error
+    if refusal is None:
+        raise RxPostError("no start for the noise window to try")
+    raise NeverSettled(refusal)
 
 
 def source_density(gain, frequencies):
@@ -205,7 +235,7 @@ def trapezoid_weights(frequencies, band=BAND):
     return weights
 
 
-def noise_figure(spectra):
+def noise_figure(spectra, band=BAND):
     """DSB noise figure of I and Q together from (gain, spectrum) pairs, one per channel and record.
 
     Each periodogram bin is exponentially distributed, so the relative error of the weighted sum is 1/sqrt(M) with
@@ -213,7 +243,7 @@ def noise_figure(spectra):
     measured = expected = squares = 0.0
     bins = 0
     for gain, spectrum in spectra:
-        weights = trapezoid_weights(spectrum.frequencies)
+        weights = trapezoid_weights(spectrum.frequencies, band)
         source = source_density(gain, spectrum.frequencies)
         if not np.all(source > 0):
             raise RxPostError("the parabola through the measured gains is not positive over the band")
@@ -320,25 +350,26 @@ def sfdr(iip3_dbm, nf_db, bandwidth=SFDR_BANDWIDTH, snr_min_db=SNR_MIN_DB):
 
 # FIGURES
 
-def figures(gain_path, noise_paths, tones_path, quiet_path, *, gain_window, noise_window, tones_window,
-            gain_dbm=GAIN_DBM, tones_dbm=TONES_DBM, step=GRID_STEP):
+def figures(gain_path, noise_paths, tones_path, quiet_path, *, plan, noise_window, step=GRID_STEP):
     """NF, out-of-band IIP3 and SFDR of the rx bench from its gain, noise, tones and quiet records.
 
-    The quiet run shows what the LO start-up leaves in the noise window. Several noise records are pooled bin by bin."""
-    gain = gains(gain_path, *gain_window, dbm=gain_dbm)
-    settled(quiet_path, *noise_window, gain, step=step)
+    The plan gives the tones, the noise band and the gain and two-tone windows. The quiet run shows what the LO
+    start-up leaves in the noise window. Several noise records are pooled bin by bin."""
+    gain = gains(gain_path, plan.rx_gain.settle, plan.rx_gain.stop, dbm=plan.rx_gain.dbm, frequencies=plan.gain_offsets)
+    settled(quiet_path, *noise_window, gain, step=step, band=plan.noise_band)
     noise_paths = list(noise_paths)
     if not noise_paths:
         raise RxPostError("no noise record")
     spectra = []
     for path in noise_paths:
-        spectra += noise_spectra(path, *noise_window, gain, step)
-    noise = noise_figure(spectra)
-    linearity = intercepts(tones_path, *tones_window, gain, dbm=tones_dbm)
+        spectra += noise_spectra(path, *noise_window, gain, step, band=plan.noise_band)
+    noise = noise_figure(spectra, band=plan.noise_band)
+    linearity = intercepts(tones_path, plan.rx_tones.settle, plan.rx_tones.stop, gain, dbm=plan.rx_tones.dbm,
+                           first=plan.blocker_offsets[0], second=plan.blocker_offsets[1])
     found = {"nf_dsb_db": noise["nf_dsb_db"], "nf_error_db": noise["nf_error_db"],
              "iip3_oob_dbm": linearity["iip3_oob_dbm"],
              "sfdr_db": sfdr(linearity["iip3_oob_dbm"], noise["nf_dsb_db"]),
-             "gain_i_db": gain_db(gain["i"]), "gain_q_db": gain_db(gain["q"]),
+             "gain_i_db": gain_db(gain["i"], plan.f_if), "gain_q_db": gain_db(gain["q"], plan.f_if),
              "iip3_i_dbm": linearity["iip3_i_dbm"], "iip3_q_dbm": linearity["iip3_q_dbm"]}
     for name, value in found.items():
         if not math.isfinite(value):

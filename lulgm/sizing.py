@@ -75,7 +75,9 @@ def currents_deck(netlist):
 
 def currents(netlist, corner, folder, vdd=None):
     """The LNTA, TIA branch, replica feed and supply currents of a netlist at one corner."""
-    values = spice.values(spice.run(spice.prepare(currents_deck(netlist), corner, vdd), folder, "currents"))
+    at = f" and {vdd:g} V" if vdd is not None else ""
+    values = spice.values(spice.run(spice.prepare(currents_deck(netlist), corner, vdd), folder, "currents",
+                                    label=f"bias currents at {corner.name}{at}"))
     if missing := [name for name in ("lnta", "tia", "feed", "supply") if name not in values]:
         raise SizingError(f"the operating point at {corner.name} printed no {', '.join(missing)}")
     return values
@@ -217,7 +219,7 @@ def point_text(sizes, hand, source):
                                  * (base.lnta_current / sizes.lnta_current), hand.point["bias.replica_lnta"].l, 1, finger),
         "bias.replica_cg": mos(sizes.replica_cg_w, sizes.cg_l, 1, finger),
     }
-    lines = [f"# Sizes in um, written by lulgm size from {source}"]
+    lines = [f"# Sizes in um, written by lulgm size from {source}", f'specification = "{source}"']
     for group, members in design.GROUPS.items():
         lines += ["", f"[{group}]"]
         for name in members:

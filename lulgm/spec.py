@@ -129,7 +129,9 @@ def parse(text, source="<text>"):
 
     band, vdd, temperature = found["band"][0], found["vdd"][0], found["temperature"][0]
     f_lo = found["f_lo"][0]["value"]
-    if not band["low"] < f_lo < band["high"]:
+    if not band["low"] < band["high"]:
+        raise SpecError(f"{source}: [rf] band.low is not below band.high")
+    if not band["low"] <= f_lo <= band["high"]:
         raise SpecError(f"{source}: [rf] f_lo = {f_lo / 1e9:g} GHz lies outside the band")
     if not vdd["low"] <= vdd["nominal"] <= vdd["high"]:
         raise SpecError(f"{source}: [range] vdd.nominal lies outside vdd.low to vdd.high")

@@ -1,3 +1,4 @@
+import contextlib
 import os
 import re
 import shutil
@@ -98,13 +99,65 @@ def prepare(deck_text, corner, vdd=None):
     return "\n".join([title, *head, body])
 
 
-def run(deck_text, folder, name="deck", timeout_minutes=30):
+# PROGRESS
+class Progress:
+    """A numbered line for each ngspice run of one stage of a command, when it starts and when it ends."""
+
+    def __init__(self, stage, total, report=print):
+        self.stage, self.total, self.report = stage, total, report
+        self.count = 0
+        self.lock = threading.Lock()
+
+    def start(self, label):
+        with self.lock:
+            self.count += 1
+            self.total = max(self.total, self.count)
+            number = self.count
+            self.report(f"{self.stage}: ngspice {number} of {self.total}, {label} started")
+        return number
+
+    def end(self, number, label, seconds=None, failed=False):
+        with self.lock:
+            how = "failed" if failed else f"done in {seconds:.1f} CPU-s"
+            self.report(f"{self.stage}: ngspice {number} of {self.total}, {label} {how}")
+
+
+_progress = None
+
+
+@contextlib.contextmanager
+def progress(stage, total, report=print):
+    """Number the ngspice runs made inside, from any thread, as one stage of total runs."""
+    global _progress
+    before, _progress = _progress, Progress(stage, total, report)
+    try:
+        yield _progress
+    finally:
+        _progress = before
+
+
+def run(deck_text, folder, name="deck", timeout_minutes=30, label=None):
     """One ngspice run, one thread, in a folder of its own. Returns the log."""
-    return run_timed(deck_text, folder, name, timeout_minutes)[0]
+    return run_timed(deck_text, folder, name, timeout_minutes, label)[0]
 
 
-def run_timed(deck_text, folder, name="deck", timeout_minutes=30):
+def run_timed(deck_text, folder, name="deck", timeout_minutes=30, label=None):
     """As run, and the CPU seconds of that ngspice process alone."""
+    tracker = _progress
+    if tracker is None:
+        return _run_timed(deck_text, folder, name, timeout_minutes)
+    label = label or name
+    number = tracker.start(label)
+    try:
+        log, seconds = _run_timed(deck_text, folder, name, timeout_minutes)
+    except SpiceError:
+        tracker.end(number, label, failed=True)
+        raise
+    tracker.end(number, label, seconds)
+    return log, seconds
+
+
+def _run_timed(deck_text, folder, name, timeout_minutes):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import UnivariateSpline
 
-from . import spice
+from . import Help, spice
 
 FOLDER = Path("build/tables")
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -351,19 +351,26 @@ def write_table(folder, corner, temperature, settings, hashes, arrays):
 
 # BUILD
 
-def build(corners=CORNERS, temperatures=TEMPERATURES, folder=FOLDER, jobs=None, settings=None, force=False, report=print):
-    """Tables for each corner and temperature that is missing or stale. Returns the (corner, temperature) pairs built."""
+def build(corners=CORNERS, temperatures=TEMPERATURES, folder=FOLDER, jobs=None, settings=None, force=False, report=print,
+          pairs=None):
+    """Tables for each corner and temperature that is missing or stale, or for each (corner, temperature) of pairs.
+
+    Returns the pairs built."""
     settings = json.loads(json.dumps(settings or SETTINGS))
-    temperatures = [float(value) for value in temperatures]
-    check_corners(corners)
+    if pairs is None:
+        pairs = [(corner, temperature) for corner in corners for temperature in temperatures]
+    pairs = list(dict.fromkeys((corner, float(temperature)) for corner, temperature in pairs))
+    check_corners(sorted({corner for corner, _ in pairs}))
     hashes = model_hashes()
     digest = combined(hashes)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    stale = [(corner, temperature) for corner in corners for temperature in temperatures
+    stale = [(corner, temperature) for corner, temperature in pairs
              if force or not is_current(folder, corner, temperature, settings, digest)]
-    for corner, temperature in sorted(set((c, t) for c in corners for t in temperatures) - set(stale)):
-        report(f"{stem(corner, temperature)} is current")
+    number = {pair: index for index, pair in enumerate(pairs, 1)}
+    for pair in pairs:
+        if pair not in stale:
+            report(f"table {number[pair]} of {len(pairs)}: {stem(*pair)} is current")
     if not stale:
         return []
     # a stale table goes before its sweeps run, so that a failed sweep leaves none to be read
@@ -387,7 +394,8 @@ def build(corners=CORNERS, temperatures=TEMPERATURES, folder=FOLDER, jobs=None, 
                 continue
             write_table(folder, corner, temperature, settings, hashes, arrays)
             built.append((corner, temperature))
-            report(f"{stem(corner, temperature)} built at {time.monotonic() - started:.0f} s")
+            report(f"table {number[(corner, temperature)]} of {len(pairs)}: {stem(corner, temperature)} built at "
+                   f"{time.monotonic() - started:.0f} s")
     if failures:
         raise TableError("no table for " + "; ".join(failures))
     return built
@@ -605,7 +613,7 @@ def plot(table, folder, vds=0.6, vsb=0.0):
 def add_arguments(parser):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="MOS corners of cornerMOSlv.lib")
     parser.add_argument("--temperatures", nargs="+", type=float, default=list(TEMPERATURES), help="degrees C")
-    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--folder", default=str(FOLDER), help="folder of the tables")
     parser.add_argument("--jobs", type=int, default=spice.CORES, help="parallel ngspice runs")
     parser.add_argument("--force", action="store_true", help="rebuild tables that are current")
     parser.add_argument("--plot", action="store_true", help="gm/ID charts under FOLDER/plots")
@@ -626,7 +634,8 @@ def command(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lulgm tables", description="device tables of sg13_lv_nmos and sg13_lv_pmos")
+    parser = argparse.ArgumentParser(prog="lulgm tables", description="device tables of sg13_lv_nmos and sg13_lv_pmos",
+                                     formatter_class=Help)
     add_arguments(parser)
     arguments = parser.parse_args(argv)
     try:

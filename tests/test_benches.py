@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lulgm import benches, netlist, reader, spice
+from lulgm import benches, plan, reader, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -34,7 +34,7 @@ def test_source_reaches_rfin_through_dc_block_and_bondwire(name):
 
 @pytest.mark.parametrize("name", ["conv", "supply"])
 def test_lo_is_fifty_percent_with_quarter_period_q(name, tmp_path):
-    period = 1 / netlist.FLO
+    period = 1 / plan.default().f_lo
     sources = re.findall(r"(?m)^BLO\w+ .*$", deck(name))
     assert len(sources) == 4
     loads = [f"R{name_} {name_} 0 1k" for name_ in ("LOIP", "LOIN", "LOQP", "LOQN")]
@@ -104,7 +104,7 @@ def test_conv_chain_reads_a_stand_in_of_known_gain(tmp_path):
     text = deck("conv")
     inductance = reader.number(re.search(r"(?m)^LBW blk RFIN (\S+)$", text)[1])
     capacitance = reader.number(re.search(r"(?m)^CBLOCK rs_out blk (\S+)$", text)[1])
-    omega = 2 * math.pi * (netlist.FLO + netlist.FIF)
+    omega = 2 * math.pi * plan.default().radio
     network = 50 + 50 + 1j * omega * inductance + 1 / (1j * omega * capacitance)
     expected = 20 * math.log10(2 * abs(50 / network))
     found = benches.simulate("conv", spice.corner("tt"), CASES / "conv_standin.spice", tmp_path)

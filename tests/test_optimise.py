@@ -51,11 +51,44 @@ def test_size_command_writes_nothing_out_of_reach(table_folder, tmp_path):
     original = optimise.conditions
     optimise.conditions = lambda: [spice.corner("tt")]
     try:
-        with pytest.raises(optimise.OptimiseError, match=r"is out of reach: gain misses by [0-9.]+ dB at tt"):
+        with pytest.raises(optimise.OptimiseError, match=r"is out of reach: gain misses by [0-9.]+ dB at tt \(limit 45 dB, "
+                                                         r"tool margin 3 dB, target 48 dB\)"):
             cli.sized(arguments, out)
     finally:
         optimise.conditions = original
     assert not out.exists()
+
+
+# MARGINS AND TARGETS
+
+@pytest.mark.parametrize("name, limit, bound, expected", [
+    ("idd", 1.5, "max", 1.25), ("idd", 0.5, "max", 0.25), ("idd", 0.49, "max", 0.245), ("idd", 0.2, "max", 0.1),
+    ("nf", 10.0, "max", 8.5), ("nf", 3.0, "max", 1.5), ("nf", 2.9, "max", 1.45), ("nf", 1.0, "max", 0.5),
+    ("gain", 26.0, "min", 29.0), ("iip3", -12.0, "min", -10.0)])
+def test_a_margin_never_takes_a_target_past_zero(name, limit, bound, expected):
+    row = spec.Row(name, limit, bound, "unit", False)
+    found = optimise.target(row, optimise.allowance(row, optimise.MARGINS[name]))
+    assert found == pytest.approx(expected)
+    if name in optimise.POSITIVE:
+        assert found > 0
+
+
+def test_nf_is_a_constraint_at_its_worst_corner(problem):
+    found = problem.evaluate(VARIABLES)
+    constraint = next(item for item in found.constraints if item.name == "nf")
+    assert constraint.value == found.nf_db and constraint.corner == found.nf_corner
+    assert constraint.target == pytest.approx(10.0 - optimise.MARGINS["nf"]) and constraint.bound == "max"
+    assert constraint.describe() == "limit 10 dB, tool margin 1.5 dB, target 8.5 dB"
+
+
+def test_specification_whose_nf_cannot_be_met_is_out_of_reach(problem, tmp_path):
+    path = tmp_path / "quiet.toml"
+    path.write_text(SPEC.read_text().replace("nf = {max = 10,", "nf = {max = 1,"))
+    far = optimise.Problem(spec.load(path), problem.corners, problem.tables, problem.spread, problem.hand)
+    best, nearest = optimise.run(far, seed=1, trials=12, storage=f"sqlite:///{tmp_path / 'study.db'}", starts=(0.5,),
+                                 iterations=6)
+    assert best is None and nearest.binding.name == "nf" and nearest.binding.margin < 0
+    assert nearest.binding.describe() == "limit 1 dB, tool margin 0.5 dB, target 0.5 dB"
 
 
 # SIZING AGAINST NGSPICE

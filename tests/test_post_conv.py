@@ -12,11 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches/post"))
 import conv  # noqa: E402
 
-from lulgm.netlist import CONV  # noqa: E402
+from lulgm import plan  # noqa: E402
 from lulgm.reader import number  # noqa: E402
 from lulgm.spice import values  # noqa: E402
 
 VAVAIL = math.sqrt(2 * 50 * 1e-9)
+CONV = plan.default().conv
+
+
+def measure(path):
+    return conv.measure(path, CONV.dbm, 2e6, CONV.settle, CONV.stop)
 
 
 def write_record(path, amplitude_i, amplitude_q, offset=0.0, tau=80e-9, stop=0.75e-6):
@@ -38,7 +43,7 @@ def test_available_voltage_by_hand():
 
 def test_gain_of_a_known_tone(tmp_path):
     record = write_record(tmp_path / "conv.dat", 31.6 * VAVAIL, 10 * VAVAIL)
-    found = conv.measure(record)
+    found = measure(record)
     assert found["gain_i_db"] == pytest.approx(29.99, abs=0.01)
     assert found["gain_q_db"] == pytest.approx(20.0, abs=0.01)
 
@@ -46,7 +51,7 @@ def test_gain_of_a_known_tone(tmp_path):
 @pytest.mark.parametrize("first, second", [(12.0, 10.0), (10.0, 12.0)])
 def test_lower_gain_in_both_orders(tmp_path, first, second):
     record = write_record(tmp_path / "conv.dat", first * VAVAIL, second * VAVAIL)
-    found = conv.measure(record)
+    found = measure(record)
     assert found["gain_db"] == pytest.approx(20 * math.log10(min(first, second)), abs=0.01)
     assert found["iq_mismatch_db"] == pytest.approx(20 * math.log10(first / second), abs=0.01)
 
@@ -54,7 +59,7 @@ def test_lower_gain_in_both_orders(tmp_path, first, second):
 def test_decaying_offset_is_removed(tmp_path):
     # 75 mV of switch offset decaying with 80 ns beside an 11 mV tone
     record = write_record(tmp_path / "conv.dat", 11e-3, 11e-3, offset=75e-3)
-    found = conv.measure(record)
+    found = measure(record)
     expected = 20 * math.log10(11e-3 / VAVAIL)
     assert found["gain_i_db"] == pytest.approx(expected, abs=0.02)
     assert found["gain_q_db"] == pytest.approx(expected, abs=0.02)
@@ -77,7 +82,7 @@ def test_garbled_record_fails(tmp_path, text, message):
     path = tmp_path / "conv.dat"
     path.write_text(text)
     with pytest.raises(conv.PostError, match=message):
-        conv.measure(path)
+        measure(path)
     done = subprocess.run([sys.executable, str(ROOT / "benches/post/conv.py"), str(path)], capture_output=True, text=True)
     assert done.returncode != 0 and "gain" not in done.stdout
 
@@ -85,7 +90,7 @@ def test_garbled_record_fails(tmp_path, text, message):
 def test_short_record_fails(tmp_path):
     record = write_record(tmp_path / "conv.dat", 1e-3, 1e-3, stop=0.5e-6)
     with pytest.raises(conv.PostError, match="does not cover"):
-        conv.measure(record)
+        measure(record)
 
 
 def test_post_script_reads_the_level_and_record_of_the_conv_deck(tmp_path):

@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lulgm import netlist, rfin, spice
+from lulgm import netlist, plan, rfin, spice
 
 CASES = Path(__file__).parent / "cases"
+PLAN = plan.default()
 
 
 @pytest.mark.parametrize("running", [True, False])
@@ -23,6 +24,10 @@ def test_static_lo_holds_one_switch_of_each_pair_on():
     assert not re.search(r"(?m)^BLO", text) and "wrdata rfin.dat v(RFIN) i(LBW)" in text
 
 
+def measure(path):
+    return rfin.measure(path, PLAN.radio, PLAN.conv.settle, PLAN.conv.stop)
+
+
 def write(path, rows):
     with open(path, "w") as handle:
         for row in rows:
@@ -32,12 +37,12 @@ def write(path, rows):
 
 def test_parallel_resistance_and_capacitance_by_hand(tmp_path):
     # 1 mV at 2.442 GHz across 300 ohm in parallel with 0.2 pF draws 1 mV (1/300 + j w 0.2 pF)
-    frequency = netlist.FLO + netlist.FIF
-    time = np.linspace(0, netlist.CONV.stop, 400001)
+    frequency = PLAN.radio
+    time = np.linspace(0, PLAN.conv.stop, 400001)
     phase = 2 * np.pi * frequency * time
     voltage = 1e-3 * np.cos(phase)
     current = 1e-3 / 300 * np.cos(phase) - 1e-3 * 2 * np.pi * frequency * 0.2e-12 * np.sin(phase)
-    resistance, capacitance = rfin.measure(write(tmp_path / "rfin.dat", zip(time, voltage, time, current)))
+    resistance, capacitance = measure(write(tmp_path / "rfin.dat", zip(time, voltage, time, current)))
     assert resistance == pytest.approx(300, rel=1e-3)
     assert capacitance == pytest.approx(0.2e-12, rel=1e-3)
 
@@ -49,9 +54,9 @@ def test_parallel_resistance_and_capacitance_by_hand(tmp_path):
 ])
 def test_garbled_or_short_record_fails(tmp_path, rows, message):
     with pytest.raises(rfin.RfinError, match=message):
-        rfin.measure(write(tmp_path / "rfin.dat", rows))
+        measure(write(tmp_path / "rfin.dat", rows))
 
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(rfin.RfinError, match="no such waveform file"):
-        rfin.measure(tmp_path / "absent.dat")
+        measure(tmp_path / "absent.dat")

@@ -1,4 +1,6 @@
+import argparse
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -6,10 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lulgm import netlist, noise_sources, rx, rxpost, spice
+from lulgm import noise_sources, reader, rx, rxpost, spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_noise_sources import extracted_style  # noqa: E402
+from test_rxpost import available_voltage, one_pole, tones_record, white, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "rxfe.spice"
@@ -39,6 +42,16 @@ def test_noise_deck_sizes_the_source_resistance_at_290_kelvin(tmp_path):
     assert ".tran 5p 2e-06 0 5e-12" in deck
     with pytest.raises(rx.RxError, match="VNRS"):
         rx.noise_deck(NOISE.replace("VNRS", "VXRS"), tmp_path / "h", tmp_path / "b", density, "trrandom", 3, 2e-6)
+
+
+def test_step_limit_is_set_only_where_given(tmp_path):
+    deck = rx.quiet_deck(NOISE, tmp_path / "h", tmp_path / "b", 1.9e-6, 2.5e-12)
+    assert ".tran 5p 1.9e-06 0 2.5e-12" in deck
+    deck = rx.noise_deck(NOISE, tmp_path / "h", tmp_path / "b", 1e-18, "trrandom", 3, 1e-6, 2.5e-12)
+    assert ".tran 5p 1e-06 0 2.5e-12" in deck
+    assert ".tran 5p 1e-06 0 5e-12" in rx.stop_at(".tran 5p 2e-06 0 5e-12", 1e-6)
+    with pytest.raises(rx.RxError, match="2 .tran lines"):
+        rx.stop_at(".tran 5p 2e-06 0 5e-12\n.tran 5p 2e-06 0 5e-12", 1e-6)
 
 
 def test_quiet_deck_keeps_the_circuit_without_noise(tmp_path):
@@ -96,6 +109,96 @@ def test_noise_run_repeats_under_one_seed(tmp_path):
     assert np.array_equal(first, again)
     late = first[:, 0] > 20e-9
     assert not np.allclose(first[late, 1], np.interp(first[late, 0], other[:, 0], other[:, 1]), atol=1e-6)
+
+
+# NOISE WINDOW ON SYNTHETIC RECORDS
+def slow_start_up(time, step):
+    return 50e-3 * np.exp(-time / 80e-9)
+
+
+def step_floor(time, step):
+    # A tone inside the noise band, far above the source's own noise, that only the coarse step carries
+    return 1e-4 * np.cos(2 * np.pi * 1.43e6 * time) if step > 3e-12 else np.zeros_like(time)
+
+
+def floor_at_any_step(time, step):
+    return 1e-4 * np.cos(2 * np.pi * 1.43e6 * time)
+
+
+def fast_start_up(time, step):
+    return 50e-3 * np.exp(-time / 12e-9)
+
+
+def synthetic_record(stop, transient, rng, tones=(), noise=False):
+    """I and Q on a 20 ps grid: a transient, gain tones through one pole and white noise, each where asked."""
+    time = np.arange(0, stop + 20e-12, 20e-12)
+    columns = []
+    for channel, turn in (("i", 1), ("q", -1j)):
+        signal = transient(time) + sum(np.real(turn * one_pole(frequency, channel) * available_voltage(-60)
+                                               * np.exp(2j * np.pi * frequency * time)) for frequency in tones)
+        columns += [time, signal + (white(time, rng) if noise else 0)]
+    return np.column_stack(columns)
+
+
+def synthetic_run(tmp_path, monkeypatch, shape):
+    """rx.run with each job's record made up from its deck's name, stop, step and seed. Returns the figures and runs."""
+    runs = []
+
+    def simulate_jobs(jobs, out, arguments):
+        for name, deck in jobs:
+            stop, step = (reader.number(value) for value in re.search(r"(?m)^\.tran \S+ (\S+) \S+ (\S+)$", deck).groups())
+            seed = re.search(r"(?m)^\.option seed=(\d+)$", deck)
+            runs.append((name, stop, step, int(seed[1]) if seed else None))
+            rng = np.random.default_rng(len(runs))
+            shaped = lambda time: shape(time, step)  # noqa: E731
+            kind = re.sub(r"_.*", "", name)
+            data = {"gain": lambda: synthetic_record(stop, shaped, rng, tones=(1e6, 2e6, 3e6)), "tones": lambda: tones_record(rng),
+                    "quiet": lambda: synthetic_record(stop, shaped, rng),
+                    "noise": lambda: synthetic_record(stop, shaped, rng, noise=True)}[kind]()
+            (out / name).mkdir(parents=True, exist_ok=True)
+            write(out / name / f"{kind}.dat", data)
+
+    monkeypatch.setattr(rx, "simulate_jobs", simulate_jobs)
+    monkeypatch.setattr(rx, "prepare", lambda *arguments: (None, tmp_path / "noisy.spice", 4 * 1.38e-23 * 290 * 50, 0.0))
+    arguments = argparse.Namespace(netlist=str(NETLIST), header=str(tmp_path / "header.spice"), out=str(tmp_path / "out"),
+                                   seed=7, records=2, window=None, form="trrandom", sweep=False, jobs=1, minutes=1, vdd=1.2,
+                                   temperature=27.0, benches=str(ROOT / "benches"))
+    return rx.run(arguments), runs
+
+
+def test_a_settled_design_runs_each_record_once_under_its_own_seed(tmp_path, monkeypatch):
+    found, runs = synthetic_run(tmp_path, monkeypatch, fast_start_up)
+    assert [run[0] for run in runs] == ["gain", "tones", "quiet", "noise_1", "noise_2"]
+    assert [run[3] for run in runs] == [None, None, None, 7001, 7002]
+    assert all(run[2] == 5e-12 for run in runs)
+    assert runs[2][1] == runs[3][1] == pytest.approx(0.85e-6) and runs[0][1] == pytest.approx(1.05e-6)
+    assert (found["noise_start_us"], found["noise_step_ps"]) == (pytest.approx(0.15), pytest.approx(5))
+
+
+def test_a_slow_start_up_gets_a_later_window(tmp_path, monkeypatch):
+    found, runs = synthetic_run(tmp_path, monkeypatch, slow_start_up)
+    assert [run[0] for run in runs] == ["gain", "tones", "quiet", "noise_1", "noise_2", "quiet_late", "noise_1", "noise_2"]
+    assert runs[5][1] == pytest.approx(1.9e-6) and runs[5][2] == 5e-12
+    start = found["noise_start_us"] * 1e-6
+    assert 0.15e-6 < start < 1.2e-6 and runs[-1][1] == pytest.approx(start + 0.7e-6) and runs[-1][3] == 7002
+    # The start is the first on its 50 ns grid whose window the start-up has left
+    with pytest.raises(rxpost.Unsettled):
+        rxpost.settled(tmp_path / "out/quiet_late/quiet.dat", start - 50e-9, start + 0.65e-6,
+                       rxpost.gains(tmp_path / "out/gain/gain.dat", 50e-9, 1.05e-6))
+
+
+def test_a_floor_that_no_window_clears_gets_half_the_step(tmp_path, monkeypatch):
+    found, runs = synthetic_run(tmp_path, monkeypatch, step_floor)
+    assert [run[0] for run in runs][5:] == ["quiet_late", "quiet_fine", "noise_1", "noise_2"]
+    assert runs[6][2] == 2.5e-12 and runs[-1][2] == 2.5e-12 and runs[-1][1] == pytest.approx(0.85e-6)
+    assert (found["noise_start_us"], found["noise_step_ps"]) == (pytest.approx(0.15), pytest.approx(2.5))
+
+
+def test_a_floor_at_every_step_names_the_channel_and_share(tmp_path, monkeypatch):
+    with pytest.raises(rxpost.RxPostError, match=r"still holds [0-9.e+]+% of the source's own noise density in a bin of I "
+                                                 r"over the noise window 1\.2 to 1\.9 us, the latest window at the finest "
+                                                 r"step, 2\.5 ps, so the block does not settle"):
+        synthetic_run(tmp_path, monkeypatch, floor_at_any_step)
 
 
 # COMMAND

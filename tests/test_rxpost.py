@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from lulgm import rxpost
+from lulgm import plan, rxpost
 from lulgm.waveform import available_voltage, fit_tones, tone_amplitude
 
 FLO = 2.44e9
@@ -331,7 +331,7 @@ def test_settled_passes_the_block_start_up(full_form):
 def test_settled_refuses_a_slow_start_up(full_form, shape, channel):
     gain, _, quiet = full_form
     fitted = rxpost.gains(gain, *GAIN_WINDOW)
-    with pytest.raises(rxpost.RxPostError, match=f"start-up in {channel.upper()} .*open the window later"):
+    with pytest.raises(rxpost.RxPostError, match=f"still holds .* in a bin of {channel.upper()} "):
         rxpost.settled(with_start_up(quiet, in_one_channel(channel, shape)), *FULL_NOISE_WINDOW, fitted)
 
 
@@ -350,7 +350,7 @@ def test_settled_at_its_limit(full_form, name, share, refused):
               for channel, found in shares(time, dict.fromkeys(rxpost.CHANNELS, shape(time)), fitted).items()}
     scaled = with_start_up(quiet, lambda time, channel: levels[channel] * shape(time))
     if refused:
-        with pytest.raises(rxpost.RxPostError, match="start-up in I .*open the window later"):
+        with pytest.raises(rxpost.RxPostError, match="still holds .* in a bin of I "):
             rxpost.settled(scaled, *FULL_NOISE_WINDOW, fitted)
     else:
         assert rxpost.settled(scaled, *FULL_NOISE_WINDOW, fitted)
@@ -367,10 +367,45 @@ def test_settled_share_by_hand(share, refused):
     quiet = np.column_stack([time, 0.3 * amplitude * np.cos(2 * np.pi * 2e6 * time), time, sine])
     window = (NOISE_START, NOISE_START + length)
     if refused:
-        with pytest.raises(rxpost.RxPostError, match="start-up in Q still holds 1% "):
+        with pytest.raises(rxpost.RxPostError, match="still holds 1% of the source's own noise density in a bin of Q "):
             rxpost.settled(quiet, *window, flat_gain())
     else:
         assert rxpost.settled(quiet, *window, flat_gain())
+
+
+def test_first_settled_takes_the_earliest_start_past_the_start_up(full_form):
+    # An 80 ns start-up scaled to 1.2% of the source in the full window: every later start holds less of it
+    gain, _, quiet = full_form
+    fitted = rxpost.gains(gain, *GAIN_WINDOW)
+    time = quiet[:, 0]
+    shape = SLOW_START_UPS["80 ns"]
+    length = 2e-6
+    level = math.sqrt(0.012 / max(shares(time, dict.fromkeys(rxpost.CHANNELS, shape(time)), fitted,
+                                         (NOISE_START, NOISE_START + length)).values()))
+    scaled = with_start_up(quiet, lambda time, channel: level * shape(time))
+    starts = [NOISE_START + 50e-9 * index for index in range(6)]
+    found = rxpost.first_settled(scaled, starts, length, fitted)
+    assert found == starts[1]
+    with pytest.raises(rxpost.Unsettled):
+        rxpost.settled(scaled, found - 50e-9, found - 50e-9 + length, fitted)
+    assert rxpost.first_settled(scaled, starts[::-1], length, fitted) == starts[-1]
+
+
+def test_first_settled_names_the_channel_and_share_when_none_settles(full_form):
+    gain, _, quiet = full_form
+    fitted = rxpost.gains(gain, *GAIN_WINDOW)
+    slow = with_start_up(quiet, in_one_channel("q", SLOW_START_UPS["300 ns"]))
+    with pytest.raises(rxpost.NeverSettled, match=r"still holds [0-9.e+]+% .* of Q over the noise window 0\.35 to 2\.35 us, "
+                                                 "the latest that was tried"):
+        rxpost.first_settled(slow, [0.1e-6, 0.35e-6], 2e-6, fitted)
+    with pytest.raises(rxpost.RxPostError, match="no start"):
+        rxpost.first_settled(slow, [], 2e-6, fitted)
+
+
+def test_first_settled_fails_on_a_short_quiet_run(full_form):
+    gain, _, quiet = full_form
+    with pytest.raises(rxpost.RxPostError, match="quiet run covers"):
+        rxpost.first_settled(quiet[quiet[:, 0] < 1e-6], [0.1e-6], 2e-6, rxpost.gains(gain, *GAIN_WINDOW))
 
 
 def test_quiet_run_short_of_the_window_fails(full_form):
@@ -488,7 +523,7 @@ def files(tmp_path_factory):
 def figures(files, noise_window=NOISE_WINDOW, **changes):
     paths = {"gain_path": files["gain"], "noise_paths": files["noise"], "tones_path": files["tones"],
              "quiet_path": files["quiet"], **changes}
-    return rxpost.figures(**paths, gain_window=GAIN_WINDOW, noise_window=noise_window, tones_window=TONES_WINDOW)
+    return rxpost.figures(**paths, plan=plan.default(), noise_window=noise_window)
 
 
 def test_figures_of_the_four_records(files):

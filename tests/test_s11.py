@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lulgm import benches, design, netlist, rfin, spice
+from lulgm import benches, design, plan, rfin, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+PLAN = plan.default()
 sys.path.insert(0, str(ROOT / "benches/post"))
 import s11  # noqa: E402
 
@@ -31,10 +32,10 @@ def standin(tmp_path_factory):
 
 def test_s11_of_a_known_load_by_hand(standin):
     found, _ = standin
-    for frequency in netlist.S11_TONES:
+    for frequency in PLAN.s11_tones:
         assert found[f"s11_{frequency / 1e6:.0f}_db"] == pytest.approx(by_hand(frequency), abs=0.3)
-    assert found["s11_worst_db"] == pytest.approx(max(by_hand(frequency) for frequency in netlist.S11_TONES), abs=0.3)
-    pad = max(by_hand(frequency, pad=netlist.PAD_FARADS) for frequency in netlist.S11_TONES)
+    assert found["s11_worst_db"] == pytest.approx(max(by_hand(frequency) for frequency in PLAN.s11_tones), abs=0.3)
+    pad = max(by_hand(frequency, pad=plan.PAD_FARADS) for frequency in PLAN.s11_tones)
     assert found["s11_worst_pad_db"] == pytest.approx(pad, abs=0.3)
     # The pad must move the figure by more than the check allows, or it would show nothing
     assert abs(pad - found["s11_worst_db"]) > 0.3
@@ -43,8 +44,8 @@ def test_s11_of_a_known_load_by_hand(standin):
 def test_a_sign_or_factor_error_misses_the_hand_value(standin):
     _, build = standin
     data = np.loadtxt(build / "s11_tt" / "s11.dat")
-    start, stop = netlist.S11.settle, netlist.S11.stop
-    for frequency in netlist.S11_TONES:
+    start, stop = PLAN.s11.settle, PLAN.s11.stop
+    for frequency in PLAN.s11_tones:
         emf = rfin.tone(data[:, 0], data[:, 1], frequency, start, stop)
         port = rfin.tone(data[:, 0], data[:, 3], frequency, start, stop)
         hand = by_hand(frequency)
@@ -54,7 +55,7 @@ def test_a_sign_or_factor_error_misses_the_hand_value(standin):
 
 def test_worst_is_the_highest_in_either_order(tmp_path, monkeypatch, capsys):
     for values in ([-12.0, -9.0, -15.0], [-9.0, -12.0, -15.0]):
-        monkeypatch.setattr(s11, "reflections", lambda path, values=values: list(values))
+        monkeypatch.setattr(s11, "reflections", lambda path, *window, values=values: list(values))
         assert s11.main([str(tmp_path)]) == 0
         printed = capsys.readouterr().out
         assert "s11_worst_db = -9.000" in printed and "s11_worst_pad_db = -9.000" in printed

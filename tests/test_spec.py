@@ -79,3 +79,18 @@ def test_garbled_or_incomplete_specification_is_refused(edit, message):
 def test_missing_file_is_refused(tmp_path):
     with pytest.raises(spec.SpecError, match="no such specification"):
         spec.load(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("f_lo", [2.40, 2.48])
+def test_band_edges_belong_to_the_band(f_lo):
+    found = spec.parse(TEXT.replace("{value = 2.44,", f"{{value = {f_lo},"), SOURCE)
+    assert found.f_lo == pytest.approx(f_lo * 1e9)
+
+
+@pytest.mark.parametrize("f_lo", [2.3999, 2.4801])
+def test_just_past_a_band_edge_is_refused(f_lo):
+    refused(TEXT.replace("{value = 2.44,", f"{{value = {f_lo},"), f"f_lo = {f_lo:g} GHz lies outside the band")
+
+
+def test_band_upside_down_is_refused():
+    refused(TEXT.replace("band = {low = 2.40, high = 2.48", "band = {low = 2.48, high = 2.40"), "band.low is not below band.high")

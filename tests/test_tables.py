@@ -191,10 +191,12 @@ def test_sweep_that_prints_no_data_fails_and_leaves_no_table(tmp_path, monkeypat
 # REBUILD RULE
 
 def test_table_is_rebuilt_only_when_settings_or_models_change(tmp_path, monkeypatch):
-    assert tables.build(["tt"], [27], tmp_path, 2, TINY) == [("tt", 27.0)]
+    lines = []
+    assert tables.build(["tt"], [27], tmp_path, 2, TINY, report=lines.append) == [("tt", 27.0)]
     assert files(tmp_path) == ["tt_27C.json", "tt_27C.npz"]
     written = (tmp_path / "tt_27C.npz").stat().st_mtime_ns
-    assert tables.build(["tt"], [27], tmp_path, 2, TINY) == []
+    assert tables.build(folder=tmp_path, jobs=2, settings=TINY, report=lines.append, pairs=[("tt", 27), ("tt", 27.0)]) == []
+    assert lines[0].startswith("table 1 of 1: tt_27C built at ") and lines[1] == "table 1 of 1: tt_27C is current"
     assert (tmp_path / "tt_27C.npz").stat().st_mtime_ns == written
 
     changed = json.loads(json.dumps(TINY))
