@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), and one per finding of the review of the layout plan that has been taken up (W2). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -108,6 +108,24 @@ Findings of the review of the revised plan
      - high
      - Every switch is sized in its on state, whatever its LO at t = 0. Its isolated copy has its gate at VDD and both channel ends at the mean of their node voltages, with its drain on a zero current source, so .noise reads the open-circuit voltage, which is the series source itself. A switch is found by its gate on an LO port, so renamed devices are found too.
      - tests/test_noise_sources.py sizes a switch whose LO is low at t = 0 beside one whose LO is high and reads the same density. The .noise check compares the switch sources at the LNTA outputs, where they carry 39% of the noise.
+
+Findings of the review of the layout plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W2
+     - NF was only the objective, while the model read NF 3.4 to 3.9 dB low and IIP3 5 to 11 dB high on points that the optimiser chose itself, so a point predicted at 8.5 dB would simulate near 12 dB and a specification whose NF row cannot be met was written out as a design. `lulgm run` simulated at tt, printed no verdict and set its figures beside the predicted worst corner, so a design reading 27.5 dB at tt could print as met while ss_hot read about 25 dB.
+     - high
+     - NF is a constraint of the optimiser at its worst condition as well as its objective, with the tool's margin of 1.5 dB, at most half the limit, so that no target passes zero. An out-of-reach message names the binding row's limit, the margin and the target. `lulgm run` ends with a verdict per row of the specification taken from ngspice at tt, with the prediction at tt beside it and the predicted worst with its condition in a column of its own, says that the verdict rests on tt alone, writes the table to verdict.txt and exits with code 3 where a binding row is missed. Its benches run at the specification's own LO and IF.
+     - tests/test_optimise.py (the nf constraint at its worst corner, a specification with an nf row of 1 dB ending out of reach on nf, margins just past half the limit). tests/test_cli.py (a verdict at and just past each limit, the predicted worst in both orders, a row without an ngspice figure). The `lulgm run` runs on specs/zigbee.toml and specs/channel_2420.toml named in the README (The verdict).
 
 Cases of the second review
 --------------------------

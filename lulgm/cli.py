@@ -221,7 +221,13 @@ def command_run(arguments):
             simulated_nodes, simulated_supply, simulated_match = nodes.result(), supply.result(), match.result()
             simulated_admittances = [admittance.result() for admittance in admittances]
         simulated_rfin = simulated_admittances[[corner.name for corner in corners].index("tt")]
-        simulated_rx = None if arguments.no_rx else rx.simulate(netlist_path, tt, build / "rx_tt", 3, bench_folder)
+        simulated_rx, rx_failure = None, ""
+        if not arguments.no_rx:
+            # A failed rx measurement still leaves the other figures worth printing, so it ends the run after them
+            try:
+                simulated_rx = rx.simulate(netlist_path, tt, build / "rx_tt", 3, bench_folder)
+            except (rx.RxError, rxpost.RxPostError, noise_sources.NoiseSourceError) as error:
+                rx_failure = f"the rx bench failed: {error}"
     conv = benches.post("conv", build / "conv_tt", bench_folder)
     print(f"\n{point_path} at tt on the schematic, predicted beside ngspice")
     print(f"{'figure':<16} {'paper':>9} {'corrected':>9} {'ngspice':>9} {'difference':>10}")
@@ -233,8 +239,9 @@ def command_run(arguments):
         paper_text = f"{paper:>9.3f}" if paper is not None else f"{'-':>9}"
         print(f"{name:<16} {paper_text} {corrected:>9.3f} {simulated:>9.3f} {corrected - simulated:>10.3f}")
     if simulated_rx is None:
-        print(f"{'nf_dsb_db':<16} {figures.nf_paper_db:>9.3f} {figures.nf_db:>9.3f} {'not simulated (--no-rx)':>26}")
-        print(f"{'iip3_oob_dbm':<16} {'-':>9} {figures.iip3_dbm:>9.3f} {'not simulated (--no-rx)':>26}")
+        why = "not measured, see below" if rx_failure else "not simulated (--no-rx)"
+        print(f"{'nf_dsb_db':<16} {figures.nf_paper_db:>9.3f} {figures.nf_db:>9.3f} {why:>26}")
+        print(f"{'iip3_oob_dbm':<16} {'-':>9} {figures.iip3_dbm:>9.3f} {why:>26}")
     else:
         print(f"{'nf_dsb_db':<16} {figures.nf_paper_db:>9.3f} {figures.nf_db:>9.3f} {simulated_rx['nf_dsb_db']:>9.3f} "
               f"{figures.nf_db - simulated_rx['nf_dsb_db']:>10.3f}  the rx bench's one-sigma error is "
@@ -262,7 +269,7 @@ def command_run(arguments):
         print(line)
 
     # VERDICT
-    no_rx = "not simulated (--no-rx)"
+    no_rx = "the rx bench failed, see below" if rx_failure else "--no-rx"
     simulated = {"gain": conv["gain_db"], "idd": simulated_supply["idd_ma"], "s11": simulated_match["s11_worst_db"],
                  "nf": (simulated_rx["nf_dsb_db"], simulated_rx["nf_error_db"]) if simulated_rx else no_rx,
                  "iip3": simulated_rx["iip3_oob_dbm"] if simulated_rx else no_rx,
@@ -277,10 +284,15 @@ def command_run(arguments):
     if missed:
         lines += ["", "missed in ngspice: " + "; ".join(
             f"{item.row.name} by {-item.row.margin(item.simulated):.2f} {item.row.unit}" for item in missed)]
+    if rx_failure:
+        lines += ["", rx_failure]
     print("\n" + "\n".join(lines))
     path = build / "verdict.txt"
     path.write_text("\n".join(lines) + "\n")
     print(f"\nwrote {path}")
+    if rx_failure:
+        print(f"lulgm: {rx_failure}", file=sys.stderr)
+        return 2
     if missed:
         print(f"lulgm: {point_path} misses {', '.join(item.row.name for item in missed)} in ngspice at tt", file=sys.stderr)
         return MISSED

@@ -215,8 +215,10 @@ def simulate(netlist_path, corner, out, jobs=3, benches=None):
     return run(arguments)
 
 
-# Steps of the noise window's start when the quiet run shows the LO start-up in it
+# Steps of the noise window's start when the quiet run shows the LO start-up in it, and the step limits,
+# as divisors of the plan's, that a quiet run takes in turn when no later window clears what it holds
 SETTLE_STEP = 50e-9
+STEP_DIVISORS = (1, 2, 4)
 
 
 def run(arguments):
@@ -226,7 +228,7 @@ def run(arguments):
     plan = plan_module.load(folder)
     _, noisy_path, source_density, seconds = prepare(arguments.netlist, arguments.header, out, arguments.vdd,
                                                      arguments.temperature, arguments.form, folder)
-    print(f"sizing: {seconds:.1f} CPU-s")
+    print(f"operating point and noise source sizing: {seconds:.1f} CPU-s")
     length = arguments.window or plan.rx_noise.window
     noise_template = (folder / "rx_noise.sp").read_text()
     seeds = [arguments.seed if arguments.records == 1 else arguments.seed * 1000 + record
@@ -250,7 +252,7 @@ def run(arguments):
     # Noise window
     # The quiet run shows what the LO start-up and the time step leave in the noise bins. A start-up that
     # outlasts the plan's start moves the window later. What no later window clears is the step's own error,
-    # which a run at half the step takes down. Either way the noise records run again to match.
+    # which a finer step takes down. Either way the noise records run again to match.
     gain = rxpost.gains(out / "gain" / "gain.dat", plan.rx_gain.settle, plan.rx_gain.stop, dbm=plan.rx_gain.dbm,
                         frequencies=plan.gain_offsets)
     quiet_path = out / "quiet" / "quiet.dat"
@@ -259,7 +261,7 @@ def run(arguments):
     except rxpost.Unsettled as refusal:
         count = int(round((plan.noise_latest - start) / SETTLE_STEP))
         starts = [start + SETTLE_STEP * index for index in range(count + 1)]
-        for name, tried in (("quiet_late", step), ("quiet_fine", step / 2)):
+        for name, tried in zip(("quiet_late", "quiet_fine", "quiet_finer"), (step / divisor for divisor in STEP_DIVISORS)):
             print(f"{refusal}; a quiet run at a {tried * 1e12:g} ps step looks for a window opening by "
                   f"{plan.noise_latest * 1e6:.3g} us")
             simulate_jobs([(name, quiet_deck(noise_template, arguments.header, arguments.netlist,
@@ -273,8 +275,9 @@ def run(arguments):
             step = tried
             break
         else:
-            raise rxpost.RxPostError(f"{refusal}, the latest window at the finest step, {step / 2 * 1e12:g} ps, so "
-                                     "the block does not settle within the rx bench's longest record")
+            raise rxpost.RxPostError(f"{refusal}, the latest window at the finest step, "
+                                     f"{step / STEP_DIVISORS[-1] * 1e12:g} ps, so the block does not settle within the rx "
+                                     "bench's longest record")
         print(f"the noise window opens at {start * 1e6:.3g} us at a {step * 1e12:g} ps step")
         simulate_jobs(noise_jobs(start, step), out, arguments)
     noise_window = (start, start + length)

@@ -121,6 +121,10 @@ def step_floor(time, step):
     return 1e-4 * np.cos(2 * np.pi * 1.43e6 * time) if step > 3e-12 else np.zeros_like(time)
 
 
+def floor_down_to_half_the_step(time, step):
+    return 1e-4 * np.cos(2 * np.pi * 1.43e6 * time) if step > 1.5e-12 else np.zeros_like(time)
+
+
 def floor_at_any_step(time, step):
     return 1e-4 * np.cos(2 * np.pi * 1.43e6 * time)
 
@@ -194,10 +198,17 @@ def test_a_floor_that_no_window_clears_gets_half_the_step(tmp_path, monkeypatch)
     assert (found["noise_start_us"], found["noise_step_ps"]) == (pytest.approx(0.15), pytest.approx(2.5))
 
 
+def test_a_floor_at_half_the_step_gets_a_quarter(tmp_path, monkeypatch):
+    found, runs = synthetic_run(tmp_path, monkeypatch, floor_down_to_half_the_step)
+    assert [run[0] for run in runs][5:] == ["quiet_late", "quiet_fine", "quiet_finer", "noise_1", "noise_2"]
+    assert [run[2] for run in runs][5:] == [5e-12, 2.5e-12, 1.25e-12, 1.25e-12, 1.25e-12]
+    assert found["noise_step_ps"] == pytest.approx(1.25)
+
+
 def test_a_floor_at_every_step_names_the_channel_and_share(tmp_path, monkeypatch):
     with pytest.raises(rxpost.RxPostError, match=r"still holds [0-9.e+]+% of the source's own noise density in a bin of I "
                                                  r"over the noise window 1\.2 to 1\.9 us, the latest window at the finest "
-                                                 r"step, 2\.5 ps, so the block does not settle"):
+                                                 r"step, 1\.25 ps, so the block does not settle"):
         synthetic_run(tmp_path, monkeypatch, floor_at_any_step)
 
 

@@ -2,7 +2,7 @@
 
 lulgm sizes and builds the I/Q receiver front end `rxfe` of the split-LNTA + 50% LO receiver on IHP SG13G2 at 1.2 V. Two self-biased inverter LNTAs share the input RFIN and feed dc-coupled passive mixers and common-gate TIAs with C1 and CM. A front-end specification goes in. Sizes for sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim come out, together with the netlist, the ngspice benches and the layout.
 
-The main job sizes specs/zigbee.toml into a design point, writes its netlist and benches under build/run, simulates conv, supply, s11 and rx at tt and the RFIN admittance at each locked corner on the schematic, and prints each prediction beside ngspice (`--no-rx` leaves out the rx bench, about 9 CPU-minutes). The signed-off block is still built from designs/rxfe.toml, the second hand-chosen point (see Input match).
+The main job sizes specs/zigbee.toml into a design point, writes its netlist and benches under build/run at the specification's own LO and IF, simulates conv, supply, s11 and rx at tt and the RFIN admittance at each locked corner on the schematic, prints each prediction beside ngspice and ends with a verdict per row of the specification (`--no-rx` leaves out the rx bench, about 9 CPU-minutes). The signed-off block is still built from designs/rxfe.toml, the second hand-chosen point (see Input match).
 
 ## Set-up and use
 
@@ -11,10 +11,19 @@ On a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `make run` | sets up .venv, builds the device tables it lacks, and runs the main job on the default specification |
-| `make test` | sets up .venv and runs the tests |
+| `make test` | sets up .venv and .venv-kpex and runs the tests |
 | `make signoff` | builds the netlist, benches, lnta_pair layout and extraction, then runs `signoff run signoff/rxfe.toml` whole |
 
-We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayout, Magic and Netgen, pyenv's python3.11 and python3.12, and the IHP SG13G2 kit in the folder that PDK_ROOT names. lulgm and .ci/run stop with a message when PDK_ROOT is unset. The Makefile sets PDK=ihp-sg13g2 for every run. Only a last line `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
+Once .venv exists, lulgm is `.venv/bin/lulgm` from the repository root. `.venv/bin/lulgm --help` lists its commands, and each command's `--help` gives every option with its default. `make run` is `.venv/bin/lulgm run --spec specs/zigbee.toml`.
+
+| exit code | meaning |
+|---|---|
+| 0 | done; from `lulgm run`, no binding row missed in ngspice |
+| 1 | out of reach: no point meets the specification, or the point as written misses a target |
+| 2 | an error: a bad input, a failed ngspice run or measurement |
+| 3 | `lulgm run` only: a binding row missed in ngspice at tt |
+
+We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayout, Magic and Netgen, pyenv's python3.11 and python3.12, and the IHP SG13G2 kit in the folder that PDK_ROOT names. lulgm and .ci/run stop with a message when PDK_ROOT is unset. The Makefile sets PDK=ihp-sg13g2 for every run and keeps pip's and matplotlib's caches under build/, so an empty HOME serves. Only a last line `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
 
 ## CI
 
@@ -39,8 +48,19 @@ The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six 
 - **Variables.** The paper's: the LNTA gm (with the nmos gm/ID that turns it into a current), RF, Rsw, RTIA, RL, C1, CM and the bondwire. Rsw is the switch's on-resistance at its worst corner.
 - **Sizing.** The LNTA and the common-gate device come from the tt table, the switch from the table of its worst corner at the LNTA output voltage. The bias generator's feeds and replicas scale with the new currents, and the instance counts are the design reader's least ones.
 - **Prediction.** At each locked corner and crossing, with the currents spread over the corners as an operating point of the hand point's bias generator measured them. The paper's form sits beside a corrected one that solves each LNTA's gate, output and RFIN nodes with CCN, CCP, RF, the device capacitances and the translated mixer load of equation 1, and takes the common-gate input resistance with its ro and RL.
-- **Optimiser.** SLSQP from fixed starts and from the best trial of a seeded optuna TPE study, stored in SQLite under build/size unless `--storage` names another optuna storage. It minimises the worst predicted DSB NF (equation 12, 50% LO) under gain, IIP3, current, headroom, the input match, the baseband settle time and area, each at its worst condition. The margins on the rows are its own and are printed with every result.
-- **Out of reach.** A specification that no point meets ends with exit code 1 and names the constraint that binds and by how much. No design point is written then.
+- **Optimiser.** SLSQP from fixed starts and from the best trial of a seeded optuna TPE study, stored in SQLite under build/size unless `--storage` names another optuna storage. It minimises the worst predicted DSB NF (equation 12, 50% LO) and holds NF, gain, IIP3, current, headroom, the input match, the baseband settle time and area, each at its worst condition. NF is a constraint as well as the objective, because the model reads NF low (see The rx bench), so a specification whose NF row cannot be met ends out of reach rather than as a design.
+- **Margins.** The tool's own, printed with every result; they never change a row. A figure that cannot fall below zero keeps at most half its limit as margin, so no target passes zero (an idd row of 0.2 mA holds 0.1 mA, not -0.05 mA).
+
+  | row | margin | target on the default specification |
+  |---|---|---|
+  | gain | +3 dB | 29 dB |
+  | nf | -1.5 dB, at most half the limit | 8.5 dB |
+  | iip3 | +2 dB | -10 dBm |
+  | idd | -0.25 mA, at most half the limit | 1.25 mA |
+  | area | none | 80,000 um2 |
+
+- **Out of reach.** A specification that no point meets ends with exit code 1 and names the constraint that binds, by how much, and the row's limit, the margin and the target. A copy of specs/zigbee.toml with a gain row of 45 dB ended `gain misses by 11.2 dB at ss_cold_low (limit 45 dB, tool margin 3 dB, target 48 dB)` (code of commit 2e57ab5). No design point is written then.
+- **The point's specification.** The written point names the specification that it was sized from, and `lulgm netlist` and `lulgm run --design` take that one unless `--spec` names another. designs/rxfe.toml names specs/zigbee.toml, so the signed-off benches stay at 2.44 GHz and 2 MHz.
 
 `lulgm run --design POINT` does the main job on a given point in place of sizing one. `make benchmark` times one `lulgm size` on one core with the tables built.
 
@@ -57,12 +77,34 @@ Node by node, the corrected form of the hand point reads RFIN 1.2 dB low, the LN
 
 `signoff sim signoff/rxfe.toml conv supply startup --schematic` on a copy of the project at a4dabf4 whose design point was zigbee.toml met gain (32.53 to 35.32 dB), idd (0.719 to 0.740 mA) and startup at the three corners, but its 40-sample I/Q mismatch sigma was 0.243 dB against the row's 0.2 dB. The optimiser has no mismatch constraint, and its LNTA and common-gate devices are less than half the hand point's widths. The hand point therefore stays the signed-off design, and signoff/pending lists the optimiser's point. One `make benchmark` took 40.8 s.
 
+## The verdict
+
+`lulgm run` ends with one line per row of the specification and writes the same table to verdict.txt in its build folder. Each line gives the row's limit, the corrected prediction at tt beside the ngspice figure at tt (NF with the rx bench's one-sigma error), the predicted worst figure with its condition over the locked corners and crossings, and a verdict from ngspice: met, MISSED, stretch met, stretch missed or not simulated with its reason. The table says that it rests on tt alone: a row met at tt may still be missed at its worst condition. iq_mismatch needs signoff's 40-sample Monte Carlo and area needs a layout, so neither has an ngspice figure here. A binding row missed in ngspice ends the run with exit code 3 and names the row and the gap.
+
+Every ngspice run of the benches prints a line when it starts and one when it ends, with its bench, corner, number (n of N) and CPU seconds, and the table build prints n of N for each table.
+
+## Benches at the specification's frequencies
+
+`lulgm netlist` writes benches/plan.toml beside the decks, and every bench, post script and the rx command reads its frequencies and records from it. A missing or garbled plan is an error. The plan follows from the specification's fLO, IF and band:
+
+| item | rule | specs/zigbee.toml | specs/channel_2420.toml |
+|---|---|---|---|
+| conv tone | fLO + IF | 2.442 GHz | 2.4225 GHz |
+| gain tones | fLO + IF/2, IF, 3 IF/2 | fLO + 1, 2, 3 MHz | fLO + 1.25, 2.5, 3.75 MHz |
+| blockers | fLO + 5 IF and 11 IF, so 2 f1 - f2 falls on the IF | fLO + 10, 22 MHz | fLO + 12.5, 27.5 MHz |
+| noise band | IF/2 to 3 IF/2 | 1 to 3 MHz | 1.25 to 3.75 MHz |
+| noise window | 1.4 IF periods, two bins a channel | 0.7 us | 0.56 us |
+| conv and two-tone records | the fewest IF periods that hold whole LO periods | 0.5 us | 0.4 us |
+| s11 tones | one near each band edge and one beside the LO, on a grid that holds the LO, none on another's image | 2.404, 2.444, 2.480 GHz | 2.400, 2.424, 2.480 GHz |
+
+The tables' figures are those of lulgm/plan.py for the two specifications, and tests/test_plan.py holds them. A specification whose fLO and IF need more than eight IF periods for whole LO periods, or whose band holds no such tones, is refused.
+
 ## The rx bench
 
 The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a signoff command bench (`lulgm rx`), so that its noise sources go into the netlist under test. At each corner it:
 
 - writes $SIGNOFF_NETLIST out flat and finds every noisy device: each MOS, each rppd and each plain resistor. A switch is the nmos whose gate is on an LO port, an RF device is one on the LNTA outputs, their gates or RFIN, and every other is a baseband device. A device kind that it does not know, a noisy device without its one source in the written copy, an unreadable netlist or an ngspice error ends the run with exit code 1;
-- runs an operating point of the noise run at t = 0 and sizes each source by .noise of an isolated copy of its device at that point. RF devices and the 50 ohm source (at 290 K) take their mean density over 2.40 to 2.48 GHz, the others over 1 to 3 MHz. A switch is sized on, with its gate at VDD, whatever its LO at t = 0;
+- runs an operating point of the noise run at t = 0 and sizes each source by .noise of an isolated copy of its device at that point. RF devices and the 50 ohm source (at 290 K) take their mean density over the specification's band, 2.40 to 2.48 GHz, the others over the noise band, 1 to 3 MHz. A switch is sized on, with its gate at VDD, whatever its LO at t = 0;
 - writes a copy with one trrandom source for each: a series voltage with each switch, a current across every other device (a trrandom voltage into a unit transconductance), held 10 ps per sample under the seed of $SIGNOFF_SEED;
 - runs three decks that `lulgm netlist` writes, benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz, -60 dBm, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -30 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and a quiet run, the noise deck on the netlist under test with neither tones nor noise. It prints the CPU time of each.
 
@@ -73,7 +115,15 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 | iip3_oob_dbm | the lower of I and Q, the product at 2 MHz fitted jointly with every tone and product up to third order and referred through the 2 MHz gain |
 | sfdr_db | equation 22 with B = 2 MHz and SNRmin = 4 dB |
 
-The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel, at 1.43 and 2.86 MHz. The quiet run shows what the LO start-up leaves in that window, and a window where it holds over 1% of the source's own output density in a bin is refused. `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. It prints its figures before the slope check, so a refused sweep still shows them. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
+The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel, at 1.43 and 2.86 MHz. The quiet run shows what is left in that window without tones or noise, and a bin that holds over 1% of the source's own output density there refuses the window. Two things leave it: the LO start-up, and the simulator's own error at the step limit, which no later window clears. So where the quiet run refuses the window, the bench looks further rather than stopping:
+
+1. a quiet run at the same 5 ps step, to 1.9 us, and the earliest start on a 50 ns grid up to 1.2 us whose window it leaves;
+2. failing that, the same at a 2.5 ps step, and then at 1.25 ps;
+3. the noise records again, at the start and step found.
+
+A block that holds over 1% at the latest window at 1.25 ps ends the run with an error that names the channel and the share. The bench prints the start and step as noise_start_us and noise_step_ps. `lulgm run` writes the plan's start from the design, twice its slowest predicted baseband time constant R_TIA (CM + 2 C1) and at least 0.15 us. That prediction errs long (69 ns against a start-up of about 12 ns on the hand point), so the quiet run decides.
+
+`make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. It prints its figures before the slope check, so a refused sweep still shows them. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
 `.ci/run` on a clean clone of commit 4ebb901, held to two cores by taskset with an empty HOME, ended SIGNOFF OPEN with exit code 0 after 3273 s. It gave these figures of the second point on the schematic. The predictions are the model's corrected form for the same design at the same corners.
 
