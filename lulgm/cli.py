@@ -248,7 +248,8 @@ def command_run(arguments):
               f"{simulated_rx['nf_error_db']:.2f} dB")
         print(f"{'iip3_oob_dbm':<16} {'-':>9} {figures.iip3_dbm:>9.3f} {simulated_rx['iip3_oob_dbm']:>9.3f} "
               f"{figures.iip3_dbm - simulated_rx['iip3_oob_dbm']:>10.3f}")
-        print(f"the noise record opened at {simulated_rx['noise_start_us']:.3g} us")
+        print(f"the noise record opened at {simulated_rx['noise_start_us']:.3g} us at a {simulated_rx['noise_step_ps']:g} ps "
+              "step limit")
     print(f"iq_mismatch_db {conv['iq_mismatch_db']:.4f} on ngspice, with no mismatch drawn")
     print(f"s11_worst_db {simulated_match['s11_worst_db']:.3f} on ngspice, {simulated_match['s11_worst_pad_db']:.3f} with "
           f"{plan_module.PAD_FARADS * 1e15:g} fF of pad at RFIN")
@@ -276,7 +277,7 @@ def command_run(arguments):
                  "sfdr": simulated_rx["sfdr_db"] if simulated_rx else no_rx,
                  "iq_mismatch": "the 40-sample Monte Carlo runs in signoff only", "area": "no layout of this point"}
     found = verdicts(found_spec, evaluation, simulated)
-    heading = [f"verdict of {point_path} against {found_spec.source_file}",
+    heading = [f"verdict of {point_path} against {design.project_path(found_spec.source_file)}",
                f"ngspice at tt alone on the schematic: the other corners and the crossings are predicted only, so a row "
                f"met at tt may still be missed at its worst condition"]
     lines = heading + [""] + verdict_lines(found)

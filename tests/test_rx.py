@@ -12,7 +12,7 @@ from lulgm import noise_sources, reader, rx, rxpost, spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_noise_sources import extracted_style  # noqa: E402
-from test_rxpost import available_voltage, one_pole, tones_record, white, write  # noqa: E402
+from test_rxpost import available_voltage, one_pole, tones_record, white  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "rxfe.spice"
@@ -134,8 +134,8 @@ def fast_start_up(time, step):
 
 
 def synthetic_record(stop, transient, rng, tones=(), noise=False):
-    """I and Q on a 20 ps grid: a transient, gain tones through one pole and white noise, each where asked."""
-    time = np.arange(0, stop + 20e-12, 20e-12)
+    """I and Q on a 50 ps grid: a transient, gain tones through one pole and white noise, each where asked."""
+    time = np.arange(0, stop + 50e-12, 50e-12)
     columns = []
     for channel, turn in (("i", 1), ("q", -1j)):
         signal = transient(time) + sum(np.real(turn * one_pole(frequency, channel) * available_voltage(-60)
@@ -160,7 +160,7 @@ def synthetic_run(tmp_path, monkeypatch, shape):
                     "quiet": lambda: synthetic_record(stop, shaped, rng),
                     "noise": lambda: synthetic_record(stop, shaped, rng, noise=True)}[kind]()
             (out / name).mkdir(parents=True, exist_ok=True)
-            write(out / name / f"{kind}.dat", data)
+            np.savetxt(out / name / f"{kind}.dat", data, fmt="%.9e")
 
     monkeypatch.setattr(rx, "simulate_jobs", simulate_jobs)
     monkeypatch.setattr(rx, "prepare", lambda *arguments: (None, tmp_path / "noisy.spice", 4 * 1.38e-23 * 290 * 50, 0.0))

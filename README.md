@@ -64,24 +64,41 @@ The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six 
 
 `lulgm run --design POINT` does the main job on a given point in place of sizing one. `make benchmark` times one `lulgm size` on one core with the tables built.
 
-designs/zigbee.toml is what `lulgm size` wrote from specs/zigbee.toml with the code of commit a4dabf4. At tt on the schematic (`lulgm run --design` on each point with that code):
+designs/zigbee.toml is what `lulgm size` wrote from specs/zigbee.toml with the code of commit 2e57ab5, and `make run` on that commit sized the same point. At tt on the schematic, `make run` on commit 2e57ab5 for zigbee.toml and `lulgm run --design designs/rxfe.toml` on commit c3dd40f for the hand point:
 
 | figure | hand point, paper / corrected / ngspice | zigbee.toml, paper / corrected / ngspice |
 |---|---|---|
-| gain_db | 43.98 / 33.44 / 32.21 | 43.16 / 34.56 / 34.25 |
-| idd_ma | 0.953 / 0.953 / 0.952 | 0.734 / 0.734 / 0.740 |
-| RFIN, LO running | 158 ohm, 0.988 pF predicted; 195 ohm, 0.888 pF by transient | 281 ohm, 0.434 pF predicted; 494 ohm, 0.374 pF by transient |
-| DSB NF, IIP3 | 3.79 dB, -2.9 dBm predicted, not simulated yet | 2.69 dB, -5.1 dBm predicted, not simulated yet |
+| gain_db | 43.13 / 33.99 / 33.61 | 45.46 / 36.40 / 35.67 |
+| idd_ma | 0.917 / 0.917 / 0.917 | 0.762 / 0.762 / 0.767 |
+| RFIN, LO running | 187 ohm, 0.669 pF predicted; 220 ohm, 0.577 pF by transient | 272 ohm, 0.444 pF predicted; 462 ohm, 0.377 pF by transient |
+| nf_dsb_db | 2.20 / 3.32 / 5.40 +- 1.76 | 1.60 / 2.69 / 6.12 +- 1.76 |
+| iip3_oob_dbm, corrected / ngspice | -4.51 / -7.75 | -4.80 / -10.20 |
+| s11_worst_db, ngspice | -11.65 | -4.09 |
 
-Node by node, the corrected form of the hand point reads RFIN 1.2 dB low, the LNTA output 2.1 dB low and the TIA input 1.3 dB high. That of zigbee.toml reads RFIN 1.9 dB low, the LNTA output within 0.1 dB and the TIA input 2.4 dB high. The step from the LNTA output to the TIA input (equation 3 with its R_sh) drifts most, and the predicted RFIN resistance runs 20 to 45% low.
+Node by node, the corrected form of the hand point reads RFIN 1.1 dB low, the LNTA output 1.9 dB low and the TIA input 0.4 dB high. That of zigbee.toml reads RFIN 1.8 dB low, the LNTA output within 0.1 dB and the TIA input 2.4 dB high. The model reads NF 2.1 and 3.4 dB low and IIP3 3.2 and 5.4 dB high. Its RFIN resistance runs 15 and 41% low, so zigbee.toml, whose predicted match holds with 0.016 pF to spare, reads S11 of -4.09 dB, and its verdict gives the s11 row as stretch missed. Both points meet every binding row that `lulgm run` simulates.
 
-`signoff sim signoff/rxfe.toml conv supply startup --schematic` on a copy of the project at a4dabf4 whose design point was zigbee.toml met gain (32.53 to 35.32 dB), idd (0.719 to 0.740 mA) and startup at the three corners, but its 40-sample I/Q mismatch sigma was 0.243 dB against the row's 0.2 dB. The optimiser has no mismatch constraint, and its LNTA and common-gate devices are less than half the hand point's widths. The hand point therefore stays the signed-off design, and signoff/pending lists the optimiser's point. One `make benchmark` took 40.8 s.
+`signoff sim signoff/rxfe.toml conv supply startup --schematic` on a copy of the project at commit c3dd40f whose netlist and benches `lulgm netlist --design designs/zigbee.toml` wrote met gain (33.88 to 36.90 dB), idd (0.745 to 0.767 mA) and startup at the three corners, but its 40-sample I/Q mismatch sigma was 0.216 dB against the row's 0.2 dB (0.243 dB for the point of commit a4dabf4). The optimiser has no mismatch constraint, and its LNTA and common-gate devices are less than half the hand point's widths. The hand point therefore stays the signed-off design, and signoff/pending lists the optimiser's point. One `make benchmark` took 27.8 s at commit c3dd40f.
 
 ## The verdict
 
 `lulgm run` ends with one line per row of the specification and writes the same table to verdict.txt in its build folder. Each line gives the row's limit, the corrected prediction at tt beside the ngspice figure at tt (NF with the rx bench's one-sigma error), the predicted worst figure with its condition over the locked corners and crossings, and a verdict from ngspice: met, MISSED, stretch met, stretch missed or not simulated with its reason. The table says that it rests on tt alone: a row met at tt may still be missed at its worst condition. iq_mismatch needs signoff's 40-sample Monte Carlo and area needs a layout, so neither has an ngspice figure here. A binding row missed in ngspice ends the run with exit code 3 and names the row and the gap.
 
 Every ngspice run of the benches prints a line when it starts and one when it ends, with its bench, corner, number (n of N) and CPU seconds, and the table build prints n of N for each table.
+
+Two runs of the main job on the schematic at tt, each exiting with code 0, `make run` on specs/zigbee.toml at commit 2e57ab5 and `lulgm run --spec specs/channel_2420.toml` at commit c3dd40f:
+
+| row | limit | zigbee.toml, predicted / ngspice / predicted worst | channel_2420.toml, predicted / ngspice / predicted worst | verdict, both |
+|---|---|---|---|---|
+| gain | at least 26 dB | 36.40 / 35.67 / 32.87 at ss_cold_low | 32.98 / 33.17 / 29.27 at ss_cold_low | met |
+| nf | at most 10 dB | 2.69 / 6.12 +- 1.76 / 3.33 at ss_cold_low | 2.65 / 5.68 +- 1.76 / 3.30 at ss_cold_low | met |
+| iip3 | at least -12 dBm | -4.80 / -10.20 / -6.11 at fs_cold | -5.01 / -11.32 / -6.33 at fs_cold | met |
+| idd | at most 1.5 mA | 0.76 / 0.77 / 1.00 at ff_hot_low | 0.77 / 0.78 / 1.02 at ff_hot_low | met |
+| iq_mismatch | sigma at most 0.2 dB | not simulated | not simulated | not simulated |
+| s11 | below -8 dB | -19.75 / -4.09 / -12.91 at ss_cold_low | -19.42 / -5.00 / -13.07 at ss_cold_low | stretch missed |
+| sfdr | at least 55 dB | 65.00 / 59.11 / 63.74 at ss_cold_low | 64.89 / 58.66 / 63.67 at ss_cold_low | stretch met |
+| area | at most 80,000 um2 | 20,785 predicted, no layout | 23,700 predicted, no layout | not simulated |
+
+The channel_2420 decks ran at fLO 2.42 GHz with the tones of the plan below. Its rx bench found its quiet run holding 36% of the source's density in a bin from 0.15 us and 31% from 1.2 us at 5 ps, 3.9% from 1.2 us at 2.5 ps, and 0.00008% from 0.15 us at 1.25 ps, so its noise record ran from 0.15 us at 1.25 ps. That took the rx bench to 2,267 CPU-s against about 650 without the search. The s11 row shows the model's RFIN resistance running low: both points read S11 near -4 to -5 dB against a predicted -19 dB.
 
 ## Benches at the specification's frequencies
 
