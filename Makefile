@@ -12,7 +12,7 @@ SPEC := specs/zigbee.toml
 GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp \
 	benches/rx_gain.sp benches/rx_tones.sp benches/rx_noise.sp benches/s11.sp benches/plan.toml
 
-.PHONY: all run size benchmark test netlist layout pex build signoff tables headroom rx-full noise-check clean
+.PHONY: all run size benchmark test netlist layout pex build signoff tables headroom rx-full rx-sweep noise-check clean
 
 all: run
 
@@ -66,10 +66,17 @@ pex: build/pex/lnta_pair.spice
 JOBS ?= $(shell nproc)
 FULL := --corner tt --netlist netlist/rxfe.spice --records 10 --window 6e-6 --jobs $(JOBS) --minutes 300
 
-# Ten 6 us noise records under ten seeds, with trrandom and then with trnoise sources, and the IIP3 sweep
-rx-full: $(GENERATED)
-	$(PY) -m lulgm.rx $(FULL) --sweep --out build/rx_full/trrandom
+# Ten 6 us noise records under ten seeds, with trrandom and then with trnoise sources, and the IIP3 sweep at each corner
+rx-full: $(GENERATED) rx-sweep
+	$(PY) -m lulgm.rx $(FULL) --out build/rx_full/trrandom
 	$(PY) -m lulgm.rx $(FULL) --form trnoise --out build/rx_full/trnoise
+
+CORNERS := tt ss_hot ff_cold
+rx-sweep: $(GENERATED)
+	for corner in $(CORNERS); do \
+		$(PY) -m lulgm.rx --corner $$corner --netlist netlist/rxfe.spice --sweep --jobs $(JOBS) \
+			--out build/rx_sweep/$$corner || status=1; \
+	done; exit $${status:-0}
 
 noise-check: $(GENERATED)
 	$(PY) -m lulgm.noise_check --build build/noise_check

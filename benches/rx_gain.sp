@@ -1,4 +1,4 @@
-* rx gain run of rxfe, tones at fLO + 1, 2 and 3 MHz, written by lulgm netlist from designs/rxfe.toml at fLO 2.44 GHz and IF 2 MHz
+* rx gain run of rxfe, tones at fLO +- 1, 2 and 3 MHz, written by lulgm netlist from designs/rxfe.toml at fLO 2.44 GHz and IF 2 MHz
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -8,8 +8,11 @@
 .param prf=-60
 .param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}
 VRF src src1 dc 0 sin(0 {vemf} 2441000000)
-VRF1 src1 src2 dc 0 sin(0 {vemf} 2442000000)
-VRF2 src2 0 dc 0 sin(0 {vemf} 2443000000)
+VRF1 src1 src2 dc 0 sin(0 {vemf} 2439000000)
+VRF2 src2 src3 dc 0 sin(0 {vemf} 2442000000)
+VRF3 src3 src4 dc 0 sin(0 {vemf} 2438000000)
+VRF4 src4 src5 dc 0 sin(0 {vemf} 2443000000)
+VRF5 src5 0 dc 0 sin(0 {vemf} 2437000000)
 RS src rs_out 50
 CBLOCK rs_out blk 100p
 LBW blk RFIN 7n

@@ -5,7 +5,7 @@
 .include ../netlist/rxfe.spice
 .param vdd=1.2
 
-.param prf=-30
+.param prf=-34
 .param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}
 VRF src src1 dc 0 sin(0 {vemf} 2450000000)
 VRF1 src1 0 dc 0 sin(0 {vemf} 2462000000)

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), and one per finding of the review of the layout plan that has been taken up (W2). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), and one per finding of the review of the layout plan that has been taken up (W2, W4). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -126,6 +126,12 @@ Findings of the review of the layout plan
      - high
      - NF is a constraint of the optimiser at its worst condition as well as its objective, with the tool's margin of 1.5 dB, at most half the limit, so that no target passes zero. An out-of-reach message names the binding row's limit, the margin and the target. `lulgm run` ends with a verdict per row of the specification taken from ngspice at tt, with the prediction at tt beside it and the predicted worst with its condition in a column of its own, says that the verdict rests on tt alone, writes the table to verdict.txt and exits with code 3 where a binding row is missed. Its benches run at the specification's own LO and IF.
      - tests/test_optimise.py (the nf constraint at its worst corner, a specification with an nf row of 1 dB ending out of reach on nf, margins just past half the limit). tests/test_cli.py (a verdict at and just past each limit, the predicted worst in both orders, a row without an ngspice figure). The `lulgm run` runs on specs/zigbee.toml and specs/channel_2420.toml named in the README (The verdict).
+
+   * - W4
+     - One tt sweep cannot set the IIP3 drive for ss_hot: the common-gate device has about half the swing there, and the sweep of the second point at tt rose 4.33 dB per dB from -32 to -24 dBm, so the CI drive of -30 dBm sat 2 dB below where the blockers compress the TIA output, and the figure taken there was not a clean third-order intercept.
+     - medium
+     - `make rx-sweep` sweeps the drive from -44 to -24 dBm at tt, ss_hot and ff_cold. The TIA output compresses where the 10 MHz blocker at the output falls 1 dB below its small-signal line, and the slope and the sweep's intercept are read 6 dB below that. The sweep of the signed-off point (code of the commit that added `make rx-sweep`) found compression at -26 dBm at all three corners, so the CI drive moved from -30 to -34 dBm, 8 dB below it. The sweep fails unless the slope lies within 2.7 to 3.3 dB/dB there, the CI drive lies in that region and the intercept at the CI drive lies within 1 dB of the sweep's. ff_cold's slope of 2.75 dB/dB lies near the lower edge.
+     - tests/test_rxpost.py (a compressive cubic compressing in either channel first, the CI drive 1 dB past the region, the intercept 1.1 dB from the sweep's in either sense, a linear spur). tests/test_rx.py (the sweep prints its figures before it refuses a drive). `make rx-sweep`, figures in the README (The rx bench).
 
 Cases of the second review
 --------------------------

@@ -182,8 +182,10 @@ def _offsets(values):
 
 
 def rx_gain_bench(point, netlist, plan):
-    return _rx_bench(point, netlist, plan, f"rx gain run of rxfe, tones at fLO + {_offsets(plan.gain_offsets)} MHz",
-                     _source(point, plan, plan.rx_gain.dbm, plan.gain_offsets), plan.rx_gain, "gain.dat")
+    # Each offset above and below the LO, for the source's noise in both sidebands
+    offsets = [sign * offset for offset in plan.gain_offsets for sign in (1, -1)]
+    return _rx_bench(point, netlist, plan, f"rx gain run of rxfe, tones at fLO +- {_offsets(plan.gain_offsets)} MHz",
+                     _source(point, plan, plan.rx_gain.dbm, offsets), plan.rx_gain, "gain.dat")
 
 
 def rx_tones_bench(point, netlist, plan):

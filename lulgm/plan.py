@@ -134,7 +134,9 @@ def for_spec(found, noise_settle=NOISE_SETTLE, source=None):
         conv=Record(-60.0, 50e-9, _seconds(periods / f_if), 5e-12),
         # The gain tones' lowest sits at half the IF, so their record holds two IF periods
         rx_gain=Record(-60.0, 50e-9, _seconds(2 * periods / f_if), 5e-12),
-        rx_tones=Record(-30.0, 50e-9, _seconds(periods / f_if), 5e-12),
+        # The IIP3 sweep of the signed-off point found the TIA output compressing at -26 dBm at each locked corner,
+        # and the drive sits 8 dB below it, where the product still grows as the cube of the drive
+        rx_tones=Record(-34.0, 50e-9, _seconds(periods / f_if), 5e-12),
         rx_noise=Record(-200.0, noise_settle, _seconds(NOISE_PERIODS / f_if), 5e-12),
         # Gear at 5 ps damps the bondwire network enough to read a -28 dB match 0.6 dB low, hence 2.5 ps
         s11=Record(-50.0, 50e-9, _seconds(1 / grid), 2.5e-12),

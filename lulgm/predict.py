@@ -242,7 +242,7 @@ def figures(sizes, table, corner, spread, f_lo, f_if):
     alpha_2 = nmos.gm3 * abs(blocker_n)**3 + pmos.gm3 * abs(blocker_p)**3
     alpha_1 = abs(nmos.gm * blocker_n + pmos.gm * blocker_p)
     amplitude = model.eq13_iip3(alpha_1, alpha_2, nmos.go3 + pmos.go3, abs(blocker_x))
-    blocker_in = pre_gain(2 * blocker_drawn + 1j * omega_blocker * cin, sizes.lbw, omega_blocker)
+    blocker_in = pre_gain(2 * blocker_drawn + 1j * omega_blocker * cin + 1 / rdc, sizes.lbw, omega_blocker)
     iip3 = 10 * math.log10((amplitude / blocker_in)**2 / (2 * SOURCE_OHMS) / 1e-3)
 
     idd = (2 * sizes.lnta_current + 4 * sizes.tia_current + sizes.bias_current) * spread["idd"]

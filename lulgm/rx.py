@@ -10,7 +10,9 @@ from . import plan as plan_module
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-SWEEP_DBM = (-32.0, -30.0, -28.0, -26.0, -24.0)
+# Drives of the IIP3 sweep, 20 dB from where the product clears the simulator's own floor, about -97 dB(V) at tt,
+# to past compression
+SWEEP_DBM = tuple(float(dbm) for dbm in range(-44, -23, 2))
 
 
 class RxError(RuntimeError):
@@ -174,7 +176,9 @@ def main(argv=None):
     parser.add_argument("--records", type=int, default=1, help="independent noise records, each under its own seed")
     parser.add_argument("--window", type=float, help="noise record window in seconds; the plan's if not given")
     parser.add_argument("--form", choices=("trrandom", "trnoise"), default="trrandom", help="noise source form")
-    parser.add_argument("--sweep", action="store_true", help="run the IIP3 sweep and its slope check too")
+    parser.add_argument("--sweep", action="store_true",
+                        help="run the IIP3 sweep over its drives in place of the noise and two-tone runs, and check the CI "
+                             "drive against it")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--minutes", type=float, default=40, help="limit of one ngspice run")
     arguments = parser.parse_args(argv)
@@ -198,11 +202,12 @@ def main(argv=None):
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
-    try:
-        check(found)
-    except rxpost.RxPostError as error:
-        print(f"lulgm rx: {error}", file=sys.stderr)
-        return 1
+    if arguments.sweep:
+        try:
+            rxpost.check_drive(found, found["ci_drive_dbm"])
+        except rxpost.RxPostError as error:
+            print(f"lulgm rx: {error}", file=sys.stderr)
+            return 1
     return 0
 
 
@@ -226,6 +231,8 @@ def run(arguments):
     out.mkdir(parents=True, exist_ok=True)
     folder = Path(getattr(arguments, "benches", None) or BENCHES)
     plan = plan_module.load(folder)
+    if arguments.sweep:
+        return sweep(arguments, plan, folder, out)
     _, noisy_path, source_density, seconds = prepare(arguments.netlist, arguments.header, out, arguments.vdd,
                                                      arguments.temperature, arguments.form, folder)
     print(f"operating point and noise source sizing: {seconds:.1f} CPU-s")
@@ -242,11 +249,6 @@ def run(arguments):
     jobs = [("gain", bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist)),
             ("tones", bench_deck((folder / "rx_tones.sp").read_text(), arguments.header, arguments.netlist)),
             ("quiet", quiet_deck(noise_template, arguments.header, arguments.netlist, start + length)), *noise_jobs(start)]
-    if arguments.sweep:
-        template = (folder / "rx_tones.sp").read_text()
-        for dbm in SWEEP_DBM:
-            jobs.append((f"sweep_{dbm:g}", bench_deck(template, arguments.header, arguments.netlist,
-                                                      replace=[(f".param prf={plan.rx_tones.dbm:g}", f".param prf={dbm:g}")])))
     simulate_jobs(jobs, out, arguments)
 
     # Noise window
@@ -285,11 +287,23 @@ def run(arguments):
                            out / "tones" / "tones.dat", quiet_path, plan=plan, noise_window=noise_window)
     found["noise_start_us"] = start * 1e6
     found["noise_step_ps"] = step * 1e12
-    if arguments.sweep:
-        slopes = rxpost.im3_slopes([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], plan.rx_tones.settle,
-                                   plan.rx_tones.stop, first=plan.blocker_offsets[0], second=plan.blocker_offsets[1])
-        found |= {f"im3_slope_{channel}": slope for channel, slope in slopes.items()}
     return found
+
+
+def sweep(arguments, plan, folder, out):
+    """The IIP3 sweep: the gain run and the two-tone run at each drive, read by rxpost.sweep beside the CI drive."""
+    template = (folder / "rx_tones.sp").read_text()
+    jobs = [("gain", bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist))]
+    for dbm in SWEEP_DBM:
+        jobs.append((f"sweep_{dbm:g}", bench_deck(template, arguments.header, arguments.netlist,
+                                                  replace=[(f".param prf={plan.rx_tones.dbm:g}", f".param prf={dbm:g}")])))
+    simulate_jobs(jobs, out, arguments)
+    gain = rxpost.gains(out / "gain" / "gain.dat", plan.rx_gain.settle, plan.rx_gain.stop, dbm=plan.rx_gain.dbm,
+                        frequencies=plan.gain_offsets)
+    found = rxpost.sweep([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], gain, plan.rx_tones.settle,
+                         plan.rx_tones.stop, first=plan.blocker_offsets[0], second=plan.blocker_offsets[1],
+                         drive=plan.rx_tones.dbm)
+    return found | {"ci_drive_dbm": plan.rx_tones.dbm}
 
 
 def simulate_jobs(jobs, out, arguments):
@@ -300,13 +314,6 @@ def simulate_jobs(jobs, out, arguments):
     with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
         for name, cpu in pool.map(one, jobs):
             print(f"{name}: {cpu:.1f} CPU-s")
-
-
-def check(found):
-    """The sweep's slope check, once the figures are printed."""
-    slopes = {name.removeprefix("im3_slope_"): value for name, value in found.items() if name.startswith("im3_slope_")}
-    if slopes:
-        rxpost.check_slopes(slopes)
 
 
 if __name__ == "__main__":

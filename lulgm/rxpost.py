@@ -53,9 +53,11 @@ class NeverSettled(RxPostError):
 
 @dataclass(frozen=True)
 class Gain:
-    """Conversion gain of one channel at the gain tones, from the available voltage, and the fitted decay."""
+    """Conversion gain of one channel at the gain tones' offsets from the LO, from the available voltage, in the upper
+    sideband (values) and the lower, and the fitted decay."""
     frequencies: tuple
     values: np.ndarray
+    lower: np.ndarray
     tau: float | None
 
 
@@ -97,29 +99,34 @@ def _fit(data, column, frequencies, start, stop, label):
 # GAIN
 
 def gains(source, start, stop, dbm=GAIN_DBM, frequencies=GAIN_FREQUENCIES):
-    """Conversion gain of I and Q at the gain tones, from a record without noise."""
+    """Conversion gain of I and Q in each sideband at the gain tones, from a record without noise.
+
+    The gain run holds each tone both above and below the LO, and the two land on one baseband frequency. The Q path
+    is the I path with its LO a quarter period later, so an upper-sideband tone reaches Q 90 degrees ahead of I and a
+    lower-sideband tone 90 degrees behind, and I - jQ and I + jQ part the two. That holds while I and Q match, as they
+    do with no mismatch drawn."""
     data, label = record(source), _label(source)
     reference = available_voltage(dbm)
-    found = {}
-    for channel, column in CHANNELS.items():
-        amplitudes, tau = _fit(data, column, frequencies, start, stop, label)
-        values = amplitudes / reference
+    fits = {channel: _fit(data, column, frequencies, start, stop, label) for channel, column in CHANNELS.items()}
+    (i, tau_i), (q, tau_q) = fits["i"], fits["q"]
+    upper, lower = (i - 1j * q) / (2 * reference), (i + 1j * q) / (2 * reference)
+    found = {"i": Gain(tuple(frequencies), upper, lower, tau_i), "q": Gain(tuple(frequencies), 1j * upper, -1j * lower, tau_q)}
+    for side, values in (("above", upper), ("below", lower)):
         with np.errstate(divide="ignore"):
             levels = 20 * np.log10(np.abs(values))
         strongest = np.max(levels)
         for frequency, level in zip(frequencies, levels):
             if not np.isfinite(level) or level < MIN_GAIN_DB or level < strongest - GAIN_SPREAD_DB:
-                raise RxPostError(f"{label}: no tone at {frequency / 1e6:g} MHz in {channel.upper()}, "
-                                  f"its gain reads {level:.1f} dB beside {strongest:.1f} dB")
-        found[channel] = Gain(tuple(frequencies), values, tau)
+                raise RxPostError(f"{label}: no tone {frequency / 1e6:g} MHz {side} the LO, its gain reads "
+                                  f"{level:.1f} dB beside {strongest:.1f} dB")
     return found
 
 
-def gain_squared(gain, frequencies):
-    """|G|^2 on the parabola through the measured points."""
+def gain_squared(gain, frequencies, values=None):
+    """|G|^2 on the parabola through the measured points, of the upper sideband or of the values given."""
     frequencies = np.asarray(frequencies, dtype=float)
     points = np.asarray(gain.frequencies, dtype=float)
-    levels = np.abs(gain.values) ** 2
+    levels = np.abs(gain.values if values is None else values) ** 2
     total = np.zeros_like(frequencies)
     for index, (point, level) in enumerate(zip(points, levels)):
         basis = np.ones_like(frequencies)
@@ -129,8 +136,8 @@ def gain_squared(gain, frequencies):
     return total
 
 
-def gain_db(gain, frequency):
-    return 10 * math.log10(float(gain_squared(gain, [frequency])[0]))
+def gain_db(gain, frequency, side="upper"):
+    return 10 * math.log10(float(gain_squared(gain, [frequency], gain.lower if side == "lower" else None)[0]))
 
 
 # NOISE
@@ -223,10 +230,10 @@ def first_settled(quiet, starts, length, gain, share=SETTLED_SHARE, step=GRID_ST
 
 
 def source_density(gain, frequencies):
-    """Output density of the source's own noise, from both sidebands.
+    """Output density of the source's own noise, each sideband through its own gain.
 
     G is referred to the available voltage, half the EMF, so the EMF density sees G/2."""
-    return 2 * SOURCE_DENSITY * gain_squared(gain, frequencies) / 4
+    return SOURCE_DENSITY * (gain_squared(gain, frequencies) + gain_squared(gain, frequencies, gain.lower)) / 4
 
 
 def trapezoid_weights(frequencies, band=BAND):
@@ -320,17 +327,6 @@ def intercepts(source, start, stop, gain, dbm=TONES_DBM, first=TONE_FREQUENCIES[
     return found
 
 
-def im3_slopes(sweep, start, stop, first=TONE_FREQUENCIES[0], second=TONE_FREQUENCIES[1]):
-    """Slope of 20 log10 of the product against the tone level in dBm, per channel, over (dBm, record) pairs."""
-    sweep = list(sweep)
-    if len({dbm for dbm, _ in sweep}) < 2:
-        raise RxPostError("a slope needs records at two tone levels at least")
-    levels = [dbm for dbm, _ in sweep]
-    products = [im3_amplitudes(source, start, stop, first, second) for _, source in sweep]
-    return {channel: float(np.polyfit(levels, [20 * math.log10(found[channel]["product"]) for found in products], 1)[0])
-            for channel in CHANNELS}
-
-
 def check_slopes(slopes, limits=SLOPE_LIMITS):
     """The slopes, once each is found near 3 dB per dB, as a third-order product's should be."""
     low, high = limits
@@ -339,6 +335,78 @@ def check_slopes(slopes, limits=SLOPE_LIMITS):
             raise RxPostError(f"the product in {channel.upper()} grows {slope:.2f} dB per dB of tone level, "
                               f"outside {low:g} to {high:g}, so it is not the third-order product")
     return slopes
+
+
+# IIP3 SWEEP
+# A blocker at the output this far below its small-signal line marks the drive at which the TIA output compresses
+COMPRESSION_DB = 1.0
+# The CI drive sits this far below the lowest drive that compresses, and the slope is read over that region
+DRIVE_BACKOFF_DB = 6.0
+CLEAN_POINTS = 3
+
+
+def sweep(points, gain, start, stop, first=TONE_FREQUENCIES[0], second=TONE_FREQUENCIES[1], drive=None):
+    """The IIP3 sweep's figures from (dBm, record) pairs of the two-tone run.
+
+    The blocker at f1 sets compression: its output over its own at the lowest drive, less the drive step, falls
+    COMPRESSION_DB below zero at the compression drive. Below that by DRIVE_BACKOFF_DB the product must still grow
+    as the cube of the drive, and its slope and the mean of the points' intercepts are read there. Where a drive is
+    given, the intercept that the sweep read at it, the lower of I and Q, is the CI figure's to compare."""
+    points = sorted(points)
+    if len({dbm for dbm, _ in points}) != len(points) or len(points) < CLEAN_POINTS:
+        raise RxPostError(f"a sweep needs {CLEAN_POINTS} distinct drives at least")
+    drives = np.array([dbm for dbm, _ in points])
+    found = [im3_amplitudes(source, start, stop, first, second) for _, source in points]
+    compression = math.inf
+    for channel in CHANNELS:
+        blockers = np.array([20 * math.log10(item[channel]["tones"][0]) for item in found])
+        fall = (blockers - blockers[0]) - (drives - drives[0])
+        past = np.flatnonzero(fall < -COMPRESSION_DB)
+        if past.size:
+            compression = min(compression, float(drives[past[0]]))
+    clean = drives <= compression - DRIVE_BACKOFF_DB
+    if np.count_nonzero(clean) < CLEAN_POINTS:
+        raise RxPostError(f"the TIA output compresses at {compression:g} dBm, which leaves fewer than {CLEAN_POINTS} "
+                          f"drives of the sweep {DRIVE_BACKOFF_DB:g} dB below it; sweep lower")
+    figures = {"compression_dbm": compression if math.isfinite(compression) else float(drives[-1]),
+               "compressed": float(math.isfinite(compression)), "clean_top_dbm": float(drives[clean][-1])}
+    if drive is not None and not np.any(np.isclose(drives, drive)):
+        raise RxPostError(f"the sweep has no point at the CI drive of {drive:g} dBm")
+    intercepts, at_drive = [], []
+    for channel in CHANNELS:
+        products = np.array([20 * math.log10(item[channel]["product"]) for item in found])
+        figures[f"im3_slope_{channel}"] = float(np.polyfit(drives[clean], products[clean], 1)[0])
+        in_band = math.sqrt(float(gain_squared(gain[channel], [abs(2 * first - second)])[0]))
+        each = np.array([iip3(item[channel]["product"], in_band, dbm) for item, dbm in zip(found, drives)])
+        figures[f"sweep_iip3_{channel}_dbm"] = float(np.mean(each[clean]))
+        intercepts.append(figures[f"sweep_iip3_{channel}_dbm"])
+        if drive is not None:
+            at_drive.append(float(each[np.isclose(drives, drive)][0]))
+    figures["sweep_iip3_dbm"] = min(intercepts)
+    if drive is not None:
+        figures["drive_iip3_dbm"] = min(at_drive)
+    return figures
+
+
+# The intercept at the CI drive may lie this far from the sweep's
+DRIVE_AGREEMENT_DB = 1.0
+
+
+def check_drive(figures, drive, limits=SLOPE_LIMITS):
+    """The sweep's slopes near 3, the CI drive at or below the clean region's top and its intercept near the sweep's,
+    once the figures are printed."""
+    check_slopes({name.removeprefix("im3_slope_"): value for name, value in figures.items() if name.startswith("im3_slope_")},
+                 limits)
+    top = figures["compression_dbm"] - DRIVE_BACKOFF_DB
+    if drive > top + 1e-9:
+        raise RxPostError(f"the CI drive of {drive:g} dBm lies above {top:g} dBm, {DRIVE_BACKOFF_DB:g} dB below the drive "
+                          f"of {figures['compression_dbm']:g} dBm at which the TIA output compresses")
+    if "drive_iip3_dbm" in figures:
+        apart = figures["drive_iip3_dbm"] - figures["sweep_iip3_dbm"]
+        if abs(apart) > DRIVE_AGREEMENT_DB:
+            raise RxPostError(f"the intercept at the CI drive, {figures['drive_iip3_dbm']:.2f} dBm, lies {apart:+.2f} dB from "
+                              f"the sweep's {figures['sweep_iip3_dbm']:.2f} dBm, beyond {DRIVE_AGREEMENT_DB:g} dB")
+    return figures
 
 
 def sfdr(iip3_dbm, nf_db, bandwidth=SFDR_BANDWIDTH, snr_min_db=SNR_MIN_DB):
@@ -369,7 +437,7 @@ def figures(gain_path, noise_paths, tones_path, quiet_path, *, plan, noise_windo
     found = {"nf_dsb_db": noise["nf_dsb_db"], "nf_error_db": noise["nf_error_db"],
              "iip3_oob_dbm": linearity["iip3_oob_dbm"],
              "sfdr_db": sfdr(linearity["iip3_oob_dbm"], noise["nf_dsb_db"]),
-             "gain_i_db": gain_db(gain["i"], plan.f_if), "gain_q_db": gain_db(gain["q"], plan.f_if),
+             "gain_upper_db": gain_db(gain["i"], plan.f_if), "gain_lower_db": gain_db(gain["i"], plan.f_if, "lower"),
              "iip3_i_dbm": linearity["iip3_i_dbm"], "iip3_q_dbm": linearity["iip3_q_dbm"]}
     for name, value in found.items():
         if not math.isfinite(value):

@@ -176,7 +176,7 @@ def test_pre_gain():
 
 def test_rc_cr_capacitor():
     # 1 / (2 pi x 2.4 GHz x 1 kohm) = 1 / 1.50796e13 = 66.31 fF
-    assert model.rc_cr_capacitor(1e3, 2.4e9) == pytest.approx(66.31e-15, rel=1e-4)
+    assert model.rc_cr_capacitor(1e3, 2.4e9) == pytest.approx(66.31e-15, rel=1e-4, abs=0)
 
 
 # REFUSED INPUTS

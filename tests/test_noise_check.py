@@ -13,13 +13,17 @@ NETLIST = ROOT / "netlist" / "rxfe.spice"
 
 # SPECTRA BY HAND
 def test_band_spectrum_of_known_white_noise():
-    # Samples of variance s^2 every 1 ns are white with a one-sided density 2 s^2 x 1 ns
+    # Samples of variance s^2 every 1 ns are white with a one-sided density 2 s^2 x 1 ns. Sixteen records of 800 bins
+    # pooled hold a relative error of 1/sqrt(12800) = 0.9%, so 3% is over three sigma.
     generator = np.random.default_rng(5)
     time = np.arange(400_000) * 1e-9
-    signal = generator.normal(0.0, 1e-3, len(time)) + 0.4
-    frequencies, density = noise_check.band_spectrum(time, signal, 0.0, time[-1], (1e6, 3e6), 1e-9)
-    assert len(frequencies) == pytest.approx(2e6 * time[-1], abs=2)
-    assert np.mean(density) == pytest.approx(2 * 1e-6 * 1e-9, rel=0.05)
+    means = []
+    for _ in range(16):
+        signal = generator.normal(0.0, 1e-3, len(time)) + 0.4
+        frequencies, density = noise_check.band_spectrum(time, signal, 0.0, time[-1], (1e6, 3e6), 1e-9)
+        assert len(frequencies) == pytest.approx(2e6 * time[-1], abs=2)
+        means.append(np.mean(density))
+    assert np.mean(means) == pytest.approx(2 * 1e-6 * 1e-9, rel=0.03, abs=0)
 
 
 def test_band_spectrum_of_a_tone_on_a_bin():

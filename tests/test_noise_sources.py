@@ -172,9 +172,27 @@ def test_sizing_of_a_resistor_and_the_source_by_hand(tmp_path):
     deck = noise_sources.sizing_deck(block, voltages, f".include {header}", corner.vdd, temperature=corner.temp)
     densities, source = noise_sources.read_densities(spice.run(deck, tmp_path, "sizing"), block)
     kelvin = corner.temp + 273.15
-    assert densities["R1"] == pytest.approx(4 * noise_sources.BOLTZMANN * kelvin / 1e3, rel=1e-3)
-    assert source == pytest.approx(4 * noise_sources.BOLTZMANN * 290 * 50, rel=1e-3)
+    assert densities["R1"] == pytest.approx(4 * noise_sources.BOLTZMANN * kelvin / 1e3, rel=1e-3, abs=0)
+    assert source == pytest.approx(4 * noise_sources.BOLTZMANN * 290 * 50, rel=1e-3, abs=0)
     # Switches are sized on, whatever their LO at t = 0: near 4kT/gds of a 10 um device at 0.3 V
     on, off = densities["XM1"], densities["XM2"]
-    assert on == pytest.approx(off, rel=1e-6)
+    assert on == pytest.approx(off, rel=1e-6, abs=0)
     assert 4 * noise_sources.BOLTZMANN * kelvin * 100 < on < 4 * noise_sources.BOLTZMANN * kelvin * 1000
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda log: log.replace("density_1 = 2e-20\n", ""), "no density for XM2 .density_1 = None"),
+    (lambda log: log.replace("density_1 = 2e-20", "density_1 = 0"), "no density for XM2 .density_1 = 0"),
+    (lambda log: log.replace("density_source = 8e-19\n", ""), "no density for the source resistance"),
+    (lambda log: log.replace("density_source = 8e-19", "density_source = -8e-19"), "no density for the source resistance")])
+def test_missing_or_empty_density_fails(edit, message):
+    text = (".subckt rxfe RFIN LOIP LOIN LOQP LOQN VDD VSS\n"
+            "XM1 A LOIP B VSS sg13_lv_nmos w=10u l=0.13u ng=2\nXM2 A LOIN C VSS sg13_lv_nmos w=10u l=0.13u ng=2\n"
+            "XM3 D LOQP E VSS sg13_lv_nmos w=10u l=0.13u ng=2\nXM4 D LOQN F VSS sg13_lv_nmos w=10u l=0.13u ng=2\n"
+            ".ends rxfe\n")
+    block = noise_sources.classify(noise_sources.flatten(text))
+    log = "density_0 = 1e-20\ndensity_1 = 2e-20\ndensity_2 = 3e-20\ndensity_3 = 4e-20\ndensity_source = 8e-19\n"
+    densities, source = noise_sources.read_densities(log, block)
+    assert (densities, source) == ({"XM1": 1e-20, "XM2": 2e-20, "XM3": 3e-20, "XM4": 4e-20}, 8e-19)
+    with pytest.raises(NoiseSourceError, match=message):
+        noise_sources.read_densities(edit(log), block)

@@ -1,9 +1,11 @@
 import argparse
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from lulgm import cli, optimise, predict, sizing, spec, spice
+from lulgm import cli, design, optimise, predict, sizing, spec, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs/zigbee.toml"
@@ -89,6 +91,81 @@ def test_specification_whose_nf_cannot_be_met_is_out_of_reach(problem, tmp_path)
                                  iterations=6)
     assert best is None and nearest.binding.name == "nf" and nearest.binding.margin < 0
     assert nearest.binding.describe() == "limit 1 dB, tool margin 0.5 dB, target 0.5 dB"
+
+
+# WORST CORNERS
+
+# Worst at ss_hot: gain, NF and match; at tt: IIP3, IDD, headroom and settling
+STAND_IN = {
+    "tt": {"gain_db": 30.0, "nf_db": 6.0, "iip3_dbm": -8.0, "idd_ma": 1.1, "margins": {"lnta_pmos": 0.20, "sink": 0.12},
+           "match_c_max": 0.9e-12, "rfin_c": 0.3e-12, "baseband_tau": 30e-9},
+    "ss_hot": {"gain_db": 27.0, "nf_db": 7.5, "iip3_dbm": -6.0, "idd_ma": 0.9, "margins": {"lnta_pmos": 0.15, "sink": 0.18},
+               "match_c_max": 0.5e-12, "rfin_c": 0.3e-12, "baseband_tau": 25e-9},
+}
+RESISTANCE = {"tt": 600.0, "ss_hot": 900.0}
+
+
+class Switch:
+    def __init__(self, ohms):
+        self.ohms, self.calls = ohms, []
+
+    def on_resistance(self, width, node, vdd, length):
+        self.calls.append((width, node, vdd, length))
+        return self.ohms
+
+
+def stand_in_problem(order):
+    corners = [spice.corner("tt"), spice.corner("ss_hot")][::-1 if order else 1]
+    found = {(corner.process, float(corner.temp)): Switch(RESISTANCE[corner.name]) for corner in corners}
+    spread = {corner.name: {} for corner in corners}
+    return optimise.Problem(spec.load(SPEC), corners, found, spread, SimpleNamespace(sizes=SimpleNamespace(switch_l=0.13)))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_each_constraint_takes_its_worst_corner_in_both_orders(order, monkeypatch):
+    monkeypatch.setattr(optimise.predict, "figures",
+                        lambda sizes, table, corner, spread, f_lo, f_if: SimpleNamespace(**STAND_IN[corner.name]))
+    sizes = sizing.sizes_of(design.load(ROOT / "designs/rxfe.toml"),
+                            {"lnta": 4e-4, "tia": 3e-5, "feed": 1e-5, "supply": 0.95e-3})
+    found = stand_in_problem(order).evaluate_sizes(sizes)
+    assert not found.error and list(found.figures) == (["ss_hot", "tt"] if order else ["tt", "ss_hot"])
+    assert (found.nf_corner, found.nf_db) == ("ss_hot", 7.5)
+    picked = {item.name: (item.corner, item.value) for item in found.constraints}
+    assert picked["gain"] == ("ss_hot", 27.0)
+    assert picked["nf"] == ("ss_hot", 7.5)
+    assert picked["iip3"] == ("tt", -8.0)
+    assert picked["idd"] == ("tt", 1.1)
+    assert picked["headroom"] == ("tt sink", 0.12)
+    assert picked["match"] == ("ss_hot", pytest.approx(0.2e-12, rel=1e-9, abs=0))
+    assert picked["settle"] == ("tt", 30e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_switch_is_sized_at_its_highest_resistance_corner_in_both_orders(order):
+    problem = stand_in_problem(order)
+    assert problem.switch_worst(0.45) == 900.0
+    assert sorted(call for table in problem.tables.values() for call in table.calls) == [(1.0, 0.45, 1.14, 0.13),
+                                                                                          (1.0, 0.45, 1.2, 0.13)]
+
+
+# STARTS
+
+class Starts:
+    """Evaluations by the start's fraction: the least NF is infeasible."""
+    POINTS = {0.2: (5.0, -1.0), 0.5: (6.0, 1.0), 0.8: (7.0, 1.0)}
+
+    def evaluate(self, variables):
+        nf_db, margin = self.POINTS[round(float(optimise.to_fractions(variables)[0]), 6)]
+        return optimise.Evaluation(variables, nf_db=nf_db,
+                                   constraints=[optimise.Constraint("gain", margin, 0.0, "min", "tt", "dB")])
+
+
+@pytest.mark.parametrize("starts", [(0.2, 0.5, 0.8), (0.8, 0.5, 0.2)])
+def test_slsqp_keeps_the_feasible_point_of_least_nf(starts, monkeypatch):
+    # Each start stands as its own result, so that the choice among results is all that runs
+    monkeypatch.setattr(optimise.optimize, "minimize", lambda objective, start, **options: SimpleNamespace(x=start))
+    best = optimise.slsqp(Starts(), [np.full(len(optimise.NAMES), start) for start in starts])
+    assert best.feasible and best.nf_db == 6.0
 
 
 # SIZING AGAINST NGSPICE

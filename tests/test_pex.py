@@ -32,7 +32,7 @@ def test_clean_strips_trailing_r_and_orders_ports(tmp_path):
     assert "X3 OUT IN VSS VSS sg13_lv_nmos" in text
     assert "X4 OUT IN net_I7 VDD sg13_lv_pmos" in text
     assert "C3 OUT VSS 0.3f" in lines
-    assert farads == pytest.approx(0.3623e-15)
+    assert farads == pytest.approx(0.3623e-15, rel=1e-3, abs=0)
 
     netlist = tmp_path / "inv.spice"
     netlist.write_text(text)
@@ -165,7 +165,7 @@ def test_two_fingers_merge_into_the_kit_device():
     assert merged.nodes == ["D", "G", "S", "B"]
     values = pex.finger_parameters(merged)
     assert values == pytest.approx({"w": 10e-6, "l": 0.13e-6, "ng": 2, "as": 3.4e-12, "ad": 1.9e-12,
-                                    "ps": 21.36e-6, "pd": 10.76e-6})
+                                    "ps": 21.36e-6, "pd": 10.76e-6}, abs=0)
 
 
 @pytest.mark.parametrize("second, where", [

@@ -14,13 +14,14 @@ PLAN = plan.default()
 def test_known_resistance_and_capacitance_at_rfin(tmp_path, running):
     found = rfin.simulate(CASES / "rfin_standin.spice", spice.corner("tt"), tmp_path, running)
     assert found.resistance == pytest.approx(200, rel=0.02)
-    assert found.capacitance == pytest.approx(0.5e-12, rel=0.02)
+    assert found.capacitance == pytest.approx(0.5e-12, rel=0.02, abs=0)
 
 
 def test_static_lo_holds_one_switch_of_each_pair_on():
     text = rfin.deck((Path(netlist.__file__).parent.parent / "benches/conv.sp").read_text(), CASES / "rfin_standin.spice",
                      lo_running=False)
     assert "VLOIP LOIP 0 {1*vdd}" in text and "VLOIN LOIN 0 {0*vdd}" in text
+    assert "VLOQP LOQP 0 {1*vdd}" in text and "VLOQN LOQN 0 {0*vdd}" in text
     assert not re.search(r"(?m)^BLO", text) and "wrdata rfin.dat v(RFIN) i(LBW)" in text
 
 
@@ -44,7 +45,17 @@ def test_parallel_resistance_and_capacitance_by_hand(tmp_path):
     current = 1e-3 / 300 * np.cos(phase) - 1e-3 * 2 * np.pi * frequency * 0.2e-12 * np.sin(phase)
     resistance, capacitance = measure(write(tmp_path / "rfin.dat", zip(time, voltage, time, current)))
     assert resistance == pytest.approx(300, rel=1e-3)
-    assert capacitance == pytest.approx(0.2e-12, rel=1e-3)
+    assert capacitance == pytest.approx(0.2e-12, rel=1e-3, abs=0)
+
+
+def test_power_given_back_at_rfin_fails(tmp_path):
+    # A current in phase with the voltage but flowing out of RFIN is a negative conductance
+    frequency = PLAN.radio
+    time = np.linspace(0, PLAN.conv.stop, 400001)
+    phase = 2 * np.pi * frequency * time
+    voltage = 1e-3 * np.cos(phase)
+    with pytest.raises(rfin.RfinError, match="gives power back"):
+        measure(write(tmp_path / "rfin.dat", zip(time, voltage, time, -voltage / 300)))
 
 
 @pytest.mark.parametrize("rows, message", [

@@ -12,7 +12,7 @@ from lulgm import noise_sources, reader, rx, rxpost, spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_noise_sources import extracted_style  # noqa: E402
-from test_rxpost import available_voltage, one_pole, tones_record, white  # noqa: E402
+from test_rxpost import gain_tones, tones_record, white  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "rxfe.spice"
@@ -88,7 +88,7 @@ def test_every_device_of_an_extracted_style_copy_is_sized(tmp_path):
     block, noisy_path, source_density, _ = rx.prepare(copy, header, tmp_path, corner.vdd, corner.temp)
     assert copy.read_text() == before
     assert len(block.noisy) == 60
-    assert source_density == pytest.approx(4 * noise_sources.BOLTZMANN * 290 * 50, rel=1e-3)
+    assert source_density == pytest.approx(4 * noise_sources.BOLTZMANN * 290 * 50, rel=1e-3, abs=0)
     table = {line.split()[0]: float(line.split()[2]) for line in (tmp_path / "sources.txt").read_text().splitlines()}
     assert all(value > 0 for value in table.values()) and len(table) == 61
     assert len(noise_sources.verify(noisy_path.read_text()).noisy) == 60
@@ -133,14 +133,13 @@ def fast_start_up(time, step):
     return 50e-3 * np.exp(-time / 12e-9)
 
 
-def synthetic_record(stop, transient, rng, tones=(), noise=False):
-    """I and Q on a 50 ps grid: a transient, gain tones through one pole and white noise, each where asked."""
+def synthetic_record(stop, transient, rng, tones=False, noise=False):
+    """I and Q on a 50 ps grid: a transient, the gain run's tones in both sidebands and white noise, each where asked."""
     time = np.arange(0, stop + 50e-12, 50e-12)
     columns = []
-    for channel, turn in (("i", 1), ("q", -1j)):
-        signal = transient(time) + sum(np.real(turn * one_pole(frequency, channel) * available_voltage(-60)
-                                               * np.exp(2j * np.pi * frequency * time)) for frequency in tones)
-        columns += [time, signal + (white(time, rng) if noise else 0)]
+    for channel in ("i", "q"):
+        signal = transient(time) + (gain_tones(time, channel) if tones else 0) + (white(time, rng) if noise else 0)
+        columns += [time, signal]
     return np.column_stack(columns)
 
 
@@ -156,7 +155,7 @@ def synthetic_run(tmp_path, monkeypatch, shape):
             rng = np.random.default_rng(len(runs))
             shaped = lambda time: shape(time, step)  # noqa: E731
             kind = re.sub(r"_.*", "", name)
-            data = {"gain": lambda: synthetic_record(stop, shaped, rng, tones=(1e6, 2e6, 3e6)), "tones": lambda: tones_record(rng),
+            data = {"gain": lambda: synthetic_record(stop, shaped, rng, tones=True), "tones": lambda: tones_record(rng),
                     "quiet": lambda: synthetic_record(stop, shaped, rng),
                     "noise": lambda: synthetic_record(stop, shaped, rng, noise=True)}[kind]()
             (out / name).mkdir(parents=True, exist_ok=True)
@@ -177,6 +176,21 @@ def test_a_settled_design_runs_each_record_once_under_its_own_seed(tmp_path, mon
     assert all(run[2] == 5e-12 for run in runs)
     assert runs[2][1] == runs[3][1] == pytest.approx(0.85e-6) and runs[0][1] == pytest.approx(1.05e-6)
     assert (found["noise_start_us"], found["noise_step_ps"]) == (pytest.approx(0.15), pytest.approx(5))
+
+
+def test_figures_read_each_record_once_over_the_plans_windows(tmp_path, monkeypatch):
+    calls = []
+    figures = rxpost.figures
+    monkeypatch.setattr(rxpost, "figures", lambda *arguments, **keywords: calls.append((arguments, keywords))
+                        or figures(*arguments, **keywords))
+    synthetic_run(tmp_path, monkeypatch, fast_start_up)
+    (gain, noise, tones, quiet), keywords = calls[0]
+    out = tmp_path / "out"
+    assert (gain, tones, quiet) == (out / "gain/gain.dat", out / "tones/tones.dat", out / "quiet/quiet.dat")
+    assert noise == [out / "noise_1/noise.dat", out / "noise_2/noise.dat"]
+    assert keywords["noise_window"] == (pytest.approx(0.15e-6), pytest.approx(0.85e-6))
+    plan = keywords["plan"]
+    assert (plan.rx_gain.settle, plan.rx_gain.stop) == (50e-9, pytest.approx(1.05e-6))
 
 
 def test_a_slow_start_up_gets_a_later_window(tmp_path, monkeypatch):
@@ -212,6 +226,17 @@ def test_a_floor_at_every_step_names_the_channel_and_share(tmp_path, monkeypatch
         synthetic_run(tmp_path, monkeypatch, floor_at_any_step)
 
 
+# CORNER TEMPERATURE
+def test_sources_are_sized_at_the_corners_temperature(tmp_path):
+    # At ss_hot the 200 ohm RDC is at 85 C, and the 50 ohm source stays at 290 K
+    corner = spice.corner("ss_hot")
+    header = rx.corner_header(corner, tmp_path / "header")
+    _, _, source_density, _ = rx.prepare(STANDIN, header, tmp_path, corner.vdd, corner.temp)
+    assert source_density == pytest.approx(4 * noise_sources.BOLTZMANN * 290 * 50, rel=1e-3, abs=0)
+    table = {line.split()[0]: float(line.split()[2]) for line in (tmp_path / "sources.txt").read_text().splitlines()}
+    assert table["RDC"] == pytest.approx(4 * noise_sources.BOLTZMANN * (85 + 273.15) / 200, rel=1e-3, abs=0)
+
+
 # COMMAND
 def test_command_fails_without_a_netlist_or_corner(tmp_path, monkeypatch, capsys):
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
@@ -232,11 +257,23 @@ def test_command_fails_on_an_ngspice_error(tmp_path, capsys):
     assert "ngspice failed" in capsys.readouterr().err
 
 
-def test_slope_check_follows_the_printed_figures():
-    found = {"nf_dsb_db": 6.0, "im3_slope_i": 3.05, "im3_slope_q": 4.2}
-    with pytest.raises(rxpost.RxPostError, match="in Q grows 4.20 dB per dB"):
-        rx.check(found)
-    with pytest.raises(rxpost.RxPostError, match="in I grows 2.60 dB per dB"):
-        rx.check({"im3_slope_i": 2.6, "im3_slope_q": 3.0})
-    rx.check({"nf_dsb_db": 6.0, "im3_slope_i": 2.9, "im3_slope_q": 3.1})
-    rx.check({"nf_dsb_db": 6.0})
+def test_sweep_prints_its_figures_before_it_refuses_the_ci_drive(tmp_path, monkeypatch, capsys):
+    # A compressive cubic whose blockers fall 1 dB at -34 dBm leaves the CI drive of -34 dBm 6 dB too high
+    def simulate_jobs(jobs, out, arguments):
+        for name, deck in jobs:
+            (out / name).mkdir(parents=True, exist_ok=True)
+            rng = np.random.default_rng(len(name))
+            if name == "gain":
+                data = synthetic_record(1.05e-6, np.zeros_like, rng, tones=True)
+            else:
+                dbm = float(re.search(r"(?m)^\.param prf=(\S+)$", deck)[1])
+                data = tones_record(rng, dbm=dbm, linear=30.0, cubic={"i": -40000.0, "q": -40000.0})
+            np.savetxt(out / name / ("gain.dat" if name == "gain" else "tones.dat"), data, fmt="%.9e")
+
+    monkeypatch.setattr(rx, "simulate_jobs", simulate_jobs)
+    code = rx.main(["--corner", "tt", "--sweep", "--netlist", str(STANDIN), "--out", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "compression_dbm = -34.0000" in captured.out and "ci_drive_dbm = -34.0000" in captured.out
+    assert "im3_slope_i = 2.98" in captured.out
+    assert "the CI drive of -34 dBm lies above -40 dBm" in captured.err

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -21,7 +22,10 @@ DENSITY = 2.5e-15
 NODE = 1e-9
 # 4 k 290 K 50 ohm
 EMF_DENSITY = 8.0077642e-19
-LOW_GAINS = {"i": 30.0, "q": 25.0}
+# Each sideband's gain through a pole of its own, alike in I and Q as in the block, with the lower sideband's far
+# above the upper's so that an NF that takes the upper gain for both reads about 1.8 dB high
+SIDEBANDS = {"upper": (30.0, 3e6), "lower": (45.0, 2.5e6)}
+LOWER_PHASE = 0.7
 # A slow switch offset, for the fits that take an exponential out
 OFFSETS = {"i": (50e-3, 80e-9), "q": (-50e-3, 120e-9)}
 # The block's LO start-up, all but gone when the noise window opens
@@ -67,21 +71,31 @@ def white(time, rng, density=DENSITY):
     return np.interp(time, nodes, rng.normal(0, math.sqrt(density / (2 * NODE)), nodes.size))
 
 
-def one_pole(frequency, channel):
-    return LOW_GAINS[channel] / (1 + 1j * np.asarray(frequency) / 3e6)
+def one_pole(frequency, side="upper"):
+    gain, pole = SIDEBANDS[side]
+    return gain / (1 + 1j * np.asarray(frequency) / pole)
 
 
-def gain_record(rng, missing=(), stop=NOISE_WINDOW[1] + 10e-9, transient=start_up):
+def gain_tones(time, channel, missing=(), missing_lower=()):
+    """The gain run's tones in one channel. Q sees an upper-sideband tone 90 degrees ahead of I and a lower one behind."""
+    upper_turn, lower_turn = {"i": (1, 1), "q": (1j, -1j)}[channel]
+    signal = np.zeros_like(time)
+    for frequency in GAIN_FREQUENCIES:
+        phasor = 0
+        if frequency not in missing:
+            phasor += upper_turn * one_pole(frequency)
+        if frequency not in missing_lower:
+            phasor += lower_turn * one_pole(frequency, "lower") * np.exp(1j * LOWER_PHASE)
+        signal += np.real(phasor * available_voltage(-60) * np.exp(2j * np.pi * frequency * time))
+    return signal
+
+
+def gain_record(rng, missing=(), stop=NOISE_WINDOW[1] + 10e-9, transient=start_up, missing_lower=()):
     # As in the bench, the gain run lasts as long as the noise run and starts up as it does
     time = record_times(stop, 0.5e-12, 10e-12, rng)
     columns = []
-    for channel, turn in (("i", 1), ("q", -1j)):
-        signal = transient(time, channel) + ripple(time)
-        for frequency in GAIN_FREQUENCIES:
-            if frequency not in missing:
-                phasor = turn * one_pole(frequency, channel) * available_voltage(-60)
-                signal += np.real(phasor * np.exp(2j * np.pi * frequency * time))
-        columns += [time, signal]
+    for channel in ("i", "q"):
+        columns += [time, transient(time, channel) + ripple(time) + gain_tones(time, channel, missing, missing_lower)]
     return np.column_stack(columns)
 
 
@@ -120,12 +134,15 @@ def tones_record(rng, dbm=-30.0, linear=3.0, cubic=None, spur=0.0):
     return np.column_stack(columns)
 
 
-def flat_gain(value=3.0, tau=80e-9):
-    return {channel: rxpost.Gain(GAIN_FREQUENCIES, np.full(3, value, dtype=complex), tau) for channel in ("i", "q")}
+def flat_gain(value=3.0, tau=80e-9, lower=None):
+    level = np.full(3, value, dtype=complex)
+    return {channel: rxpost.Gain(GAIN_FREQUENCIES, level, level if lower is None else np.full(3, lower, dtype=complex), tau)
+            for channel in ("i", "q")}
 
 
 def pole_gain(tau=80e-9):
-    return {channel: rxpost.Gain(GAIN_FREQUENCIES, one_pole(GAIN_FREQUENCIES, channel), tau) for channel in ("i", "q")}
+    return {channel: rxpost.Gain(GAIN_FREQUENCIES, one_pole(GAIN_FREQUENCIES), one_pole(GAIN_FREQUENCIES, "lower"), tau)
+            for channel in ("i", "q")}
 
 
 def write(path, data, garble=None):
@@ -141,13 +158,15 @@ def hand_iip3(linear, cubic):
     return 10 * math.log10(amplitude_squared / (2 * 50)) + 30
 
 
-def hand_nf(length, node=NODE):
+def hand_nf(length, node=NODE, upper_for_both=False):
     frequencies = np.linspace(1e6, 3e6, round(2e6 * length) + 1)
     weights = np.ones(len(frequencies))
     weights[[0, -1]] = 0.5
     output = DENSITY * np.sinc(frequencies * node) ** 4
-    source = sum(2 * EMF_DENSITY * np.abs(one_pole(frequencies, channel)) ** 2 / 4 for channel in ("i", "q"))
-    return 10 * math.log10(2 * np.sum(weights * output) / np.sum(weights * source))
+    source = EMF_DENSITY * (np.abs(one_pole(frequencies)) ** 2 + np.abs(one_pole(frequencies, "lower")) ** 2) / 4
+    if upper_for_both:
+        source = 2 * EMF_DENSITY * np.abs(one_pole(frequencies)) ** 2 / 4
+    return 10 * math.log10(np.sum(weights * output) / np.sum(weights * source))
 
 
 @pytest.fixture(scope="module")
@@ -159,8 +178,8 @@ def gains():
 
 def test_gains_of_a_one_pole_record(gains):
     for channel in ("i", "q"):
-        measured = np.abs(gains[channel].values)
-        assert measured == pytest.approx(np.abs(one_pole(GAIN_FREQUENCIES, channel)), rel=2e-3)
+        assert np.abs(gains[channel].values) == pytest.approx(np.abs(one_pole(GAIN_FREQUENCIES)), rel=2e-3)
+        assert np.abs(gains[channel].lower) == pytest.approx(np.abs(one_pole(GAIN_FREQUENCIES, "lower")), rel=2e-3)
         assert gains[channel].tau == pytest.approx(OFFSETS[channel][1], rel=0.01)
 
 
@@ -442,39 +461,94 @@ def test_lone_fit_misreads_the_product():
         assert abs(20 * math.log10(lone / 0.3e-3)) > 3
 
 
-def test_slope_of_a_cubic_passes():
+def test_sweep_of_a_cubic_rises_three_db_per_db():
     rng = np.random.default_rng(8)
-    sweep = [(dbm, tones_record(rng, dbm=dbm)) for dbm in (-36.0, -33.0, -30.0)]
-    slopes = rxpost.check_slopes(rxpost.im3_slopes(sweep, *TONES_WINDOW))
+    found = rxpost.sweep([(dbm, tones_record(rng, dbm=dbm)) for dbm in (-36.0, -33.0, -30.0)], flat_gain(), *TONES_WINDOW)
     # The ripple moves the fitted decay and with it the 38 uV product at -36 dBm by about 1.5 uV
-    assert slopes == pytest.approx({"i": 3.0, "q": 3.0}, abs=0.1)
+    assert (found["im3_slope_i"], found["im3_slope_q"]) == (pytest.approx(3.0, abs=0.1), pytest.approx(3.0, abs=0.1))
+    assert not found["compressed"] and found["compression_dbm"] == -30.0
+    assert found["sweep_iip3_dbm"] == pytest.approx(hand_iip3(3.0, 400.0), abs=0.3)
+    rxpost.check_drive(found, -36.0)
+    with pytest.raises(rxpost.RxPostError, match="CI drive of -35.5 dBm lies above -36 dBm"):
+        rxpost.check_drive(found, -35.5)
 
 
-def test_slope_of_a_linear_spur_fails():
+def test_sweep_of_a_linear_spur_fails():
     rng = np.random.default_rng(9)
     sweep = [(dbm, tones_record(rng, dbm=dbm, cubic={"i": 0.0, "q": 0.0}, spur=0.03)) for dbm in (-36.0, -33.0, -30.0)]
-    slopes = rxpost.im3_slopes(sweep, *TONES_WINDOW)
-    assert slopes == pytest.approx({"i": 1.0, "q": 1.0}, abs=0.1)
+    found = rxpost.sweep(sweep, flat_gain(), *TONES_WINDOW)
+    assert (found["im3_slope_i"], found["im3_slope_q"]) == (pytest.approx(1.0, abs=0.1), pytest.approx(1.0, abs=0.1))
     with pytest.raises(rxpost.RxPostError, match="not the third-order product"):
-        rxpost.check_slopes(slopes)
+        rxpost.check_drive(found, -40.0)
 
 
-def test_slope_needs_two_levels():
-    with pytest.raises(rxpost.RxPostError, match="two tone levels"):
-        rxpost.im3_slopes([(-30.0, tones_record(np.random.default_rng(10)))], *TONES_WINDOW)
+def test_sweep_needs_three_drives():
+    with pytest.raises(rxpost.RxPostError, match="3 distinct drives"):
+        rxpost.sweep([(-30.0, tones_record(np.random.default_rng(10))), (-33.0, tones_record(np.random.default_rng(10)))],
+                     flat_gain(), *TONES_WINDOW)
+
+
+# A compressive cubic: each blocker's output falls 1 dB when (9/4) |a3| A^2 = 0.109 a1. With a1 = 30 that is A = 6.0 mV
+# for a3 = -40000 (-34.4 dBm) and 12 mV for a3 = -10000 (-28.4 dBm), while the product grows as the cube of the drive
+CUBICS = {"i": -40000.0, "q": -10000.0}
+SWEEP = tuple(float(dbm) for dbm in range(-44, -21, 2))
+
+
+@pytest.fixture(scope="module")
+def compressing():
+    rng = np.random.default_rng(13)
+    swapped = dict(zip("iq", list(CUBICS.values())[::-1]))
+    return {order: [(dbm, tones_record(rng, dbm=dbm, linear=30.0, cubic=swapped if order else CUBICS)) for dbm in SWEEP]
+            for order in (0, 1)}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_sweep_finds_the_lowest_compression_in_either_channel(compressing, order):
+    found = rxpost.sweep(compressing[order], flat_gain(30.0), *TONES_WINDOW)
+    assert found["compressed"] and found["compression_dbm"] == -34.0 and found["clean_top_dbm"] == -40.0
+    assert (found["im3_slope_i"], found["im3_slope_q"]) == (pytest.approx(3.0, abs=0.1), pytest.approx(3.0, abs=0.1))
+    # a3 = -40000 puts IIP3 at -20 dBm, the lower of the two channels
+    assert found["sweep_iip3_dbm"] == pytest.approx(hand_iip3(30.0, 40000.0), abs=0.2)
+    rxpost.check_drive(found, -40.0)
+    with pytest.raises(rxpost.RxPostError, match="CI drive of -39 dBm lies above -40 dBm"):
+        rxpost.check_drive(found, -39.0)
+
+
+@pytest.mark.parametrize("shift, refused", [(1.1, True), (0.9, False), (-0.9, False), (-1.1, True)])
+def test_intercept_at_the_ci_drive_just_past_its_agreement(compressing, shift, refused):
+    found = rxpost.sweep(compressing[0], flat_gain(30.0), *TONES_WINDOW, drive=-40.0)
+    assert found["drive_iip3_dbm"] == pytest.approx(hand_iip3(30.0, 40000.0), abs=0.2)
+    moved = found | {"drive_iip3_dbm": found["sweep_iip3_dbm"] + shift}
+    if refused:
+        with pytest.raises(rxpost.RxPostError, match=re.escape(f"lies {shift:+.2f} dB from the sweep's")):
+            rxpost.check_drive(moved, -40.0)
+    else:
+        rxpost.check_drive(moved, -40.0)
+
+
+def test_ci_drive_off_the_sweep_fails(compressing):
+    with pytest.raises(rxpost.RxPostError, match="no point at the CI drive of -41 dBm"):
+        rxpost.sweep(compressing[0], flat_gain(30.0), *TONES_WINDOW, drive=-41.0)
+
+
+def test_sweep_too_high_to_leave_clean_drives_fails(compressing):
+    with pytest.raises(rxpost.RxPostError, match="sweep lower"):
+        rxpost.sweep([point for point in compressing[0] if point[0] >= -38], flat_gain(30.0), *TONES_WINDOW)
 
 
 # FORMULAS BY HAND
 
 def test_source_density_by_hand():
     # |G| = 100 from the available voltage: 2 sidebands x 8.008e-19 V^2/Hz x (100 / 2)^2 = 4.004e-15 V^2/Hz
-    gain = flat_gain(100.0)["i"]
-    assert rxpost.source_density(gain, [2e6]) == pytest.approx([4.0039e-15], rel=1e-4)
+    assert rxpost.source_density(flat_gain(100.0)["i"], [2e6]) == pytest.approx([4.0039e-15], rel=1e-4, abs=0)
+    # 100 above the LO and 120 below: 8.008e-19 x (50^2 + 60^2) = 4.885e-15 V^2/Hz, in both orders
+    assert rxpost.source_density(flat_gain(100.0, lower=120.0)["i"], [2e6]) == pytest.approx([4.8847e-15], rel=1e-4, abs=0)
+    assert rxpost.source_density(flat_gain(120.0, lower=100.0)["i"], [2e6]) == pytest.approx([4.8847e-15], rel=1e-4, abs=0)
 
 
 def test_gain_parabola_by_hand():
     # |G|^2 of 1, 4 and 9 at 1, 2 and 3 MHz lies on f^2 in MHz
-    gain = rxpost.Gain(GAIN_FREQUENCIES, np.array([1, 2j, -3]), None)
+    gain = rxpost.Gain(GAIN_FREQUENCIES, np.array([1, 2j, -3]), np.ones(3), None)
     assert rxpost.gain_squared(gain, [1.5e6, 2e6, 2.5e6]) == pytest.approx([2.25, 4, 6.25], rel=1e-12)
 
 
@@ -503,8 +577,8 @@ def test_sfdr_by_hand():
 
 # FIGURES
 
-# With a1 = |G(2 MHz)| = 24.96 in I, a3 = 3328 puts IIP3 at -10 dBm
-CUBIC = {"i": 3328.0, "q": 3328.0}
+# With a1 = |G(2 MHz)| = 24.96 in I and Q, a3 = 3328 puts IIP3 at -10 dBm, and twice that 3 dB lower
+CUBIC = {"i": 3328.0, "q": 6656.0}
 
 
 @pytest.fixture(scope="module")
@@ -515,7 +589,7 @@ def files(tmp_path_factory):
     return {"gain": write(folder / "gain.dat", gain[::4]),
             "noise": [write(folder / f"noise{index}.dat", noise_record(rng, NOISE_WINDOW[1]))
                       for index in range(2)],
-            "tones": write(folder / "tones.dat", tones_record(rng, linear=24.96, cubic=CUBIC)[::4]),
+            "tones": write(folder / "tones.dat", tones_record(rng, dbm=plan.default().rx_tones.dbm, linear=24.96, cubic=CUBIC)[::4]),
             "quiet": write(folder / "quiet.dat", quiet_record(rng, NOISE_WINDOW[1])[::2]),
             "folder": folder, "rng": rng}
 
@@ -528,15 +602,13 @@ def figures(files, noise_window=NOISE_WINDOW, **changes):
 
 def test_figures_of_the_four_records(files):
     found = figures(files)
-    assert set(found) == {"nf_dsb_db", "nf_error_db", "iip3_oob_dbm", "sfdr_db", "gain_i_db", "gain_q_db",
+    assert set(found) == {"nf_dsb_db", "nf_error_db", "iip3_oob_dbm", "sfdr_db", "gain_upper_db", "gain_lower_db",
                           "iip3_i_dbm", "iip3_q_dbm"}
-    assert found["gain_i_db"] == pytest.approx(20 * math.log10(abs(one_pole(2e6, "i"))), abs=0.02)
-    assert found["gain_q_db"] == pytest.approx(20 * math.log10(abs(one_pole(2e6, "q"))), abs=0.02)
+    assert found["gain_upper_db"] == pytest.approx(20 * math.log10(abs(one_pole(2e6))), abs=0.02)
+    assert found["gain_lower_db"] == pytest.approx(20 * math.log10(abs(one_pole(2e6, "lower"))), abs=0.02)
     assert found["nf_dsb_db"] == pytest.approx(hand_nf(2e-6), abs=3 * found["nf_error_db"])
-    # The same product in Q refers to its lower gain
     assert found["iip3_i_dbm"] == pytest.approx(hand_iip3(24.96, CUBIC["i"]), abs=0.3)
-    lower = 10 * math.log10(abs(one_pole(2e6, "i")) / abs(one_pole(2e6, "q")))
-    assert found["iip3_q_dbm"] == pytest.approx(hand_iip3(24.96, CUBIC["q"]) - lower, abs=0.3)
+    assert found["iip3_q_dbm"] == pytest.approx(hand_iip3(24.96, CUBIC["q"]), abs=0.3)
     assert found["iip3_oob_dbm"] == found["iip3_q_dbm"]
     assert found["sfdr_db"] == pytest.approx(rxpost.sfdr(found["iip3_oob_dbm"], found["nf_dsb_db"]), abs=1e-12)
 
@@ -547,7 +619,10 @@ def test_figures_through_the_block_start_up(files, full_form):
                     noise_paths=[with_start_up(record, start_up) for record in noise],
                     quiet_path=with_start_up(quiet, start_up))
     assert found["nf_error_db"] == pytest.approx(0.1, abs=0.01)
-    assert found["nf_dsb_db"] == pytest.approx(hand_nf(FULL_NOISE_WINDOW[1] - FULL_NOISE_WINDOW[0]), abs=0.3)
+    length = FULL_NOISE_WINDOW[1] - FULL_NOISE_WINDOW[0]
+    assert found["nf_dsb_db"] == pytest.approx(hand_nf(length), abs=0.3)
+    # The upper sideband's gain taken for both would read the NF 1.5 dB high or more
+    assert hand_nf(length, upper_for_both=True) - hand_nf(length) > 1.5
 
 
 def test_garbled_line_fails(files):
@@ -579,9 +654,11 @@ def test_missing_record_fails(files):
         figures(files, tones_path=files["folder"] / "absent.dat")
 
 
-def test_gain_record_without_its_middle_tone_fails(files):
-    path = write(files["folder"] / "no2.dat", gain_record(files["rng"], missing=(2e6,))[::4])
-    with pytest.raises(rxpost.RxPostError, match="no tone at 2 MHz"):
+@pytest.mark.parametrize("missing, side", [({"missing": (2e6,)}, "above"), ({"missing_lower": (2e6,)}, "below"),
+                                           ({"missing_lower": (1e6, 2e6, 3e6)}, "below")])
+def test_gain_record_without_a_tone_fails(files, missing, side):
+    path = write(files["folder"] / "missing.dat", gain_record(files["rng"], **missing)[::4])
+    with pytest.raises(rxpost.RxPostError, match=f"no tone [0-9] MHz {side} the LO"):
         figures(files, gain_path=path)
 
 
@@ -590,3 +667,81 @@ def test_tones_record_without_tones_fails(files):
     path = write(files["folder"] / "spur_only.dat", spur_only[::4])
     with pytest.raises(rxpost.RxPostError, match="no tone at 10 MHz"):
         figures(files, tones_path=path)
+
+
+# EDGES OF THE CHECKS
+
+def test_ci_window_holds_two_bins_a_channel():
+    # 0.7 us from 0.15 us puts bins at 1.43 and 2.86 MHz; 0 Hz and 4.29 MHz lie outside 1 to 3 MHz
+    time = np.linspace(0, 0.9e-6, 20001)
+    signal = white(time, np.random.default_rng(4))
+    found = rxpost.noise_density(time, signal, 0.15e-6, 0.85e-6, None)
+    assert found.frequencies == pytest.approx([1 / 0.7e-6, 2 / 0.7e-6], rel=1e-9)
+
+
+def level_record(upper_db, lower_db=None, stop=1.06e-6):
+    """A gain run on a 20 ps grid whose tones read the given gains in dB, above the LO and below it."""
+    lower_db = upper_db if lower_db is None else lower_db
+    time = np.arange(0, stop, 20e-12)
+    columns = []
+    for channel, (upper_turn, lower_turn) in (("i", (1, 1)), ("q", (1j, -1j))):
+        signal = np.zeros_like(time)
+        for frequency, upper, lower in zip(GAIN_FREQUENCIES, upper_db, lower_db):
+            phasor = upper_turn * 10 ** (upper / 20) + lower_turn * 10 ** (lower / 20) * np.exp(0.4j)
+            signal += np.real(phasor * available_voltage(-60) * np.exp(2j * np.pi * frequency * time))
+        columns += [time, signal]
+    return np.column_stack(columns)
+
+
+@pytest.mark.parametrize("upper, lower, refused", [
+    ((20, 20, -1), None, True), ((20, 20, 1), None, False), ((-41, -41, -41), None, True), ((-39, -39, -39), None, False),
+    ((20, 20, 20), (20, -1, 20), True), ((20, 20, 20), (20, 1, 20), False), ((20, 20, 20), (-41, -41, -41), True)])
+def test_gain_tone_just_past_each_check(upper, lower, refused):
+    # A tone over 20 dB below the strongest of its sideband, or a gain under -40 dB, is a missing tone
+    record = level_record(upper, lower)
+    if refused:
+        with pytest.raises(rxpost.RxPostError, match="no tone"):
+            rxpost.gains(record, *GAIN_WINDOW)
+    else:
+        found = rxpost.gains(record, *GAIN_WINDOW)
+        assert 20 * np.log10(np.abs(found["i"].values)) == pytest.approx(upper, abs=0.01)
+        assert 20 * np.log10(np.abs(found["q"].lower)) == pytest.approx(lower or upper, abs=0.01)
+
+
+@pytest.mark.parametrize("below, refused", [(41, True), (39, False)])
+def test_blocker_just_past_its_floor(below, refused):
+    # Through a flat gain of 3, a blocker at the output 40 dB or more below 3 times the tone level is missing
+    record = tones_record(np.random.default_rng(6), linear=3 * 10 ** (-below / 20), cubic={"i": 4.0, "q": 4.0})
+    if refused:
+        with pytest.raises(rxpost.RxPostError, match="no tone at 10 MHz"):
+            rxpost.intercepts(record, *TONES_WINDOW, flat_gain())
+    else:
+        assert "iip3_oob_dbm" in rxpost.intercepts(record, *TONES_WINDOW, flat_gain())
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settled_takes_each_channels_own_gain(order):
+    # The same sine at 1% of a gain of 3 in each channel: against a gain of 30 it holds 0.01%, against 3 it holds 1.04%
+    length = 1e-6
+    amplitude = math.sqrt(0.0104 * 9 * EMF_DENSITY / length)
+    time = np.linspace(0, NOISE_START + length + 10e-9, 200001)
+    sine = amplitude * np.cos(2 * np.pi * 2e6 * (time - NOISE_START) + 0.4)
+    quiet = np.column_stack([time, sine, time, sine])
+    low, high = flat_gain(3.0)["i"], flat_gain(30.0)["i"]
+    channel = "q" if order else "i"
+    gains = {"i": high, "q": low} if order else {"i": low, "q": high}
+    with pytest.raises(rxpost.Unsettled, match=f"in a bin of {channel.upper()} "):
+        rxpost.settled(quiet, NOISE_START, NOISE_START + length, gains)
+
+
+def test_figures_read_each_run_over_its_own_window(files, monkeypatch):
+    calls = {}
+    for name in ("gains", "settled", "noise_spectra", "intercepts"):
+        function = getattr(rxpost, name)
+        monkeypatch.setattr(rxpost, name, lambda *arguments, function=function, name=name, **keywords:
+                            calls.setdefault(name, arguments[1:3]) and function(*arguments, **keywords))
+    figures(files)
+    default = plan.default()
+    assert calls["gains"] == (default.rx_gain.settle, default.rx_gain.stop)
+    assert calls["intercepts"] == (default.rx_tones.settle, default.rx_tones.stop)
+    assert calls["settled"] == calls["noise_spectra"] == NOISE_WINDOW

@@ -11,6 +11,8 @@ from lulgm import benches, design, plan, rfin, spice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PLAN = plan.default()
+# The bench reads the stand-in within 0.03 dB of the hand value, with the pad's 60 fF and without
+TOLERANCE_DB = 0.06
 sys.path.insert(0, str(ROOT / "benches/post"))
 import s11  # noqa: E402
 
@@ -33,12 +35,12 @@ def standin(tmp_path_factory):
 def test_s11_of_a_known_load_by_hand(standin):
     found, _ = standin
     for frequency in PLAN.s11_tones:
-        assert found[f"s11_{frequency / 1e6:.0f}_db"] == pytest.approx(by_hand(frequency), abs=0.3)
-    assert found["s11_worst_db"] == pytest.approx(max(by_hand(frequency) for frequency in PLAN.s11_tones), abs=0.3)
+        assert found[f"s11_{frequency / 1e6:.0f}_db"] == pytest.approx(by_hand(frequency), abs=TOLERANCE_DB)
+    assert found["s11_worst_db"] == pytest.approx(max(by_hand(frequency) for frequency in PLAN.s11_tones), abs=TOLERANCE_DB)
     pad = max(by_hand(frequency, pad=plan.PAD_FARADS) for frequency in PLAN.s11_tones)
-    assert found["s11_worst_pad_db"] == pytest.approx(pad, abs=0.3)
+    assert found["s11_worst_pad_db"] == pytest.approx(pad, abs=TOLERANCE_DB)
     # The pad must move the figure by more than the check allows, or it would show nothing
-    assert abs(pad - found["s11_worst_db"]) > 0.3
+    assert abs(pad - found["s11_worst_db"]) > TOLERANCE_DB
 
 
 def test_a_sign_or_factor_error_misses_the_hand_value(standin):

@@ -94,3 +94,55 @@ def test_just_past_a_band_edge_is_refused(f_lo):
 
 def test_band_upside_down_is_refused():
     refused(TEXT.replace("band = {low = 2.40, high = 2.48", "band = {low = 2.48, high = 2.40"), "band.low is not below band.high")
+
+
+# RANGE ENDS
+
+VALUES = {"f_lo": 2.44, "f_if": 2.0, "band_low": 2.40, "band_high": 2.48, "source": 50, "nominal": 1.2, "vdd_low": 1.14,
+          "vdd_high": 1.26, "cold": -40, "hot": 85, "gain": 26, "nf": 10, "iip3": -12, "idd": 1.5, "idd_vdd": 1.2,
+          "iq": 0.2, "samples": "samples = 40, ", "s11": -8, "sfdr": 55, "area": 80000}
+
+
+def written(**changes):
+    value = VALUES | changes
+    return f"""[rf]
+f_lo = {{value = {value['f_lo']}, unit = "GHz"}}
+f_if = {{value = {value['f_if']}, unit = "MHz"}}
+band = {{low = {value['band_low']}, high = {value['band_high']}, unit = "GHz"}}
+source = {{value = {value['source']}, unit = "ohm"}}
+
+[range]
+vdd = {{nominal = {value['nominal']}, low = {value['vdd_low']}, high = {value['vdd_high']}, unit = "V"}}
+temperature = {{low = {value['cold']}, high = {value['hot']}, unit = "C"}}
+
+[rows]
+gain = {{min = {value['gain']}, unit = "dB"}}
+nf = {{max = {value['nf']}, unit = "dB"}}
+iip3 = {{min = {value['iip3']}, unit = "dBm"}}
+idd = {{max = {value['idd']}, unit = "mA", vdd = {value['idd_vdd']}}}
+iq_mismatch = {{max = {value['iq']}, {value['samples']}unit = "dB"}}
+s11 = {{max = {value['s11']}, unit = "dB", stretch = true}}
+sfdr = {{min = {value['sfdr']}, unit = "dB", stretch = true}}
+area = {{max = {value['area']}, unit = "um2", stretch = true}}
+"""
+
+
+def test_written_default_reads_as_the_default():
+    assert spec.parse(written(), SOURCE) == spec.parse(TEXT, SOURCE)
+
+
+@pytest.mark.parametrize("changes", [
+    {"f_lo": 1.0, "band_low": 1.0}, {"f_lo": 6.0, "band_high": 6.0}, {"f_if": 0.1}, {"f_if": 20.0},
+    {"band_low": 1.0}, {"band_high": 6.0}, {"source": 10}, {"source": 200},
+    {"nominal": 0.9, "vdd_low": 0.9, "vdd_high": 0.9, "idd_vdd": 0.9},
+    {"nominal": 1.5, "vdd_low": 1.5, "vdd_high": 1.5, "idd_vdd": 1.5},
+    {"nominal": 1.14}, {"nominal": 1.26}, {"idd_vdd": 1.14}, {"idd_vdd": 1.26}, {"cold": -55}, {"hot": 150},
+    {"gain": 0}, {"gain": 60}, {"nf": 0.5}, {"nf": 30}, {"iip3": -40}, {"iip3": 20}, {"idd": 0.1}, {"idd": 20},
+    {"iq": 0.01}, {"iq": 2.0}, {"s11": -40}, {"s11": 0}, {"sfdr": 20}, {"sfdr": 100}, {"area": 1000},
+    {"area": 1e7}, {"samples": "samples = 10, "}, {"samples": "samples = 1000, "}], ids=str)
+def test_each_range_end_belongs_to_the_range(changes):
+    spec.parse(written(**changes), SOURCE)
+
+
+def test_samples_default_to_forty():
+    assert spec.parse(written(samples=""), SOURCE).samples == 40

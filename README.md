@@ -98,7 +98,7 @@ Two runs of the main job on the schematic at tt, each exiting with code 0, `make
 | sfdr | at least 55 dB | 65.00 / 59.11 / 63.74 at ss_cold_low | 64.89 / 58.66 / 63.67 at ss_cold_low | stretch met |
 | area | at most 80,000 um2 | 20,785 predicted, no layout | 23,700 predicted, no layout | not simulated |
 
-The channel_2420 decks ran at fLO 2.42 GHz with the tones of the plan below. Its rx bench found its quiet run holding 36% of the source's density in a bin from 0.15 us and 31% from 1.2 us at 5 ps, 3.9% from 1.2 us at 2.5 ps, and 0.00008% from 0.15 us at 1.25 ps, so its noise record ran from 0.15 us at 1.25 ps. That took the rx bench to 2,267 CPU-s against about 650 without the search. The s11 row shows the model's RFIN resistance running low: both points read S11 near -4 to -5 dB against a predicted -19 dB.
+The channel_2420 decks ran at fLO 2.42 GHz with the tones of the plan below, but for the gain run's tones below the LO and the two-tone drive of -34 dBm, which came after those commits (they held the upper tones only and -30 dBm). Its rx bench found its quiet run holding 36% of the source's density in a bin from 0.15 us and 31% from 1.2 us at 5 ps, 3.9% from 1.2 us at 2.5 ps, and 0.00008% from 0.15 us at 1.25 ps, so its noise record ran from 0.15 us at 1.25 ps. That took the rx bench to 2,267 CPU-s against about 650 without the search. The s11 row shows the model's RFIN resistance running low: both points read S11 near -4 to -5 dB against a predicted -19 dB.
 
 ## Benches at the specification's frequencies
 
@@ -107,7 +107,7 @@ The channel_2420 decks ran at fLO 2.42 GHz with the tones of the plan below. Its
 | item | rule | specs/zigbee.toml | specs/channel_2420.toml |
 |---|---|---|---|
 | conv tone | fLO + IF | 2.442 GHz | 2.4225 GHz |
-| gain tones | fLO + IF/2, IF, 3 IF/2 | fLO + 1, 2, 3 MHz | fLO + 1.25, 2.5, 3.75 MHz |
+| gain tones | fLO +- IF/2, IF, 3 IF/2 | fLO +- 1, 2, 3 MHz | fLO +- 1.25, 2.5, 3.75 MHz |
 | blockers | fLO + 5 IF and 11 IF, so 2 f1 - f2 falls on the IF | fLO + 10, 22 MHz | fLO + 12.5, 27.5 MHz |
 | noise band | IF/2 to 3 IF/2 | 1 to 3 MHz | 1.25 to 3.75 MHz |
 | noise window | 1.4 IF periods, two bins a channel | 0.7 us | 0.56 us |
@@ -123,13 +123,14 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 - writes $SIGNOFF_NETLIST out flat and finds every noisy device: each MOS, each rppd and each plain resistor. A switch is the nmos whose gate is on an LO port, an RF device is one on the LNTA outputs, their gates or RFIN, and every other is a baseband device. A device kind that it does not know, a noisy device without its one source in the written copy, an unreadable netlist or an ngspice error ends the run with exit code 1;
 - runs an operating point of the noise run at t = 0 and sizes each source by .noise of an isolated copy of its device at that point. RF devices and the 50 ohm source (at 290 K) take their mean density over the specification's band, 2.40 to 2.48 GHz, the others over the noise band, 1 to 3 MHz. A switch is sized on, with its gate at VDD, whatever its LO at t = 0;
 - writes a copy with one trrandom source for each: a series voltage with each switch, a current across every other device (a trrandom voltage into a unit transconductance), held 10 ps per sample under the seed of $SIGNOFF_SEED;
-- runs three decks that `lulgm netlist` writes, benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz, -60 dBm, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -30 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and a quiet run, the noise deck on the netlist under test with neither tones nor noise. It prints the CPU time of each.
+- runs three decks that `lulgm netlist` writes, benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz and at fLO - 1, 2 and 3 MHz, -60 dBm each, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -34 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and a quiet run, the noise deck on the netlist under test with neither tones nor noise. It prints the CPU time of each.
 
 | figure | how |
 |---|---|
-| nf_dsb_db | output noise of I and Q over 1 to 3 MHz, over the source's own at the fundamental in both sidebands, 2 (4kT0 50 ohm) \|G/2\|^2, with \|G\|^2 on the parabola through the three gain tones |
+| nf_dsb_db | output noise of I and Q over 1 to 3 MHz, over the source's own at the fundamental in both sidebands, (4kT0 50 ohm) (\|Gu/2\|^2 + \|Gl/2\|^2), each sideband's \|G\|^2 on the parabola through its own three gain tones |
 | nf_error_db | one sigma of that ratio from the number of independent bins |
-| iip3_oob_dbm | the lower of I and Q, the product at 2 MHz fitted jointly with every tone and product up to third order and referred through the 2 MHz gain |
+| iip3_oob_dbm | the lower of I and Q, the product at 2 MHz fitted jointly with every tone and product up to third order and referred through the upper sideband's 2 MHz gain |
+| gain_upper_db, gain_lower_db | the conversion gain at the IF above the LO, as conv measures it, and below |
 | sfdr_db | equation 22 with B = 2 MHz and SNRmin = 4 dB |
 
 The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel, at 1.43 and 2.86 MHz. The quiet run shows what is left in that window without tones or noise, and a bin that holds over 1% of the source's own output density there refuses the window. Two things leave it: the LO start-up, and the simulator's own error at the step limit, which no later window clears. So where the quiet run refuses the window, the bench looks further rather than stopping:
@@ -140,7 +141,23 @@ The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel
 
 A block that holds over 1% at the latest window at 1.25 ps ends the run with an error that names the channel and the share. The bench prints the start and step as noise_start_us and noise_step_ps. `lulgm run` writes the plan's start from the design, twice its slowest predicted baseband time constant R_TIA (CM + 2 C1) and at least 0.15 us. That prediction errs long (69 ns against a start-up of about 12 ns on the hand point), so the quiet run decides.
 
-`make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources, the same with trnoise sources, and the IIP3 sweep from -32 to -24 dBm, whose slope must lie within 2.7 to 3.3 dB/dB. It prints its figures before the slope check, so a refused sweep still shows them. `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
+A tone above the LO and one below it land on the same baseband frequency, so the gain run alone cannot tell them apart in one channel. The Q path is the I path with its LO a quarter period later, so an upper-sideband tone reaches Q 90 degrees ahead of I and a lower one 90 degrees behind, and I - jQ and I + jQ part the two sidebands. That holds while I and Q match, as they do with no mismatch drawn, which is how the rx bench runs.
+
+`make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources and the same with trnoise sources, after `make rx-sweep`. `make rx-sweep` runs the IIP3 sweep at tt, ss_hot and ff_cold: the gain run and the two-tone run at every drive from -44 to -24 dBm in 2 dB steps. The TIA output compresses at the lowest drive at which the 10 MHz blocker at the output falls 1 dB below its small-signal line. The sweep reads the product's slope and the mean of the points' intercepts over the drives at least 6 dB below that, and fails unless the slope lies within 2.7 to 3.3 dB/dB, the CI drive lies in that region, and the intercept at the CI drive lies within 1 dB of the sweep's. It prints its figures before it checks, so a refused sweep still shows them.
+
+`make rx-sweep` on the signed-off point, on the schematic, code of the commit that added it:
+
+| corner | compression | slope I, Q in dB/dB, -44 to -32 dBm | sweep's IIP3 | IIP3 at the CI drive of -34 dBm |
+|---|---|---|---|---|
+| tt | -26 dBm | 3.04, 2.90 | -6.80 dBm | -6.61 dBm |
+| ss_hot | -26 dBm | 3.15, 2.97 | -8.48 dBm | -8.08 dBm |
+| ff_cold | -26 dBm | 2.75, 2.84 | -11.27 dBm | -10.76 dBm |
+
+An earlier sweep from -46 dBm (same code) put the product in I at tt at -98.4 and -96.5 dB(V) at -46 and -44 dBm, where the cube from -40 dBm gives -100.7 and -94.7, so the lowest drives scatter by about 2 dB about the cube near the simulator's own floor. Its slopes from -46 dBm lay within 0.27 dB/dB of those above, and the sweep now starts at -44 dBm. At ff_cold the intercept falls from -10.4 dBm at -32 dBm to -12.0 dBm at -44 dBm, so the product grows more slowly than the cube, and the row's -12 dBm is close at low drive. The CI drive moved from -30 to -34 dBm, 8 dB below compression.
+
+With tones on both sides of the LO, a one-off gain run of the hand point at tt put the lower sideband's power gain 4.5, 8.9 and 13.1% above the upper's at 1, 2 and 3 MHz. A second run with the lower tones alone read the lower sideband's power gain in I within 0.3% of the parted figure at each tone. Both ran with the rxpost.gains of the commit that added the lower tones.
+
+`lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
 `.ci/run` on a clean clone of commit 4ebb901, held to two cores by taskset with an empty HOME, ended SIGNOFF OPEN with exit code 0 after 3273 s. It gave these figures of the second point on the schematic. The predictions are the model's corrected form for the same design at the same corners.
 
@@ -178,7 +195,7 @@ The same CI run read, at tt, ss_hot and ff_cold:
 
 The 40-sample I/Q mismatch sigma at tt was 0.108 dB. The match holds at all three corners with 0.77 dB to spare at ff_cold, but not with 60 fF of pad there.
 
-The s11 bench (benches/s11.sp, benches/post/s11.py) runs the LO at 2.44 GHz with tones at 2.404, 2.444 and 2.480 GHz, on a 4 MHz grid so that no tone lands on another's image, at -50 dBm each. S11 at the 50 ohm port is 2V/E - 1, V the port voltage and E the source's EMF. s11_worst_db is the highest of the three. s11_worst_pad_db is the same with 60 fF at RFIN in the bench only, for a pad and its ESD diodes. On a known 200 ohm in parallel with 0.5 pF the bench reads within 0.06 dB of the hand value, and 0.15 dB with the pad (tests/test_s11.py). Its step is 2.5 ps, since gear at 5 ps read a -28 dB match 0.6 dB low.
+The s11 bench (benches/s11.sp, benches/post/s11.py) runs the LO at 2.44 GHz with tones at 2.404, 2.444 and 2.480 GHz, on a 4 MHz grid so that no tone lands on another's image, at -50 dBm each. S11 at the 50 ohm port is 2V/E - 1, V the port voltage and E the source's EMF. s11_worst_db is the highest of the three. s11_worst_pad_db is the same with 60 fF at RFIN in the bench only, for a pad and its ESD diodes. On a known 200 ohm in parallel with 0.5 pF the bench read 0.016 to 0.025 dB above the hand value at the three tones and 0.033 dB above it with the pad (a one-off run of tests/test_s11.py's case, commit 215ae8e), and tests/test_s11.py holds it to 0.06 dB. Its step is 2.5 ps, since gear at 5 ps read a -28 dB match 0.6 dB low.
 
 ## Device tables and headroom
 
