@@ -130,7 +130,7 @@ Findings of the review of the layout plan
    * - W4
      - One tt sweep cannot set the IIP3 drive for ss_hot: the common-gate device has about half the swing there, and the sweep of the second point at tt rose 4.33 dB per dB from -32 to -24 dBm, so the CI drive of -30 dBm sat 2 dB below where the blockers compress the TIA output, and the figure taken there was not a clean third-order intercept.
      - medium
-     - `make rx-sweep` sweeps the drive from -44 to -24 dBm at tt, ss_hot and ff_cold. The TIA output compresses where the 10 MHz blocker at the output falls 1 dB below its small-signal line, and the slope and the sweep's intercept are read 6 dB below that. The sweep of the signed-off point (code of the commit that added `make rx-sweep`) found compression at -26 dBm at all three corners, so the CI drive moved from -30 to -34 dBm, 8 dB below it. The sweep fails unless the slope lies within 2.7 to 3.3 dB/dB there, the CI drive lies in that region and the intercept at the CI drive lies within 1 dB of the sweep's. ff_cold's slope of 2.75 dB/dB lies near the lower edge.
+     - `make rx-sweep` sweeps the drive from -44 to -24 dBm at tt, ss_hot and ff_cold. The TIA output compresses where the 10 MHz blocker at the output falls 1 dB below its small-signal line, and the slope and the sweep's intercept are read 6 dB below that. The sweep of the signed-off point (code of commit faae7da) found compression at -26 dBm at all three corners, so the CI drive moved from -30 to -34 dBm, 8 dB below it. The sweep fails unless the slope lies within 2.7 to 3.3 dB/dB there, the CI drive lies in that region and the intercept at the CI drive lies within 1 dB of the sweep's. ff_cold's slope of 2.75 dB/dB lies near the lower edge.
      - tests/test_rxpost.py (a compressive cubic compressing in either channel first, the CI drive 1 dB past the region, the intercept 1.1 dB from the sweep's in either sense, a linear spur). tests/test_rx.py (the sweep prints its figures before it refuses a drive). `make rx-sweep`, figures in the README (The rx bench).
 
 Cases of the second review

@@ -145,7 +145,7 @@ A tone above the LO and one below it land on the same baseband frequency, so the
 
 `make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources and the same with trnoise sources, after `make rx-sweep`. `make rx-sweep` runs the IIP3 sweep at tt, ss_hot and ff_cold: the gain run and the two-tone run at every drive from -44 to -24 dBm in 2 dB steps. The TIA output compresses at the lowest drive at which the 10 MHz blocker at the output falls 1 dB below its small-signal line. The sweep reads the product's slope and the mean of the points' intercepts over the drives at least 6 dB below that, and fails unless the slope lies within 2.7 to 3.3 dB/dB, the CI drive lies in that region, and the intercept at the CI drive lies within 1 dB of the sweep's. It prints its figures before it checks, so a refused sweep still shows them.
 
-`make rx-sweep` on the signed-off point, on the schematic, code of the commit that added it:
+`make rx-sweep` on the signed-off point, on the schematic, code of commit faae7da:
 
 | corner | compression | slope I, Q in dB/dB, -44 to -32 dBm | sweep's IIP3 | IIP3 at the CI drive of -34 dBm |
 |---|---|---|---|---|
@@ -153,9 +153,9 @@ A tone above the LO and one below it land on the same baseband frequency, so the
 | ss_hot | -26 dBm | 3.15, 2.97 | -8.48 dBm | -8.08 dBm |
 | ff_cold | -26 dBm | 2.75, 2.84 | -11.27 dBm | -10.76 dBm |
 
-An earlier sweep from -46 dBm (same code) put the product in I at tt at -98.4 and -96.5 dB(V) at -46 and -44 dBm, where the cube from -40 dBm gives -100.7 and -94.7, so the lowest drives scatter by about 2 dB about the cube near the simulator's own floor. Its slopes from -46 dBm lay within 0.27 dB/dB of those above, and the sweep now starts at -44 dBm. At ff_cold the intercept falls from -10.4 dBm at -32 dBm to -12.0 dBm at -44 dBm, so the product grows more slowly than the cube, and the row's -12 dBm is close at low drive. The CI drive moved from -30 to -34 dBm, 8 dB below compression.
+An earlier sweep from -46 dBm (the same code but its first drive) put the product in I at tt at -98.4 and -96.5 dB(V) at -46 and -44 dBm, where the cube from -40 dBm gives -100.7 and -94.7, so the lowest drives scatter by about 2 dB about the cube near the simulator's own floor. Its slopes from -46 dBm lay within 0.27 dB/dB of those above, and the sweep now starts at -44 dBm. At ff_cold the intercept falls from -10.4 dBm at -32 dBm to -12.0 dBm at -44 dBm, so the product grows more slowly than the cube, and the row's -12 dBm is close at low drive. The CI drive moved from -30 to -34 dBm, 8 dB below compression.
 
-With tones on both sides of the LO, a one-off gain run of the hand point at tt put the lower sideband's power gain 4.5, 8.9 and 13.1% above the upper's at 1, 2 and 3 MHz. A second run with the lower tones alone read the lower sideband's power gain in I within 0.3% of the parted figure at each tone. Both ran with the rxpost.gains of the commit that added the lower tones.
+With tones on both sides of the LO, a one-off gain run of the hand point at tt put the lower sideband's power gain 4.5, 8.9 and 13.1% above the upper's at 1, 2 and 3 MHz. A second run with the lower tones alone read the lower sideband's power gain in I within 0.3% of the parted figure at each tone. Both ran with the rxpost.gains of commit faae7da.
 
 `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
