@@ -153,7 +153,7 @@ A tone above the LO and one below it land on the same baseband frequency, so the
 | ss_hot | -26 dBm | 3.15, 2.97 | -8.48 dBm | -8.08 dBm |
 | ff_cold | -26 dBm | 2.75, 2.84 | -11.27 dBm | -10.76 dBm |
 
-An earlier sweep from -46 dBm (the same code but its first drive) put the product in I at tt at -98.4 and -96.5 dB(V) at -46 and -44 dBm, where the cube from -40 dBm gives -100.7 and -94.7, so the lowest drives scatter by about 2 dB about the cube near the simulator's own floor. Its slopes from -46 dBm lay within 0.27 dB/dB of those above, and the sweep now starts at -44 dBm. At ff_cold the intercept falls from -10.4 dBm at -32 dBm to -12.0 dBm at -44 dBm, so the product grows more slowly than the cube, and the row's -12 dBm is close at low drive. The CI drive moved from -30 to -34 dBm, 8 dB below compression.
+An earlier sweep from -46 dBm, with the code of commit faae7da but for its first drive put the product in I at tt at -98.4 and -96.5 dB(V) at -46 and -44 dBm, where the cube from -40 dBm gives -100.7 and -94.7, so the lowest drives scatter by about 2 dB about the cube near the simulator's own floor. Its slopes from -46 dBm lay within 0.27 dB/dB of those above, and the sweep now starts at -44 dBm. At ff_cold the intercept falls from -10.4 dBm at -32 dBm to -12.0 dBm at -44 dBm, so the product grows more slowly than the cube, and the row's -12 dBm is close at low drive. The CI drive moved from -30 to -34 dBm, 8 dB below compression.
 
 With tones on both sides of the LO, a one-off gain run of the hand point at tt put the lower sideband's power gain 4.5, 8.9 and 13.1% above the upper's at 1, 2 and 3 MHz. A second run with the lower tones alone read the lower sideband's power gain in I within 0.3% of the parted figure at each tone. Both ran with the rxpost.gains of commit faae7da.
 
