@@ -29,17 +29,17 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 
 `.ci/run` installs what it uses, runs `make test`, `make build` (netlist, benches, lnta_pair layout and extraction) and `make signoff`, and prints signoff/pending. It ends with the wall time and the CPU time (user and system, children included) of each stage. signoff and lulgm start as many ngspice runs at once as the cores they may use, so `taskset` or a two-core machine sets both. In the two-core run below, a sample every five seconds over the last 24 minutes of the sign-off stage never found more than two ngspice runs in the CI's folder.
 
-`taskset -c 0,1 .ci/run` on a clean clone of commit f27375e with an empty HOME took 1872 s of wall time:
+`taskset -c 0,1 .ci/run` on a clean clone of commit 6e18916 with an empty HOME ended SIGNOFF OPEN with exit code 0 after 3130 s of wall time, while other runs used the machine's other cores:
 
-| stage | wall s | CPU-minutes | CPU-minutes at commit cd95b44 |
+| stage | wall s | CPU-minutes | CPU-minutes at commit f27375e |
 |---|---|---|---|
-| environments | 34 | 0.5 | 0.5 |
-| tests | 93 | 2.2 | 1.7 |
-| build | 30 | 0.5 | 0.6 |
-| signoff | 1715 | 56.1 | 138.6 |
-| total | 1872 | 59.3 | 141.4 |
+| environments | 29 | 0.5 | 0.5 |
+| tests | 234 | 5.5 | 2.2 |
+| build | 23 | 0.4 | 0.5 |
+| signoff | 2844 | 92.4 | 56.1 |
+| total | 3130 | 98.8 | 59.3 |
 
-The last column is a run of `.ci/run` on a clean clone of commit cd95b44 on six cores (`taskset -c 2-7`), which took 1676 s of wall time. Most of the fall is the conv bench, whose cost and accuracy are in doc/design_review.rst (Cost of the conv bench). The s11 bench, the rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
+Since f27375e the sign-off stage gained the rx bench (28.0 CPU-minutes at the three corners in this run), the s11 bench and the third planted fault, and the tests gained the rx, sizing and verdict cases. The rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
 
 ## Sizing
 
@@ -159,15 +159,15 @@ With tones on both sides of the LO, a one-off gain run of the hand point at tt p
 
 `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
-`.ci/run` on a clean clone of commit 4ebb901, held to two cores by taskset with an empty HOME, ended SIGNOFF OPEN with exit code 0 after 3273 s. It gave these figures of the second point on the schematic. The predictions are the model's corrected form for the same design at the same corners.
+The two-core `.ci/run` of commit 6e18916 (see CI) gave these figures of the second point on the schematic:
 
-| corner | nf_dsb_db | nf_error_db | iip3_oob_dbm | sfdr_db | gain at 2 MHz | predicted NF, IIP3 | rx CPU-s |
-|---|---|---|---|---|---|---|---|
-| tt | 5.40 | 1.76 | -7.75 | 61.2 | 33.61 dB | 3.32 dB, -4.5 dBm | 559 |
-| ss_hot | 6.26 | 1.76 | -10.31 | 59.0 | 31.25 dB | 3.58 dB, -4.2 dBm | 532 |
-| ff_cold | 4.73 | 1.76 | -9.97 | 60.2 | 35.38 dB | 3.15 dB, -4.4 dBm | 593 |
+| corner | nf_dsb_db | nf_error_db | iip3_oob_dbm at -34 dBm | sfdr_db | gain above and below the LO at 2 MHz | rx CPU-s |
+|---|---|---|---|---|---|---|
+| tt | 5.20 | 1.76 | -6.61 | 62.1 | 33.62, 33.98 dB | 564 |
+| ss_hot | 6.18 | 1.76 | -8.08 | 60.5 | 31.25, 31.38 dB | 540 |
+| ff_cold | 4.51 | 1.76 | -10.76 | 59.8 | 35.37, 35.81 dB | 576 |
 
-The rx runs took 28.1 CPU-minutes for the three corners, against about 24 in the budget, and the quiet runs 350 CPU-s of that. The model reads NF 1.6 to 2.7 dB low and IIP3 3.2 to 6.1 dB high, since equations 13 and 14 leave out the switches.
+Against the run of commit 4ebb901, which took the upper sideband's gain for both and drove the blockers at -30 dBm, the NF reads 0.08 to 0.22 dB lower. IIP3 reads 1.1 and 2.2 dB higher at tt and ss_hot, and 0.8 dB lower at ff_cold, where the product grows more slowly than the cube. Each IIP3 is the sweep's figure at -34 dBm above, within 0.2, 0.4 and 0.5 dB of the sweep's intercept. The rx runs took 28.0 CPU-minutes for the three corners, against about 24 in the budget, and the quiet runs 350 CPU-s of that. The model reads NF 1.6 to 2.7 dB low and IIP3 3.2 to 6.1 dB high (`.ci/run` of commit 4ebb901 beside the model of that commit), since equations 13 and 14 leave out the switches.
 
 ## Input match
 
