@@ -12,10 +12,10 @@ VRF1 src1 0 dc 0 sin(0 {vemf} 2462000000)
 RS src rs_out 50
 CBLOCK rs_out blk 100p
 LBW blk RFIN 7n
-BLOIP LOIP 0 v={vdd}*min(1,max(0,min(((time+4.098361e-10)-4.098361e-10*floor((time+4.098361e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+4.098361e-10)-4.098361e-10*floor((time+4.098361e-10)/4.098361e-10)))/2.5e-11)))
-BLOIN LOIN 0 v={vdd}*min(1,max(0,min(((time+2.049180e-10)-4.098361e-10*floor((time+2.049180e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+2.049180e-10)-4.098361e-10*floor((time+2.049180e-10)/4.098361e-10)))/2.5e-11)))
-BLOQP LOQP 0 v={vdd}*min(1,max(0,min(((time+3.073770e-10)-4.098361e-10*floor((time+3.073770e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+3.073770e-10)-4.098361e-10*floor((time+3.073770e-10)/4.098361e-10)))/2.5e-11)))
-BLOQN LOQN 0 v={vdd}*min(1,max(0,min(((time+1.024590e-10)-4.098361e-10*floor((time+1.024590e-10)/4.098361e-10))/2.5e-11,(2.299180e-10-((time+1.024590e-10)-4.098361e-10*floor((time+1.024590e-10)/4.098361e-10)))/2.5e-11)))
+VLOIP LOIP 0 pulse(0 {vdd} 0 2.5e-11 2.5e-11 1.79918032786885e-10 4.0983606557377e-10)
+VLOIN LOIN 0 pulse(0 {vdd} 2.04918032786885e-10 2.5e-11 2.5e-11 1.79918032786885e-10 4.0983606557377e-10)
+VLOQP LOQP 0 pulse(0 {vdd} 1.02459016393443e-10 2.5e-11 2.5e-11 1.79918032786885e-10 4.0983606557377e-10)
+VLOQN LOQN 0 pulse(0 {vdd} 3.07377049180328e-10 2.5e-11 2.5e-11 1.79918032786885e-10 4.0983606557377e-10)
 VDD VDD 0 {vdd}
 XDUT RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD 0 rxfe
 CLIOUTP IOUTP 0 1p

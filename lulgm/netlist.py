@@ -119,13 +119,29 @@ def _source(point, plan, dbm, offsets=None):
     ]
 
 
-def _lo(plan):
-    # Trapezoids from the time variable: a pulse source's eight breakpoints a period cut
-    # ngspice's step to 2.5 ps, which made the conv bench four times slower for the same waveform.
+# LO SOURCES
+# Delays of the four LO phases, as fractions of the LO period
+LO_PHASES = (("LOIP", 0.0), ("LOIN", 0.5), ("LOQP", 0.25), ("LOQN", 0.75))
+# Pulse sources give ngspice a breakpoint at every LO edge. A trapezoid built from floor() of the time has no
+# corner that the step can land on, and the error that leaves is not periodic, so the rx decks, whose figures sit
+# near the simulator's floor, take pulse sources. The other benches keep what their own accuracy and CPU favour.
+LO_FORMS = {"conv": "trapezoid", "supply": "trapezoid", "s11": "trapezoid", "rx": "pulse"}
+
+
+def _exact(value):
+    return f"{value:.15g}"
+
+
+def lo_sources(plan, form):
     period = 1 / plan.f_lo
+    if form == "pulse":
+        return [f"V{name} {name} 0 pulse(0 {{vdd}} {_exact(fraction * period)} {EDGE:g} {EDGE:g} "
+                f"{_exact(period / 2 - EDGE)} {_exact(period)})" for name, fraction in LO_PHASES]
+    if form != "trapezoid":
+        raise ValueError(f"no LO form {form!r}")
     lines = []
-    for name, delay in (("LOIP", 0), ("LOIN", period / 2), ("LOQP", period / 4), ("LOQN", 3 * period / 4)):
-        shifted = f"(time+{period - delay:.6e})"
+    for name, fraction in LO_PHASES:
+        shifted = f"(time+{period * (1 - fraction):.6e})"
         phase = f"({shifted}-{period:.6e}*floor({shifted}/{period:.6e}))"
         lines.append(f"B{name} {name} 0 v={{vdd}}*min(1,max(0,min({phase}/{EDGE:g},({period / 2 + EDGE:.6e}-{phase})/{EDGE:g})))")
     return lines
@@ -145,7 +161,7 @@ def conv_bench(point, netlist, plan):
     return "\n".join([
         _title(point, plan, "conv bench of rxfe"),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
-        *_source(point, plan, record.dbm), *_lo(plan), *_dut(), "",
+        *_source(point, plan, record.dbm), *lo_sources(plan, LO_FORMS["conv"]), *_dut(), "",
         ".option method=gear",
         f".tran 5p {record.stop:.6g} 0 {record.step:.6g}",
         ".control",
@@ -163,7 +179,7 @@ def _rx_bench(point, netlist, plan, title, source, record, record_file):
     return "\n".join([
         _title(point, plan, title),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
-        *source, *_lo(plan), *_dut(), "",
+        *source, *lo_sources(plan, LO_FORMS["rx"]), *_dut(), "",
         ".option method=gear",
         f".tran 5p {record.stop:.6g} 0 {record.step:.6g}",
         ".control",
@@ -214,7 +230,7 @@ def s11_bench(point, netlist, plan):
         *source,
         # A pad and its ESD diodes stand in as a capacitor at RFIN, in the second run only
         ".param cpad=0", "CPAD RFIN 0 {cpad}",
-        *_lo(plan), *_dut(), "",
+        *lo_sources(plan, LO_FORMS["s11"]), *_dut(), "",
         ".option method=gear",
         ".control",
         "set num_threads=1",
@@ -234,7 +250,7 @@ def supply_bench(point, netlist, plan):
     return "\n".join([
         _title(point, plan, "supply bench of rxfe"),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
-        *_source(point, plan, -200), *_lo(plan), *_dut(), "",
+        *_source(point, plan, -200), *lo_sources(plan, LO_FORMS["supply"]), *_dut(), "",
         f".tran 5p {stop:.6e} 0 20p",
         ".control",
         "set num_threads=1",

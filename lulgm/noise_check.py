@@ -109,6 +109,11 @@ def noise_deck(template, header, block_path, temperature, analyses):
 
 def transient_deck(template, header, block_path, source_density, record, step, probes, seed):
     deck = rx.noise_deck(template, header, block_path, source_density, "trrandom", seed, record[1])
+    # No switch is left to drive, so the LO is held at 0 V. A pulse source would put a breakpoint at every LO
+    # edge of the 177 us baseband record.
+    deck, count = re.subn(r"(?m)^[BV](LO\w+) (LO\w+) 0 .*$", r"V\1 \2 0 dc 0", deck)
+    if count != 4:
+        raise CheckError(f"the rx noise deck has {count} LO sources where four were expected")
     deck = re.sub(r"(?m)^\.tran\b.*$", f".tran {step:g} {record[1]:.6g} 0 {step:g}", deck)
     nodes = " ".join(probe for probe in probes if "," not in probe)
     deck = deck.replace(f"save {netlist.SAVED}", f"save {netlist.SAVED} {nodes}".rstrip())

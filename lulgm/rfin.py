@@ -35,7 +35,8 @@ def deck(bench_text, block, lo_running=True):
     if count != 1:
         raise RfinError("the conv bench has no wrdata line to take over")
     if not lo_running:
-        text, count = re.subn(r"(?m)^B(LO\w+) (\w+) 0 v=.*$", lambda match: f"V{match[1]} {match[2]} 0 {{{STATIC[match[2]]}*vdd}}", text)
+        text, count = re.subn(r"(?m)^[BV](LO\w+) (\w+) 0 (?:v=|pulse\().*$",
+                              lambda match: f"V{match[1]} {match[2]} 0 {{{STATIC[match[2]]}*vdd}}", text)
         if count != 4:
             raise RfinError(f"the conv bench has {count} LO sources where four were expected")
     return text

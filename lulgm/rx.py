@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -13,6 +14,9 @@ BENCHES = ROOT / "benches"
 # Drives of the IIP3 sweep, 20 dB from where the product clears the simulator's own floor, about -97 dB(V) at tt,
 # to past compression
 SWEEP_DBM = tuple(float(dbm) for dbm in range(-44, -23, 2))
+# The sweep runs at this fraction of the plan's step. With pulse LO sources at 5 ps the intercept at -50 dBm read
+# near -16.5 dBm against -11.6 dBm at 2.5 ps, where I and Q agreed within 0.07 dB.
+SWEEP_STEP_FRACTION = 0.5
 
 
 class RxError(RuntimeError):
@@ -258,6 +262,8 @@ def run(arguments):
     gain = rxpost.gains(out / "gain" / "gain.dat", plan.rx_gain.settle, plan.rx_gain.stop, dbm=plan.rx_gain.dbm,
                         frequencies=plan.gain_offsets)
     quiet_path = out / "quiet" / "quiet.dat"
+    # The first quiet run's shares are printed whether or not the search moves the window
+    shares = rxpost.quiet_shares(quiet_path, start, start + length, gain, band=plan.noise_band)
     try:
         rxpost.settled(quiet_path, start, start + length, gain, band=plan.noise_band)
     except rxpost.Unsettled as refusal:
@@ -287,16 +293,22 @@ def run(arguments):
                            out / "tones" / "tones.dat", quiet_path, plan=plan, noise_window=noise_window)
     found["noise_start_us"] = start * 1e6
     found["noise_step_ps"] = step * 1e12
+    for channel, share in shares.items():
+        if share <= 0:
+            raise RxError(f"the quiet run holds nothing at all in {channel.upper()} over the noise band")
+        found[f"quiet_share_{channel}_db"] = 10 * math.log10(share)
     return found
 
 
 def sweep(arguments, plan, folder, out):
     """The IIP3 sweep: the gain run and the two-tone run at each drive, read by rxpost.sweep beside the CI drive."""
     template = (folder / "rx_tones.sp").read_text()
-    jobs = [("gain", bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist))]
+    gain = bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist)
+    jobs = [("gain", stop_at(gain, plan.rx_gain.stop, plan.rx_gain.step * SWEEP_STEP_FRACTION))]
     for dbm in SWEEP_DBM:
-        jobs.append((f"sweep_{dbm:g}", bench_deck(template, arguments.header, arguments.netlist,
-                                                  replace=[(f".param prf={plan.rx_tones.dbm:g}", f".param prf={dbm:g}")])))
+        deck = bench_deck(template, arguments.header, arguments.netlist,
+                          replace=[(f".param prf={plan.rx_tones.dbm:g}", f".param prf={dbm:g}")])
+        jobs.append((f"sweep_{dbm:g}", stop_at(deck, plan.rx_tones.stop, plan.rx_tones.step * SWEEP_STEP_FRACTION)))
     simulate_jobs(jobs, out, arguments)
     gain = rxpost.gains(out / "gain" / "gain.dat", plan.rx_gain.settle, plan.rx_gain.stop, dbm=plan.rx_gain.dbm,
                         frequencies=plan.gain_offsets)

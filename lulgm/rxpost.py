@@ -194,22 +194,30 @@ def noise_spectra(source, start, stop, gain, step=GRID_STEP, band=BAND):
     return spectra
 
 
-def settled(quiet, start, stop, gain, share=SETTLED_SHARE, step=GRID_STEP, band=BAND):
-    """Refuse a noise window where the quiet run carries a share of the source's own noise in any bin.
+def quiet_shares(quiet, start, stop, gain, step=GRID_STEP, band=BAND):
+    """The highest bin of each channel of the quiet run over the source's own output density there.
 
     The quiet run has neither tones nor noise, so what it holds in the band is the LO start-up and the simulator's own
-    error. The source's own output density follows from the gain and lies below the total, so the check is stricter
-    than one against the noise record and is not drawn at random with it."""
+    error. The source's own output density follows from the gain and lies below the total, so a check against it is
+    stricter than one against the noise record and is not drawn at random with it."""
     data = record(quiet)
     time = data[:, 0]
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise RxPostError(f"the quiet run covers {time[0]:.3g} s to {time[-1]:.3g} s, not the noise window "
                           f"{start:.3g} s to {stop:.3g} s")
+    found = {}
     for channel, column in CHANNELS.items():
         start_up = noise_density(time, data[:, column], start, stop, None, step, band)
         worst = float(np.max(start_up.density / source_density(gain[channel], start_up.frequencies)))
         if not (math.isfinite(worst) and worst >= 0):
             raise RxPostError(f"the quiet run in {channel.upper()} has no finite share of the source's noise")
+        found[channel] = worst
+    return found
+
+
+def settled(quiet, start, stop, gain, share=SETTLED_SHARE, step=GRID_STEP, band=BAND):
+    """Refuse a noise window where the quiet run carries a share of the source's own noise in any bin."""
+    for channel, worst in quiet_shares(quiet, start, stop, gain, step, band).items():
         if worst > share:
             raise Unsettled(channel, worst, start, stop)
     return True

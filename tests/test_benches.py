@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lulgm import benches, plan, reader, spice
+from lulgm import benches, design, netlist, plan, reader, spec, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -32,19 +32,29 @@ def test_source_reaches_rfin_through_dc_block_and_bondwire(name):
     assert len(re.findall(r"(?m)^\w+ .*\bRFIN\b", text)) == 2
 
 
-@pytest.mark.parametrize("name", ["conv", "supply"])
-def test_lo_is_fifty_percent_with_quarter_period_q(name, tmp_path):
-    period = 1 / plan.default().f_lo
-    sources = re.findall(r"(?m)^BLO\w+ .*$", deck(name))
-    assert len(sources) == 4
-    loads = [f"R{name_} {name_} 0 1k" for name_ in ("LOIP", "LOIN", "LOQP", "LOQN")]
+LO_NAMES = ("LOIP", "LOIN", "LOQP", "LOQN")
+LO_SOURCE = re.compile(r"(?m)^[BV]LO\w+ .*$")
+
+
+def lo_crossings(sources, names, tmp_path):
+    """Rising and falling 50% points in the second period, and the 10 to 90% rise, of each LO node."""
+    loads = [f"R{name} {name} 0 1k" for name in names]
     measures = []
-    for name_ in ("LOIP", "LOIN", "LOQP", "LOQN"):
-        node = name_.lower()
+    for name in names:
+        node = name.lower()
         measures += [f"meas tran {node}_rise when v({node})=0.6 rise=2", f"meas tran {node}_fall when v({node})=0.6 fall=2",
                      f"meas tran {node}_edge trig v({node}) val=0.12 rise=2 targ v({node}) val=1.08 rise=2"]
-    text = "\n".join(["* lo probe", ".param vdd=1.2", *sources, *loads, ".tran 0.5p 1.5n", ".control", "run", *measures, ".endc", ".end"])
-    found = spice.values(spice.run(text, tmp_path / "lo", "lo"))
+    text = "\n".join(["* lo probe", ".param vdd=1.2", *sources, *loads, ".tran 0.5p 1.5n", ".control", "run", *measures,
+                      ".endc", ".end"])
+    return spice.values(spice.run(text, tmp_path / "lo", "lo"))
+
+
+@pytest.mark.parametrize("name", ["conv", "supply", "s11", "rx_gain", "rx_tones", "rx_noise"])
+def test_lo_is_fifty_percent_with_quarter_period_q(name, tmp_path):
+    period = 1 / plan.default().f_lo
+    sources = LO_SOURCE.findall(deck(name))
+    assert len(sources) == 4
+    found = lo_crossings(sources, LO_NAMES, tmp_path)
     for name_ in ("loip", "loin", "loqp", "loqn"):
         high = (found[f"{name_}_fall"] - found[f"{name_}_rise"]) % period
         assert high == pytest.approx(period / 2, abs=1e-12)
@@ -52,6 +62,49 @@ def test_lo_is_fifty_percent_with_quarter_period_q(name, tmp_path):
     assert (found["loqp_rise"] - found["loip_rise"]) % period == pytest.approx(period / 4, abs=1e-12)
     assert (found["loin_rise"] - found["loip_rise"]) % period == pytest.approx(period / 2, abs=1e-12)
     assert (found["loqn_rise"] - found["loqp_rise"]) % period == pytest.approx(period / 2, abs=1e-12)
+
+
+PULSE = re.compile(r"(?m)^V(LO\w+) (LO\w+) 0 pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$")
+
+
+def pulse_sources(text):
+    return {match[1]: [reader.number(value) for value in match.groups()[2:]] for match in PULSE.finditer(text)}
+
+
+@pytest.mark.parametrize("bench", ["rx_gain", "rx_tones", "rx_noise"])
+@pytest.mark.parametrize("specification", ["zigbee", "channel_2420", "channel_2480"])
+def test_rx_decks_read_back_pulse_delays_of_the_own_lo_period(bench, specification):
+    found_plan = plan.for_spec(spec.load(ROOT / "specs" / f"{specification}.toml"))
+    point = design.load(ROOT / "designs/rxfe.toml")
+    sources = pulse_sources(netlist.BENCHES[bench](point, "rxfe.spice", found_plan))
+    assert sorted(sources) == sorted(LO_NAMES)
+    period = 1 / found_plan.f_lo
+    for name, fraction in (("LOIP", 0), ("LOQP", 0.25), ("LOIN", 0.5), ("LOQN", 0.75)):
+        delay, rise, fall, width, repeat = sources[name]
+        # Twelve significant digits of the period at least
+        assert abs(delay - fraction * period) <= 1e-12 * period
+        assert abs(repeat - period) <= 1e-12 * period
+        assert abs(rise + width - period / 2) <= 1e-12 * period
+        assert rise == fall == plan.EDGE
+
+
+@pytest.mark.parametrize("specification", ["zigbee", "channel_2480"])
+def test_pulse_sources_cross_half_vdd_where_the_trapezoids_do(specification, tmp_path):
+    found_plan = plan.for_spec(spec.load(ROOT / "specs" / f"{specification}.toml"))
+    pulses = netlist.lo_sources(found_plan, "pulse")
+    trapezoids = [re.sub(r"^B(LO\w+) (LO\w+) ", r"BT\1 T\2 ", line) for line in netlist.lo_sources(found_plan, "trapezoid")]
+    found = lo_crossings(pulses + trapezoids, LO_NAMES + tuple(f"T{name}" for name in LO_NAMES), tmp_path)
+    period = 1 / found_plan.f_lo
+    # The trapezoids start mid-period, and the pulses low, so an edge is compared within its period
+    for name in LO_NAMES:
+        for edge in ("rise", "fall"):
+            apart = (found[f"{name.lower()}_{edge}"] - found[f"t{name.lower()}_{edge}"] + period / 2) % period - period / 2
+            assert apart == pytest.approx(0, abs=0.05e-12)
+
+
+def test_an_lo_form_that_does_not_exist_is_refused():
+    with pytest.raises(ValueError, match="no LO form 'square'"):
+        netlist.lo_sources(plan.default(), "square")
 
 
 def test_outputs_carry_one_picofarad():

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lulgm import noise_check, noise_sources, spice, waveform
+from lulgm import netlist, noise_check, noise_sources, plan, spice, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "rxfe.spice"
@@ -75,6 +75,24 @@ def test_switches_become_resistors_and_roles_are_kept():
     assert "VNS__XMSIP_1 OUTI XMSIP_1__NS dc 0\n" in text + "\n"
     assert not re.search(r"(?m)^XMSIP_1 ", text)
     assert "GNS__XLNTA__XMN1_1" not in text and "GNS__XMCGIP_1 IOUTP XIP" in text
+
+
+@pytest.mark.parametrize("form", ["pulse", "trapezoid"])
+def test_the_lti_transient_holds_the_lo_at_zero(form, tmp_path):
+    template = (ROOT / "benches" / "rx_noise.sp").read_text()
+    template = re.sub(r"(?m)^[BV]LO\w+ .*\n", "", template).replace(
+        "\nVDD VDD 0", "\n" + "\n".join(netlist.lo_sources(plan.default(), form)) + "\nVDD VDD 0")
+    deck = noise_check.transient_deck(template, tmp_path / "header.spice", NETLIST, 1e-18, (0, 1e-6), 1e-9,
+                                      ["v(IOUTP,IOUTN)"], 1)
+    assert sorted(re.findall(r"(?m)^V(LO\w+) \1 0 dc 0$", deck)) == ["LOIN", "LOIP", "LOQN", "LOQP"]
+    assert "pulse(" not in deck and "floor(" not in deck
+
+
+def test_an_lti_transient_without_its_lo_fails(tmp_path):
+    template = re.sub(r"(?m)^[BV]LO\w+ .*\n", "", (ROOT / "benches" / "rx_noise.sp").read_text())
+    with pytest.raises(noise_check.CheckError, match="0 LO sources where four were expected"):
+        noise_check.transient_deck(template, tmp_path / "header.spice", NETLIST, 1e-18, (0, 1e-6), 1e-9,
+                                   ["v(IOUTP,IOUTN)"], 1)
 
 
 # THE CHECK

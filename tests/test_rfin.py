@@ -17,12 +17,15 @@ def test_known_resistance_and_capacitance_at_rfin(tmp_path, running):
     assert found.capacitance == pytest.approx(0.5e-12, rel=0.02, abs=0)
 
 
-def test_static_lo_holds_one_switch_of_each_pair_on():
-    text = rfin.deck((Path(netlist.__file__).parent.parent / "benches/conv.sp").read_text(), CASES / "rfin_standin.spice",
-                     lo_running=False)
+@pytest.mark.parametrize("form", ["trapezoid", "pulse"])
+def test_static_lo_holds_one_switch_of_each_pair_on(form):
+    conv = (Path(netlist.__file__).parent.parent / "benches/conv.sp").read_text()
+    conv = re.sub(r"(?m)^[BV]LO\w+ .*\n", "", conv).replace("\nVDD VDD 0", "\n" + "\n".join(netlist.lo_sources(PLAN, form)) + "\nVDD VDD 0")
+    assert len(re.findall(r"(?m)^[BV]LO", conv)) == 4
+    text = rfin.deck(conv, CASES / "rfin_standin.spice", lo_running=False)
     assert "VLOIP LOIP 0 {1*vdd}" in text and "VLOIN LOIN 0 {0*vdd}" in text
     assert "VLOQP LOQP 0 {1*vdd}" in text and "VLOQN LOQN 0 {0*vdd}" in text
-    assert not re.search(r"(?m)^BLO", text) and "wrdata rfin.dat v(RFIN) i(LBW)" in text
+    assert not re.search(r"(?m)^BLO|pulse", text) and "wrdata rfin.dat v(RFIN) i(LBW)" in text
 
 
 def measure(path):

@@ -176,6 +176,7 @@ def test_a_settled_design_runs_each_record_once_under_its_own_seed(tmp_path, mon
     assert all(run[2] == 5e-12 for run in runs)
     assert runs[2][1] == runs[3][1] == pytest.approx(0.85e-6) and runs[0][1] == pytest.approx(1.05e-6)
     assert (found["noise_start_us"], found["noise_step_ps"]) == (pytest.approx(0.15), pytest.approx(5))
+    assert max(found["quiet_share_i_db"], found["quiet_share_q_db"]) < -20
 
 
 def test_figures_read_each_record_once_over_the_plans_windows(tmp_path, monkeypatch):
@@ -199,6 +200,8 @@ def test_a_slow_start_up_gets_a_later_window(tmp_path, monkeypatch):
     assert runs[5][1] == pytest.approx(1.9e-6) and runs[5][2] == 5e-12
     start = found["noise_start_us"] * 1e-6
     assert 0.15e-6 < start < 1.2e-6 and runs[-1][1] == pytest.approx(start + 0.7e-6) and runs[-1][3] == 7002
+    # The shares printed are the first quiet run's, which refused the plan's window
+    assert min(found["quiet_share_i_db"], found["quiet_share_q_db"]) > -20
     # The start is the first on its 50 ns grid whose window the start-up has left
     with pytest.raises(rxpost.Unsettled):
         rxpost.settled(tmp_path / "out/quiet_late/quiet.dat", start - 50e-9, start + 0.65e-6,
@@ -259,8 +262,11 @@ def test_command_fails_on_an_ngspice_error(tmp_path, capsys):
 
 def test_sweep_prints_its_figures_before_it_refuses_the_ci_drive(tmp_path, monkeypatch, capsys):
     # A compressive cubic whose blockers fall 1 dB at -34 dBm leaves the CI drive of -34 dBm 6 dB too high
+    steps = []
+
     def simulate_jobs(jobs, out, arguments):
         for name, deck in jobs:
+            steps.append(reader.number(re.search(r"(?m)^\.tran \S+ \S+ \S+ (\S+)$", deck)[1]))
             (out / name).mkdir(parents=True, exist_ok=True)
             rng = np.random.default_rng(len(name))
             if name == "gain":
@@ -277,3 +283,5 @@ def test_sweep_prints_its_figures_before_it_refuses_the_ci_drive(tmp_path, monke
     assert "compression_dbm = -34.0000" in captured.out and "ci_drive_dbm = -34.0000" in captured.out
     assert "im3_slope_i = 2.98" in captured.out
     assert "the CI drive of -34 dBm lies above -40 dBm" in captured.err
+    # The gain run and every drive at half the plan's 5 ps
+    assert len(steps) == 1 + len(rx.SWEEP_DBM) and set(steps) == {2.5e-12}

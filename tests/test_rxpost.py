@@ -392,6 +392,30 @@ def test_settled_share_by_hand(share, refused):
         assert rxpost.settled(quiet, *window, flat_gain())
 
 
+@pytest.mark.parametrize("strong", ["i", "q"])
+def test_quiet_shares_by_hand(strong):
+    # As above: a 2 MHz sine of amplitude A over 1 us sits at share = A^2 T / (9 EMF_DENSITY) through a flat gain of 3.
+    # The other channel carries 0.3 A, so 0.09 of the share.
+    share, length = 0.05, 1e-6
+    amplitude = math.sqrt(share * 9 * EMF_DENSITY / length)
+    time = np.linspace(0, NOISE_START + length + 10e-9, 200001)
+    level = {strong: amplitude, "q" if strong == "i" else "i": 0.3 * amplitude}
+    quiet = np.column_stack([time, level["i"] * np.cos(2 * np.pi * 2e6 * time), time,
+                             level["q"] * np.cos(2 * np.pi * 2e6 * time + 0.4)])
+    found = rxpost.quiet_shares(quiet, NOISE_START, NOISE_START + length, flat_gain())
+    weak = "q" if strong == "i" else "i"
+    assert found[strong] == pytest.approx(share, rel=0.02)
+    assert found[weak] == pytest.approx(0.09 * share, rel=0.02)
+
+
+def test_a_garbled_quiet_run_has_no_share():
+    time = np.linspace(0, NOISE_START + 1.01e-6, 20001)
+    quiet = np.column_stack([time, np.zeros_like(time), time, np.zeros_like(time)])
+    quiet[5000, 3] = np.nan
+    with pytest.raises(rxpost.RxPostError, match="not finite"):
+        rxpost.quiet_shares(quiet, NOISE_START, NOISE_START + 1e-6, flat_gain())
+
+
 def test_first_settled_takes_the_earliest_start_past_the_start_up(full_form):
     # An 80 ns start-up scaled to 1.2% of the source in the full window: every later start holds less of it
     gain, _, quiet = full_form
