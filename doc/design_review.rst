@@ -189,6 +189,8 @@ I/Q mismatch and the shared gate
 LO sources
    Pulse sources put eight breakpoints in each LO period, and ngspice cuts its step after each one. These are one-off runs of benches/conv.sp at tt with its LO sources and step limit changed for the comparison, not committed. A 50 ns run on the shared-gate netlist took 17,748 time points with pulse sources and 4,257 with the same trapezoids computed from the time variable. With no breakpoints the edges fall between time points, so the step limit decides the accuracy. On the netlist of commit 3a1c517 without mismatch, the I and Q gains read 29.94 and 29.92 dB with pulse sources, 29.91 and 29.86 dB with a 20 ps step limit, 30.12 and 30.13 dB with 10 ps, and 30.17 and 30.16 dB with 5 ps. A run took 152 s against 253 s with pulse sources, with eight runs sharing the cores. The bench used 10 ps until the note on its cost below, and uses 5 ps since.
 
+   Since commit 826643d the rx decks and the IIP3 sweep take pulse sources again. The trapezoid's error is not periodic. In a quiet run of a point at a 1 MHz IF it held 125% of the source's own output density in a bin at 5 ps, where pulse sources left 0.000001%. At the 5 ps step that conv has taken since, pulse sources cost it 4 to 10% more CPU, not the 1.7 times above. conv, s11 and supply keep the trapezoid, and lulgm's README (LO sources) gives the runs that chose each form.
+
 Offset decay in conv
    Sample 17 of the 40 in the spec run on the netlist of commit 3a1c517 (the largest mismatch of that run) was run again from signoff's own deck with a 1.5 us record. Measured after 0.25 us it gave 29.738 and 29.996 dB, and after 1 us 29.715 and 30.001 dB. The two windows agree within 0.03 dB, which is the size of the window-to-window spread of the bench itself at a 10 ps step.
 

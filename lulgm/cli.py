@@ -348,7 +348,7 @@ def main(argv=None):
             sub.add_argument("--build", default="build/size", help="folder of the runs")
         else:
             sub.add_argument("--design", help="a design point to simulate in place of sizing the specification")
-            sub.add_argument("--no-rx", action="store_true", help="leave out the rx bench, about 9 CPU-minutes at tt")
+            sub.add_argument("--no-rx", action="store_true", help="leave out the rx bench, about 10 CPU-minutes at tt")
             sub.add_argument("--build", default="build/run", help="folder of the runs, the benches and verdict.txt")
     for name, (_, about) in DELEGATED.items():
         commands.add_parser(name, help=f"{about} (lulgm {name} --help)", add_help=False)

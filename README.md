@@ -2,7 +2,7 @@
 
 lulgm sizes and builds the I/Q receiver front end `rxfe` of the split-LNTA + 50% LO receiver on IHP SG13G2 at 1.2 V. Two self-biased inverter LNTAs share the input RFIN and feed dc-coupled passive mixers and common-gate TIAs with C1 and CM. A front-end specification goes in. Sizes for sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim come out, together with the netlist, the ngspice benches and the layout.
 
-The main job sizes specs/zigbee.toml into a design point, writes its netlist and benches under build/run at the specification's own LO and IF, simulates conv, supply, s11 and rx at tt and the RFIN admittance at each locked corner on the schematic, prints each prediction beside ngspice and ends with a verdict per row of the specification (`--no-rx` leaves out the rx bench, about 9 CPU-minutes). The signed-off block is still built from designs/rxfe.toml, the second hand-chosen point (see Input match).
+The main job sizes specs/zigbee.toml into a design point, writes its netlist and benches under build/run at the specification's own LO and IF, simulates conv, supply, s11 and rx at tt and the RFIN admittance at each locked corner on the schematic, prints each prediction beside ngspice and ends with a verdict per row of the specification (`--no-rx` leaves out the rx bench, about 10 CPU-minutes). The signed-off block is still built from designs/rxfe.toml, the second hand-chosen point (see Input match).
 
 ## Set-up and use
 
@@ -29,17 +29,19 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 
 `.ci/run` installs what it uses, runs `make test`, `make build` (netlist, benches, lnta_pair layout and extraction) and `make signoff`, and prints signoff/pending. It ends with the wall time and the CPU time (user and system, children included) of each stage. signoff and lulgm start as many ngspice runs at once as the cores they may use, so `taskset` or a two-core machine sets both. In the two-core run below, a sample every five seconds over the last 24 minutes of the sign-off stage never found more than two ngspice runs in the CI's folder.
 
-`taskset -c 0,1 .ci/run` on a clean clone of commit 6e18916 with an empty HOME ended SIGNOFF OPEN with exit code 0 after 3130 s of wall time, while other runs used the machine's other cores:
+`taskset -c 0,1 .ci/run` on clean clones of commit bf614ce (trapezoid LO sources in every bench) and commit 826643d (pulse sources in the rx decks) with an empty HOME each ended SIGNOFF OPEN with exit code 0, while other runs used the machine's other cores:
 
-| stage | wall s | CPU-minutes | CPU-minutes at commit f27375e |
-|---|---|---|---|
-| environments | 29 | 0.5 | 0.5 |
-| tests | 234 | 5.5 | 2.2 |
-| build | 23 | 0.4 | 0.5 |
-| signoff | 2844 | 92.4 | 56.1 |
-| total | 3130 | 98.8 | 59.3 |
+| stage | wall s, bf614ce | CPU-minutes, bf614ce | wall s, 826643d | CPU-minutes, 826643d |
+|---|---|---|---|---|
+| environments | 39 | 0.6 | 31 | 0.5 |
+| tests | 276 | 6.4 | 230 | 5.5 |
+| build | 26 | 0.5 | 23 | 0.4 |
+| signoff | 2722 | 88.7 | 2879 | 93.6 |
+| total | 3063 | 96.2 | 3163 | 100.0 |
 
-Since f27375e the sign-off stage gained the rx bench (28.0 CPU-minutes at the three corners in this run), the s11 bench and the third planted fault, and the tests gained the rx, sizing and verdict cases. The rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
+The rx bench took 28.2 CPU-minutes at the three corners on bf614ce and 30.2 on 826643d. The rest of the sign-off stage runs the same decks in both.
+
+Since commit f27375e, whose sign-off stage took 56.1 CPU-minutes, that stage gained the rx bench, the s11 bench and the third planted fault, and the tests gained the rx, sizing and verdict cases. The rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
 
 ## Sizing
 
@@ -116,6 +118,54 @@ The channel_2420 decks ran at fLO 2.42 GHz with the tones of the plan below, but
 
 The tables' figures are those of lulgm/plan.py for the two specifications, and tests/test_plan.py holds them. A specification whose fLO and IF need more than eight IF periods for whole LO periods, or whose band holds no such tones, is refused.
 
+## LO sources
+
+The benches drive the four LO ports from ideal sources, 0 V to the corner's VDD, 50% duty with 25 ps edges, the Q pair a quarter period behind the I pair. lulgm/netlist.py writes them in one of two forms, set per bench in LO_FORMS:
+
+| form | how it is written | benches |
+|---|---|---|
+| pulse | an ngspice pulse source, delayed by 0, T/2, T/4 and 3T/4 for LOIP, LOIN, LOQP and LOQN, every time to 15 significant digits | rx_gain, rx_tones, rx_noise, the rx quiet run and the IIP3 sweep |
+| trapezoid | a B source built from floor() of the time | conv and with it the Monte Carlo, s11 and supply |
+
+startup holds the LO ports at 0 V. A pulse source gives ngspice a breakpoint at every LO edge. The trapezoid has no corner that the step can land on, so the error that it leaves is not periodic, and in the rx decks that error reaches the noise bins and the IM3 product, both far below the signal. benches/rx_tones.sp at 2.44 GHz holds
+
+```
+VLOIP LOIP 0 pulse(0 {vdd} 0 2.5e-11 2.5e-11 1.79918032786885e-10 4.0983606557377e-10)
+VLOIN LOIN 0 pulse(0 {vdd} 2.04918032786885e-10 2.5e-11 2.5e-11 1.79918032786885e-10 4.0983606557377e-10)
+VLOQP LOQP 0 pulse(0 {vdd} 1.02459016393443e-10 2.5e-11 2.5e-11 1.79918032786885e-10 4.0983606557377e-10)
+VLOQN LOQN 0 pulse(0 {vdd} 3.07377049180328e-10 2.5e-11 2.5e-11 1.79918032786885e-10 4.0983606557377e-10)
+```
+
+tests/test_benches.py reads these lines back from the rx decks of specs/zigbee.toml, channel_2420.toml and channel_2480.toml and holds each delay to 0, T/4, T/2 or 3T/4 of that specification's own LO period, and the period and high time, within 1e-12 of the period. It also runs both forms in ngspice at 2.44 and 2.48 GHz and holds every 50% point of the pulses within 0.05 ps of the trapezoid's, edge for edge within the period.
+
+At t = 0 the pulse sources hold all four LO ports at 0 V, where the trapezoids start with LOIN and LOQN high, so the rx bench's operating point, which sizes the noise sources, now has every switch off. The switches are sized on in either case. Of the other 56 sources of the hand point at tt only the IN and QN common-gate devices moved, by 1.3% in density. The LTI circuit of `lulgm noise-check` has no switch left to drive, so its transient holds the LO ports at 0 V. With pulse sources its 177 us baseband record was still running after 16 CPU-minutes in a test run, against about 70 CPU-s with the trapezoids, since every LO edge is a breakpoint.
+
+### Which form each bench takes
+
+One-off runs of the signed-off point on the schematic with the code of commit 826643d, each bench written in both forms, at its own step and at half that step as the reference. CPU time is one ngspice run while other runs loaded the machine.
+
+| conv, gain_db / nominal iq_mismatch_db / CPU-s | trapezoid, 5 ps | pulse, 5 ps | trapezoid, 2.5 ps | pulse, 2.5 ps |
+|---|---|---|---|---|
+| tt | 33.608 / +0.001 / 70 | 33.596 / -0.013 / 73 | 33.635 / -0.001 / 100 | 33.633 / -0.000 / 117 |
+| ss_hot | 31.235 / +0.005 / 67 | 31.225 / -0.002 / 74 | 31.258 / -0.000 / 104 | 31.254 / -0.000 / 115 |
+| ff_cold | 35.372 / +0.062 / 71 | 35.324 / -0.023 / 80 | 35.396 / -0.000 / 106 | 35.394 / -0.000 / 114 |
+
+`signoff sim signoff/rxfe.toml conv --schematic --samples 10 --corner tt` on copies of the project with each conv deck ran ten mismatch samples under signoff's fixed seeds. Against the trapezoid at 2.5 ps, each sample's I/Q mismatch erred by at most 0.008 dB with the trapezoid at 5 ps and 0.020 dB with pulse sources at 5 ps, and gain_db read 0.020 to 0.033 dB and 0.026 to 0.047 dB low. The ten-sample sigmas were 0.129, 0.125 and 0.127 dB. conv keeps the trapezoid, which is closer to the reference in every sample at tt, where the Monte Carlo runs, and 4 to 10% cheaper. With no mismatch drawn it reads 0.062 dB of I/Q mismatch at ff_cold. No row takes that figure, since the Monte Carlo runs at tt and gain_db, the lower of I and Q, reads 0.024 dB below the reference there.
+
+| s11, s11_worst_db / CPU-s | trapezoid, 2.5 ps | pulse, 2.5 ps | trapezoid, 1.25 ps | pulse, 1.25 ps |
+|---|---|---|---|---|
+| tt | -11.652 / 124 | -11.602 / 127 | -11.665 / 226 | -11.648 / 229 |
+| ss_hot | -16.033 / 128 | -16.086 / 124 | -16.048 / 221 | -16.079 / 233 |
+| ff_cold | -8.768 / 124 | -8.732 / 127 | -8.777 / 219 | -8.767 / 231 |
+
+| supply, idd_ma / CPU-s | trapezoid, 20 ps | pulse, 20 ps | trapezoid, 2.5 ps | pulse, 2.5 ps |
+|---|---|---|---|---|
+| tt | 0.9166 / 1.5 | 0.9157 / 2.3 | 0.9167 / 3.9 | 0.9162 / 4.4 |
+| ss_hot | 0.8895 / 1.4 | 0.8892 / 2.2 | 0.8894 / 3.9 | 0.8896 / 4.6 |
+| ff_cold | 0.9148 / 1.5 | 0.9142 / 2.2 | 0.9147 / 4.2 | 0.9145 / 4.5 |
+
+Both forms of s11 lie within 0.07 dB of both references for the same CPU, so s11 keeps the trapezoid and its figures. The trapezoid of supply lies within 0.03% of both references, the pulse sources within 0.1% for 50% more CPU, so supply keeps the trapezoid too.
+
 ## The rx bench
 
 The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a signoff command bench (`lulgm rx`), so that its noise sources go into the netlist under test. At each corner it:
@@ -123,7 +173,7 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 - writes $SIGNOFF_NETLIST out flat and finds every noisy device: each MOS, each rppd and each plain resistor. A switch is the nmos whose gate is on an LO port, an RF device is one on the LNTA outputs, their gates or RFIN, and every other is a baseband device. A device kind that it does not know, a noisy device without its one source in the written copy, an unreadable netlist or an ngspice error ends the run with exit code 1;
 - runs an operating point of the noise run at t = 0 and sizes each source by .noise of an isolated copy of its device at that point. RF devices and the 50 ohm source (at 290 K) take their mean density over the specification's band, 2.40 to 2.48 GHz, the others over the noise band, 1 to 3 MHz. A switch is sized on, with its gate at VDD, whatever its LO at t = 0;
 - writes a copy with one trrandom source for each: a series voltage with each switch, a current across every other device (a trrandom voltage into a unit transconductance), held 10 ps per sample under the seed of $SIGNOFF_SEED;
-- runs three decks that `lulgm netlist` writes, benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz and at fLO - 1, 2 and 3 MHz, -60 dBm each, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -34 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and a quiet run, the noise deck on the netlist under test with neither tones nor noise. It prints the CPU time of each.
+- runs three decks that `lulgm netlist` writes with pulse LO sources, benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz and at fLO - 1, 2 and 3 MHz, -60 dBm each, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -34 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and a quiet run, the noise deck on the netlist under test with neither tones nor noise. It prints the CPU time of each.
 
 | figure | how |
 |---|---|
@@ -132,6 +182,7 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 | iip3_oob_dbm | the lower of I and Q, the product at 2 MHz fitted jointly with every tone and product up to third order and referred through the upper sideband's 2 MHz gain |
 | gain_upper_db, gain_lower_db | the conversion gain at the IF above the LO, as conv measures it, and below |
 | sfdr_db | equation 22 with B = 2 MHz and SNRmin = 4 dB |
+| quiet_share_i_db, quiet_share_q_db | the first quiet run's highest bin in the plan's noise window over the source's own output density there, in dB, printed whether or not the window then moves |
 
 The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel, at 1.43 and 2.86 MHz. The quiet run shows what is left in that window without tones or noise, and a bin that holds over 1% of the source's own output density there refuses the window. Two things leave it: the LO start-up, and the simulator's own error at the step limit, which no later window clears. So where the quiet run refuses the window, the bench looks further rather than stopping:
 
@@ -141,17 +192,31 @@ The noise window runs from 0.15 to 0.85 us in CI, which holds two bins a channel
 
 A block that holds over 1% at the latest window at 1.25 ps ends the run with an error that names the channel and the share. The bench prints the start and step as noise_start_us and noise_step_ps. `lulgm run` writes the plan's start from the design, twice its slowest predicted baseband time constant R_TIA (CM + 2 C1) and at least 0.15 us. That prediction errs long (69 ns against a start-up of about 12 ns on the hand point), so the quiet run decides.
 
+The pulse sources took the quiet run's floor down by 21 to 81 dB. `lulgm rx --corner tt --jobs 4` on the schematic of two points, with the code of commit bf614ce (trapezoids) and of commit 826643d (pulse sources), both at 5 ps with the window from 0.15 us, while other runs loaded the machine:
+
+| point | quiet run's share, I and Q, trapezoids | pulse sources | rx CPU-s, trapezoids | pulse sources |
+|---|---|---|---|---|
+| designs/rxfe.toml, 2.44 GHz and a 2 MHz IF | 0.0013%, 0.00028% | 0.0000010%, 0.0000022% | 572 | 637 |
+| designs/channel_2480.toml, 2.48 GHz and a 1 MHz IF | 125%, 21% | 0.0000010%, 0.00075% | 2082 | 1223 |
+
+With trapezoids the 1 MHz point refused its window, and a quiet run at 5 ps to 2.6 us moved it to 0.3 us. With pulse sources neither point searches, so the 1 MHz point's rx run costs 41% less. The hand point's costs 11% more, since a breakpoint at every edge adds time points. designs/channel_2480.toml is what `lulgm size --spec specs/channel_2480.toml` wrote at commit 826643d. It serves the quiet run here and is no design: its rx run reads an out-of-band IIP3 of -17.7 dBm at tt, where `lulgm size` predicted -6.0 dBm at its worst condition, so it misses the -12 dBm row.
+
 A tone above the LO and one below it land on the same baseband frequency, so the gain run alone cannot tell them apart in one channel. The Q path is the I path with its LO a quarter period later, so an upper-sideband tone reaches Q 90 degrees ahead of I and a lower one 90 degrees behind, and I - jQ and I + jQ part the two sidebands. That holds while I and Q match, as they do with no mismatch drawn, which is how the rx bench runs.
 
-`make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources and the same with trnoise sources, after `make rx-sweep`. `make rx-sweep` runs the IIP3 sweep at tt, ss_hot and ff_cold: the gain run and the two-tone run at every drive from -44 to -24 dBm in 2 dB steps. The TIA output compresses at the lowest drive at which the 10 MHz blocker at the output falls 1 dB below its small-signal line. The sweep reads the product's slope and the mean of the points' intercepts over the drives at least 6 dB below that, and fails unless the slope lies within 2.7 to 3.3 dB/dB, the CI drive lies in that region, and the intercept at the CI drive lies within 1 dB of the sweep's. It prints its figures before it checks, so a refused sweep still shows them.
+`make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources and the same with trnoise sources, after `make rx-sweep`. `make rx-sweep` runs the IIP3 sweep at tt, ss_hot and ff_cold: the gain run and the two-tone run at every drive from -44 to -24 dBm in 2 dB steps, at half the plan's step (2.5 ps), since with pulse sources at 5 ps the intercept at -50 dBm read near -16.5 dBm against -11.6 dBm at 2.5 ps. The TIA output compresses at the lowest drive at which the 10 MHz blocker at the output falls 1 dB below its small-signal line. The sweep reads the product's slope and the mean of the points' intercepts over the drives at least 6 dB below that, and fails unless the slope lies within 2.7 to 3.3 dB/dB, the CI drive lies in that region, and the intercept at the CI drive lies within 1 dB of the sweep's. It prints its figures before it checks, so a refused sweep still shows them.
 
-`make rx-sweep` on the signed-off point, on the schematic, code of commit faae7da:
+`make rx-sweep` on the signed-off point, on the schematic, with the code of commit faae7da (trapezoids at 5 ps) and of commit 826643d (pulse sources at 2.5 ps, about 1,600 CPU-s a corner):
 
-| corner | compression | slope I, Q in dB/dB, -44 to -32 dBm | sweep's IIP3 | IIP3 at the CI drive of -34 dBm |
-|---|---|---|---|---|
-| tt | -26 dBm | 3.04, 2.90 | -6.80 dBm | -6.61 dBm |
-| ss_hot | -26 dBm | 3.15, 2.97 | -8.48 dBm | -8.08 dBm |
-| ff_cold | -26 dBm | 2.75, 2.84 | -11.27 dBm | -10.76 dBm |
+| corner | compression | slope I, Q in dB/dB, -44 to -32 dBm | sweep's IIP3 | IIP3 at -34 dBm | IIP3 at -44 dBm, I and Q |
+|---|---|---|---|---|---|
+| tt, trapezoids | -26 dBm | 3.04, 2.90 | -6.80 dBm | -6.61 dBm | |
+| tt, pulse | -26 dBm | 2.96, 2.96 | -6.57 dBm | -6.42 dBm | -6.63, -6.69 dBm |
+| ss_hot, trapezoids | -26 dBm | 3.15, 2.97 | -8.48 dBm | -8.08 dBm | |
+| ss_hot, pulse | -26 dBm | 3.20, 3.19 | -7.99 dBm | -8.24 dBm | -7.51, -7.61 dBm |
+| ff_cold, trapezoids | -26 dBm | 2.75, 2.84 | -11.27 dBm | -10.76 dBm | |
+| ff_cold, pulse | -26 dBm | 2.82, 2.84 | -11.20 dBm | -10.88 dBm | -11.57, -11.43 dBm |
+
+On pulse sources I and Q agree within 0.14 dB at every drive from -44 to -32 dBm. The small-signal intercept at ff_cold is about -11.5 dBm, 0.5 dB above the row, where the CI figure at -34 dBm, -10.90 dBm in the two-core run of 826643d, reads it 0.5 to 0.7 dB high.
 
 An earlier sweep from -46 dBm, with the code of commit faae7da but for its first drive put the product in I at tt at -98.4 and -96.5 dB(V) at -46 and -44 dBm, where the cube from -40 dBm gives -100.7 and -94.7, so the lowest drives scatter by about 2 dB about the cube near the simulator's own floor. Its slopes from -46 dBm lay within 0.27 dB/dB of those above, and the sweep now starts at -44 dBm. At ff_cold the intercept falls from -10.4 dBm at -32 dBm to -12.0 dBm at -44 dBm, so the product grows more slowly than the cube, and the row's -12 dBm is close at low drive. The CI drive moved from -30 to -34 dBm, 8 dB below compression.
 
@@ -159,15 +224,15 @@ With tones on both sides of the LO, a one-off gain run of the hand point at tt p
 
 `lulgm noise-check` (`make noise-check`, also a test) turns each switch into its on-resistance and compares .noise with a transient of the same sources at the LNTA outputs near 2.44 GHz and at the baseband outputs over 1 to 3 MHz, within 0.5 dB.
 
-The two-core `.ci/run` of commit 6e18916 (see CI) gave these figures of the second point on the schematic:
+The two-core `.ci/run` of commits bf614ce and 826643d (see CI) gave these figures of the second point on the schematic, trapezoids before the arrow and pulse sources after it:
 
-| corner | nf_dsb_db | nf_error_db | iip3_oob_dbm at -34 dBm | sfdr_db | gain above and below the LO at 2 MHz | rx CPU-s |
+| corner | nf_dsb_db, error 1.76 dB | iip3_oob_dbm at -34 dBm | sfdr_db | gain above and below the LO at 2 MHz | quiet run's share, I and Q | rx CPU-s |
 |---|---|---|---|---|---|---|
-| tt | 5.20 | 1.76 | -6.61 | 62.1 | 33.62, 33.98 dB | 564 |
-| ss_hot | 6.18 | 1.76 | -8.08 | 60.5 | 31.25, 31.38 dB | 540 |
-| ff_cold | 4.51 | 1.76 | -10.76 | 59.8 | 35.37, 35.81 dB | 576 |
+| tt | 5.20 -> 5.30 | -6.61 -> -6.56 | 62.1 -> 62.1 | 33.62, 33.98 -> 33.60, 33.98 dB | 0.0013%, 0.00028% -> 0.0000010%, 0.0000022% | 576 -> 609 |
+| ss_hot | 6.18 -> 6.24 | -8.08 -> -8.28 | 60.5 -> 60.3 | 31.25, 31.38 -> 31.23, 31.37 dB | 0.028%, 0.047% -> 0.000044%, 0.00076% | 550 -> 582 |
+| ff_cold | 4.51 -> 4.65 | -10.76 -> -10.90 | 59.8 -> 59.6 | 35.37, 35.81 -> 35.36, 35.75 dB | 0.000023%, 0.00063% -> 0.00000003%, 0.00000001% | 567 -> 622 |
 
-Against the run of commit 4ebb901, which took the upper sideband's gain for both and drove the blockers at -30 dBm, the NF reads 0.08 to 0.22 dB lower. IIP3 reads 1.1 and 2.2 dB higher at tt and ss_hot, and 0.8 dB lower at ff_cold, where the product grows more slowly than the cube. Each IIP3 is the sweep's figure at -34 dBm above, within 0.2, 0.4 and 0.5 dB of the sweep's intercept. The rx runs took 28.0 CPU-minutes for the three corners, against about 24 in the budget, and the quiet runs 350 CPU-s of that. The model reads NF 1.6 to 2.7 dB low and IIP3 3.2 to 6.1 dB high (`.ci/run` of commit 4ebb901 beside the model of that commit), since equations 13 and 14 leave out the switches.
+NF moved by 0.06 to 0.14 dB, well inside its error, and IIP3 by 0.05 to 0.20 dB. The other rows of the sign-off stage, conv at three corners, the 40-sample I/Q mismatch sigma of 0.108 dB, s11, supply and startup, ran the same decks and read the same figures to the last digit printed. The CI's IIP3 at ff_cold reads the small-signal intercept of the sweep above 0.5 to 0.7 dB high. The model reads NF 1.6 to 2.7 dB low and IIP3 3.2 to 6.1 dB high (`.ci/run` of commit 4ebb901 beside the model of that commit), since equations 13 and 14 leave out the switches.
 
 ## Input match
 
@@ -182,7 +247,7 @@ The bondwire in series and the capacitance at RFIN form the match, so RFIN may h
 | C1, CM units | 8 and 12 | 10 and 20 | out-of-band IIP3, which the better match had cut to -12.7 dBm at ss_hot |
 | bondwire | 5.6 nH | 7.0 nH | best worst-case S11 of 5.6 to 7.5 nH |
 
-The same CI run read, at tt, ss_hot and ff_cold:
+The two-core `.ci/run` of commit 4ebb901 read, at tt, ss_hot and ff_cold:
 
 | row | tt | ss_hot | ff_cold |
 |---|---|---|---|
