@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), and one per finding of the review of the layout plan that has been taken up (W2, W4). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan that has been taken up (W2, W4), and one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -132,6 +132,69 @@ Findings of the review of the layout plan
      - medium
      - `make rx-sweep` sweeps the drive from -44 to -24 dBm at tt, ss_hot and ff_cold. The TIA output compresses where the 10 MHz blocker at the output falls 1 dB below its small-signal line, and the slope and the sweep's intercept are read 6 dB below that. The sweep of the signed-off point (code of commit faae7da) found compression at -26 dBm at all three corners, so the CI drive moved from -30 to -34 dBm, 8 dB below it. The sweep fails unless the slope lies within 2.7 to 3.3 dB/dB there, the CI drive lies in that region and the intercept at the CI drive lies within 1 dB of the sweep's. ff_cold's slope of 2.75 dB/dB lies near the lower edge.
      - tests/test_rxpost.py (a compressive cubic compressing in either channel first, the CI drive 1 dB past the region, the intercept 1.1 dB from the sweep's in either sense, a linear spur). tests/test_rx.py (the sweep prints its figures before it refuses a drive). `make rx-sweep`, figures in the README (The rx bench).
+
+Mutation survivors and the verdict, review of the third landing
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - `lulgm run` returned 0 where verdict.txt said MISSED, and command_run had no test.
+     - high
+     - The verdict table, verdict.txt and the exit code come from one function, cli.conclude, which command_run calls with the ngspice figures.
+     - tests/test_cli.py: a missed binding row exits 3, a missed stretch row alone exits 0, an rx failure exits 2 after the verdict, each on recorded figures.
+   * - M2
+     - The verdict's IIP3 taken from iip3_i_dbm in place of iip3_oob_dbm read a Q channel 3 dB lower as met.
+     - high
+     - cli.simulated_rows builds each row's ngspice figure from the bench figures, the IIP3 from iip3_oob_dbm, the lower of I and Q.
+     - tests/test_cli.py: I and in turn Q at -13 dBm with the other at -9 dBm, each read as a miss of 1 dBm.
+   * - M3
+     - The IIP3 sweep run with drive=None skipped the check of the intercept at the CI drive without a word.
+     - medium
+     - No change to the code.
+     - tests/test_rx.py: a sweep whose product at the CI drive alone is 2.5 dB low, refused because its intercept lies 1.25 dB from the sweep's.
+   * - M4
+     - optimise.run keeping the higher-NF of the SLSQP and TPE candidates wrote the worse point.
+     - high
+     - No change to the code.
+     - tests/test_optimise.py: candidates of 5 and 6 dB in both orders, the 5 dB one kept.
+   * - M5
+     - A feasibility test of a margin above zero refused a point exactly at its target.
+     - low
+     - No change to the code.
+     - tests/test_optimise.py: a gain at 29 dB against its 29 dB target and a current at its 1.25 mA target are feasible, 28.999 dB is not.
+   * - M6
+     - The sweep's intercept averaged over the compressed drives too. The tests' memoryless cubic gives the same intercept at every drive, so none saw it.
+     - medium
+     - No change to the code.
+     - tests/test_rxpost.py: a cubic with a fifth-order term whose product leaves the cube above a knee. The sweep reads the cube's intercept within 0.15 dB, where a mean over every drive reads it more than 1 dB low.
+   * - M7
+     - fLO required strictly inside the band when a plan is read: a specification with fLO on a band edge wrote a plan that then failed to load.
+     - low
+     - No change to the code.
+     - tests/test_plan.py: plans at 2.40 and 2.48 GHz, on the edges of a 2.40 to 2.48 GHz band, written and read back.
+   * - M8
+     - range(1, LO_PERIODS_SEARCH) refused a specification that needs eight IF periods for whole LO periods.
+     - low
+     - No change to the code.
+     - tests/test_plan.py: 2.44025 GHz over 2 MHz needs eight IF periods, and a whole plan at 2.441 GHz over 1.6 MHz has a 5 us conv record.
+   * - M9
+     - The sweep's slope fitted over every drive was caught only because a test matched a printed figure to two decimals.
+     - medium
+     - No change to the code.
+     - tests/test_rxpost.py: the case of M6 reads the slope 3.0 within 0.05 below the knee, where a fit over every drive reads above 3.3.
+   * - U1
+     - `lulgm run` on a point sized for a specification with a 9 dB NF row printed 8.22 +- 1.76 dB as met, though the error bar spans the limit.
+     - medium
+     - A figure within its one-sigma error of the limit, on either side, reads undecided, never met or missed. A binding row undecided ends `lulgm run` with exit code 4 after any miss (3) and rx failure (2). The undecided line names the count of noise records, `lulgm run --records N`, that takes the error under the figure's distance from its limit, or says that none decides a figure on its limit.
+     - tests/test_cli.py: NF 1 dB from the limit on either side undecided and 1.01 dB away met or missed, a stretch row undecided, 9.3 +- 1.76 dB against 10 dB naming nine records by a hand calculation in the test, a miss outranking an undecided row.
 
 Cases of the second review
 --------------------------

@@ -16,6 +16,7 @@ from . import plan as plan_module
 DEFAULT_SPEC = "specs/zigbee.toml"
 # Exit codes, named in the README
 MISSED = 3
+UNDECIDED = 4
 # The noise record opens this many of the design's slowest predicted baseband time constants, R_TIA (CM + 2 C1),
 # after the LO starts, and the rx bench's quiet run moves it later where the block has not settled. The
 # prediction errs long: the hand point's start-up decays with about 12 ns where it predicts 69 ns.
@@ -116,17 +117,81 @@ class Verdict:
     why: str = ""
 
     @property
+    def undecided(self):
+        """The ngspice figure lies within its one-sigma error of the limit, on either side."""
+        return self.simulated is not None and self.error is not None and abs(self.row.margin(self.simulated)) <= self.error
+
+    @property
     def word(self):
         if self.simulated is None:
             return "not simulated"
         met = self.row.margin(self.simulated) >= 0
+        word = "undecided" if self.undecided else "met" if met else "missed"
         if self.row.stretch:
-            return "stretch, met" if met else "stretch, missed"
-        return "met" if met else "MISSED"
+            return f"stretch, {word}"
+        return word.upper() if word == "missed" else word
 
     @property
     def missed(self):
-        return not self.row.stretch and self.simulated is not None and self.row.margin(self.simulated) < 0
+        return (not self.row.stretch and self.simulated is not None and not self.undecided
+                and self.row.margin(self.simulated) < 0)
+
+
+def records_to_decide(item, records):
+    """Noise records that take the one-sigma error under the figure's distance from its limit, or None on the limit.
+
+    The error is 10 log10(1 + 1/sqrt(bins)), and the bins grow with the records."""
+    gap = abs(item.row.margin(item.simulated))
+    if gap == 0:
+        return None
+    needed = records * ((10 ** (item.error / 10) - 1) / (10 ** (gap / 10) - 1)) ** 2
+    return max(records + 1, math.ceil(needed * (1 + 1e-9)))
+
+
+def simulated_rows(conv, supply, match, rx_figures, no_rx):
+    """The ngspice figure of each row at tt, with its error where it has one, or the reason why there is none."""
+    return {"gain": conv["gain_db"], "idd": supply["idd_ma"], "s11": match["s11_worst_db"],
+            "nf": (rx_figures["nf_dsb_db"], rx_figures["nf_error_db"]) if rx_figures else no_rx,
+            "iip3": rx_figures["iip3_oob_dbm"] if rx_figures else no_rx,
+            "sfdr": rx_figures["sfdr_db"] if rx_figures else no_rx,
+            "iq_mismatch": "the 40-sample Monte Carlo runs in signoff only", "area": "no layout of this point"}
+
+
+def conclude(found, point_path, spec_path, build, rx_failure="", records=1, report=print):
+    """Print and write the verdict table. Returns the exit code: an rx failure, then a missed row, then an undecided
+    one."""
+    heading = [f"verdict of {point_path} against {spec_path}",
+               f"ngspice at tt alone on the schematic: the other corners and the crossings are predicted only, so a row "
+               f"met at tt may still be missed at its worst condition"]
+    lines = heading + [""] + verdict_lines(found)
+    missed = [item for item in found if item.missed]
+    undecided = [item for item in found if item.undecided and not item.row.stretch]
+    if missed:
+        lines += ["", "missed in ngspice: " + "; ".join(
+            f"{item.row.name} by {-item.row.margin(item.simulated):.2f} {item.row.unit}" for item in missed)]
+    for item in undecided:
+        more = records_to_decide(item, records)
+        how = (f"lulgm run --records {more} takes the error under the {abs(item.row.margin(item.simulated)):.2f} "
+               f"{item.row.unit} to the limit" if more else "no number of noise records decides a figure on its limit")
+        lines += ["", f"undecided in ngspice: {item.row.name} {item.simulated:.2f} +- {item.error:.2f} {item.row.unit} "
+                      f"spans the limit of {item.row.limit:g} {item.row.unit}; {how}"]
+    if rx_failure:
+        lines += ["", rx_failure]
+    report("\n" + "\n".join(lines))
+    path = Path(build) / "verdict.txt"
+    path.write_text("\n".join(lines) + "\n")
+    report(f"\nwrote {path}")
+    if rx_failure:
+        print(f"lulgm: {rx_failure}", file=sys.stderr)
+        return 2
+    if missed:
+        print(f"lulgm: {point_path} misses {', '.join(item.row.name for item in missed)} in ngspice at tt", file=sys.stderr)
+        return MISSED
+    if undecided:
+        print(f"lulgm: {point_path} is undecided on {', '.join(item.row.name for item in undecided)} in ngspice at tt",
+              file=sys.stderr)
+        return UNDECIDED
+    return 0
 
 
 def verdicts(found_spec, evaluation, simulated, corner="tt"):
@@ -210,7 +275,7 @@ def command_run(arguments):
     tt = spice.corner("tt")
     figures = evaluation.figures["tt"]
     corners = spice.locked_corners()
-    runs = 3 + len(corners) + (0 if arguments.no_rx else 6)
+    runs = 3 + len(corners) + (0 if arguments.no_rx else 5 + arguments.records)
     with spice.progress("benches at tt", runs):
         with ThreadPoolExecutor(max_workers=spice.CORES) as pool:
             nodes = pool.submit(compare.simulate, netlist_path, tt, build / "conv_tt", bench_folder / "conv.sp")
@@ -225,7 +290,7 @@ def command_run(arguments):
         if not arguments.no_rx:
             # A failed rx measurement still leaves the other figures worth printing, so it ends the run after them
             try:
-                simulated_rx = rx.simulate(netlist_path, tt, build / "rx_tt", 3, bench_folder)
+                simulated_rx = rx.simulate(netlist_path, tt, build / "rx_tt", 3, bench_folder, arguments.records)
             except (rx.RxError, rxpost.RxPostError, noise_sources.NoiseSourceError) as error:
                 rx_failure = f"the rx bench failed: {error}"
     conv = benches.post("conv", build / "conv_tt", bench_folder)
@@ -271,34 +336,9 @@ def command_run(arguments):
 
     # VERDICT
     no_rx = "the rx bench failed, see below" if rx_failure else "--no-rx"
-    simulated = {"gain": conv["gain_db"], "idd": simulated_supply["idd_ma"], "s11": simulated_match["s11_worst_db"],
-                 "nf": (simulated_rx["nf_dsb_db"], simulated_rx["nf_error_db"]) if simulated_rx else no_rx,
-                 "iip3": simulated_rx["iip3_oob_dbm"] if simulated_rx else no_rx,
-                 "sfdr": simulated_rx["sfdr_db"] if simulated_rx else no_rx,
-                 "iq_mismatch": "the 40-sample Monte Carlo runs in signoff only", "area": "no layout of this point"}
-    found = verdicts(found_spec, evaluation, simulated)
-    heading = [f"verdict of {point_path} against {design.project_path(found_spec.source_file)}",
-               f"ngspice at tt alone on the schematic: the other corners and the crossings are predicted only, so a row "
-               f"met at tt may still be missed at its worst condition"]
-    lines = heading + [""] + verdict_lines(found)
-    missed = [item for item in found if item.missed]
-    if missed:
-        lines += ["", "missed in ngspice: " + "; ".join(
-            f"{item.row.name} by {-item.row.margin(item.simulated):.2f} {item.row.unit}" for item in missed)]
-    if rx_failure:
-        lines += ["", rx_failure]
-    print("\n" + "\n".join(lines))
-    path = build / "verdict.txt"
-    path.write_text("\n".join(lines) + "\n")
-    print(f"\nwrote {path}")
-    if rx_failure:
-        print(f"lulgm: {rx_failure}", file=sys.stderr)
-        return 2
-    if missed:
-        print(f"lulgm: {point_path} misses {', '.join(item.row.name for item in missed)} in ngspice at tt", file=sys.stderr)
-        return MISSED
-    return 0
-
+    simulated = simulated_rows(conv, simulated_supply, simulated_match, simulated_rx, no_rx)
+    return conclude(verdicts(found_spec, evaluation, simulated), point_path, design.project_path(found_spec.source_file),
+                    build, rx_failure, arguments.records)
 
 # Commands with parsers of their own, and what each does
 DELEGATED = {
@@ -310,7 +350,15 @@ DELEGATED = {
     "paper": ("lulgm.paper", "recompute the paper's worked figures beside its values"),
 }
 EXIT_CODES = "exit codes: 0 done, 1 out of reach or a design point that misses its own targets, 2 an error, " \
-             f"{MISSED} a binding row missed in ngspice (lulgm run)"
+             f"{MISSED} a binding row missed in ngspice (lulgm run), {UNDECIDED} a binding row whose ngspice figure lies " \
+             "within its error of the limit (lulgm run)"
+
+
+def at_least_one(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is fewer than one")
+    return value
 
 
 def main(argv=None):
@@ -349,6 +397,9 @@ def main(argv=None):
         else:
             sub.add_argument("--design", help="a design point to simulate in place of sizing the specification")
             sub.add_argument("--no-rx", action="store_true", help="leave out the rx bench, about 10 CPU-minutes at tt")
+            sub.add_argument("--records", type=at_least_one, default=1,
+                             help="noise records of the rx bench, each under its own seed; more take the NF error down "
+                                  "as one over their square root")
             sub.add_argument("--build", default="build/run", help="folder of the runs, the benches and verdict.txt")
     for name, (_, about) in DELEGATED.items():
         commands.add_parser(name, help=f"{about} (lulgm {name} --help)", add_help=False)

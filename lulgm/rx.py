@@ -215,11 +215,12 @@ def main(argv=None):
     return 0
 
 
-def simulate(netlist_path, corner, out, jobs=3, benches=None):
-    """The CI form of the rx bench at one locked corner, outside signoff. Returns its figures."""
+def simulate(netlist_path, corner, out, jobs=3, benches=None, records=1):
+    """The CI form of the rx bench at one locked corner, outside signoff, with as many noise records as given. Returns
+    its figures."""
     out = Path(out)
     arguments = argparse.Namespace(netlist=str(netlist_path), header=str(corner_header(corner, out / "header")), out=str(out),
-                                   seed=1, records=1, window=None, form="trrandom", sweep=False, jobs=jobs, minutes=40,
+                                   seed=1, records=records, window=None, form="trrandom", sweep=False, jobs=jobs, minutes=40,
                                    vdd=corner.vdd, temperature=corner.temp, benches=str(benches or BENCHES))
     return run(arguments)
 

@@ -42,7 +42,8 @@ def test_one_verdict_per_row_in_the_specification_order():
 
 
 @pytest.mark.parametrize("name, value, word", [
-    ("gain", 25.99, "MISSED"), ("gain", 26.0, "met"), ("nf", (10.01, 1.76), "MISSED"), ("nf", (10.0, 1.76), "met"),
+    ("gain", 25.99, "MISSED"), ("gain", 26.0, "met"), ("nf", (8.99, 1.0), "met"), ("nf", (9.0, 1.0), "undecided"),
+    ("nf", (11.0, 1.0), "undecided"), ("nf", (11.01, 1.0), "MISSED"), ("s11", (-8.5, 0.5), "stretch, undecided"),
     ("iip3", -12.01, "MISSED"), ("idd", 1.501, "MISSED"), ("idd", 1.5, "met"),
     ("s11", -7.99, "stretch, missed"), ("s11", -8.0, "stretch, met"), ("sfdr", 54.99, "stretch, missed")])
 def test_verdict_just_past_and_at_each_limit(name, value, word):
@@ -60,6 +61,87 @@ def test_predicted_worst_in_both_orders(order):
     assert (rows["gain"].worst, rows["gain"].condition) == (27.5, "ss_hot")
     assert (rows["s11"].worst, rows["s11"].condition) == (-9.0, "ss_hot")
     assert rows["gain"].predicted == 30.0
+
+
+# EXIT PATH ON RECORDED FIGURES
+CONV = {"gain_db": 29.1, "gain_i_db": 29.2, "gain_q_db": 29.1, "iq_mismatch_db": 0.1}
+SUPPLY = {"idd_ma": 0.92}
+MATCH = {"s11_worst_db": -11.0, "s11_worst_pad_db": -9.0}
+RX = {"nf_dsb_db": 6.5, "nf_error_db": 1.76, "iip3_oob_dbm": -9.0, "iip3_i_dbm": -9.0, "iip3_q_dbm": -8.5, "sfdr_db": 58.0}
+
+
+def concluded(tmp_path, conv=CONV, supply=SUPPLY, match=MATCH, rx=RX, failure="", records=1):
+    found = cli.verdicts(SPEC, evaluation(), cli.simulated_rows(conv, supply, match, rx, "--no-rx"))
+    lines = []
+    code = cli.conclude(found, "designs/point.toml", "specs/zigbee.toml", tmp_path, failure, records, lines.append)
+    return code, (tmp_path / "verdict.txt").read_text(), lines
+
+
+def test_every_row_met_exits_zero(tmp_path):
+    code, text, lines = concluded(tmp_path)
+    assert code == 0 and "MISSED" not in text and "missed in ngspice" not in text and "undecided" not in text
+    assert text.strip() in lines[0] and lines[1] == f"\nwrote {tmp_path / 'verdict.txt'}"
+
+
+def test_a_missed_binding_row_exits_with_missed(tmp_path, capsys):
+    code, text, _ = concluded(tmp_path, conv=CONV | {"gain_db": 25.5})
+    assert code == cli.MISSED == 3
+    assert "missed in ngspice: gain by 0.50 dB" in text
+    assert "designs/point.toml misses gain in ngspice at tt" in capsys.readouterr().err
+
+
+def test_a_missed_stretch_row_alone_exits_zero(tmp_path):
+    code, text, _ = concluded(tmp_path, match=MATCH | {"s11_worst_db": -4.0})
+    assert code == 0 and "stretch, missed" in text and "missed in ngspice" not in text
+
+
+def test_an_rx_failure_exits_two_after_the_verdict(tmp_path, capsys):
+    code, text, _ = concluded(tmp_path, conv=CONV | {"gain_db": 25.5}, rx=None,
+                              failure="the rx bench failed: the quiet run covers nothing")
+    assert code == 2
+    assert "the rx bench failed: the quiet run covers nothing" in text and "missed in ngspice: gain" in text
+    assert text.count("not simulated (--no-rx)") == 3
+    assert "lulgm: the rx bench failed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("low", ["i", "q"])
+def test_the_iip3_verdict_takes_the_lower_of_i_and_q(low, tmp_path):
+    # The channel that reads 4 dB lower misses the -12 dBm row
+    figures = RX | {f"iip3_{low}_dbm": -13.0, "iip3_oob_dbm": -13.0}
+    code, text, _ = concluded(tmp_path, rx=figures)
+    assert code == cli.MISSED and "missed in ngspice: iip3 by 1.00 dBm" in text
+
+
+def test_an_nf_whose_error_spans_the_limit_is_undecided(tmp_path, capsys):
+    # 9.3 +- 1.76 dB against 10 dB. The error of n records is 10 log10(1 + (10^0.176 - 1) / sqrt(n)), which falls
+    # under 0.7 dB at n = 8: 10 log10(1 + 0.4997 / 2.828) = 0.707 dB, and at n = 9: 10 log10(1 + 0.4997 / 3) = 0.669 dB.
+    code, text, _ = concluded(tmp_path, rx=RX | {"nf_dsb_db": 9.3})
+    assert code == cli.UNDECIDED == 4
+    assert "undecided in ngspice: nf 9.30 +- 1.76 dB spans the limit of 10 dB; lulgm run --records 9 takes the error " \
+           "under the 0.70 dB to the limit" in text
+    assert "designs/point.toml is undecided on nf" in capsys.readouterr().err
+
+
+def test_missed_outranks_undecided(tmp_path):
+    code, text, _ = concluded(tmp_path, conv=CONV | {"gain_db": 25.5}, rx=RX | {"nf_dsb_db": 9.3})
+    assert code == cli.MISSED and "undecided in ngspice: nf" in text
+
+
+def test_an_nf_on_its_limit_names_no_record_count(tmp_path):
+    code, text, _ = concluded(tmp_path, rx=RX | {"nf_dsb_db": 10.0})
+    assert code == cli.UNDECIDED and "no number of noise records decides a figure on its limit" in text
+
+
+@pytest.mark.parametrize("records, expected", [(1, 9), (4, 33)])
+def test_records_to_decide_scale_with_the_records_run(records, expected):
+    item = by_row(cli.verdicts(SPEC, evaluation(), SIMULATED | {"nf": (9.3, 1.76)}))["nf"]
+    assert cli.records_to_decide(item, records) == expected
+
+
+def test_run_refuses_fewer_than_one_record(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["run", "--records", "0"])
+    assert "0 is fewer than one" in capsys.readouterr().err
 
 
 def test_noise_record_opens_after_the_design_settles():

@@ -168,6 +168,23 @@ def test_slsqp_keeps_the_feasible_point_of_least_nf(starts, monkeypatch):
     assert best.feasible and best.nf_db == 6.0
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_run_keeps_the_lower_nf_of_slsqp_and_tpe_in_both_orders(order, monkeypatch):
+    gain = optimise.Constraint("gain", 30.0, 29.0, "min", "tt", "dB")
+    found = [optimise.Evaluation(VARIABLES, nf_db=nf_db, constraints=[gain]) for nf_db in (6.0, 5.0)][::-1 if order else 1]
+    monkeypatch.setattr(optimise, "tpe", lambda *arguments: found[0])
+    monkeypatch.setattr(optimise, "slsqp", lambda *arguments: found[1])
+    best, nearest = optimise.run(SimpleNamespace(spec=spec.load(SPEC), nearest=None), starts=(0.5,))
+    assert best.nf_db == 5.0 and nearest is None
+
+
+@pytest.mark.parametrize("value, feasible", [(29.0, True), (28.999, False), (29.001, True)])
+def test_a_point_at_its_target_is_feasible(value, feasible):
+    found = optimise.Evaluation(VARIABLES, nf_db=6.0, constraints=[optimise.Constraint("gain", value, 29.0, "min", "tt", "dB"),
+                                                                    optimise.Constraint("idd", 1.25, 1.25, "max", "tt", "mA")])
+    assert found.feasible == feasible
+
+
 # SIZING AGAINST NGSPICE
 
 def operating_point(folder, lines, reads):

@@ -71,6 +71,21 @@ def test_lo_at_a_band_edge_gets_its_tones(f_lo, tones):
     assert found.s11_tones == tones and images_apart(found, 4e6)
 
 
+@pytest.mark.parametrize("f_lo", [2.40, 2.48])
+def test_lo_on_a_band_edge_writes_a_plan_that_reads_back(f_lo, tmp_path):
+    found = plan_of(ZIGBEE.replace("{value = 2.44,", f"{{value = {f_lo},"))
+    assert found.f_lo in found.band
+    assert plan.load(plan.write(found, tmp_path).parent) == found
+
+
+def test_eight_if_periods_are_searched():
+    # 2.44025 GHz over 2 MHz is 1220.125 LO periods an IF period, and 2.441 GHz over 1.6 MHz 1525.625, each whole
+    # only over eight. The second also holds its s11 tones on a 1 MHz grid.
+    assert plan.if_periods(2.44025e9, 2e6) == plan.LO_PERIODS_SEARCH == 8
+    found = plan_of(ZIGBEE.replace("{value = 2.44,", "{value = 2.441,").replace("{value = 2.0,", "{value = 1.6,"))
+    assert found.conv.window == pytest.approx(5e-6)
+
+
 def test_no_whole_record_is_refused():
     # 2.4401 GHz over 2.3 MHz needs 23 IF periods for whole LO periods
     with pytest.raises(plan.PlanError, match="holds whole LO periods"):

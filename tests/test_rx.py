@@ -260,8 +260,9 @@ def test_command_fails_on_an_ngspice_error(tmp_path, capsys):
     assert "ngspice failed" in capsys.readouterr().err
 
 
-def test_sweep_prints_its_figures_before_it_refuses_the_ci_drive(tmp_path, monkeypatch, capsys):
-    # A compressive cubic whose blockers fall 1 dB at -34 dBm leaves the CI drive of -34 dBm 6 dB too high
+def synthetic_sweep(tmp_path, monkeypatch, cubic_at):
+    """rx.main's sweep on two-tone records through a cubic that each drive sets. Returns the exit code and each run's
+    step limit."""
     steps = []
 
     def simulate_jobs(jobs, out, arguments):
@@ -273,11 +274,26 @@ def test_sweep_prints_its_figures_before_it_refuses_the_ci_drive(tmp_path, monke
                 data = synthetic_record(1.05e-6, np.zeros_like, rng, tones=True)
             else:
                 dbm = float(re.search(r"(?m)^\.param prf=(\S+)$", deck)[1])
-                data = tones_record(rng, dbm=dbm, linear=30.0, cubic={"i": -40000.0, "q": -40000.0})
+                data = tones_record(rng, dbm=dbm, linear=30.0, cubic=dict.fromkeys("iq", cubic_at(dbm)))
             np.savetxt(out / name / ("gain.dat" if name == "gain" else "tones.dat"), data, fmt="%.9e")
 
     monkeypatch.setattr(rx, "simulate_jobs", simulate_jobs)
-    code = rx.main(["--corner", "tt", "--sweep", "--netlist", str(STANDIN), "--out", str(tmp_path)])
+    return rx.main(["--corner", "tt", "--sweep", "--netlist", str(STANDIN), "--out", str(tmp_path)]), steps
+
+
+def test_sweep_refuses_a_ci_drive_whose_intercept_lies_off_the_sweeps(tmp_path, monkeypatch, capsys):
+    # A cubic that does not compress in the sweep, whose product at the CI drive alone is 2.5 dB low, so that the
+    # intercept there reads 1.25 dB high while the slope over the drives, centred on -34 dBm, stays at 3
+    code, _ = synthetic_sweep(tmp_path, monkeypatch, lambda dbm: -2000.0 * (10 ** (-2.5 / 20) if dbm == -34 else 1.0))
+    captured = capsys.readouterr()
+    assert "compressed = 0.0000" in captured.out and "drive_iip3_dbm" in captured.out
+    assert code == 1
+    assert re.search(r"the intercept at the CI drive, \S+ dBm, lies \+1\.\d\d dB from the sweep's", captured.err)
+
+
+def test_sweep_prints_its_figures_before_it_refuses_the_ci_drive(tmp_path, monkeypatch, capsys):
+    # A compressive cubic whose blockers fall 1 dB at -34 dBm leaves the CI drive of -34 dBm 6 dB too high
+    code, steps = synthetic_sweep(tmp_path, monkeypatch, lambda dbm: -40000.0)
     captured = capsys.readouterr()
     assert code == 1
     assert "compression_dbm = -34.0000" in captured.out and "ci_drive_dbm = -34.0000" in captured.out

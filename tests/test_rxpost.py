@@ -120,16 +120,19 @@ def quiet_record(rng, stop, transient=start_up):
     return np.column_stack(columns)
 
 
-def tones_record(rng, dbm=-30.0, linear=3.0, cubic=None, spur=0.0):
-    """Two tones through y = a1 x + a3 x^3 in each channel, and a spur at 2 f1 - f2 of a fixed share of the tones."""
+def tones_record(rng, dbm=-30.0, linear=3.0, cubic=None, spur=0.0, quintic=None):
+    """Two tones through y = a1 x + a3 x^3 + a5 x^5 in each channel, and a spur at 2 f1 - f2 of a fixed share of the
+    tones."""
     cubic = cubic or {"i": 400.0, "q": 400.0}
+    quintic = quintic or {"i": 0.0, "q": 0.0}
     time = record_times(TONES_WINDOW[1] + 10e-9, 0.5e-12, 10e-12, rng)
     level = available_voltage(dbm)
     columns = []
     for channel, shift in (("i", 0.0), ("q", -np.pi / 2)):
         first, second = 2 * np.pi * 10e6 * time + 0.3 + shift, 2 * np.pi * 22e6 * time + 1.1 + shift
         tones = level * (np.cos(first) + np.cos(second))
-        signal = linear * tones + cubic[channel] * tones ** 3 + spur * level * np.cos(2 * first - second)
+        signal = (linear * tones + cubic[channel] * tones ** 3 + quintic[channel] * tones ** 5
+                  + spur * level * np.cos(2 * first - second))
         columns += [time, signal + decay(time, channel) + ripple(time)]
     return np.column_stack(columns)
 
@@ -548,6 +551,29 @@ def test_intercept_at_the_ci_drive_just_past_its_agreement(compressing, shift, r
             rxpost.check_drive(moved, -40.0)
     else:
         rxpost.check_drive(moved, -40.0)
+
+
+# The same cubic with a fifth-order term of a3's sign, 800 times a3, puts the product above the cube past a knee: each
+# drive's intercept reads 0.1 dB below the cube's at -44 dBm and 4.9 dB below it at -22 dBm
+QUINTICS = {channel: 800.0 * value for channel, value in CUBICS.items()}
+
+
+@pytest.fixture(scope="module")
+def kneeing():
+    rng = np.random.default_rng(14)
+    return [(dbm, tones_record(rng, dbm=dbm, linear=30.0, cubic=CUBICS, quintic=QUINTICS)) for dbm in SWEEP]
+
+
+def test_sweep_reads_slope_and_intercept_below_the_knee_only(kneeing):
+    found = rxpost.sweep(kneeing, flat_gain(30.0), *TONES_WINDOW)
+    assert found["compression_dbm"] == -34.0 and found["clean_top_dbm"] == -40.0
+    assert found["im3_slope_i"] == pytest.approx(3.0, abs=0.05)
+    assert found["sweep_iip3_dbm"] == pytest.approx(hand_iip3(30.0, 40000.0), abs=0.15)
+    # Every drive taken in would read the slope near 3.4 and the intercept 1.3 dB low
+    drives = np.array([dbm for dbm, _ in kneeing])
+    products = [rxpost.im3_amplitudes(source, *TONES_WINDOW)["i"]["product"] for _, source in kneeing]
+    assert np.polyfit(drives, 20 * np.log10(products), 1)[0] > 3.3
+    assert np.mean([rxpost.iip3(product, 30.0, dbm) for product, dbm in zip(products, drives)]) < hand_iip3(30.0, 40000.0) - 1
 
 
 def test_ci_drive_off_the_sweep_fails(compressing):

@@ -22,6 +22,7 @@ Once .venv exists, lulgm is `.venv/bin/lulgm` from the repository root. `.venv/b
 | 1 | out of reach: no point meets the specification, or the point as written misses a target |
 | 2 | an error: a bad input, a failed ngspice run or measurement |
 | 3 | `lulgm run` only: a binding row missed in ngspice at tt |
+| 4 | `lulgm run` only: no binding row missed, but one whose ngspice figure lies within its one-sigma error of the limit |
 
 We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayout, Magic and Netgen, pyenv's python3.11 and python3.12, and the IHP SG13G2 kit in the folder that PDK_ROOT names. lulgm and .ci/run stop with a message when PDK_ROOT is unset. The Makefile sets PDK=ihp-sg13g2 for every run and keeps pip's and matplotlib's caches under build/, so an empty HOME serves. Only a last line `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
 
@@ -83,7 +84,13 @@ Node by node, the corrected form of the hand point reads RFIN 1.1 dB low, the LN
 
 ## The verdict
 
-`lulgm run` ends with one line per row of the specification and writes the same table to verdict.txt in its build folder. Each line gives the row's limit, the corrected prediction at tt beside the ngspice figure at tt (NF with the rx bench's one-sigma error), the predicted worst figure with its condition over the locked corners and crossings, and a verdict from ngspice: met, MISSED, stretch met, stretch missed or not simulated with its reason. The table says that it rests on tt alone: a row met at tt may still be missed at its worst condition. iq_mismatch needs signoff's 40-sample Monte Carlo and area needs a layout, so neither has an ngspice figure here. A binding row missed in ngspice ends the run with exit code 3 and names the row and the gap.
+`lulgm run` ends with one line per row of the specification and writes the same table to verdict.txt in its build folder. Each line gives the row's limit, the corrected prediction at tt beside the ngspice figure at tt (NF with the rx bench's one-sigma error), the predicted worst figure with its condition over the locked corners and crossings, and a verdict from ngspice: met, MISSED, undecided, the same three for a stretch row, or not simulated with its reason. The table says that it rests on tt alone: a row met at tt may still be missed at its worst condition. iq_mismatch needs signoff's 40-sample Monte Carlo and area needs a layout, so neither has an ngspice figure here. A binding row missed in ngspice ends the run with exit code 3 and names the row and the gap.
+
+A figure that lies within its one-sigma error of the limit, on either side, is undecided rather than met or missed. Only NF carries an error, that of the rx bench's noise record. A binding row undecided ends the run with exit code 4, unless a row is missed (3) or the rx bench failed (2). The undecided line names the noise records that would decide it, from the error's fall as one over the square root of the records, and `lulgm run --records N` runs that many, each under its own seed. On the recorded figures of tests/test_cli.py, an NF of 9.3 +- 1.76 dB against the 10 dB row ends with exit code 4 and
+
+```
+undecided in ngspice: nf 9.30 +- 1.76 dB spans the limit of 10 dB; lulgm run --records 9 takes the error under the 0.70 dB to the limit
+```
 
 Every ngspice run of the benches prints a line when it starts and one when it ends, with its bench, corner, number (n of N) and CPU seconds, and the table build prints n of N for each table.
 
