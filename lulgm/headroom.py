@@ -64,21 +64,34 @@ class SwitchCurrent:
     current: float
 
 
+# Kit devices other than MOS that the block instantiates; every other call is one of its own cells
+KIT_DEVICES = ("rppd", "cap_cmim")
+
+
 def instances(netlist):
-    """{path in ngspice's naming: (group, model)} of the MOS instances in rxfe and lnta_pair."""
+    """{path in ngspice's naming: (group, model)} of the stacked MOS and switch instances of rxfe, its cells walked."""
     found = {}
-    for cell, prefix in (("lnta_pair", "xdut.xlnta"), ("rxfe", "xdut")):
+
+    def walk(cell, prefix, depth):
+        if depth > 10:
+            raise HeadroomError(f"{netlist}: subcircuit {cell} calls itself")
         try:
             circuit = reader.subcircuit(netlist, cell)
         except reader.NetlistError as error:
             raise HeadroomError(str(error)) from None
         for element in circuit.elements:
             model = element.model.lower()
-            if element.letter != "X" or model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            if element.letter != "X":
+                continue
+            if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                if model not in KIT_DEVICES:
+                    walk(model, f"{prefix}.{element.name.lower()}", depth + 1)
                 continue
             group = element.name[1:].rsplit("_", 1)[0].upper()
             if group in STACKED or group in SWITCHES:
                 found[f"{prefix}.{element.name.lower()}"] = (group, model)
+
+    walk("rxfe", "xdut", 0)
     missing = [group for group in (*STACKED, *SWITCHES) if group not in {value[0] for value in found.values()}]
     if missing:
         raise HeadroomError(f"{netlist}: no instance of {', '.join(missing)}")

@@ -7,6 +7,9 @@ from .plan import EDGE, PAD_FARADS
 
 PORTS = "RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD VSS"
 LNTA_PORTS = "GNI GNQ PGI PGQ OUTI OUTQ VDD VSS"
+BASEBAND_PORTS = "OUTI OUTQ LOIP LOIN LOQP LOQN XIP XIN XQP XQN IOUTP IOUTN QOUTP QOUTN VCG VBN VDD VSS"
+BIAS_PORTS = "VBP VBN VCG VDD VSS"
+CAPACITOR_PORTS = "RFIN GNI GNQ PGI PGQ XIP XIN XQP XQN VCG VBN VBP VDD VSS"
 BRANCHES = (("IP", "OUTI", "LOIP", "IOUTP"), ("IN", "OUTI", "LOIN", "IOUTN"),
             ("QP", "OUTQ", "LOQP", "QOUTP"), ("QN", "OUTQ", "LOQN", "QOUTN"))
 
@@ -40,60 +43,82 @@ def lnta_pair(point):
     return lines + [".ends lnta_pair"]
 
 
-def rxfe(point):
-    lines = [f".subckt rxfe {PORTS}"]
-    # LNTA PAIR
-    lines += [f"XLNTA {LNTA_PORTS} lnta_pair"]
-    for path in ("I", "Q"):
-        # Each inverter biases itself through its own RF, so a trip-point mismatch between the
-        # two does not reach the outputs multiplied by their gain, as it would on a shared gate.
-        lines += capacitor(f"CCN{path}", f"GN{path}", "RFIN", point["lnta.ccn"])
-        # The pmos sets the current from VBP, so no header sits in series with the inverter.
-        lines += capacitor(f"CCP{path}", f"PG{path}", "RFIN", point["lnta.ccp"])
-        lines += resistor(f"RB{path}", "VBP", f"PG{path}", point["lnta.rb"], series=True)
-    lines += capacitor("CIN", "RFIN", "VSS", point["lnta.cin"])
-    lines += resistor("RDC", "RFIN", "VSS", point["lnta.rdc"], series=True)
-    # MIXER AND TIA
+def baseband(point):
+    lines = [f".subckt baseband {BASEBAND_PORTS}"]
     for branch, source, lo, out in BRANCHES:
         lines += mos(f"MS{branch}", source, lo, f"X{branch}", "VSS", point["mixer.switch"])
         lines += mos(f"MCG{branch}", out, "VCG", f"X{branch}", "VSS", point["tia.cg"])
         lines += mos(f"MB{branch}", f"X{branch}", "VBN", "VSS", "VSS", point["tia.sink"])
         lines += resistor(f"RL{branch}", "VDD", out, point["tia.rl"], series=True)
-        lines += capacitor(f"CM{branch}", f"X{branch}", "VSS", point["tia.cm"])
-    lines += capacitor("C1I", "XIP", "XIN", point["tia.c1"])
-    lines += capacitor("C1Q", "XQP", "XQN", point["tia.c1"])
+    return lines + [".ends baseband"]
+
+
+def bias(point):
+    lines = [f".subckt bias {BIAS_PORTS}"]
     # REFERENCE
     # The core runs in weak inversion, so its current is kT/q ln(K) over RS: gm of the
     # weak-inversion devices then tracks 1/RS and the gain tracks RL/RS over process and temperature.
-    bias = lambda name: point[f"bias.{name}"]
-    lines += mos("MR1", "VBR", "VBR", "VSS", "VSS", bias("reference"))
-    lines += mos("MR2", "P1", "VBR", "NS", "VSS", bias("degenerated"))
-    lines += resistor("RS", "NS", "VSS", bias("rs"), series=True)
-    lines += mos("MR3", "P1", "P1", "VDD", "VDD", bias("mirror"))
-    lines += mos("MR4", "VBR", "P1", "VDD", "VDD", bias("mirror"))
+    device = lambda name: point[f"bias.{name}"]
+    lines += mos("MR1", "VBR", "VBR", "VSS", "VSS", device("reference"))
+    lines += mos("MR2", "P1", "VBR", "NS", "VSS", device("degenerated"))
+    lines += resistor("RS", "NS", "VSS", device("rs"), series=True)
+    lines += mos("MR3", "P1", "P1", "VDD", "VDD", device("mirror"))
+    lines += mos("MR4", "VBR", "P1", "VDD", "VDD", device("mirror"))
     # START-UP
-    lines += mos("MSU1", "SX", "VSS", "VDD", "VDD", bias("startup_load"))
-    lines += mos("MSU2", "SX", "VBR", "VSS", "VSS", bias("startup_sense"))
-    lines += mos("MSU3", "P1", "SX", "VBR", "VSS", bias("startup_kick"))
+    lines += mos("MSU1", "SX", "VSS", "VDD", "VDD", device("startup_load"))
+    lines += mos("MSU2", "SX", "VBR", "VSS", "VSS", device("startup_sense"))
+    lines += mos("MSU3", "P1", "SX", "VBR", "VSS", device("startup_kick"))
     # SINK GATE VOLTAGE
-    lines += mos("MRS", "VBN", "P1", "VDD", "VDD", bias("mirror"))
-    lines += mos("MBD", "VBN", "VBN", "VSS", "VSS", bias("sink_diode"))
+    lines += mos("MRS", "VBN", "P1", "VDD", "VDD", device("mirror"))
+    lines += mos("MBD", "VBN", "VBN", "VSS", "VSS", device("sink_diode"))
     # LNTA PMOS BIAS
-    lines += mos("MBF", "VBP", "VBN", "VSS", "VSS", bias("lnta_feed"))
-    lines += mos("MPB", "VBP", "VBP", "VDD", "VDD", bias("lnta_diode"))
+    lines += mos("MBF", "VBP", "VBN", "VSS", "VSS", device("lnta_feed"))
+    lines += mos("MPB", "VBP", "VBP", "VDD", "VDD", device("lnta_diode"))
     # COMMON-GATE GATE VOLTAGE
-    lines += mos("MRF", "VCG", "P1", "VDD", "VDD", bias("replica_feed"))
-    lines += mos("MRC", "VCG", "VCG", "VCMR", "VSS", bias("replica_cg"))
-    lines += mos("MRL", "VCMR", "VCMR", "VSS", "VSS", bias("replica_lnta"))
-    lines += capacitor("CDG", "VCG", "VSS", bias("decouple"))
-    lines += capacitor("CDN", "VBN", "VSS", bias("decouple"))
-    lines += capacitor("CDP", "VDD", "VBP", bias("decouple"))
+    lines += mos("MRF", "VCG", "P1", "VDD", "VDD", device("replica_feed"))
+    lines += mos("MRC", "VCG", "VCG", "VCMR", "VSS", device("replica_cg"))
+    lines += mos("MRL", "VCMR", "VCMR", "VSS", "VSS", device("replica_lnta"))
+    return lines + [".ends bias"]
+
+
+def capacitor_arrays(point):
+    lines = [f".subckt capacitor_arrays {CAPACITOR_PORTS}"]
+    for path in ("I", "Q"):
+        lines += capacitor(f"CCN{path}", f"GN{path}", "RFIN", point["lnta.ccn"])
+        lines += capacitor(f"CCP{path}", f"PG{path}", "RFIN", point["lnta.ccp"])
+    lines += capacitor("CIN", "RFIN", "VSS", point["lnta.cin"])
+    for branch, _, _, _ in BRANCHES:
+        lines += capacitor(f"CM{branch}", f"X{branch}", "VSS", point["tia.cm"])
+    lines += capacitor("C1I", "XIP", "XIN", point["tia.c1"])
+    lines += capacitor("C1Q", "XQP", "XQN", point["tia.c1"])
+    lines += capacitor("CDG", "VCG", "VSS", point["bias.decouple"])
+    lines += capacitor("CDN", "VBN", "VSS", point["bias.decouple"])
+    lines += capacitor("CDP", "VDD", "VBP", point["bias.decouple"])
+    return lines + [".ends capacitor_arrays"]
+
+
+def rxfe(point):
+    lines = [f".subckt rxfe {PORTS}",
+             f"XLNTA {LNTA_PORTS} lnta_pair",
+             f"XBASEBAND {BASEBAND_PORTS} baseband",
+             f"XBIAS {BIAS_PORTS} bias",
+             f"XCAPACITORS {CAPACITOR_PORTS} capacitor_arrays"]
+    for path in ("I", "Q"):
+        # Each inverter biases itself through its own RF, so a trip-point mismatch between the
+        # two does not reach the outputs multiplied by their gain, as it would on a shared gate.
+        # The pmos sets the current from VBP through RB, so no header sits in series with the inverter.
+        lines += resistor(f"RB{path}", "VBP", f"PG{path}", point["lnta.rb"], series=True)
+    lines += resistor("RDC", "RFIN", "VSS", point["lnta.rdc"], series=True)
     return lines + [".ends rxfe"]
 
 
+CELLS = (lnta_pair, baseband, bias, capacitor_arrays, rxfe)
+
+
 def write_netlist(point, path):
-    text = [f"* rxfe schematic, written by lulgm netlist from {point.source}", ""]
-    text += lnta_pair(point) + [""] + rxfe(point)
+    text = [f"* rxfe schematic, written by lulgm netlist from {point.source}"]
+    for cell in CELLS:
+        text += [""] + cell(point)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(text) + "\n")
 

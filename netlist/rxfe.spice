@@ -13,17 +13,7 @@ XMP2_2 OUTQ PGQ VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
 XRF2_1 OUTQ GNQ VSS rppd w=1u l=8u
 .ends lnta_pair
 
-.subckt rxfe RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD VSS
-XLNTA GNI GNQ PGI PGQ OUTI OUTQ VDD VSS lnta_pair
-XCCNI_1 GNI RFIN cap_cmim w=20u l=20u
-XCCNI_2 GNI RFIN cap_cmim w=20u l=20u
-XCCPI_1 PGI RFIN cap_cmim w=20u l=20u
-XRBI_1 VBP PGI VSS rppd w=0.5u l=40u
-XCCNQ_1 GNQ RFIN cap_cmim w=20u l=20u
-XCCNQ_2 GNQ RFIN cap_cmim w=20u l=20u
-XCCPQ_1 PGQ RFIN cap_cmim w=20u l=20u
-XRBQ_1 VBP PGQ VSS rppd w=0.5u l=40u
-XRDC_1 RFIN VSS VSS rppd w=0.5u l=40u
+.subckt baseband OUTI OUTQ LOIP LOIN LOQP LOQN XIP XIN XQP XQN IOUTP IOUTN QOUTP QOUTN VCG VBN VDD VSS
 XMSIP_1 OUTI LOIP XIP VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMCGIP_1 IOUTP VCG XIP VSS sg13_lv_nmos w=20u l=0.26u ng=4
 XMCGIP_2 IOUTP VCG XIP VSS sg13_lv_nmos w=20u l=0.26u ng=4
@@ -32,6 +22,57 @@ XRLIP_1 VDD RLIP_1 VSS rppd w=1u l=13.5u
 XRLIP_2 RLIP_1 RLIP_2 VSS rppd w=1u l=13.5u
 XRLIP_3 RLIP_2 RLIP_3 VSS rppd w=1u l=13.5u
 XRLIP_4 RLIP_3 IOUTP VSS rppd w=1u l=13.5u
+XMSIN_1 OUTI LOIN XIN VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMCGIN_1 IOUTN VCG XIN VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMCGIN_2 IOUTN VCG XIN VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMBIN_1 XIN VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+XRLIN_1 VDD RLIN_1 VSS rppd w=1u l=13.5u
+XRLIN_2 RLIN_1 RLIN_2 VSS rppd w=1u l=13.5u
+XRLIN_3 RLIN_2 RLIN_3 VSS rppd w=1u l=13.5u
+XRLIN_4 RLIN_3 IOUTN VSS rppd w=1u l=13.5u
+XMSQP_1 OUTQ LOQP XQP VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMCGQP_1 QOUTP VCG XQP VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMCGQP_2 QOUTP VCG XQP VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMBQP_1 XQP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+XRLQP_1 VDD RLQP_1 VSS rppd w=1u l=13.5u
+XRLQP_2 RLQP_1 RLQP_2 VSS rppd w=1u l=13.5u
+XRLQP_3 RLQP_2 RLQP_3 VSS rppd w=1u l=13.5u
+XRLQP_4 RLQP_3 QOUTP VSS rppd w=1u l=13.5u
+XMSQN_1 OUTQ LOQN XQN VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMCGQN_1 QOUTN VCG XQN VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMCGQN_2 QOUTN VCG XQN VSS sg13_lv_nmos w=20u l=0.26u ng=4
+XMBQN_1 XQN VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+XRLQN_1 VDD RLQN_1 VSS rppd w=1u l=13.5u
+XRLQN_2 RLQN_1 RLQN_2 VSS rppd w=1u l=13.5u
+XRLQN_3 RLQN_2 RLQN_3 VSS rppd w=1u l=13.5u
+XRLQN_4 RLQN_3 QOUTN VSS rppd w=1u l=13.5u
+.ends baseband
+
+.subckt bias VBP VBN VCG VDD VSS
+XMR1_1 VBR VBR VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_1 P1 VBR NS VSS sg13_lv_nmos w=80u l=1u ng=16
+XRS_1 NS VSS VSS rppd w=0.5u l=17u
+XMR3_1 P1 P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMR4_1 VBR P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMSU1_1 SX VSS VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
+XMSU2_1 SX VBR VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMSU3_1 P1 SX VBR VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMRS_1 VBN P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMBD_1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMBF_1 VBP VBN VSS VSS sg13_lv_nmos w=3.1u l=2u ng=1
+XMPB_1 VBP VBP VDD VDD sg13_lv_pmos w=3.33u l=0.13u ng=1
+XMRF_1 VCG P1 VDD VDD sg13_lv_pmos w=28u l=0.5u ng=7
+XMRC_1 VCG VCG VCMR VSS sg13_lv_nmos w=18u l=0.26u ng=4
+XMRL_1 VCMR VCMR VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+.ends bias
+
+.subckt capacitor_arrays RFIN GNI GNQ PGI PGQ XIP XIN XQP XQN VCG VBN VBP VDD VSS
+XCCNI_1 GNI RFIN cap_cmim w=20u l=20u
+XCCNI_2 GNI RFIN cap_cmim w=20u l=20u
+XCCPI_1 PGI RFIN cap_cmim w=20u l=20u
+XCCNQ_1 GNQ RFIN cap_cmim w=20u l=20u
+XCCNQ_2 GNQ RFIN cap_cmim w=20u l=20u
+XCCPQ_1 PGQ RFIN cap_cmim w=20u l=20u
 XCMIP_1 XIP VSS cap_cmim w=20u l=20u
 XCMIP_2 XIP VSS cap_cmim w=20u l=20u
 XCMIP_3 XIP VSS cap_cmim w=20u l=20u
@@ -52,14 +93,6 @@ XCMIP_17 XIP VSS cap_cmim w=20u l=20u
 XCMIP_18 XIP VSS cap_cmim w=20u l=20u
 XCMIP_19 XIP VSS cap_cmim w=20u l=20u
 XCMIP_20 XIP VSS cap_cmim w=20u l=20u
-XMSIN_1 OUTI LOIN XIN VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGIN_1 IOUTN VCG XIN VSS sg13_lv_nmos w=20u l=0.26u ng=4
-XMCGIN_2 IOUTN VCG XIN VSS sg13_lv_nmos w=20u l=0.26u ng=4
-XMBIN_1 XIN VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
-XRLIN_1 VDD RLIN_1 VSS rppd w=1u l=13.5u
-XRLIN_2 RLIN_1 RLIN_2 VSS rppd w=1u l=13.5u
-XRLIN_3 RLIN_2 RLIN_3 VSS rppd w=1u l=13.5u
-XRLIN_4 RLIN_3 IOUTN VSS rppd w=1u l=13.5u
 XCMIN_1 XIN VSS cap_cmim w=20u l=20u
 XCMIN_2 XIN VSS cap_cmim w=20u l=20u
 XCMIN_3 XIN VSS cap_cmim w=20u l=20u
@@ -80,14 +113,6 @@ XCMIN_17 XIN VSS cap_cmim w=20u l=20u
 XCMIN_18 XIN VSS cap_cmim w=20u l=20u
 XCMIN_19 XIN VSS cap_cmim w=20u l=20u
 XCMIN_20 XIN VSS cap_cmim w=20u l=20u
-XMSQP_1 OUTQ LOQP XQP VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGQP_1 QOUTP VCG XQP VSS sg13_lv_nmos w=20u l=0.26u ng=4
-XMCGQP_2 QOUTP VCG XQP VSS sg13_lv_nmos w=20u l=0.26u ng=4
-XMBQP_1 XQP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
-XRLQP_1 VDD RLQP_1 VSS rppd w=1u l=13.5u
-XRLQP_2 RLQP_1 RLQP_2 VSS rppd w=1u l=13.5u
-XRLQP_3 RLQP_2 RLQP_3 VSS rppd w=1u l=13.5u
-XRLQP_4 RLQP_3 QOUTP VSS rppd w=1u l=13.5u
 XCMQP_1 XQP VSS cap_cmim w=20u l=20u
 XCMQP_2 XQP VSS cap_cmim w=20u l=20u
 XCMQP_3 XQP VSS cap_cmim w=20u l=20u
@@ -108,14 +133,6 @@ XCMQP_17 XQP VSS cap_cmim w=20u l=20u
 XCMQP_18 XQP VSS cap_cmim w=20u l=20u
 XCMQP_19 XQP VSS cap_cmim w=20u l=20u
 XCMQP_20 XQP VSS cap_cmim w=20u l=20u
-XMSQN_1 OUTQ LOQN XQN VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCGQN_1 QOUTN VCG XQN VSS sg13_lv_nmos w=20u l=0.26u ng=4
-XMCGQN_2 QOUTN VCG XQN VSS sg13_lv_nmos w=20u l=0.26u ng=4
-XMBQN_1 XQN VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
-XRLQN_1 VDD RLQN_1 VSS rppd w=1u l=13.5u
-XRLQN_2 RLQN_1 RLQN_2 VSS rppd w=1u l=13.5u
-XRLQN_3 RLQN_2 RLQN_3 VSS rppd w=1u l=13.5u
-XRLQN_4 RLQN_3 QOUTN VSS rppd w=1u l=13.5u
 XCMQN_1 XQN VSS cap_cmim w=20u l=20u
 XCMQN_2 XQN VSS cap_cmim w=20u l=20u
 XCMQN_3 XQN VSS cap_cmim w=20u l=20u
@@ -156,22 +173,17 @@ XC1Q_7 XQP XQN cap_cmim w=20u l=20u
 XC1Q_8 XQP XQN cap_cmim w=20u l=20u
 XC1Q_9 XQP XQN cap_cmim w=20u l=20u
 XC1Q_10 XQP XQN cap_cmim w=20u l=20u
-XMR1_1 VBR VBR VSS VSS sg13_lv_nmos w=20u l=1u ng=4
-XMR2_1 P1 VBR NS VSS sg13_lv_nmos w=80u l=1u ng=16
-XRS_1 NS VSS VSS rppd w=0.5u l=17u
-XMR3_1 P1 P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
-XMR4_1 VBR P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
-XMSU1_1 SX VSS VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
-XMSU2_1 SX VBR VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
-XMSU3_1 P1 SX VBR VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XMRS_1 VBN P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
-XMBD_1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMBF_1 VBP VBN VSS VSS sg13_lv_nmos w=3.1u l=2u ng=1
-XMPB_1 VBP VBP VDD VDD sg13_lv_pmos w=3.33u l=0.13u ng=1
-XMRF_1 VCG P1 VDD VDD sg13_lv_pmos w=28u l=0.5u ng=7
-XMRC_1 VCG VCG VCMR VSS sg13_lv_nmos w=18u l=0.26u ng=4
-XMRL_1 VCMR VCMR VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XCDG_1 VCG VSS cap_cmim w=20u l=20u
 XCDN_1 VBN VSS cap_cmim w=20u l=20u
 XCDP_1 VDD VBP cap_cmim w=20u l=20u
+.ends capacitor_arrays
+
+.subckt rxfe RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD VSS
+XLNTA GNI GNQ PGI PGQ OUTI OUTQ VDD VSS lnta_pair
+XBASEBAND OUTI OUTQ LOIP LOIN LOQP LOQN XIP XIN XQP XQN IOUTP IOUTN QOUTP QOUTN VCG VBN VDD VSS baseband
+XBIAS VBP VBN VCG VDD VSS bias
+XCAPACITORS RFIN GNI GNQ PGI PGQ XIP XIN XQP XQN VCG VBN VBP VDD VSS capacitor_arrays
+XRBI_1 VBP PGI VSS rppd w=0.5u l=40u
+XRBQ_1 VBP PGQ VSS rppd w=0.5u l=40u
+XRDC_1 RFIN VSS VSS rppd w=0.5u l=40u
 .ends rxfe

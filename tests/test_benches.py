@@ -129,7 +129,7 @@ def shunted_reference(tmp_path, keep_kick):
     # Leaks across both reference diodes make the zero-current state stable, as leaky bias
     # nodes would on silicon. Only the start-up branch then lifts the block out of it.
     text = (ROOT / "netlist/rxfe.spice").read_text()
-    text = text.replace("\n.ends rxfe", "\nRLEAKN VBR VSS 1meg\nRLEAKP VDD P1 1meg\n.ends rxfe")
+    text = text.replace("\n.ends bias", "\nRLEAKN VBR VSS 1meg\nRLEAKP VDD P1 1meg\n.ends bias")
     if not keep_kick:
         text = re.sub(r"(?m)^XMSU3_\d+ .*\n", "", text)
     path = tmp_path / "rxfe.spice"

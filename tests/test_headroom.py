@@ -86,7 +86,7 @@ def test_report_agrees_with_node_voltages_and_kirchhoff(tmp_path):
         "op\n", "op\nprint v(vdd)-v(xdut.vcg)\n" + "".join(f"print @n.{path}.nsg13_lv_nmos[ids]\n" for path in paths), 1)
     log = spice.run(spice.prepare(text, spice.corner("tt")), tmp_path / "second", "second")
     feed = float(re.search(r"(?m)^v\(vdd\)-v\(xdut\.vcg\) = (\S+)", log)[1])
-    currents = {name: sum(float(value) for value in re.findall(rf"(?m)^@n\.xdut\.x{name}_\d+\.nsg13_lv_nmos\[ids\] = (\S+)", log))
+    currents = {name: sum(float(value) for value in re.findall(rf"(?m)^@n\.xdut\.xbaseband\.x{name}_\d+\.nsg13_lv_nmos\[ids\] = (\S+)", log))
                 for name in ("mbip", "mcgip")}
     assert all(currents.values())
     replica = [row for row in margins if row.group == "MRF"]
@@ -106,7 +106,7 @@ def test_sink_vdsat_sits_at_the_knee_of_its_own_vds_sweep(tmp_path):
     text = headroom.deck(NETLIST, found, "I+Q+").replace("op\n", "op\nprint v(xdut.vbn)\n", 1)
     log = spice.run(spice.prepare(text, spice.corner("tt")), tmp_path / "gate", "gate")
     gate = float(re.search(r"(?m)^v\(xdut\.vbn\) = (\S+)", log)[1])
-    device = next(element for element in reader.subcircuit(NETLIST, "rxfe").elements if element.name == "XMBIP_1")
+    device = next(element for element in reader.subcircuit(NETLIST, "baseband").elements if element.name == "XMBIP_1")
     sweep = "\n".join([
         "* sink output sweep", *spice.models(spice.corner("tt")), ".temp 27",
         f"X1 d g 0 0 sg13_lv_nmos {' '.join(f'{key}={value}' for key, value in device.params.items())}",

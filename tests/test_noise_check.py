@@ -71,10 +71,10 @@ def test_switches_become_resistors_and_roles_are_kept():
     densities = {device.name: 1e-22 for device in block.noisy}
     resistances = {device.name: 100.0 for device in block.noisy if device.role == "switch"}
     text = noise_check.lti_text(block, densities, resistances, {"baseband"})
-    assert "RON__XMSIP_1 XMSIP_1__NS XIP 100" in text
-    assert "VNS__XMSIP_1 OUTI XMSIP_1__NS dc 0\n" in text + "\n"
-    assert not re.search(r"(?m)^XMSIP_1 ", text)
-    assert "GNS__XLNTA__XMN1_1" not in text and "GNS__XMCGIP_1 IOUTP XIP" in text
+    assert "RON__XBASEBAND__XMSIP_1 XBASEBAND__XMSIP_1__NS XIP 100" in text
+    assert "VNS__XBASEBAND__XMSIP_1 OUTI XBASEBAND__XMSIP_1__NS dc 0\n" in text + "\n"
+    assert not re.search(r"(?m)^XBASEBAND__XMSIP_1 ", text)
+    assert "GNS__XLNTA__XMN1_1" not in text and "GNS__XBASEBAND__XMCGIP_1 IOUTP XIP" in text
 
 
 @pytest.mark.parametrize("form", ["pulse", "trapezoid"])

@@ -28,8 +28,9 @@ def extracted_style(text):
     lnta = re.search(r"(?ms)^\.subckt lnta_pair.*?^\.ends lnta_pair", renamed)[0]
     extracted = lnta.replace(".ends lnta_pair", "C1 GNI VSS 8.19f\nC2 OUTI GNQ 0.2f\n.ends lnta_pair")
     extracted = re.sub(r"(?m)^(X\d+ .*rppd .*)$", r"\1 ps=0 b=0 m=1", extracted)
-    rxfe = re.search(r"(?ms)^\.subckt rxfe.*?^\.ends rxfe", renamed)[0].replace(".ends rxfe", "C9 RFIN VSS 12f\n.ends rxfe")
-    return f"* extracted-style copy\n{extracted}\n\n* the schematic's own cells\n{lnta}\n\n{rxfe}\n"
+    others = re.findall(r"(?ms)^\.subckt (?!lnta_pair\b).*?^\.ends \w+", renamed)
+    others = [cell.replace(".ends rxfe", "C9 RFIN VSS 12f\n.ends rxfe") for cell in others]
+    return f"* extracted-style copy\n{extracted}\n\n* the schematic's own cells\n{lnta}\n\n" + "\n\n".join(others) + "\n"
 
 
 # FLATTENING AND ROLES
@@ -37,10 +38,10 @@ def test_schematic_devices_and_roles():
     block = noise_sources.classify(noise_sources.flatten(schematic()))
     roles = {device.name: device.role for device in block.noisy}
     assert len(block.noisy) == 60
-    assert [name for name, role in roles.items() if role == "switch"] == ["XMSIP_1", "XMSIN_1", "XMSQP_1", "XMSQN_1"]
+    assert [name for name, role in roles.items() if role == "switch"] == ["XBASEBAND__XMSIP_1", "XBASEBAND__XMSIN_1", "XBASEBAND__XMSQP_1", "XBASEBAND__XMSQN_1"]
     assert roles["XLNTA__XMN1_1"] == roles["XLNTA__XMP2_2"] == roles["XLNTA__XRF1_1"] == "rf"
     assert roles["XRDC_1"] == roles["XRBI_1"] == "rf"
-    assert roles["XMCGIP_1"] == roles["XMBQN_1"] == roles["XRLIN_3"] == roles["XMR1_1"] == "baseband"
+    assert roles["XBASEBAND__XMCGIP_1"] == roles["XBASEBAND__XMBQN_1"] == roles["XBASEBAND__XRLIN_3"] == roles["XBIAS__XMR1_1"] == "baseband"
     nmos = next(device for device in block.devices if device.name == "XLNTA__XMN1_1")
     assert nmos.nodes == ["OUTI", "GNI", "VSS", "VSS"] and nmos.across == ["OUTI", "VSS"]
 
@@ -104,20 +105,20 @@ def test_every_noisy_device_gets_its_source():
     assert len(re.findall(r"(?m)^VNS__", text)) == 4
     assert "GNS__XLNTA__XMN1_1 OUTI VSS XLNTA__XMN1_1__NC 0 1" in text
     assert "VNC__XLNTA__XMN1_1 XLNTA__XMN1_1__NC 0 dc 0 trrandom(2 1e-11 0 " in text
-    assert "GNS__XMCGIP_1 IOUTP XIP XMCGIP_1__NC 0 1" in text
-    assert "VNS__XMSIP_1 OUTI XMSIP_1__NS dc 0 trrandom(2 1e-11 0 " in text
-    assert "XMSIP_1 XMSIP_1__NS LOIP XIP VSS sg13_lv_nmos" in text
+    assert "GNS__XBASEBAND__XMCGIP_1 IOUTP XIP XBASEBAND__XMCGIP_1__NC 0 1" in text
+    assert "VNS__XBASEBAND__XMSIP_1 OUTI XBASEBAND__XMSIP_1__NS dc 0 trrandom(2 1e-11 0 " in text
+    assert "XBASEBAND__XMSIP_1 XBASEBAND__XMSIP_1__NS LOIP XIP VSS sg13_lv_nmos" in text
     noise_sources.verify(text)
 
 
 @pytest.mark.parametrize("change, said", [
-    (lambda text: re.sub(r"(?m)^GNS__XMBIP_1 .*\n", "", text), "XMBIP_1 has noise sources VNC"),
-    (lambda text: re.sub(r"(?m)^VNS__XMSQP_1 .*\n", "", text), "XMSQP_1"),
-    (lambda text: text.replace("GNS__XRLIN_2 RLIN_1 RLIN_2", "GNS__XRLIN_2 RLIN_1 VSS"), "XRLIN_2 is not across"),
-    (lambda text: text.replace("GNS__XRLIN_3 RLIN_2 RLIN_3 XRLIN_3__NC 0 1", "GNS__XRLIN_3 RLIN_2 RLIN_3 XRLIN_3__NC 0 2"),
-     "XRLIN_3 is not a unit transconductance"),
+    (lambda text: re.sub(r"(?m)^GNS__XBASEBAND__XMBIP_1 .*\n", "", text), "XBASEBAND__XMBIP_1 has noise sources VNC"),
+    (lambda text: re.sub(r"(?m)^VNS__XBASEBAND__XMSQP_1 .*\n", "", text), "XBASEBAND__XMSQP_1"),
+    (lambda text: text.replace("GNS__XBASEBAND__XRLIN_2 XBASEBAND__RLIN_1 XBASEBAND__RLIN_2", "GNS__XBASEBAND__XRLIN_2 XBASEBAND__RLIN_1 VSS"), "XBASEBAND__XRLIN_2 is not across"),
+    (lambda text: text.replace("GNS__XBASEBAND__XRLIN_3 XBASEBAND__RLIN_2 XBASEBAND__RLIN_3 XBASEBAND__XRLIN_3__NC 0 1", "GNS__XBASEBAND__XRLIN_3 XBASEBAND__RLIN_2 XBASEBAND__RLIN_3 XBASEBAND__XRLIN_3__NC 0 2"),
+     "XBASEBAND__XRLIN_3 is not a unit transconductance"),
     (lambda text: text.replace(".ends rxfe", "VNC__XGHOST A 0 dc 0 trrandom(2 1e-11 0 1e-6 0)\n.ends rxfe"), "xghost"),
-    (lambda text: re.sub(r"(?m)^(GNS__XMR2_1 .*)$", r"\1\n\1", text), "XMR2_1 has noise sources GNS, GNS, VNC"),
+    (lambda text: re.sub(r"(?m)^(GNS__XBIAS__XMR2_1 .*)$", r"\1\n\1", text), "XBIAS__XMR2_1 has noise sources GNS, GNS, VNC"),
 ])
 def test_verify_refuses_a_wrong_copy(change, said):
     block = noise_sources.classify(noise_sources.flatten(schematic()))
@@ -145,8 +146,8 @@ def test_every_source_draws_beside_the_others(tmp_path):
 def test_a_device_without_density_stops():
     block = noise_sources.classify(noise_sources.flatten(schematic()))
     densities = densities_of(block)
-    del densities["XRS_1"]
-    with pytest.raises(NoiseSourceError, match="XRS_1 has no density"):
+    del densities["XBIAS__XRS_1"]
+    with pytest.raises(NoiseSourceError, match="XBIAS__XRS_1 has no density"):
         noise_sources.insert(block, densities)
 
 

@@ -69,7 +69,7 @@ def test_every_reader_keeps_a_device_written_over_two_lines(tmp_path):
     split = split_netlist(tmp_path)
     whole = headroom.instances(ROOT / "netlist/rxfe.spice")
     assert headroom.instances(split) == whole
-    assert "xdut.xmcgip_1" in whole
+    assert "xdut.xbaseband.xmcgip_1" in whole
     assert read_subcircuit(split, "rxfe") == read_subcircuit(ROOT / "netlist/rxfe.spice", "rxfe")
     assert pex.subcircuit_ports(split.read_text(), "rxfe") == "RFIN LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN VDD VSS".split()
 
