@@ -12,7 +12,7 @@ SPEC := specs/zigbee.toml
 GENERATED := netlist/rxfe.spice benches/conv.sp benches/supply.sp benches/startup.sp \
 	benches/rx_gain.sp benches/rx_tones.sp benches/rx_noise.sp benches/s11.sp benches/plan.toml
 
-.PHONY: all run size benchmark test netlist layout pex build signoff tables headroom rx-full rx-sweep noise-check clean
+.PHONY: all run size benchmark test netlist layout guard-ring pex build signoff tables headroom rx-full rx-sweep noise-check clean
 
 all: run
 
@@ -45,7 +45,11 @@ test: $(VENV)/installed .venv-kpex/bin/kpex
 
 include build_layout.mk
 
-build: $(GENERATED) layout pex
+# The guard-ring rule on every drawn cell, so that a broken ring fails the build
+guard-ring: layout
+	$(PY) -m lulgm.layout.guard_ring $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN_CELLS)))
+
+build: $(GENERATED) layout guard-ring pex
 
 signoff: build
 	signoff run signoff/rxfe.toml

@@ -1,9 +1,23 @@
 # LAYOUT
-LAYOUT_SOURCES := $(wildcard lulgm/layout/*.py)
+LAYOUT_SOURCES := $(filter-out lulgm/layout/guard_ring.py,$(wildcard lulgm/layout/*.py))
 # Cells drawn so far, each a build/gds/CELL.gds
-DRAWN_CELLS := lnta_pair
+DRAWN_CELLS := lnta_pair baseband
 
 build/gds/lnta_pair.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
 	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice -o $@ --cache build/layout/templates.json
 
-layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN_CELLS)))
+# Its own template cache, so that both cells may be drawn at once
+build/gds/baseband.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
+	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice --cell baseband -o $@ --cache build/layout/baseband_templates.json
+
+build/pictures/%.png: build/gds/%.gds lulgm/layout/__main__.py $(VENV)/installed
+	PDK=ihp-sg13g2 $(PY) -m lulgm.layout picture $< -o $@
+
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN_CELLS))) \
+	$(addprefix build/pictures/,$(addsuffix .png,$(DRAWN_CELLS)))
+
+# EXTRACTION
+build/pex/baseband.spice: build/gds/baseband.gds lulgm/pex.py .venv-kpex/bin/kpex
+	$(PY) -m lulgm.pex baseband
+
+pex: build/pex/baseband.spice

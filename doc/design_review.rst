@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan that has been taken up (W2, W4), and one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan that has been taken up (W1, W2, W4, W5), and one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -121,6 +121,11 @@ Findings of the review of the layout plan
      - Severity
      - Fix
      - Covered by
+   * - W1
+     - Parallel instances of one device share all four nets, so a finger merge by nets alone would fold all instances of an LNTA device into one, signoff would draw its mismatch once, and the sigma would rise while the operating point stayed the same. The risk stays wherever two instances of one net abut and share their diffusion, as a common-centroid row invites.
+     - medium
+     - The merge joins only the fingers of one Activ region. The generators give every MOS instance its own PCell and Activ region and share no diffusion between instances, and dummies have every terminal on VSS, so the merge drops them (resistor dummies too, since pex.py now drops any device whose terminals are all one net).
+     - tests/test_pex.py: the extracted lnta_pair and baseband hold the schematic's instance count in every device group after the merge (lnta_pair MN1, MP1, MN2, MP2 2 each and RF 1 a path, baseband MS 4, MCG 8, MB 4, RL 16), and a shorted rppd dummy is dropped. tests/test_baseband_layout.py counts one Activ region with gates for each MOS.
    * - W2
      - NF was only the objective, while the model read NF 3.4 to 3.9 dB low and IIP3 5 to 11 dB high on points that the optimiser chose itself, so a point predicted at 8.5 dB would simulate near 12 dB and a specification whose NF row cannot be met was written out as a design. `lulgm run` simulated at tt, printed no verdict and set its figures beside the predicted worst corner, so a design reading 27.5 dB at tt could print as met while ss_hot read about 25 dB.
      - high
@@ -132,6 +137,12 @@ Findings of the review of the layout plan
      - medium
      - `make rx-sweep` sweeps the drive from -44 to -24 dBm at tt, ss_hot and ff_cold. The TIA output compresses where the 10 MHz blocker at the output falls 1 dB below its small-signal line, and the slope and the sweep's intercept are read 6 dB below that. The sweep of the signed-off point (code of commit faae7da) found compression at -26 dBm at all three corners, so the CI drive moved from -30 to -34 dBm, 8 dB below it. The sweep fails unless the slope lies within 2.7 to 3.3 dB/dB there, the CI drive lies in that region and the intercept at the CI drive lies within 1 dB of the sweep's. ff_cold's slope of 2.75 dB/dB lies near the lower edge.
      - tests/test_rxpost.py (a compressive cubic compressing in either channel first, the CI drive 1 dB past the region, the intercept 1.1 dB from the sweep's in either sense, a linear spur). tests/test_rx.py (the sweep prints its figures before it refuses a drive). `make rx-sweep`, figures in the README (The rx bench).
+   * - W5
+     - lnta_pair's n-well was tapped on two sides, which forms no loop, so a rule that wants a closed n+ ring failed a good cell. A p+ ring without contacts, or whose Metal1 never reaches VSS, forms a loop and passes a rule that looks at diffusion alone, and LVS treats ptap1 as a wire. A fault whose build runs the rule fails its own build, which signoff counts as a crash.
+     - medium
+     - lnta_pair's pmos row sits in a closed ring of ntap1 pieces with Metal1 on VDD. The rule, lulgm/layout/guard_ring.py, counts a ring only with diffusion closed around the gates, a contact at least every 1 um along the whole loop, a Metal1 loop over it and that Metal1 on VSS or VDD by a connectivity extraction of the metals with the cell's labels. `make build` runs it on every drawn cell. The planted gap remakes only baseband's layout and runs the rule as the fault's command.
+     - tests/test_guard_ring.py (both drawn cells pass; a diffusion gap, no contacts, a contact gap of 1.01 um, a Metal1 break, Metal1 on another net or none, a device 0.1 um outside, a pmos without an n+ ring, a missing, garbled or empty GDS and one without tap layers fail). The fault guard_ring_gap in signoff's fault group.
+
 
 Mutation survivors and the verdict, review of the third landing
 ---------------------------------------------------------------

@@ -200,8 +200,9 @@ def merge_fingers(elements, diffusion):
 
     kpex writes one device per finger, and every device costs a model evaluation at each time point.
     Junction areas and perimeters are summed per net, so the merged device keeps them whichever
-    way round each finger was written. A device whose four terminals are one net is a shorted
-    dummy and is dropped. Returns (element, names of the fingers merged) in netlist order."""
+    way round each finger was written. A device whose terminals are all one net, a MOS or a
+    resistor, is a shorted dummy and is dropped. Returns (element, names of the fingers merged)
+    in netlist order."""
     groups = {}
     for element in elements:
         key = element.name
@@ -217,10 +218,10 @@ def merge_fingers(elements, diffusion):
     merged = []
     for key, members in groups.items():
         first = members[0]
+        if len(set(first.nodes)) == 1:
+            continue
         if isinstance(key, str):
             merged.append((first, []))
-            continue
-        if len(set(first.nodes)) == 1:
             continue
         drain, gate, source, bulk = first.nodes
         total = {"w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}

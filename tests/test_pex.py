@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lulgm import pex, spice
+from lulgm import pex, reader, spice
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -184,6 +184,17 @@ def test_shorted_dummy_is_dropped():
     assert [names for _, names in merged] == [["X$2"]]
 
 
+def resistor(name, nodes):
+    return pex.Element(name, nodes.split(), "rppd", params={"w": "1e-06", "l": "1.35e-05"})
+
+
+def test_shorted_dummy_resistor_is_dropped():
+    # The second keeps its bulk apart from its ends, so it is no dummy
+    merged = pex.merge_fingers([resistor("X$1", "VSS VSS VSS"), resistor("X$2", "A A VSS"),
+                                resistor("X$3", "VDD A VSS")], {})
+    assert [element.name for element, _ in merged] == ["X$2", "X$3"]
+
+
 def test_finger_without_position_is_refused():
     with pytest.raises(pex.PexError, match="X\\$2 has no position"):
         pex.merge_fingers([finger("X$1", "D G S B"), finger("X$2", "D G S B")], {"X$1": 0})
@@ -194,16 +205,22 @@ def test_missing_extraction_database_is_refused(tmp_path):
         pex.diffusions(tmp_path / "absent.lvsdb.gz", tmp_path / "absent.gds", "inv")
 
 
+def extract_drawn(cell, build, tmp_path_factory):
+    """The cell drawn from the schematic and extracted. Returns the merged netlist and the one with every finger."""
+    from lulgm.layout.export import write_gds
+
+    folder = tmp_path_factory.mktemp(cell)
+    design, _, _ = build(ROOT / "netlist" / "rxfe.spice", folder / "templates.json")
+    write_gds(design, folder / f"{cell}.gds")
+    merged, _ = pex.extract(cell, folder / f"{cell}.gds", ROOT / "netlist" / "rxfe.spice", folder / "pex")
+    return merged, folder / "pex" / f"{cell}_fingers.spice"
+
+
 @pytest.fixture(scope="module")
 def lnta_pair_extracted(tmp_path_factory):
-    from lulgm.layout.export import write_gds
     from lulgm.layout.lnta_pair import build_lnta_pair
 
-    folder = tmp_path_factory.mktemp("lnta_pair")
-    design, _, _ = build_lnta_pair(ROOT / "netlist" / "rxfe.spice", folder / "templates.json")
-    write_gds(design, folder / "lnta_pair.gds")
-    merged, _ = pex.extract("lnta_pair", folder / "lnta_pair.gds", ROOT / "netlist" / "rxfe.spice", folder / "pex")
-    return merged, folder / "pex" / "lnta_pair_fingers.spice"
+    return extract_drawn("lnta_pair", build_lnta_pair, tmp_path_factory)
 
 
 def device_currents(netlist, folder):
@@ -229,3 +246,52 @@ def test_merged_lnta_pair_keeps_each_device_current(lnta_pair_extracted, tmp_pat
     for names, device in groups:
         assert abs(whole[device]) > 1e-6
         assert sum(parts[name] for name in names.split()) == pytest.approx(whole[device], rel=0.005), device
+
+
+@pytest.fixture(scope="module")
+def baseband_extracted(tmp_path_factory):
+    from lulgm.layout.baseband import build_baseband
+
+    return extract_drawn("baseband", build_baseband, tmp_path_factory)
+
+
+# Each device group by its model and nets, which the schematic's instance names must agree with
+GROUPS = {
+    "lnta_pair": {
+        "MN1": lambda model, nodes: model == "sg13_lv_nmos" and "OUTI" in (nodes[0], nodes[2]),
+        "MP1": lambda model, nodes: model == "sg13_lv_pmos" and "OUTI" in (nodes[0], nodes[2]),
+        "MN2": lambda model, nodes: model == "sg13_lv_nmos" and "OUTQ" in (nodes[0], nodes[2]),
+        "MP2": lambda model, nodes: model == "sg13_lv_pmos" and "OUTQ" in (nodes[0], nodes[2]),
+        "RF": lambda model, nodes: model == "rppd",
+    },
+    "baseband": {
+        "MS": lambda model, nodes: model == "sg13_lv_nmos" and nodes[1].startswith("LO"),
+        "MCG": lambda model, nodes: model == "sg13_lv_nmos" and nodes[1] == "VCG",
+        "MB": lambda model, nodes: model == "sg13_lv_nmos" and nodes[1] == "VBN",
+        "RL": lambda model, nodes: model == "rppd",
+    },
+}
+
+
+def group_counts(text, cell, where):
+    found, _ = reader.read(text, where)
+    counts = dict.fromkeys(GROUPS[cell], 0)
+    for element in found[cell].elements:
+        if element.letter != "X":
+            continue
+        groups = [group for group, member in GROUPS[cell].items() if member(element.model.lower(), element.nodes)]
+        assert len(groups) == 1, f"{where}: {element.name} {' '.join(element.nodes)} falls in {groups}"
+        counts[groups[0]] += 1
+        if where == "the schematic":
+            assert re.fullmatch(f"X{groups[0]}(IP|IN|QP|QN)?\\d*_\\d+", element.name), element.name
+    return counts
+
+
+@pytest.mark.parametrize("cell", ["lnta_pair", "baseband"])
+def test_extraction_keeps_every_instance_of_every_group(cell, request):
+    merged, _ = request.getfixturevalue(f"{cell}_extracted")
+    merged = merged[0] if isinstance(merged, tuple) else merged
+    schematic = group_counts((ROOT / "netlist" / "rxfe.spice").read_text(), cell, "the schematic")
+    extracted = group_counts(merged.read_text(), cell, str(merged))
+    assert all(schematic.values()), schematic
+    assert extracted == schematic

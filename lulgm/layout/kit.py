@@ -35,7 +35,7 @@ LAYERS = {
 
 def kit_root():
     if os.environ.get("PDK", "ihp-sg13g2") != "ihp-sg13g2":
-        raise LayoutError(f"PDK is {os.environ['PDK']}; lnta_pair is drawn for ihp-sg13g2 only")
+        raise LayoutError(f"PDK is {os.environ['PDK']}; the cells of rxfe are drawn for ihp-sg13g2 only")
     try:
         root = spice.kit_root() / "libs.tech" / "klayout"
     except spice.SpiceError as error:

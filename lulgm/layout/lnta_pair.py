@@ -20,8 +20,9 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 # Rules of thumb in nm, all above the kit's minimum
 GRID = 5
 COLUMN_SPACE = 600        # between the widest parts of neighbouring columns
-ROW_SPACE = 2400          # nmos Activ to pmos Activ, with an ntap1 strip between
-WELL_TAP_GAP = 500        # ntap1 strip to pmos Activ
+ROW_SPACE = 2400          # nmos Activ to pmos Activ, with the bottom of the ntap1 ring between
+WELL_TAP_GAP = 500        # ntap1 ring to pmos Activ and to the pmos gate tracks
+WELL_TAP_ENCLOSURE = 240  # NWell around ntap1 Activ, as the PCell draws it
 RING_WIDTH = 1000         # ptap1 guard ring
 RING_CLEARANCE = 1200     # ring to anything inside
 TAP_WIDTH = 1000          # ntap1 width, NBL.a
@@ -132,8 +133,9 @@ VIA1 = via_template("via1", VIA // 2)
 VIA2 = via_template("via2", VIA // 2)
 
 
-def routing_grid(name, tracks, pitch, height, via):
-    vertical = OneDimGrid(name=f"{name}_x", scope=[0, pitch], elements=[RING_WIDTH // 2])
+def routing_grid(name, tracks, pitch, height, via, lane=RING_WIDTH // 2):
+    """Metal2 tracks at the given heights and a Metal3 lane at lane in every pitch along x."""
+    vertical = OneDimGrid(name=f"{name}_x", scope=[0, pitch], elements=[lane])
     horizontal = OneDimGrid(name=f"{name}_y", scope=[0, height], elements=tracks)
     count = len(tracks)
     return RoutingGrid(
@@ -152,8 +154,8 @@ def routing_grid(name, tracks, pitch, height, via):
 
 
 class Drawing:
-    def __init__(self):
-        self.design = Design(name=CELL, libname="lulgm")
+    def __init__(self, cell=CELL):
+        self.design = Design(name=cell, libname="lulgm")
         self.count = 0
 
     def add(self, item):
@@ -210,11 +212,11 @@ def contact_margin(template):
     return min(min(box[1] for box in contacts) - activ[0, 1], activ[1, 1] - max(box[3] for box in contacts))
 
 
-def ring_sides(ring_top, end_piece, cache):
-    """Ring top and side piece of the guard ring, raised until the side and end contacts keep Cnt.b."""
+def ring_sides(ring_top, end_piece, cache, width=RING_WIDTH):
+    """Ring top and side piece of a tap ring, raised until the side and end contacts keep Cnt.b."""
     end = kit.templates([end_piece], cache)[kit.variant_key(*end_piece)]
     for _ in range(3):
-        side_piece = ("ptap1", {"w": microns(RING_WIDTH * 1e-9), "l": microns((ring_top - RING_WIDTH) * 1e-9)})
+        side_piece = (end_piece[0], {"w": microns(width * 1e-9), "l": microns((ring_top - width) * 1e-9)})
         side = kit.templates([side_piece], cache)[kit.variant_key(*side_piece)]
         short = CONTACT_SPACE - contact_margin(end) - contact_margin(side)
         if short <= 0:
@@ -222,6 +224,27 @@ def ring_sides(ring_top, end_piece, cache):
         # ptap1 centres its contacts along the strip, so a longer side moves its end contacts inwards by half as much
         ring_top = snap(ring_top + 2 * short + GRID)
     raise LayoutError(f"no side length of the guard ring near {ring_top / 1000:g} um keeps its corner contacts apart")
+
+
+def ring_pieces(end_piece, side_piece, box, width, prefix):
+    """The bottom, top, left and right tap pieces of a ring whose outer edge is box, (left, bottom, right, top)."""
+    left, bottom, right, top = box
+    return [(end_piece, left, bottom, f"{prefix}B"), (end_piece, left, top - width, f"{prefix}T"),
+            (side_piece, left, bottom + width, f"{prefix}L"), (side_piece, right - width, bottom + width, f"{prefix}R")]
+
+
+def draw_ring(drawing, pieces, box, width, cache):
+    """The tap pieces placed, and Metal1 over the whole ring, since the PCells pull theirs back at a piece's ends."""
+    templates = kit.templates([piece for piece, *_ in pieces], cache)
+    for (pcell, params), x, y, name in pieces:
+        instance = templates[kit.variant_key(pcell, params)].generate(name=name)
+        instance.xy = np.array([x, y])
+        drawing.add(instance)
+    left, bottom, right, top = box
+    inset = 80
+    for side in ([[left, bottom], [right, bottom + width]], [[left, top - width], [right, top]],
+                 [[left, bottom], [left + width, top]], [[right - width, bottom], [right, top]]):
+        drawing.add(rect([[side[0][0] + inset, side[0][1] + inset], [side[1][0] - inset, side[1][1] - inset]], "Metal1"))
 
 
 # GENERATOR
@@ -242,8 +265,8 @@ def build_lnta_pair(netlist, cache):
     pmos_template = row_templates[kit.variant_key(*pmos_variant)]
     pmos_height = int(np.ptp(pmos_template.pins()["activ"].xy[:, 1]))
     nmos_height = int(np.ptp(nmos_template.pins()["activ"].xy[:, 1]))
-    # The end taps reach down to the strip under the pmos row: nBuLay pieces closer than NBL.b must merge
-    tap_variant = ("ntap1", {"w": microns(TAP_WIDTH * 1e-9), "l": microns((pmos_height + WELL_TAP_GAP) * 1e-9)})
+    # A square piece of the well ring stands for its sides in the column pitch
+    tap_variant = ("ntap1", {"w": microns(TAP_WIDTH * 1e-9), "l": microns(TAP_WIDTH * 1e-9)})
     resistor_templates = kit.templates(list(resistor_variants.values()), cache)
     tap_template = kit.templates([tap_variant], cache)[kit.variant_key(*tap_variant)]
 
@@ -279,7 +302,14 @@ def build_lnta_pair(netlist, cache):
     for path in "IQ":
         tracks[f"R{path}"] = resistor_y[path] + plus[path]
     resistor_top = max(resistor_y[path] + int(feedback[path].bbox()[1, 1]) for path in "IQ")
-    inner_top = max(tracks["PGQ"] + TRACK_WIDTH // 2, resistor_top, pmos_y + pmos_height + NWELL_OVERLAP)
+    # Well ring, its bottom under the pmos row and its top above the pmos gate tracks
+    well_bottom = pmos_y - WELL_TAP_GAP - TAP_WIDTH
+    well_end = ("ntap1", {"w": microns(((tap_columns[1] - tap_columns[0]) * pitch + TAP_WIDTH) * 1e-9),
+                          "l": microns(TAP_WIDTH * 1e-9)})
+    gate_top = max(tracks[net] for net in GATE["pmos"].values()) + TRACK_WIDTH // 2
+    well_ring_top, well_side = ring_sides(snap(gate_top + WELL_TAP_GAP - well_bottom), well_end, cache, TAP_WIDTH)
+    well_top = well_bottom + well_ring_top + TAP_WIDTH
+    inner_top = max(gate_top, resistor_top, well_top + WELL_TAP_ENCLOSURE)
     ring_length = (columns - 1) * pitch + RING_WIDTH
     end_piece = ("ptap1", {"w": microns(ring_length * 1e-9), "l": microns(RING_WIDTH * 1e-9)})
     ring_top, side_piece = ring_sides(snap(inner_top + RING_CLEARANCE), end_piece, cache)
@@ -312,7 +342,7 @@ def build_lnta_pair(netlist, cache):
         drawing.via1(x, tracks[net])
 
     # Devices
-    order, tie_strips, end_taps = [], [], []
+    order, tie_strips = [], []
     for column, (role, nmos), (_, pmos) in zip(devices_at, nmos_order, pmos_order):
         order.append("D" if role == "dummy" else role)
         lower = place(nmos_template, column, nmos_y, nmos.name if nmos else f"XDUMMYN{column}")
@@ -354,37 +384,21 @@ def build_lnta_pair(netlist, cache):
         drawing.add(metal23.route(mn=[[column, row[f"R{path}"]], [column, row[OUTPUT[path]]]], via_tag=[True, True]))
 
     # Wells and taps
+    # LU.a wants every pmos within 20 um of a well tie, and the guard-ring rule a closed n+ ring around the row
+    well_left, well_right = center(tap_columns[0]) - TAP_WIDTH // 2, center(tap_columns[1]) + TAP_WIDTH // 2
+    well_box = (well_left, well_bottom, well_right, well_top)
+    draw_ring(drawing, ring_pieces(well_end, well_side, well_box, TAP_WIDTH, "XNTAP"), well_box, TAP_WIDTH, cache)
     for column in tap_columns:
-        tap = place(tap_template, column, pmos_y - WELL_TAP_GAP, f"XNTAP{column}")
         on_track("VDD", center(column))
-        end_taps.append(tap.pins["tap"].xy)
-    # LU.a wants every pmos within 20 um of a well tie, so a strip runs under the whole row
-    strip_left, strip_right = center(tap_columns[0]) - TAP_WIDTH // 2, center(tap_columns[1]) + TAP_WIDTH // 2
-    strip_y = pmos_y - WELL_TAP_GAP - TAP_WIDTH
-    strip_variant = ("ntap1", {"w": microns((strip_right - strip_left) * 1e-9), "l": microns(TAP_WIDTH * 1e-9)})
-    strip = kit.templates([strip_variant], cache)[kit.variant_key(*strip_variant)].generate(name="XNTAPROW")
-    strip.xy = np.array([strip_left, strip_y])
-    drawing.add(strip)
-    strip_top = int(strip.pins["tap"].xy[1, 1])
-    for tap in end_taps:
-        drawing.add(rect([[tap[0, 0], strip_top - 200], [tap[1, 0], tap[0, 1] + 200]], "Metal1"))
     for x0, x1 in tie_strips:
-        drawing.add(rect([[x0, strip_top - 200], [x1, pmos_y]], "Metal1"))
-    drawing.add(rect([[strip_left - 240, strip_y - 240], [strip_right + 240, pmos_y + pmos_height + NWELL_OVERLAP]], "NWell"))
+        drawing.add(rect([[x0, well_bottom + TAP_WIDTH // 2], [x1, pmos_y]], "Metal1"))
+    drawing.add(rect([[well_left - WELL_TAP_ENCLOSURE, well_bottom - WELL_TAP_ENCLOSURE],
+                      [well_right + WELL_TAP_ENCLOSURE, well_top + WELL_TAP_ENCLOSURE]], "NWell"))
 
     # Guard ring
     left, right = center(ring_left) - RING_WIDTH // 2, center(ring_right) + RING_WIDTH // 2
-    pieces = [(end_piece, left, 0, "XRINGB"), (end_piece, left, ring_top, "XRINGT"),
-              (side_piece, left, RING_WIDTH, "XRINGL"), (side_piece, right - RING_WIDTH, RING_WIDTH, "XRINGR")]
-    ring_templates = kit.templates([end_piece, side_piece], cache)
-    for (pcell, params), x, y, name in pieces:
-        instance = ring_templates[kit.variant_key(pcell, params)].generate(name=name)
-        instance.xy = np.array([x, y])
-        drawing.add(instance)
-    inset = 80
-    for box in ([[left, 0], [right, RING_WIDTH]], [[left, ring_top], [right, height]],
-                [[left, 0], [left + RING_WIDTH, height]], [[right - RING_WIDTH, 0], [right, height]]):
-        drawing.add(rect([[box[0][0] + inset, box[0][1] + inset], [box[1][0] - inset, box[1][1] - inset]], "Metal1"))
+    ring_box = (left, 0, right, height)
+    draw_ring(drawing, ring_pieces(end_piece, side_piece, ring_box, RING_WIDTH, "XRING"), ring_box, RING_WIDTH, cache)
     for column in (ring_left, ring_right):
         on_track("VSS", center(column))
 

@@ -12,7 +12,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make run` | sets up .venv, builds the device tables it lacks, and runs the main job on the default specification |
 | `make test` | sets up .venv and .venv-kpex and runs the tests |
-| `make signoff` | builds the netlist, benches, lnta_pair layout and extraction, then runs `signoff run signoff/rxfe.toml` whole |
+| `make signoff` | builds the netlist, benches, the layout and extraction of each drawn cell and the guard-ring rule, then runs `signoff run signoff/rxfe.toml` whole |
 
 Once .venv exists, lulgm is `.venv/bin/lulgm` from the repository root. `.venv/bin/lulgm --help` lists its commands, and each command's `--help` gives every option with its default. `make run` is `.venv/bin/lulgm run --spec specs/zigbee.toml`.
 
@@ -28,7 +28,7 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, `make build` (netlist, benches, lnta_pair layout and extraction) and `make signoff`, and prints signoff/pending. It ends with the wall time and the CPU time (user and system, children included) of each stage. signoff and lulgm start as many ngspice runs at once as the cores they may use, so `taskset` or a two-core machine sets both. In the two-core run below, a sample every five seconds over the last 24 minutes of the sign-off stage never found more than two ngspice runs in the CI's folder.
+`.ci/run` installs what it uses, runs `make test`, `make build` (netlist, benches, the layout, picture and extraction of each drawn cell, and the guard-ring rule) and `make signoff`, and prints signoff/pending. It ends with the wall time and the CPU time (user and system, children included) of each stage, the layout and the extraction of each drawn cell as stages of their own. signoff runs the DRC once over a GDS that holds every drawn cell and LVS cell by cell, and its report gives each check's wall time only, so .ci/run prints those times for drc, lvs and pex with the cells that each covered. signoff and lulgm start as many ngspice runs at once as the cores they may use, so `taskset` or a two-core machine sets both. In the two-core run below, a sample every five seconds over the last 24 minutes of the sign-off stage never found more than two ngspice runs in the CI's folder.
 
 `taskset -c 0,1 .ci/run` on clean clones of commit bf614ce (trapezoid LO sources in every bench) and commit 826643d (pulse sources in the rx decks) with an empty HOME each ended SIGNOFF OPEN with exit code 0, while other runs used the machine's other cores:
 
@@ -299,9 +299,41 @@ Equation 12 as printed does not reproduce Figure 5. Its source folding term does
 
 ## Layout and extraction
 
-lnta_pair is drawn by `make layout` into build/gds/lnta_pair.gds. laygo2 places and routes on its grids, with our own templates around the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1). Our exporter writes the result through klayout.db, so the GDS holds the kit's own device geometry. Device sizes are read from netlist/rxfe.spice. laygo2 installed and runs here, so the klayout.db-only fallback is not in use.
+rxfe is written as a hierarchy of cells, each its own subcircuit of netlist/rxfe.spice, and each is drawn, checked by signoff's DRC and LVS and extracted as soon as it exists.
 
-`make pex` flattens the GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies and keep every capacitor. signoff simulates that netlist, build/pex/lnta_pair.spice, for lnta_pair. build/pex/lnta_pair_fingers.spice keeps one device per finger beside it.
+| cell | holds | drawn |
+|---|---|---|
+| lnta_pair | the LNTA nmos and pmos of I and Q, RF1 and RF2 | yes |
+| baseband | the four switches, eight common-gate devices, four sinks and sixteen RL units | yes |
+| bias | the reference with its start-up, the mirrors and the replica stack | no |
+| capacitor_arrays | CCN, CCP, CM, C1 and the decoupling | no |
+| rxfe | the cells above, RB and RDC | no |
+
+Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc with their sizes and nets, device by device (tests/test_netlist.py against tests/cases/rxfe_flat_f294dfc.spice). conv at tt read 33.6091 / 33.6087 dB in I and Q on the hierarchy and 33.6094 / 33.6082 dB on that flat netlist, a one-off run of benches/conv.sp on each with the code of commit 243ab22.
+
+`make layout` draws each cell into build/gds/CELL.gds and a picture of it into build/pictures/CELL.png. laygo2 places and routes on its grids, with our own templates around the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1). Our exporter writes the result through klayout.db, so the GDS holds the kit's own device geometry. Device sizes are read from netlist/rxfe.spice. laygo2 installed and runs here, so the klayout.db-only fallback is not in use. The generator prints each row's order:
+
+| cell | row | order |
+|---|---|---|
+| lnta_pair | nmos and pmos columns | D I Q I Q D |
+| baseband | switches, on the edge that faces lnta_pair | IP IN QN QP |
+| baseband | sinks | D IP IN QN QP D |
+| baseband | common-gate devices | D IP IN QP QN QN QP IN IP D |
+| baseband | RL units | D IP IN QP QN QN QP IN IP IP IN QP QN QN QP IN IP D |
+
+- **lnta_pair** is 100.7 by 21.5 um. The I and Q devices alternate column by column between dummies, inside a closed p+ ring, and the pmos row sits in a closed n+ ring of its own.
+- **baseband** is 66.3 by 41.7 um. The switches stand along its bottom edge, mirrored about the vertical axis, each under its own sink, and one Metal3 lane a branch joins switch, sink and common-gate sources, so I and Q see mirror-image wiring. With one sink a branch no order is common-centroid, so the sinks follow the switches' mirror order. Dummies have every terminal on VSS, so LVS drops them. Every MOS instance has its own Activ region, so the finger merge below never joins two instances. One closed p+ ring holds every device.
+
+`make build` runs the guard-ring rule, `python -m lulgm.layout.guard_ring`, on every drawn cell and fails on any cell that fails it. Every nmos gate must lie in the hole of a closed ring of p+ substrate taps, and every pmos gate in the hole of a closed ring of n+ well taps in its own n-well. A ring counts only where it works:
+
+- the merged tap diffusion forms a loop around the device's gates;
+- contacts run along the whole loop with no stretch longer than 1 um without one (ptap1 and ntap1 space theirs 0.18 um apart);
+- Metal1 over the loop forms a loop too;
+- that Metal1 is on the net labelled VSS (p+) or VDD (n+), by a connectivity extraction of the metals and vias with the cell's labels. Taps and wells are left out of it, since the substrate joins every p+ tap.
+
+Each failure names the cell, the device by its position and the ring and place that failed. tests/test_guard_ring.py passes both drawn cells and fails a ring with a diffusion gap, without contacts, with a contact gap of 1.01 um, with a Metal1 break, with Metal1 on another net or on none, a device 0.1 um outside its ring, a pmos without an n+ ring, a missing, garbled or empty GDS and one without tap layers. The planted fault guard_ring_gap leaves out one side of baseband's ring, remakes only its layout and runs the rule as the fault's command, since signoff counts a failing build as a crash.
+
+`make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of both cells to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16).
 
 ## Repository
 
