@@ -30,17 +30,17 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 
 `.ci/run` installs what it uses, runs `make test`, `make build` (netlist, benches, the layout, picture and extraction of each drawn cell, and the guard-ring rule) and `make signoff`, and prints signoff/pending. It ends with the wall time and the CPU time (user and system, children included) of each stage, the layout and the extraction of each drawn cell as stages of their own. signoff runs the DRC once over a GDS that holds every drawn cell and LVS cell by cell, and its report gives each check's wall time only, so .ci/run prints those times for drc, lvs and pex with the cells that each covered. signoff and lulgm start as many ngspice runs at once as the cores they may use, so `taskset` or a two-core machine sets both. In the two-core run below, a sample every five seconds over the last 24 minutes of the sign-off stage never found more than two ngspice runs in the CI's folder.
 
-`taskset -c 0,1 .ci/run` on clean clones of commit bf614ce (trapezoid LO sources in every bench) and commit 826643d (pulse sources in the rx decks) with an empty HOME each ended SIGNOFF OPEN with exit code 0, while other runs used the machine's other cores:
+`taskset -c 0,1 .ci/run` on clean clones with an empty HOME, while other runs used the machine's other cores, each ended SIGNOFF OPEN with exit code 0. Commit bf614ce had trapezoid LO sources in every bench, commit 826643d pulse sources in the rx decks, and commit 2121dca adds the drawn baseband cell, the guard-ring rule and its planted fault:
 
-| stage | wall s, bf614ce | CPU-minutes, bf614ce | wall s, 826643d | CPU-minutes, 826643d |
-|---|---|---|---|---|
-| environments | 39 | 0.6 | 31 | 0.5 |
-| tests | 276 | 6.4 | 230 | 5.5 |
-| build | 26 | 0.5 | 23 | 0.4 |
-| signoff | 2722 | 88.7 | 2879 | 93.6 |
-| total | 3063 | 96.2 | 3163 | 100.0 |
+| stage | bf614ce, wall s | bf614ce, CPU-min | 826643d, wall s | 826643d, CPU-min | 2121dca, wall s | 2121dca, CPU-min |
+|---|---|---|---|---|---|---|
+| environments | 39 | 0.6 | 31 | 0.5 | 30 | 0.5 |
+| tests | 276 | 6.4 | 230 | 5.5 | 272 | 6.3 |
+| netlist, layout, extraction and the guard-ring rule | 26 | 0.5 | 23 | 0.4 | 48 | 0.8 |
+| signoff | 2722 | 88.7 | 2879 | 93.6 | 2758 | 89.9 |
+| total | 3063 | 96.2 | 3163 | 100.0 | 3109 | 97.5 |
 
-The rx bench took 28.2 CPU-minutes at the three corners on bf614ce and 30.2 on 826643d. The rest of the sign-off stage runs the same decks in both.
+The rx bench took 28.2 CPU-minutes at the three corners on bf614ce and 30.2 on 826643d. On 2121dca the layout of each cell took 1 CPU-s, the extraction of lnta_pair and of baseband 22 CPU-s each, and the guard-ring rule on both cells under 1 CPU-s. signoff's DRC over both cells took 75 s of wall time against 73 s over lnta_pair alone at 826643d, LVS 1 s and its pex check 1 s, and the fault group 171 s against 156 s, since the new fault adds a layout build and the rule. The baseband cell and its fault therefore add about 1 CPU-minute, inside the run-to-run spread of the sign-off stage.
 
 Since commit f27375e, whose sign-off stage took 56.1 CPU-minutes, that stage gained the rx bench, the s11 bench and the third planted fault, and the tests gained the rx, sizing and verdict cases. The rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
 
@@ -332,6 +332,8 @@ Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc
 - that Metal1 is on the net labelled VSS (p+) or VDD (n+), by a connectivity extraction of the metals and vias with the cell's labels. Taps and wells are left out of it, since the substrate joins every p+ tap.
 
 Each failure names the cell, the device by its position and the ring and place that failed. tests/test_guard_ring.py passes both drawn cells and fails a ring with a diffusion gap, without contacts, with a contact gap of 1.01 um, with a Metal1 break, with Metal1 on another net or on none, a device 0.1 um outside its ring, a pmos without an n+ ring, a missing, garbled or empty GDS and one without tap layers. The planted fault guard_ring_gap leaves out one side of baseband's ring, remakes only its layout and runs the rule as the fault's command, since signoff counts a failing build as a crash.
+
+The two-core `.ci/run` of commit 2121dca passed DRC (no violation in the kit's full deck) and LVS for both cells, lnta_pair with 10 devices and 8 ports and baseband with 32 devices and 18 ports, and caught the four planted faults. signoff reported 2,163.5 um2 for lnta_pair and 2,774 um2 for baseband.
 
 `make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of both cells to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16).
 
