@@ -27,7 +27,7 @@ CLIOUTN IOUTN 0 1p
 CLQOUTP QOUTP 0 1p
 CLQOUTN QOUTN 0 1p
 
-.option method=gear
+.option method=gear minbreak=1e-13
 .tran 5p 1.05e-06 0 5e-12
 .control
 set num_threads=1

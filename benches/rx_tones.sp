@@ -5,7 +5,7 @@
 .include ../netlist/rxfe.spice
 .param vdd=1.2
 
-.param prf=-34
+.param prf=-44
 .param vemf={2*sqrt(2*50*pwr(10,(prf-30)/10))}
 VRF src src1 dc 0 sin(0 {vemf} 2450000000)
 VRF1 src1 0 dc 0 sin(0 {vemf} 2462000000)
@@ -23,8 +23,8 @@ CLIOUTN IOUTN 0 1p
 CLQOUTP QOUTP 0 1p
 CLQOUTN QOUTN 0 1p
 
-.option method=gear
-.tran 5p 5.5e-07 0 5e-12
+.option method=gear minbreak=1e-13
+.tran 5p 8e-07 0 2.5e-12
 .control
 set num_threads=1
 save v(IOUTP) v(IOUTN) v(QOUTP) v(QOUTN)

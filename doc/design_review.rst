@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan that has been taken up (W1, W2, W4, W5), and one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan that has been taken up (W1, W2, W4, W5), one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1), and one per finding of the review of the out-of-band IIP3 definition (X1 to X5), with the IIP3 at small drive that it measured. Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -135,8 +135,8 @@ Findings of the review of the layout plan
    * - W4
      - One tt sweep cannot set the IIP3 drive for ss_hot: the common-gate device has about half the swing there, and the sweep of the second point at tt rose 4.33 dB per dB from -32 to -24 dBm, so the CI drive of -30 dBm sat 2 dB below where the blockers compress the TIA output, and the figure taken there was not a clean third-order intercept.
      - medium
-     - `make rx-sweep` sweeps the drive from -44 to -24 dBm at tt, ss_hot and ff_cold. The TIA output compresses where the 10 MHz blocker at the output falls 1 dB below its small-signal line, and the slope and the sweep's intercept are read 6 dB below that. The sweep of the signed-off point (code of commit faae7da) found compression at -26 dBm at all three corners, so the CI drive moved from -30 to -34 dBm, 8 dB below it. The sweep fails unless the slope lies within 2.7 to 3.3 dB/dB there, the CI drive lies in that region and the intercept at the CI drive lies within 1 dB of the sweep's. ff_cold's slope of 2.75 dB/dB lies near the lower edge.
-     - tests/test_rxpost.py (a compressive cubic compressing in either channel first, the CI drive 1 dB past the region, the intercept 1.1 dB from the sweep's in either sense, a linear spur). tests/test_rx.py (the sweep prints its figures before it refuses a drive). `make rx-sweep`, figures in the README (The rx bench).
+     - `make rx-sweep` sweeps the drive from -44 to -24 dBm at tt, ss_hot and ff_cold. The TIA output compresses where the 10 MHz blocker at the output falls 1 dB below its small-signal line, and the slope and the sweep's intercept are read 6 dB below that. The sweep of the signed-off point (code of commit faae7da) found compression at -26 dBm at all three corners, so the CI drive moved from -30 to -34 dBm, 8 dB below it. The sweep fails unless the slope lies within 2.7 to 3.3 dB/dB there, the CI drive lies in that region and the intercept at the CI drive lies within 1 dB of the sweep's. ff_cold's slope of 2.75 dB/dB lies near the lower edge. The review of the out-of-band IIP3 definition replaced this rule by the small-signal intercept and a compression found from the product's local slope (rows X1 to X5 below).
+     - Replaced by the tests and runs of rows X1 to X5.
    * - W5
      - lnta_pair's n-well was tapped on two sides, which forms no loop, so a rule that wants a closed n+ ring failed a good cell. A p+ ring without contacts, or whose Metal1 never reaches VSS, forms a loop and passes a rule that looks at diffusion alone, and LVS treats ptap1 as a wire. A fault whose build runs the rule fails its own build, which signoff counts as a crash.
      - medium
@@ -206,6 +206,49 @@ Mutation survivors and the verdict, review of the third landing
      - medium
      - A figure within its one-sigma error of the limit, on either side, reads undecided, never met or missed. A binding row undecided ends `lulgm run` with exit code 4 after any miss (3) and rx failure (2). The undecided line names the count of noise records, `lulgm run --records N`, that takes the error under the figure's distance from its limit, or says that none decides a figure on its limit.
      - tests/test_cli.py: NF 1 dB from the limit on either side undecided and 1.01 dB away met or missed, a stretch row undecided, 9.3 +- 1.76 dB against 10 dB naming nine records by a hand calculation in the test, a miss outranking an undecided row.
+
+Findings of the review of the out-of-band IIP3 definition
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ff_cold the lower of I and Q moved 0.35 dB over each 6 dB from -38 to -50 dBm, while I and Q parted by 0.88 dB at -50 dBm. A 20 dB step check passed a drive already at the floor, so the convergence rule never decided.
+     - high
+     - Each drive's error is the worst of three estimates, the intercept's move on halving the step, I against Q and one window against the other. Each channel converges on its own, over 0.3 dB in 6 dB. A drive whose error passes 0.15 dB before its channel converges marks the floor and leaves the figure undecided, as does the lowest drive, -60 dBm, without convergence. The window estimate found a floor that the step check cannot see: the LO's P and N edges parted by rounding after 0.95 us, and the 1 fs steps between them left a step of a few uV on the outputs, which halving the step did not move. The rx decks now merge breakpoints closer than 0.1 ps.
+     - tests/test_rxpost.py (the error the worst of its three estimates, each in turn; a floor that comes first, and one in either channel; the lowest drive without convergence; channels apart above compression not read as a floor). tests/test_rx.py (a sweep at the floor exits undecided with its best reading). tests/test_benches.py (the LO sources alone take no step under 0.1 ps with the rx decks' option line, and 1 fs steps without it). `lulgm rx --sweep` at three corners, README (The IIP3 at small drive).
+   * - X2
+     - An error 20 dB under the product moves the intercept by about 0.4 dB, so with the convergence threshold still to come a CI figure 1.06 dB from the truth could pass a 0.5 dB agreement.
+     - high
+     - The error is bounded in intercept dB, 0.15 dB, about 30 dB under the product, and the agreement counts it: the CI figure's distance from the intercept plus the intercept's error is at most 0.5 dB, in I, in Q and in the lower.
+     - tests/test_rxpost.py (the agreement just past 0.5 dB with the error counted, in each channel and either sense). The sweeps at ss_hot and ff_cold, errors 0.09 and 0.14 dB.
+   * - X3
+     - At ff_cold and -44 dBm I read -12.17 dBm at 5 ps and -11.72 at 2.5 ps. Halving the step at the lowest drive alone let a 0.45 dB step error pass as convergence.
+     - medium
+     - The sweep runs at the plan's two-tone step, 2.5 ps, and every drive of each converged span runs again at 1.25 ps, with its own gain run.
+     - tests/test_rx.py (each deck's step and record, the span again at half the step). tests/test_rxpost.py (a drive read only at half the step is refused).
+   * - X4
+     - A CI figure within 0.5 dB of the intercept needs a finer step, and the budget named no room for it.
+     - medium
+     - Measured before choosing. On the mended point the CI form from 50 ns at 2.5 ps agreed within 0.06 dB from -38 to -42 dBm where 5 ps read up to 0.32 dB low, and a window from 0.3 us read the intercept at -40 dBm 0.2 to 0.8 dB lower than one from 50 ns. The CI form is -44 dBm from 0.3 to 0.8 us at 2.5 ps. It lies 0.20 and 0.19 dB from the intercept at ss_hot and ff_cold, error counted. The lever that would pay for it is the quiet run, 6 CPU-minutes, which the two-core run did not need.
+     - The sweeps and one-off CI-form runs, README (The IIP3 at small drive). The two-core `.ci/run` in the README (CI).
+   * - X5
+     - A 1 dB fall of the blocker marked compression at -26 dBm at every corner while ss_hot's slope read 3.15 dB per dB at -32 dBm, so a lower compression would pass unseen.
+     - medium
+     - Compression is the lowest drive of the run from -24 dBm down whose product's local slope leaves 3 +- 0.1 dB per dB or whose blocker lies 0.1 dB below its line, filled in on a 1 dB grid. The CI drive lies 6 dB below it at every corner. The mended point compresses at -33 dBm at ss_hot and -38 dBm at ff_cold, hence the CI drive of -44 dBm.
+     - tests/test_rxpost.py (the slope just inside and just past its band in either channel, the blocker's fall just past 0.1 dB in either channel, the 1 dB fill). tests/test_rx.py (a CI drive 5 dB under compression refused after the figures print).
+   * - IIP3
+     - The small-signal intercept at ff_cold was about -11.6 dBm, 0.4 dB from the -12 dBm row, where the CI figure read it about 1 dB high.
+     - high
+     - The product grows most in the common-gate TIA. C1 went from 10 to 20 units a channel and CM from 20 to 15 units a node, the same 100 units. The sweep reads -9.41 +- 0.14 dBm at ff_cold and -7.54 +- 0.09 dBm at ss_hot. At tt the step's floor comes before any clean drive, so the sweep does not decide it, and runs at 1.25 ps read -4.4 to -4.9 dBm from -40 to -48 dBm. The baseband cell holds none of the capacitors, so its layout did not change.
+     - `lulgm rx --sweep` at three corners, README (The IIP3 at small drive). signoff/pending, lulgm:iip3:small_drive, for tt.
 
 Cases of the second review
 --------------------------

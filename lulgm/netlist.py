@@ -153,6 +153,9 @@ LO_PHASES = (("LOIP", 0.0), ("LOIN", 0.5), ("LOQP", 0.25), ("LOQN", 0.75))
 LO_FORMS = {"conv": "trapezoid", "supply": "trapezoid", "s11": "trapezoid", "rx": "pulse"}
 
 
+MIN_BREAK = 1e-13
+
+
 def _exact(value):
     return f"{value:.15g}"
 
@@ -205,7 +208,10 @@ def _rx_bench(point, netlist, plan, title, source, record, record_file):
         _title(point, plan, title),
         *MODELS, f".include {netlist}", ".param vdd=1.2", "",
         *source, *lo_sources(plan, LO_FORMS["rx"]), *_dut(), "",
-        ".option method=gear",
+        # An edge of the P phase and one of the N phase fall at one time, and after about 0.95 us rounding parts the
+        # two breakpoints. The 1 fs steps between them then left a step of a few uV on the baseband outputs, near
+        # the IM3 product at small drive, so breakpoints closer than 0.1 ps are merged.
+        f".option method=gear minbreak={MIN_BREAK:g}",
         f".tran 5p {record.stop:.6g} 0 {record.step:.6g}",
         ".control",
         "set num_threads=1",

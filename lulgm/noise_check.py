@@ -101,7 +101,7 @@ def noise_deck(template, header, block_path, temperature, analyses):
     for index, (output, low, high, points, name) in enumerate(analyses, 1):
         control += [f"noise {output} VRF lin {points} {low:g} {high:g}",
                     f"wrdata {name} noise{2 * index - 1}.onoise_spectrum"]
-    deck = re.sub(r"(?ms)^\.option method=gear\s*\n\.tran\b.*?^\.endc\s*$", "\n".join(control + [".endc"]), deck)
+    deck = re.sub(r"(?ms)^\.option method=gear\b[^\n]*\n\.tran\b.*?^\.endc\s*$", "\n".join(control + [".endc"]), deck)
     if "noise v(" not in deck:
         raise CheckError("the rx noise deck has no .tran and .control to replace")
     return deck

@@ -134,9 +134,10 @@ def for_spec(found, noise_settle=NOISE_SETTLE, source=None):
         conv=Record(-60.0, 50e-9, _seconds(periods / f_if), 5e-12),
         # The gain tones' lowest sits at half the IF, so their record holds two IF periods
         rx_gain=Record(-60.0, 50e-9, _seconds(2 * periods / f_if), 5e-12),
-        # The IIP3 sweep of the signed-off point found the TIA output compressing at -26 dBm at each locked corner,
-        # and the drive sits 8 dB below it, where the product still grows as the cube of the drive
-        rx_tones=Record(-34.0, 50e-9, _seconds(periods / f_if), 5e-12),
+        # The sweep of the mended point put compression at -38 dBm at ff_cold, and the drive sits 6 dB below it. A
+        # window from 50 ns read the intercept at -40 dBm 0.2 to 0.8 dB above one from 0.3 us, where the two-tone
+        # bias has settled.
+        rx_tones=Record(-44.0, 0.3e-6, _seconds(periods / f_if), 2.5e-12),
         rx_noise=Record(-200.0, noise_settle, _seconds(NOISE_PERIODS / f_if), 5e-12),
         # Gear at 5 ps damps the bondwire network enough to read a -28 dB match 0.6 dB low, hence 2.5 ps
         s11=Record(-50.0, 50e-9, _seconds(1 / grid), 2.5e-12),

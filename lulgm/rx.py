@@ -11,12 +11,17 @@ from . import plan as plan_module
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-# Drives of the IIP3 sweep, 20 dB from where the product clears the simulator's own floor, about -97 dB(V) at tt,
-# to past compression
-SWEEP_DBM = tuple(float(dbm) for dbm in range(-44, -23, 2))
-# The sweep runs at this fraction of the plan's step. With pulse LO sources at 5 ps the intercept at -50 dBm read
-# near -16.5 dBm against -11.6 dBm at 2.5 ps, where I and Q agreed within 0.07 dB.
-SWEEP_STEP_FRACTION = 0.5
+# The IIP3 sweep runs from its top drive, past compression, down to the small-signal intercept, and no lower than
+# its lowest drive
+SWEEP_TOP_DBM = -24.0
+SWEEP_LOWEST_DBM = -60.0
+# Each drive of a converged span runs again at this fraction of the sweep's step
+FINE_STEP_FRACTION = 0.5
+# Two-tone windows of the plan's length, one after another from this time at the earliest. On the point with C1 of
+# 20 units a window from 50 ns read the intercept at -30 dBm at tt 0.15 dB above one from 0.3 us, where later windows
+# agreed within 0.01 dB.
+SWEEP_WINDOWS = 2
+SWEEP_SETTLE = 0.3e-6
 
 
 class RxError(RuntimeError):
@@ -200,6 +205,11 @@ def main(argv=None):
             if not getattr(arguments, name):
                 raise RxError(f"no {name}: give --{name} or run under signoff")
         found = run(arguments)
+    except rxpost.Undecided as undecided:
+        for name, value in undecided.figures.items():
+            print(f"{name} = {value:.4f}")
+        print(f"lulgm rx: {undecided}", file=sys.stderr)
+        return 1
     except (RxError, noise_sources.NoiseSourceError, spice.SpiceError, rxpost.RxPostError, plan_module.PlanError,
             OSError) as error:
         print(f"lulgm rx: {error}", file=sys.stderr)
@@ -208,7 +218,7 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     if arguments.sweep:
         try:
-            rxpost.check_drive(found, found["ci_drive_dbm"])
+            rxpost.check_sweep(found)
         except rxpost.RxPostError as error:
             print(f"lulgm rx: {error}", file=sys.stderr)
             return 1
@@ -302,21 +312,55 @@ def run(arguments):
 
 
 def sweep(arguments, plan, folder, out):
-    """The IIP3 sweep: the gain run and the two-tone run at each drive, read by rxpost.sweep beside the CI drive."""
-    template = (folder / "rx_tones.sp").read_text()
-    gain = bench_deck((folder / "rx_gain.sp").read_text(), arguments.header, arguments.netlist)
-    jobs = [("gain", stop_at(gain, plan.rx_gain.stop, plan.rx_gain.step * SWEEP_STEP_FRACTION))]
-    for dbm in SWEEP_DBM:
-        deck = bench_deck(template, arguments.header, arguments.netlist,
-                          replace=[(f".param prf={plan.rx_tones.dbm:g}", f".param prf={dbm:g}")])
-        jobs.append((f"sweep_{dbm:g}", stop_at(deck, plan.rx_tones.stop, plan.rx_tones.step * SWEEP_STEP_FRACTION)))
-    simulate_jobs(jobs, out, arguments)
-    gain = rxpost.gains(out / "gain" / "gain.dat", plan.rx_gain.settle, plan.rx_gain.stop, dbm=plan.rx_gain.dbm,
-                        frequencies=plan.gain_offsets)
-    found = rxpost.sweep([(dbm, out / f"sweep_{dbm:g}" / "tones.dat") for dbm in SWEEP_DBM], gain, plan.rx_tones.settle,
-                         plan.rx_tones.stop, first=plan.blocker_offsets[0], second=plan.blocker_offsets[1],
-                         drive=plan.rx_tones.dbm)
-    return found | {"ci_drive_dbm": plan.rx_tones.dbm}
+    """The IIP3 sweep, run round by round as rxpost.assess_sweep asks, with the CI's own two-tone run beside it."""
+    tones = plan.rx_tones
+    opening = max(tones.settle, SWEEP_SETTLE)
+    windows = [(opening + index * tones.window, opening + (index + 1) * tones.window) for index in range(SWEEP_WINDOWS)]
+    step = tones.step
+    fine_step = step * FINE_STEP_FRACTION
+    tones_template = (folder / "rx_tones.sp").read_text()
+    gain_template = (folder / "rx_gain.sp").read_text()
+    blockers = {"first": plan.blocker_offsets[0], "second": plan.blocker_offsets[1]}
+
+    def tones_deck(dbm, limit):
+        deck = bench_deck(tones_template, arguments.header, arguments.netlist,
+                          replace=[(f".param prf={tones.dbm:g}", f".param prf={dbm:g}")])
+        return stop_at(deck, windows[-1][1], limit)
+
+    def gain_of(name):
+        return rxpost.gains(out / name / "gain.dat", plan.rx_gain.settle, plan.rx_gain.stop, dbm=plan.rx_gain.dbm,
+                            frequencies=plan.gain_offsets)
+
+    # The CI's runs exactly as its rx bench writes them, at the plan's drive and step
+    gain_deck = bench_deck(gain_template, arguments.header, arguments.netlist)
+    jobs = [("gain", stop_at(gain_deck, plan.rx_gain.stop, step)), ("ci_gain", gain_deck),
+            ("ci_tones", bench_deck(tones_template, arguments.header, arguments.netlist))]
+    gains, coarse, fine = {}, {}, {}
+    state = rxpost.assess_sweep([], [], SWEEP_TOP_DBM, SWEEP_LOWEST_DBM)
+    while not state.done:
+        for found, dbm in [(coarse, dbm) for dbm in state.coarse] + [(fine, dbm) for dbm in state.fine]:
+            if dbm in found:
+                raise RxError(f"the sweep asks again for the drive of {dbm:g} dBm")
+        jobs += [(f"sweep_{dbm:g}", tones_deck(dbm, step)) for dbm in state.coarse]
+        jobs += [(f"fine_{dbm:g}", tones_deck(dbm, fine_step)) for dbm in state.fine]
+        if state.fine and "gain_fine" not in gains:
+            jobs.append(("gain_fine", stop_at(gain_deck, plan.rx_gain.stop, fine_step)))
+        simulate_jobs(jobs, out, arguments)
+        for name, _ in jobs:
+            if "gain" in name:
+                gains[name] = gain_of(name)
+        for found, name, gain, drives in ((coarse, "sweep", "gain", state.coarse), (fine, "fine", "gain_fine", state.fine)):
+            for dbm in drives:
+                found[dbm] = rxpost.read_drive(out / f"{name}_{dbm:g}" / "tones.dat", dbm, windows, gains[gain], **blockers)
+        jobs = []
+        state = rxpost.assess_sweep(list(coarse.values()), list(fine.values()), SWEEP_TOP_DBM, SWEEP_LOWEST_DBM)
+    ci = rxpost.intercepts(out / "ci_tones" / "tones.dat", tones.settle, tones.stop, gains["ci_gain"], dbm=tones.dbm,
+                           **blockers)
+    found = state.figures | {"ci_drive_dbm": tones.dbm, "ci_iip3_i_dbm": ci["iip3_i_dbm"],
+                             "ci_iip3_q_dbm": ci["iip3_q_dbm"], "ci_iip3_dbm": ci["iip3_oob_dbm"]}
+    if state.undecided:
+        raise rxpost.Undecided(state.undecided, found)
+    return found
 
 
 def simulate_jobs(jobs, out, arguments):

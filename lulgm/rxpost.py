@@ -20,7 +20,6 @@ SFDR_BANDWIDTH = 2e6
 SNR_MIN_DB = 4.0
 # The LO start-up may carry at most this share of the source's own noise density in any bin of the noise window
 SETTLED_SHARE = 0.01
-SLOPE_LIMITS = (2.7, 3.3)
 CHANNELS = {"i": 1, "q": 3}
 
 # A gain tone this far below the strongest, or a gain this low, is a missing tone rather than a gain
@@ -335,85 +334,294 @@ def intercepts(source, start, stop, gain, dbm=TONES_DBM, first=TONE_FREQUENCIES[
     return found
 
 
-def check_slopes(slopes, limits=SLOPE_LIMITS):
-    """The slopes, once each is found near 3 dB per dB, as a third-order product's should be."""
-    low, high = limits
-    for channel, slope in slopes.items():
-        if not low <= slope <= high:
-            raise RxPostError(f"the product in {channel.upper()} grows {slope:.2f} dB per dB of tone level, "
-                              f"outside {low:g} to {high:g}, so it is not the third-order product")
-    return slopes
-
-
 # IIP3 SWEEP
-# A blocker at the output this far below its small-signal line marks the drive at which the TIA output compresses
-COMPRESSION_DB = 1.0
-# The CI drive sits this far below the lowest drive that compresses, and the slope is read over that region
+# A third-order product grows 3 dB per dB of drive. Compression is the lowest drive at which its local slope leaves
+# this band, or the blocker at f1 at the output falls this far below its small-signal line, in either channel. A 1 dB
+# fall marked -26 dBm at every corner while ss_hot's slope already read 3.15 at -32 dBm.
+IM3_SLOPE = 3.0
+SLOPE_TOLERANCE = 0.1
+BLOCKER_FALL_DB = 0.1
+SWEEP_GRID_DB = 2.0
+FILL_GRID_DB = 1.0
+# The intercept has converged once it moves less than this over the last span of drives, each channel on its own
+CONVERGENCE_DB = 0.3
+CONVERGENCE_SPAN_DB = 6.0
+# Each drive's error in intercept dB, about 30 dB under the product. An error 20 dB under it moves the intercept
+# by about 0.4 dB, which would spend most of the agreement below.
+ERROR_LIMIT_DB = 0.15
+# The CI drive sits this far below compression at least, and its figure this close to the intercept, error counted
 DRIVE_BACKOFF_DB = 6.0
-CLEAN_POINTS = 3
+AGREEMENT_DB = 0.5
+# Drives within this of each other are one drive
+SAME_DRIVE_DB = 1e-6
 
 
-def sweep(points, gain, start, stop, first=TONE_FREQUENCIES[0], second=TONE_FREQUENCIES[1], drive=None):
-    """The IIP3 sweep's figures from (dBm, record) pairs of the two-tone run.
+class Undecided(RxPostError):
+    """The sweep reached the simulator's floor or its lowest drive before the intercept converged. The figures hold
+    the best reading with its error."""
 
-    The blocker at f1 sets compression: its output over its own at the lowest drive, less the drive step, falls
-    COMPRESSION_DB below zero at the compression drive. Below that by DRIVE_BACKOFF_DB the product must still grow
-    as the cube of the drive, and its slope and the mean of the points' intercepts are read there. Where a drive is
-    given, the intercept that the sweep read at it, the lower of I and Q, is the CI figure's to compare."""
-    points = sorted(points)
-    if len({dbm for dbm, _ in points}) != len(points) or len(points) < CLEAN_POINTS:
-        raise RxPostError(f"a sweep needs {CLEAN_POINTS} distinct drives at least")
-    drives = np.array([dbm for dbm, _ in points])
-    found = [im3_amplitudes(source, start, stop, first, second) for _, source in points]
-    compression = math.inf
+    def __init__(self, reason, figures):
+        self.reason, self.figures = reason, figures
+        super().__init__(f"undecided: {reason}")
+
+
+@dataclass(frozen=True)
+class Drive:
+    """A two-tone run at one drive read in each of its windows: the intercept of each channel in dBm, and the product
+    and the blocker at f1 at the output in dB(V)."""
+    dbm: float
+    intercepts: dict
+    products: dict
+    blockers: dict
+
+    def intercept(self, channel):
+        return float(np.mean(self.intercepts[channel]))
+
+    def product(self, channel):
+        return float(np.mean(self.products[channel]))
+
+    def blocker(self, channel):
+        return float(np.mean(self.blockers[channel]))
+
+
+@dataclass(frozen=True)
+class SweepState:
+    """The drives that the sweep still needs at its own step (coarse) and at half of it (fine), its figures so far,
+    and, once it needs none, why the intercept is undecided if it is."""
+    coarse: tuple
+    fine: tuple
+    figures: dict
+    undecided: str | None = None
+
+    @property
+    def done(self):
+        return not self.coarse and not self.fine
+
+
+def read_drive(source, dbm, windows, gain, first=TONE_FREQUENCIES[0], second=TONE_FREQUENCIES[1]):
+    """One two-tone run of the sweep, read over each window with the joint fit of intercepts."""
+    data, label = record(source), _label(source)
+    if not windows:
+        raise RxPostError(f"{label}: no window to read the drive of {dbm:g} dBm over")
+    found = {name: {channel: [] for channel in CHANNELS} for name in ("intercepts", "products", "blockers")}
+    for start, stop in windows:
+        try:
+            read = intercepts(data, start, stop, gain, dbm, first, second)
+            amplitudes = im3_amplitudes(data, start, stop, first, second)
+        except RxPostError as error:
+            raise RxPostError(f"{label} over {start * 1e6:.3g} to {stop * 1e6:.3g} us: "
+                              f"{str(error).removeprefix('the record: ')}") from None
+        for channel in CHANNELS:
+            found["intercepts"][channel].append(read[f"iip3_{channel}_dbm"])
+            found["products"][channel].append(20 * math.log10(amplitudes[channel]["product"]))
+            found["blockers"][channel].append(20 * math.log10(amplitudes[channel]["tones"][0]))
+    return Drive(float(dbm), *({channel: tuple(values) for channel, values in found[name].items()}
+                               for name in ("intercepts", "products", "blockers")))
+
+
+def drive_errors(drive, fine=None, channel="i"):
+    """Estimates of the error of one channel's intercept at one drive, in dB: I against Q, the windows against each
+    other and, where the drive also ran at half the step, the move on halving it."""
+    windows = drive.intercepts[channel]
+    found = {"I against Q": abs(drive.intercept("i") - drive.intercept("q")),
+             "window against window": max(windows) - min(windows)}
+    if fine is not None:
+        found["the halved step"] = abs(fine.intercept(channel) - drive.intercept(channel))
+    return found
+
+
+def local_slope(upper, lower, channel):
+    """The product's slope in dB per dB between two drives."""
+    return (upper.product(channel) - lower.product(channel)) / (upper.dbm - lower.dbm)
+
+
+def leaves(upper, lower, reference):
+    """Why the upper of two neighbouring drives has left the small-signal region, or nothing where it has not.
+
+    The blocker's small-signal line runs through the reference drive."""
+    reasons = []
     for channel in CHANNELS:
-        blockers = np.array([20 * math.log10(item[channel]["tones"][0]) for item in found])
-        fall = (blockers - blockers[0]) - (drives - drives[0])
-        past = np.flatnonzero(fall < -COMPRESSION_DB)
-        if past.size:
-            compression = min(compression, float(drives[past[0]]))
-    clean = drives <= compression - DRIVE_BACKOFF_DB
-    if np.count_nonzero(clean) < CLEAN_POINTS:
-        raise RxPostError(f"the TIA output compresses at {compression:g} dBm, which leaves fewer than {CLEAN_POINTS} "
-                          f"drives of the sweep {DRIVE_BACKOFF_DB:g} dB below it; sweep lower")
-    figures = {"compression_dbm": compression if math.isfinite(compression) else float(drives[-1]),
-               "compressed": float(math.isfinite(compression)), "clean_top_dbm": float(drives[clean][-1])}
-    if drive is not None and not np.any(np.isclose(drives, drive)):
-        raise RxPostError(f"the sweep has no point at the CI drive of {drive:g} dBm")
-    intercepts, at_drive = [], []
-    for channel in CHANNELS:
-        products = np.array([20 * math.log10(item[channel]["product"]) for item in found])
-        figures[f"im3_slope_{channel}"] = float(np.polyfit(drives[clean], products[clean], 1)[0])
-        in_band = math.sqrt(float(gain_squared(gain[channel], [abs(2 * first - second)])[0]))
-        each = np.array([iip3(item[channel]["product"], in_band, dbm) for item, dbm in zip(found, drives)])
-        figures[f"sweep_iip3_{channel}_dbm"] = float(np.mean(each[clean]))
-        intercepts.append(figures[f"sweep_iip3_{channel}_dbm"])
-        if drive is not None:
-            at_drive.append(float(each[np.isclose(drives, drive)][0]))
-    figures["sweep_iip3_dbm"] = min(intercepts)
-    if drive is not None:
-        figures["drive_iip3_dbm"] = min(at_drive)
+        slope = local_slope(upper, lower, channel)
+        if abs(slope - IM3_SLOPE) > SLOPE_TOLERANCE:
+            reasons.append(f"the product in {channel.upper()} grows {slope:.2f} dB per dB from {lower.dbm:g} dBm")
+        fall = (reference.blocker(channel) - reference.dbm) - (upper.blocker(channel) - upper.dbm)
+        if fall > BLOCKER_FALL_DB:
+            reasons.append(f"the blocker in {channel.upper()} lies {fall:.2f} dB below its line")
+    return reasons
+
+
+def compression(drives):
+    """The compression drive and the highest clean drive below it, from drives sorted from the top down.
+
+    Compression is the lowest drive of the run of drives from the top that leave. The blocker's line runs through
+    the lowest drive. The compression is None where the top is clean already, and the clean drive None where every
+    drive that can be judged leaves (the lowest has no neighbour below for its slope)."""
+    found = None
+    for upper, lower in zip(drives, drives[1:]):
+        if not leaves(upper, lower, drives[-1]):
+            return found, upper.dbm
+        found = upper.dbm
+    return found, None
+
+
+def _window(below, lowest):
+    """The drives within the convergence span above and including the lowest, from drives sorted from the top down."""
+    top = lowest.dbm + CONVERGENCE_SPAN_DB
+    return [drive for drive in below if lowest.dbm - SAME_DRIVE_DB <= drive.dbm <= top + SAME_DRIVE_DB]
+
+
+@dataclass(frozen=True)
+class _Walk:
+    kind: str
+    window: list
+    reason: str = ""
+    missing: tuple = ()
+
+
+def _walk(channel, below, fine):
+    """One channel down the drives below compression: converged, waiting for runs at half the step, at the floor, or
+    still open at the lowest drive."""
+    for drive in below:
+        window = _window(below, drive)
+        errors = drive_errors(drive, fine.get(_key(drive.dbm)), channel)
+        estimate, worst = max(errors.items(), key=lambda item: item[1])
+        if worst > ERROR_LIMIT_DB:
+            return _Walk("floor", window, f"the error of {channel.upper()} at {drive.dbm:g} dBm, {worst:.3f} dB from "
+                                          f"{estimate}, passes {ERROR_LIMIT_DB:g} dB before its intercept converged, "
+                                          "so the simulator's floor comes first")
+        if window[0].dbm - drive.dbm < CONVERGENCE_SPAN_DB - SAME_DRIVE_DB:
+            continue
+        if _spread(window, channel) < CONVERGENCE_DB:
+            missing = tuple(item.dbm for item in window if _key(item.dbm) not in fine)
+            return _Walk("fine" if missing else "converged", window, missing=missing)
+    return _Walk("open", _window(below, below[-1]))
+
+
+def _spread(window, channel):
+    values = [drive.intercept(channel) for drive in window]
+    return max(values) - min(values)
+
+
+def _key(dbm):
+    return round(dbm / SAME_DRIVE_DB)
+
+
+def _down(start, stop, lowest):
+    """Drives of the sweep's grid from start down to stop, none below the lowest."""
+    count = math.floor((start - max(stop, lowest)) / SWEEP_GRID_DB + 1e-6)
+    return tuple(start - SWEEP_GRID_DB * index for index in range(count + 1)) if count >= 0 else ()
+
+
+def assess_sweep(coarse, fine, top, lowest):
+    """Where the IIP3 sweep stands, from the drives read at its own step and at half of it.
+
+    From the top down on its grid, the sweep finds the first clean drive, then goes on down until each channel's
+    intercept moves less than CONVERGENCE_DB over the last CONVERGENCE_SPAN_DB of drives below compression. It then
+    fills in compression on the finer grid, and runs every drive of each converged span at half the step. A drive
+    whose error passes ERROR_LIMIT_DB before its channel converges, or the lowest drive reached without convergence,
+    leaves the figure undecided."""
+    drives = _indexed(coarse, "at the sweep's step")
+    halved = _indexed(fine, "at half the step")
+    if not drives:
+        return SweepState(_down(top, top - CONVERGENCE_SPAN_DB, lowest), (), {})
+    ordered = sorted(drives.values(), key=lambda drive: -drive.dbm)
+    bottom = ordered[-1].dbm
+    for key, drive in halved.items():
+        if key not in drives:
+            raise RxPostError(f"the drive of {drive.dbm:g} dBm ran at half the step but not at the sweep's own")
+    top_compression, clean = compression(ordered)
+    if clean is None:
+        # Above compression the windows and channels part for reasons of their own, so no floor is read there
+        # The first clean drive lies at the bottom or lower, and its span as far again below it
+        wanted = _down(bottom - SWEEP_GRID_DB, bottom - CONVERGENCE_SPAN_DB, lowest)
+        if not wanted:
+            raise RxPostError(f"no drive from {top:g} to {bottom:g} dBm grows as the cube of the drive with its blocker "
+                              "on its line, so the sweep finds no small-signal region")
+        return SweepState(wanted, (), {"lowest_drive_dbm": bottom})
+    below = [drive for drive in ordered if top_compression is None or drive.dbm < top_compression - SAME_DRIVE_DB]
+    walks = {channel: _walk(channel, below, halved) for channel in CHANNELS}
+    figures = _sweep_figures(top_compression, top, below, walks, halved, bottom)
+    floors = [walk.reason for walk in walks.values() if walk.kind == "floor"]
+    if floors:
+        return SweepState((), (), figures, "; ".join(floors))
+
+    # The first full span below compression
+    first_span = top - SWEEP_GRID_DB * math.ceil((top - below[0].dbm + CONVERGENCE_SPAN_DB) / SWEEP_GRID_DB - 1e-6)
+    wanted = _down(bottom - SWEEP_GRID_DB, first_span, lowest)
+    if wanted:
+        return SweepState(wanted, (), figures)
+    opens = [channel for channel, walk in walks.items() if walk.kind == "open"]
+    if opens:
+        wanted = _down(bottom - SWEEP_GRID_DB, bottom - SWEEP_GRID_DB, lowest)
+        if wanted:
+            return SweepState(wanted, (), figures)
+        return SweepState((), (), figures, " and ".join(
+            f"the intercept of {channel.upper()} still moves {figures[f'sweep_spread_{channel}_db']:.3f} dB over the last "
+            f"{CONVERGENCE_SPAN_DB:g} dB at the lowest drive, {lowest:g} dBm" for channel in opens))
+
+    # Compression on the finer grid
+    if top_compression is not None and top_compression - clean > FILL_GRID_DB + SAME_DRIVE_DB:
+        count = math.floor((top_compression - clean) / FILL_GRID_DB - 1e-6)
+        return SweepState(tuple(clean + FILL_GRID_DB * index for index in range(1, count + 1)), (), figures)
+    missing = sorted({dbm for walk in walks.values() for dbm in walk.missing}, reverse=True)
+    return SweepState((), tuple(missing), figures)
+
+
+def _indexed(drives, where):
+    found = {}
+    for drive in drives:
+        if _key(drive.dbm) in found:
+            raise RxPostError(f"the drive of {drive.dbm:g} dBm was read twice {where}")
+        found[_key(drive.dbm)] = drive
+    return found
+
+
+def _sweep_figures(found_compression, top, below, walks, halved, bottom):
+    figures = {"compression_dbm": top if found_compression is None else found_compression,
+               "compressed": float(found_compression is not None), "clean_top_dbm": below[0].dbm}
+    for channel, walk in walks.items():
+        window = walk.window
+        errors = [max(drive_errors(drive, halved.get(_key(drive.dbm)), channel).values()) for drive in window]
+        figures[f"sweep_iip3_{channel}_dbm"] = float(np.mean([drive.intercept(channel) for drive in window]))
+        figures[f"sweep_error_{channel}_db"] = max(errors)
+        figures[f"sweep_spread_{channel}_db"] = _spread(window, channel)
+        figures[f"span_{channel}_dbm"] = window[-1].dbm
+        slopes = [local_slope(upper, lower, channel) for upper, lower in zip(window, window[1:])]
+        if slopes:
+            figures[f"im3_slope_{channel}_least"], figures[f"im3_slope_{channel}_most"] = min(slopes), max(slopes)
+    lower = min(CHANNELS, key=lambda channel: figures[f"sweep_iip3_{channel}_dbm"])
+    figures["sweep_iip3_dbm"] = figures[f"sweep_iip3_{lower}_dbm"]
+    # Either channel may hold the lower intercept within its error, so the lower one carries the larger error
+    figures["sweep_error_db"] = max(figures[f"sweep_error_{channel}_db"] for channel in CHANNELS)
+    figures["lowest_drive_dbm"] = bottom
     return figures
 
 
-# The intercept at the CI drive may lie this far from the sweep's
-DRIVE_AGREEMENT_DB = 1.0
+CHECKED = ("compression_dbm", "ci_drive_dbm", "ci_iip3_dbm", "sweep_iip3_dbm", "sweep_error_db",
+           *(f"{name}_{channel}_{unit}" for channel in CHANNELS
+             for name, unit in (("ci_iip3", "dbm"), ("sweep_iip3", "dbm"), ("sweep_error", "db"))))
 
 
-def check_drive(figures, drive, limits=SLOPE_LIMITS):
-    """The sweep's slopes near 3, the CI drive at or below the clean region's top and its intercept near the sweep's,
-    once the figures are printed."""
-    check_slopes({name.removeprefix("im3_slope_"): value for name, value in figures.items() if name.startswith("im3_slope_")},
-                 limits)
+def check_sweep(figures):
+    """The CI drive at least DRIVE_BACKOFF_DB below compression, and the CI figure within AGREEMENT_DB of the
+    intercept with the intercept's own error counted, in each channel and in the lower, once the figures are printed."""
+    for name in CHECKED:
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RxPostError(f"the sweep gives no finite {name} to check")
+    refusals = []
     top = figures["compression_dbm"] - DRIVE_BACKOFF_DB
-    if drive > top + 1e-9:
-        raise RxPostError(f"the CI drive of {drive:g} dBm lies above {top:g} dBm, {DRIVE_BACKOFF_DB:g} dB below the drive "
-                          f"of {figures['compression_dbm']:g} dBm at which the TIA output compresses")
-    if "drive_iip3_dbm" in figures:
-        apart = figures["drive_iip3_dbm"] - figures["sweep_iip3_dbm"]
-        if abs(apart) > DRIVE_AGREEMENT_DB:
-            raise RxPostError(f"the intercept at the CI drive, {figures['drive_iip3_dbm']:.2f} dBm, lies {apart:+.2f} dB from "
-                              f"the sweep's {figures['sweep_iip3_dbm']:.2f} dBm, beyond {DRIVE_AGREEMENT_DB:g} dB")
+    if figures["ci_drive_dbm"] > top + SAME_DRIVE_DB:
+        refusals.append(f"the CI drive of {figures['ci_drive_dbm']:g} dBm lies above {top:g} dBm, {DRIVE_BACKOFF_DB:g} dB "
+                        f"below compression at {figures['compression_dbm']:g} dBm")
+    for label, suffix in (("I", "_i"), ("Q", "_q"), ("the lower channel", "")):
+        ci, swept = figures[f"ci_iip3{suffix}_dbm"], figures[f"sweep_iip3{suffix}_dbm"]
+        error = figures[f"sweep_error{suffix}_db"]
+        if abs(ci - swept) + error > AGREEMENT_DB + 1e-9:
+            refusals.append(f"the CI figure of {label}, {ci:.2f} dBm, lies {ci - swept:+.2f} dB from the intercept of "
+                            f"{swept:.2f} dBm whose error is {error:.2f} dB, past {AGREEMENT_DB:g} dB together")
+    if refusals:
+        raise RxPostError("; ".join(refusals))
     return figures
 
 

@@ -88,11 +88,6 @@ XCMIP_12 XIP VSS cap_cmim w=20u l=20u
 XCMIP_13 XIP VSS cap_cmim w=20u l=20u
 XCMIP_14 XIP VSS cap_cmim w=20u l=20u
 XCMIP_15 XIP VSS cap_cmim w=20u l=20u
-XCMIP_16 XIP VSS cap_cmim w=20u l=20u
-XCMIP_17 XIP VSS cap_cmim w=20u l=20u
-XCMIP_18 XIP VSS cap_cmim w=20u l=20u
-XCMIP_19 XIP VSS cap_cmim w=20u l=20u
-XCMIP_20 XIP VSS cap_cmim w=20u l=20u
 XCMIN_1 XIN VSS cap_cmim w=20u l=20u
 XCMIN_2 XIN VSS cap_cmim w=20u l=20u
 XCMIN_3 XIN VSS cap_cmim w=20u l=20u
@@ -108,11 +103,6 @@ XCMIN_12 XIN VSS cap_cmim w=20u l=20u
 XCMIN_13 XIN VSS cap_cmim w=20u l=20u
 XCMIN_14 XIN VSS cap_cmim w=20u l=20u
 XCMIN_15 XIN VSS cap_cmim w=20u l=20u
-XCMIN_16 XIN VSS cap_cmim w=20u l=20u
-XCMIN_17 XIN VSS cap_cmim w=20u l=20u
-XCMIN_18 XIN VSS cap_cmim w=20u l=20u
-XCMIN_19 XIN VSS cap_cmim w=20u l=20u
-XCMIN_20 XIN VSS cap_cmim w=20u l=20u
 XCMQP_1 XQP VSS cap_cmim w=20u l=20u
 XCMQP_2 XQP VSS cap_cmim w=20u l=20u
 XCMQP_3 XQP VSS cap_cmim w=20u l=20u
@@ -128,11 +118,6 @@ XCMQP_12 XQP VSS cap_cmim w=20u l=20u
 XCMQP_13 XQP VSS cap_cmim w=20u l=20u
 XCMQP_14 XQP VSS cap_cmim w=20u l=20u
 XCMQP_15 XQP VSS cap_cmim w=20u l=20u
-XCMQP_16 XQP VSS cap_cmim w=20u l=20u
-XCMQP_17 XQP VSS cap_cmim w=20u l=20u
-XCMQP_18 XQP VSS cap_cmim w=20u l=20u
-XCMQP_19 XQP VSS cap_cmim w=20u l=20u
-XCMQP_20 XQP VSS cap_cmim w=20u l=20u
 XCMQN_1 XQN VSS cap_cmim w=20u l=20u
 XCMQN_2 XQN VSS cap_cmim w=20u l=20u
 XCMQN_3 XQN VSS cap_cmim w=20u l=20u
@@ -148,11 +133,6 @@ XCMQN_12 XQN VSS cap_cmim w=20u l=20u
 XCMQN_13 XQN VSS cap_cmim w=20u l=20u
 XCMQN_14 XQN VSS cap_cmim w=20u l=20u
 XCMQN_15 XQN VSS cap_cmim w=20u l=20u
-XCMQN_16 XQN VSS cap_cmim w=20u l=20u
-XCMQN_17 XQN VSS cap_cmim w=20u l=20u
-XCMQN_18 XQN VSS cap_cmim w=20u l=20u
-XCMQN_19 XQN VSS cap_cmim w=20u l=20u
-XCMQN_20 XQN VSS cap_cmim w=20u l=20u
 XC1I_1 XIP XIN cap_cmim w=20u l=20u
 XC1I_2 XIP XIN cap_cmim w=20u l=20u
 XC1I_3 XIP XIN cap_cmim w=20u l=20u
@@ -163,6 +143,16 @@ XC1I_7 XIP XIN cap_cmim w=20u l=20u
 XC1I_8 XIP XIN cap_cmim w=20u l=20u
 XC1I_9 XIP XIN cap_cmim w=20u l=20u
 XC1I_10 XIP XIN cap_cmim w=20u l=20u
+XC1I_11 XIP XIN cap_cmim w=20u l=20u
+XC1I_12 XIP XIN cap_cmim w=20u l=20u
+XC1I_13 XIP XIN cap_cmim w=20u l=20u
+XC1I_14 XIP XIN cap_cmim w=20u l=20u
+XC1I_15 XIP XIN cap_cmim w=20u l=20u
+XC1I_16 XIP XIN cap_cmim w=20u l=20u
+XC1I_17 XIP XIN cap_cmim w=20u l=20u
+XC1I_18 XIP XIN cap_cmim w=20u l=20u
+XC1I_19 XIP XIN cap_cmim w=20u l=20u
+XC1I_20 XIP XIN cap_cmim w=20u l=20u
 XC1Q_1 XQP XQN cap_cmim w=20u l=20u
 XC1Q_2 XQP XQN cap_cmim w=20u l=20u
 XC1Q_3 XQP XQN cap_cmim w=20u l=20u
@@ -173,6 +163,16 @@ XC1Q_7 XQP XQN cap_cmim w=20u l=20u
 XC1Q_8 XQP XQN cap_cmim w=20u l=20u
 XC1Q_9 XQP XQN cap_cmim w=20u l=20u
 XC1Q_10 XQP XQN cap_cmim w=20u l=20u
+XC1Q_11 XQP XQN cap_cmim w=20u l=20u
+XC1Q_12 XQP XQN cap_cmim w=20u l=20u
+XC1Q_13 XQP XQN cap_cmim w=20u l=20u
+XC1Q_14 XQP XQN cap_cmim w=20u l=20u
+XC1Q_15 XQP XQN cap_cmim w=20u l=20u
+XC1Q_16 XQP XQN cap_cmim w=20u l=20u
+XC1Q_17 XQP XQN cap_cmim w=20u l=20u
+XC1Q_18 XQP XQN cap_cmim w=20u l=20u
+XC1Q_19 XQP XQN cap_cmim w=20u l=20u
+XC1Q_20 XQP XQN cap_cmim w=20u l=20u
 XCDG_1 VCG VSS cap_cmim w=20u l=20u
 XCDN_1 VBN VSS cap_cmim w=20u l=20u
 XCDP_1 VDD VBP cap_cmim w=20u l=20u

@@ -102,6 +102,26 @@ def test_pulse_sources_cross_half_vdd_where_the_trapezoids_do(specification, tmp
             assert apart == pytest.approx(0, abs=0.05e-12)
 
 
+def lo_steps(option, tmp_path):
+    """Time steps of the rx decks' LO sources alone from 0.9 to 1 us, where rounding first parts P and N edges."""
+    sources = LO_SOURCE.findall(deck("rx_tones"))
+    text = "\n".join(["* lo breakpoints", ".param vdd=1.2", *sources, *(f"R{name} {name} 0 1k" for name in LO_NAMES),
+                      option, ".tran 5p 1e-06 0.9e-06 2.5e-12", ".control", "run", "wrdata steps.dat v(LOIP)", ".endc",
+                      ".end"])
+    spice.run(text, tmp_path / "steps", "steps")
+    times = [float(line.split()[0]) for line in (tmp_path / "steps" / "steps.dat").read_text().splitlines()]
+    return [later - earlier for earlier, later in zip(times, times[1:])]
+
+
+def test_rx_decks_merge_lo_breakpoints_that_rounding_parts(tmp_path):
+    option = re.search(r"(?m)^\.option .*$", deck("rx_tones"))[0]
+    assert all(option in deck(name) for name in ("rx_gain", "rx_noise"))
+    assert f"minbreak={netlist.MIN_BREAK:g}" in option
+    assert min(lo_steps(option, tmp_path)) > 1e-13
+    # Without the merge ngspice steps 1 fs between the parted edges
+    assert min(lo_steps(".option method=gear", tmp_path)) < 1e-14
+
+
 def test_an_lo_form_that_does_not_exist_is_refused():
     with pytest.raises(ValueError, match="no LO form 'square'"):
         netlist.lo_sources(plan.default(), "square")

@@ -25,10 +25,24 @@ def devices(text):
 
 def test_flattened_cells_hold_the_flat_netlists_devices(tmp_path):
     path = tmp_path / "rxfe.spice"
-    netlist.write_netlist(design.load(ROOT / "designs/rxfe.toml"), path)
+    netlist.write_netlist(design.load(CASES / "rxfe_f294dfc.toml"), path)
     found, before = devices(path.read_text()), devices((CASES / "rxfe_flat_f294dfc.spice").read_text())
     assert len(found) == len(before) == 169
     assert found == before
+
+
+def test_the_small_drive_mend_moved_only_c1_and_cm(tmp_path):
+    path = tmp_path / "rxfe.spice"
+    netlist.write_netlist(design.load(CASES / "rxfe_f294dfc.toml"), path)
+    before, after = devices(path.read_text()), devices((ROOT / "netlist/rxfe.spice").read_text())
+
+    def group(found, name):
+        return [device for device in found if re.match(rf"XC{name}[IQ]", device[0])]
+
+    assert len(group(before, "1")) == 20 and len(group(after, "1")) == 40
+    assert len(group(before, "M")) == 80 and len(group(after, "M")) == 60
+    assert [d for d in before if not re.match("XC(1|M)[IQ]", d[0])] == \
+        [d for d in after if not re.match("XC(1|M)[IQ]", d[0])]
 
 
 def test_a_moved_device_is_seen(tmp_path):

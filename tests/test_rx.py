@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from lulgm import noise_sources, reader, rx, rxpost, spice
+from lulgm.waveform import available_voltage
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_noise_sources import extracted_style  # noqa: E402
@@ -155,7 +156,7 @@ def synthetic_run(tmp_path, monkeypatch, shape):
             rng = np.random.default_rng(len(runs))
             shaped = lambda time: shape(time, step)  # noqa: E731
             kind = re.sub(r"_.*", "", name)
-            data = {"gain": lambda: synthetic_record(stop, shaped, rng, tones=True), "tones": lambda: tones_record(rng),
+            data = {"gain": lambda: synthetic_record(stop, shaped, rng, tones=True), "tones": lambda: tones_record(rng, stop=stop + 10e-9),
                     "quiet": lambda: synthetic_record(stop, shaped, rng),
                     "noise": lambda: synthetic_record(stop, shaped, rng, noise=True)}[kind]()
             (out / name).mkdir(parents=True, exist_ok=True)
@@ -173,7 +174,8 @@ def test_a_settled_design_runs_each_record_once_under_its_own_seed(tmp_path, mon
     found, runs = synthetic_run(tmp_path, monkeypatch, fast_start_up)
     assert [run[0] for run in runs] == ["gain", "tones", "quiet", "noise_1", "noise_2"]
     assert [run[3] for run in runs] == [None, None, None, 7001, 7002]
-    assert all(run[2] == 5e-12 for run in runs)
+    # The two-tone run at the plan's 2.5 ps, every other at 5 ps
+    assert [run[2] for run in runs] == [5e-12, 2.5e-12, 5e-12, 5e-12, 5e-12]
     assert runs[2][1] == runs[3][1] == pytest.approx(0.85e-6) and runs[0][1] == pytest.approx(1.05e-6)
     assert (found["noise_start_us"], found["noise_step_ps"]) == (pytest.approx(0.15), pytest.approx(5))
     assert max(found["quiet_share_i_db"], found["quiet_share_q_db"]) < -20
@@ -260,44 +262,142 @@ def test_command_fails_on_an_ngspice_error(tmp_path, capsys):
     assert "ngspice failed" in capsys.readouterr().err
 
 
-def synthetic_sweep(tmp_path, monkeypatch, cubic_at):
-    """rx.main's sweep on two-tone records through a cubic that each drive sets. Returns the exit code and each run's
-    step limit."""
-    steps = []
+def two_tone_record(dbm, cubic, quintic=0.0, floor=0.0, stop=1.06e-6, linear=30.0):
+    """I and Q on a 20 ps grid: two tones through y = a1 x + a3 x^3 + a5 x^5, and a term at the product's 2 MHz of
+    fixed amplitude in I alone, which does not follow the drive."""
+    time = np.arange(0, stop + 20e-12, 20e-12)
+    level = available_voltage(dbm)
+    columns = []
+    for channel, shift in (("i", 0.0), ("q", -np.pi / 2)):
+        first, second = 2 * np.pi * 10e6 * time + 0.3 + shift, 2 * np.pi * 22e6 * time + 1.1 + shift
+        tones = level * (np.cos(first) + np.cos(second))
+        signal = linear * tones + cubic * tones ** 3 + quintic * tones ** 5
+        if channel == "i":
+            signal += floor * np.cos(2 * np.pi * 2e6 * time + 0.5)
+        columns += [time, signal]
+    return np.column_stack(columns)
+
+
+def synthetic_sweep(tmp_path, monkeypatch, tones, garbled=None, missing=None, ci_gain_db=0.0):
+    """rx.main's sweep on records made up from each deck: the gain run's tones, ci_gain_db stronger in the CI's own,
+    and tones(name, dbm, step, stop) for a two-tone run, one run's record garbled and one missing where named.
+    Returns the exit code and each run's name, stop, step and drive."""
+    runs = []
 
     def simulate_jobs(jobs, out, arguments):
         for name, deck in jobs:
-            steps.append(reader.number(re.search(r"(?m)^\.tran \S+ \S+ \S+ (\S+)$", deck)[1]))
+            stop, step = (reader.number(value) for value in re.search(r"(?m)^\.tran \S+ (\S+) \S+ (\S+)$", deck).groups())
+            drive = re.search(r"(?m)^\.param prf=(\S+)$", deck)[1]
+            runs.append((name, stop, step, float(drive)))
             (out / name).mkdir(parents=True, exist_ok=True)
-            rng = np.random.default_rng(len(name))
-            if name == "gain":
-                data = synthetic_record(1.05e-6, np.zeros_like, rng, tones=True)
+            if "gain" in name:
+                path = out / name / "gain.dat"
+                data = synthetic_record(stop, np.zeros_like, np.random.default_rng(5), tones=True)[::2]
+                data[:, [1, 3]] *= 10 ** (ci_gain_db / 20) if name == "ci_gain" else 1.0
+                np.savetxt(path, data, fmt="%.9e")
             else:
-                dbm = float(re.search(r"(?m)^\.param prf=(\S+)$", deck)[1])
-                data = tones_record(rng, dbm=dbm, linear=30.0, cubic=dict.fromkeys("iq", cubic_at(dbm)))
-            np.savetxt(out / name / ("gain.dat" if name == "gain" else "tones.dat"), data, fmt="%.9e")
+                path = out / name / "tones.dat"
+                np.savetxt(path, tones(name, float(drive), step, stop), fmt="%.9e")
+            if name == garbled:
+                lines = path.read_text().splitlines()
+                lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+                path.write_text("\n".join(lines) + "\n")
+            if name == missing:
+                path.unlink()
 
     monkeypatch.setattr(rx, "simulate_jobs", simulate_jobs)
-    return rx.main(["--corner", "tt", "--sweep", "--netlist", str(STANDIN), "--out", str(tmp_path)]), steps
+    return rx.main(["--corner", "tt", "--sweep", "--netlist", str(STANDIN), "--out", str(tmp_path)]), runs
 
 
-def test_sweep_refuses_a_ci_drive_whose_intercept_lies_off_the_sweeps(tmp_path, monkeypatch, capsys):
-    # A cubic that does not compress in the sweep, whose product at the CI drive alone is 2.5 dB low, so that the
-    # intercept there reads 1.25 dB high while the slope over the drives, centred on -34 dBm, stays at 3
-    code, _ = synthetic_sweep(tmp_path, monkeypatch, lambda dbm: -2000.0 * (10 ** (-2.5 / 20) if dbm == -34 else 1.0))
+def cubic_only(name, dbm, step, stop):
+    # a3 = -200 with a1 = 30 takes 0.05 dB from the blocker at -24 dBm, so no drive leaves
+    return two_tone_record(dbm, -200.0, stop=stop)
+
+
+def test_sweep_decks_run_at_the_steps_and_records_asked(tmp_path, monkeypatch, capsys):
+    windows = []
+    intercepts, read_drive = rxpost.intercepts, rxpost.read_drive
+    monkeypatch.setattr(rxpost, "intercepts", lambda source, start, stop, *arguments, **keywords: windows.append(
+        (source, start, stop)) or intercepts(source, start, stop, *arguments, **keywords))
+    monkeypatch.setattr(rxpost, "read_drive", lambda source, dbm, spans, *arguments, **keywords: windows.extend(
+        (source, start, stop) for start, stop in spans) or read_drive(source, dbm, spans, *arguments, **keywords))
+    code, runs = synthetic_sweep(tmp_path, monkeypatch, cubic_only)
+    assert code == 0, capsys.readouterr().err
+    steps = {name: (stop, step, drive) for name, stop, step, drive in runs}
+    assert len(steps) == len(runs)
+    # The CI's own runs at its drive, step and records; the gain run at half the step; each drive's two windows of
+    # 0.5 us from 0.3 us at 2.5 ps, and the span from -24 to -30 dBm again at 1.25 ps with its own gain run
+    assert steps.pop("ci_gain") == (pytest.approx(1.05e-6), 5e-12, -60.0)
+    assert steps.pop("ci_tones") == (pytest.approx(0.8e-6), 2.5e-12, -44.0)
+    assert steps.pop("gain") == (pytest.approx(1.05e-6), 2.5e-12, -60.0)
+    assert steps.pop("gain_fine") == (pytest.approx(1.05e-6), 1.25e-12, -60.0)
+    assert steps == {**{f"sweep_{dbm}": (pytest.approx(1.3e-6), 2.5e-12, float(dbm)) for dbm in (-24, -26, -28, -30)},
+                     **{f"fine_{dbm}": (pytest.approx(1.3e-6), 1.25e-12, float(dbm)) for dbm in (-24, -26, -28, -30)}}
+    assert [name for name, *_ in runs][:7] == ["gain", "ci_gain", "ci_tones", "sweep_-24", "sweep_-26", "sweep_-28",
+                                               "sweep_-30"]
+    read = {(Path(source).parent.name, round(start * 1e9), round(stop * 1e9)) for source, start, stop in windows
+            if isinstance(source, Path)}
+    assert {("ci_tones", 300, 800), ("sweep_-26", 300, 800), ("sweep_-26", 800, 1300), ("fine_-30", 800, 1300)} <= read
+    assert ("ci_tones", 800, 1300) not in read
+    printed = capsys.readouterr().out
+    for line in ("compressed = 0.0000", "span_i_dbm = -30.0000", "lowest_drive_dbm = -30.0000"):
+        assert line in printed
+
+
+def test_ci_figure_is_read_through_the_cis_own_gain_run(tmp_path, monkeypatch, capsys):
+    # The CI's gain run 0.4 dB stronger than the sweep's refers the product to 0.4 dB less input, which reads the
+    # CI's intercept 0.2 dB higher
+    code, _ = synthetic_sweep(tmp_path, monkeypatch, cubic_only, ci_gain_db=0.4)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    gain = rxpost.gains(tmp_path / "ci_gain" / "gain.dat", 50e-9, 1.05e-6, dbm=-60.0, frequencies=(1e6, 2e6, 3e6))
+    expected = rxpost.intercepts(tmp_path / "ci_tones" / "tones.dat", 0.3e-6, 0.8e-6, gain, dbm=-44.0)
+    assert float(printed["ci_iip3_dbm"]) == pytest.approx(expected["iip3_oob_dbm"], abs=1e-4)
+    assert float(printed["ci_iip3_dbm"]) - float(printed["sweep_iip3_dbm"]) == pytest.approx(0.2, abs=0.01)
+    assert code == 0
+
+
+def test_sweep_refuses_a_ci_figure_off_the_intercept(tmp_path, monkeypatch, capsys):
+    # The CI run's product alone 2.5 dB low, so that its intercept reads 1.25 dB high
+    def tones(name, dbm, step, stop):
+        return two_tone_record(dbm, -200.0 * (10 ** (-2.5 / 20) if name == "ci_tones" else 1.0), stop=stop)
+    code, _ = synthetic_sweep(tmp_path, monkeypatch, tones)
     captured = capsys.readouterr()
-    assert "compressed = 0.0000" in captured.out and "drive_iip3_dbm" in captured.out
     assert code == 1
-    assert re.search(r"the intercept at the CI drive, \S+ dBm, lies \+1\.\d\d dB from the sweep's", captured.err)
+    assert "ci_iip3_dbm" in captured.out and "sweep_error_i_db = 0.0000" in captured.out
+    for label in ("I", "Q", "the lower channel"):
+        assert re.search(rf"the CI figure of {label}, \S+ dBm, lies \+1\.25 dB from the intercept", captured.err)
 
 
 def test_sweep_prints_its_figures_before_it_refuses_the_ci_drive(tmp_path, monkeypatch, capsys):
-    # A compressive cubic whose blockers fall 1 dB at -34 dBm leaves the CI drive of -34 dBm 6 dB too high
-    code, steps = synthetic_sweep(tmp_path, monkeypatch, lambda dbm: -40000.0)
+    # a3 = -20000 with a1 = 30 takes (9/4) |a3| A^2 / a1 from the blocker: 0.165 dB at -39 dBm, 0.131 dB at -40 and
+    # 0.033 dB at -46, the lowest drive, through which its line runs. So -39 dBm is the first to fall 0.1 dB below it,
+    # and the CI drive of -44 dBm lies 5 dB under it.
+    code, runs = synthetic_sweep(tmp_path, monkeypatch,
+                                 lambda name, dbm, step, stop: two_tone_record(dbm, -20000.0, stop=stop))
     captured = capsys.readouterr()
     assert code == 1
-    assert "compression_dbm = -34.0000" in captured.out and "ci_drive_dbm = -34.0000" in captured.out
-    assert "im3_slope_i = 2.98" in captured.out
-    assert "the CI drive of -34 dBm lies above -40 dBm" in captured.err
-    # The gain run and every drive at half the plan's 5 ps
-    assert len(steps) == 1 + len(rx.SWEEP_DBM) and set(steps) == {2.5e-12}
+    assert "compression_dbm = -39.0000" in captured.out and "ci_drive_dbm = -44.0000" in captured.out
+    assert "sweep_iip3_dbm" in captured.out and "ci_iip3_dbm" in captured.out
+    assert "the CI drive of -44 dBm lies above -45 dBm, 6 dB below compression at -39 dBm" in captured.err
+    assert "sweep_-39" in [name for name, *_ in runs]
+
+
+def test_sweep_at_the_floor_is_undecided(tmp_path, monkeypatch, capsys):
+    # A fifth-order term puts compression at -38 dBm and convergence near -46 dBm, and 1.5 uV in I at 2 MHz, 24 dB
+    # under the product at -44 dBm, parts I from Q by 0.26 dB there
+    def tones(name, dbm, step, stop):
+        return two_tone_record(dbm, -4000.0, quintic=-3.2e6, floor=-1.5e-6, stop=stop)
+    code, runs = synthetic_sweep(tmp_path, monkeypatch, tones)
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "undecided: the error of I at -44 dBm, 0.263 dB from I against Q, passes 0.15 dB" in captured.err
+    assert "sweep_iip3_dbm" in captured.out and "sweep_error_i_db" in captured.out and "ci_iip3_dbm" in captured.out
+    assert not any(name.startswith("fine_") for name, *_ in runs)
+
+
+@pytest.mark.parametrize("fault, message", [("garbled", "not a row of numbers"), ("missing", "no such waveform file")])
+def test_sweep_fails_on_a_garbled_or_missing_record(tmp_path, monkeypatch, capsys, fault, message):
+    code, _ = synthetic_sweep(tmp_path, monkeypatch, cubic_only, **{fault: "fine_-28"})
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "fine_-28/tones.dat" in error and message in error

@@ -15,7 +15,8 @@ GAIN_WINDOW = (START, START + 1e-6)
 NOISE_WINDOW = (NOISE_START, NOISE_START + 2e-6)
 # The full form's noise window, its gain run extended to cover it and the gain window staying as in CI
 FULL_NOISE_WINDOW = (NOISE_START, NOISE_START + 6e-6)
-TONES_WINDOW = (START, START + 0.5e-6)
+# The two-tone window of the plan
+TONES_WINDOW = (0.3e-6, 0.8e-6)
 GAIN_FREQUENCIES = (1e6, 2e6, 3e6)
 # 50 nV/rtHz one-sided in each channel
 DENSITY = 2.5e-15
@@ -120,12 +121,13 @@ def quiet_record(rng, stop, transient=start_up):
     return np.column_stack(columns)
 
 
-def tones_record(rng, dbm=-30.0, linear=3.0, cubic=None, spur=0.0, quintic=None):
-    """Two tones through y = a1 x + a3 x^3 + a5 x^5 in each channel, and a spur at 2 f1 - f2 of a fixed share of the
-    tones."""
+def tones_record(rng, dbm=-30.0, linear=3.0, cubic=None, spur=0.0, quintic=None, stop=TONES_WINDOW[1] + 10e-9,
+                 ripple_level=1.0, floor=None):
+    """Two tones through y = a1 x + a3 x^3 + a5 x^5 in each channel, a spur at 2 f1 - f2 of a fixed share of the
+    tones, and a floor that does not follow the drive, a function of time and channel."""
     cubic = cubic or {"i": 400.0, "q": 400.0}
     quintic = quintic or {"i": 0.0, "q": 0.0}
-    time = record_times(TONES_WINDOW[1] + 10e-9, 0.5e-12, 10e-12, rng)
+    time = record_times(stop, 0.5e-12, 10e-12, rng)
     level = available_voltage(dbm)
     columns = []
     for channel, shift in (("i", 0.0), ("q", -np.pi / 2)):
@@ -133,7 +135,9 @@ def tones_record(rng, dbm=-30.0, linear=3.0, cubic=None, spur=0.0, quintic=None)
         tones = level * (np.cos(first) + np.cos(second))
         signal = (linear * tones + cubic[channel] * tones ** 3 + quintic[channel] * tones ** 5
                   + spur * level * np.cos(2 * first - second))
-        columns += [time, signal + decay(time, channel) + ripple(time)]
+        if floor is not None:
+            signal = signal + floor(time, channel)
+        columns += [time, signal + decay(time, channel) + ripple_level * ripple(time)]
     return np.column_stack(columns)
 
 
@@ -488,102 +492,439 @@ def test_lone_fit_misreads_the_product():
         assert abs(20 * math.log10(lone / 0.3e-3)) > 3
 
 
+# IIP3 SWEEP
+
+SWEEP_WINDOWS = ((START, START + 0.5e-6), (START + 0.5e-6, START + 1e-6))
+SWEEP_STOP = SWEEP_WINDOWS[-1][1] + 10e-9
+TOP, LOWEST = -24.0, -60.0
+
+
+def by_channel(value, channel):
+    return value[channel] if isinstance(value, dict) else value
+
+
+def reading(dbm, intercept=-10.0, fall=0.0, windows=0.0):
+    """A drive read as given: each channel's intercept with its second window that much above its first, the product
+    on the cube through it, and the blocker that far below its line. Each is a value or a dict by channel."""
+    intercepts, products, blockers = {}, {}, {}
+    for channel in rxpost.CHANNELS:
+        value, apart = by_channel(intercept, channel), by_channel(windows, channel)
+        intercepts[channel] = (value - apart / 2, value + apart / 2)
+        products[channel] = tuple(3 * dbm - 2 * item for item in intercepts[channel])
+        blockers[channel] = (dbm - by_channel(fall, channel),) * 2
+    return rxpost.Drive(dbm, intercepts, products, blockers)
+
+
+def compressed_above(dbm, channel):
+    # The blocker 0.5 dB below its line at -26 dBm and above, so the sweep's first clean drive is -28 dBm
+    return 0.5 if dbm > -26.5 else 0.0
+
+
+def model(intercept=lambda dbm, channel: -10.0, fall=compressed_above, windows=lambda dbm, channel: 0.0,
+          step=lambda dbm, channel: 0.0):
+    """Drives for run_sweep from functions of drive and channel. step moves the intercept at half the step."""
+    def read(dbm, fine):
+        values = {channel: intercept(dbm, channel) + (step(dbm, channel) if fine else 0.0) for channel in rxpost.CHANNELS}
+        return reading(dbm, values, {channel: fall(dbm, channel) for channel in rxpost.CHANNELS},
+                       {channel: windows(dbm, channel) for channel in rxpost.CHANNELS})
+    return read
+
+
+def run_sweep(read, top=TOP, lowest=LOWEST):
+    """assess_sweep round by round on the drives that read(dbm, fine) gives. Returns the last state, the runs asked
+    in each round and the drives at the sweep's step."""
+    coarse, fine, rounds = {}, {}, []
+    state = rxpost.assess_sweep([], [], top, lowest)
+    while not state.done:
+        rounds.append((state.coarse, state.fine))
+        assert len(rounds) < 40
+        coarse.update({dbm: read(dbm, False) for dbm in state.coarse})
+        fine.update({dbm: read(dbm, True) for dbm in state.fine})
+        state = rxpost.assess_sweep(list(coarse.values()), list(fine.values()), top, lowest)
+    return state, rounds, coarse
+
+
+def at(dbm, value, elsewhere=0.0, channel=None):
+    """A function of drive and channel that is value at one drive, in one channel where one is named."""
+    return lambda drive, name: value if abs(drive - dbm) < 1e-9 and channel in (None, name) else elsewhere
+
+
+def test_sweep_of_a_flat_intercept_by_hand():
+    state, rounds, _ = run_sweep(model())
+    # -24 and -26 leave by the blocker, -28 is clean against -30, so the span runs from -28 down to -34. Compression
+    # is then filled in at -27, which is clean, and the span runs again at half the step.
+    assert rounds == [((-24.0, -26.0, -28.0, -30.0), ()), ((-32.0, -34.0), ()), ((-27.0,), ()),
+                      ((), (-28.0, -30.0, -32.0, -34.0))]
+    assert state.undecided is None
+    found = state.figures
+    assert (found["compression_dbm"], found["compressed"], found["clean_top_dbm"]) == (-26.0, 1.0, -27.0)
+    assert (found["span_i_dbm"], found["span_q_dbm"], found["lowest_drive_dbm"]) == (-34.0, -34.0, -34.0)
+    assert found["sweep_iip3_dbm"] == found["sweep_iip3_i_dbm"] == found["sweep_iip3_q_dbm"] == pytest.approx(-10.0)
+    assert found["sweep_error_db"] == found["sweep_spread_i_db"] == pytest.approx(0.0)
+    assert found["im3_slope_i_least"] == found["im3_slope_q_most"] == pytest.approx(3.0)
+
+
+def drifting(size, below=-32.5):
+    # The intercept moves by size between -32 and -34 dBm
+    return lambda dbm, channel: -10.0 if dbm > below else -10.0 + size
+
+
+@pytest.mark.parametrize("size", [0.29, -0.29, 0.31, -0.31])
+def test_convergence_just_past_its_limit(size):
+    state, rounds, _ = run_sweep(model(drifting(size)))
+    found = state.figures
+    if abs(size) < 0.3:
+        # -28, -30 and -32 at -10 and -34 at -10 + size: spread 0.29 and a mean of -10 + size / 4
+        assert found["span_i_dbm"] == -34.0 and found["sweep_spread_q_db"] == pytest.approx(0.29)
+        assert found["sweep_iip3_dbm"] == pytest.approx(-10.0 + size / 4)
+    else:
+        # The step stays in the span down to -38, and -40 to -34 is flat at -10 + size
+        assert found["span_i_dbm"] == found["span_q_dbm"] == -40.0 and found["lowest_drive_dbm"] == -40.0
+        assert found["sweep_iip3_dbm"] == pytest.approx(-10.0 + size) and found["sweep_spread_i_db"] == pytest.approx(0.0)
+        assert [coarse for coarse, _ in rounds[2:5]] == [(-36.0,), (-38.0,), (-40.0,)]
+    assert state.undecided is None
+
+
+# Each estimate at -32 dBm, inside the span and below the drives that compression is judged on
+ESTIMATES = {"I against Q": lambda value, channel: {"intercept": at(-32.0, -10.0 + value, -10.0, channel)},
+             "window against window": lambda value, channel: {"windows": at(-32.0, value, channel=channel)},
+             "the halved step": lambda value, channel: {"step": at(-32.0, value, channel=channel)}}
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+@pytest.mark.parametrize("value", [0.14, -0.14, 0.16, -0.16])
+@pytest.mark.parametrize("estimate", ESTIMATES)
+def test_each_error_estimate_just_past_its_limit(estimate, value, channel):
+    state, _, _ = run_sweep(model(**ESTIMATES[estimate](value, channel)))
+    found = state.figures
+    # I against Q counts in both channels, the others in their own
+    other = "q" if channel == "i" else "i"
+    assert found[f"sweep_error_{channel}_db"] == pytest.approx(abs(value))
+    assert found[f"sweep_error_{other}_db"] == pytest.approx(abs(value) if estimate == "I against Q" else 0.0)
+    assert found["sweep_error_db"] == pytest.approx(abs(value))
+    if estimate != "I against Q":
+        # The figure takes the mean of the windows at the sweep's own step
+        assert found["sweep_iip3_dbm"] == pytest.approx(-10.0, abs=1e-9)
+    if abs(value) > 0.15:
+        assert state.undecided and f"at -32 dBm, {abs(value):.3f} dB from {estimate}, passes 0.15 dB" in state.undecided
+        assert f"error of {channel.upper()} " in state.undecided
+    else:
+        assert state.undecided is None
+
+
+@pytest.mark.parametrize("worst", ESTIMATES)
+def test_error_is_the_worst_of_its_estimates(worst):
+    # 0.12 dB from one estimate and 0.05 and 0.08 from the others, in I
+    values = dict(zip([name for name in ESTIMATES if name != worst], (0.05, 0.08))) | {worst: 0.12}
+    changes = {}
+    for name, value in values.items():
+        changes |= ESTIMATES[name](value, "i")
+    state, _, _ = run_sweep(model(**changes))
+    assert state.undecided is None and state.figures["sweep_error_i_db"] == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("high", [-28.0, -34.0])
+def test_error_is_the_worst_over_the_span(high):
+    # 0.12 dB between the windows at one end of the span and 0.06 dB at the other
+    low = -62.0 - high
+    windows = lambda dbm, channel: 0.12 if dbm == high else 0.06 if dbm == low else 0.0  # noqa: E731
+    state, _, _ = run_sweep(model(windows=windows))
+    assert state.figures["sweep_error_i_db"] == pytest.approx(0.12)
+    assert state.figures["sweep_error_q_db"] == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("floor, decided", [(-38.0, False), (-42.0, True)])
+def test_a_floor_that_comes_first_leaves_the_figure_undecided(floor, decided):
+    # With a 0.31 dB step at -33 dBm the intercept converges over -40 to -34. I against Q passing 0.15 dB at -38 comes
+    # before that, at -42 after it.
+    intercept = drifting(0.31)
+    state, _, _ = run_sweep(model(
+        lambda dbm, channel: intercept(dbm, channel) + (0.16 if dbm == floor and channel == "q" else 0.0)))
+    if decided:
+        assert state.undecided is None and state.figures["sweep_iip3_dbm"] == pytest.approx(-9.69)
+    else:
+        assert "error of I at -38 dBm, 0.160 dB from I against Q" in state.undecided
+        assert "simulator's floor comes first" in state.undecided
+        # The best reading is the span above the floor, -38 to -32, with the error that passed
+        assert state.figures["span_i_dbm"] == -38.0 and state.figures["sweep_error_i_db"] == pytest.approx(0.16)
+        assert state.figures["lowest_drive_dbm"] == -38.0
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+def test_a_floor_in_either_channel_is_undecided(channel):
+    state, _, _ = run_sweep(model(windows=at(-32.0, 0.2, channel=channel)))
+    assert f"error of {channel.upper()} at -32 dBm, 0.200 dB from window against window" in state.undecided
+
+
+@pytest.mark.parametrize("drift", [0.045, -0.045])
+def test_slope_just_inside_its_band(drift):
+    # An intercept that falls drift dB per dB of drive puts the product's slope at 3 + 2 drift, 3.09 or 2.91, so no
+    # drive leaves: compression lies above the top, and -30 to -24 moves 6 x 0.045 = 0.27 dB about a mean 3 drift
+    # below the intercept at -30 dBm
+    state, rounds, _ = run_sweep(model(lambda dbm, channel: -10.0 - drift * (dbm + 30), fall=lambda dbm, channel: 0.0))
+    found = state.figures
+    assert rounds[0] == ((-24.0, -26.0, -28.0, -30.0), ()) and rounds[1] == ((), (-24.0, -26.0, -28.0, -30.0))
+    assert (found["compression_dbm"], found["compressed"], found["span_i_dbm"]) == (-24.0, 0.0, -30.0)
+    assert found["sweep_iip3_dbm"] == pytest.approx(-10.0 - 3 * drift)
+    assert (found["im3_slope_i_least"], found["im3_slope_i_most"]) == (pytest.approx(3 + 2 * drift),) * 2
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+@pytest.mark.parametrize("drift", [0.055, -0.055])
+def test_slope_just_past_its_band_in_either_channel(drift, channel):
+    # Above -30 dBm the product in one channel grows 3.11 or 2.89 dB per dB, so -28 leaves and -30 is clean, and the
+    # filled-in -29 leaves too
+    def intercept(dbm, name):
+        return -10.0 - drift * (dbm + 30) if dbm > -30 and name == channel else -10.0
+    state, _, _ = run_sweep(model(intercept, fall=lambda dbm, name: 0.0))
+    found = state.figures
+    assert (found["compression_dbm"], found["compressed"], found["clean_top_dbm"]) == (-29.0, 1.0, -30.0)
+    assert found["span_i_dbm"] == -36.0 and found["sweep_iip3_dbm"] == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+@pytest.mark.parametrize("fall, compression", [(0.09, -26.0), (0.11, -28.0)])
+def test_blocker_fall_just_past_its_limit_in_either_channel(fall, compression, channel):
+    # The blocker at -28 dBm lies fall dB below its line in one channel, where -26 and above lie 0.5 dB below
+    def falls(dbm, name):
+        return compressed_above(dbm, name) or (fall if dbm == -28 and name == channel else 0.0)
+    state, _, _ = run_sweep(model(fall=falls))
+    assert state.figures["compression_dbm"] == compression and state.undecided is None
+
+
+@pytest.mark.parametrize("lower", ["i", "q"])
+def test_sweeps_figure_is_the_lower_channel(lower):
+    state, _, _ = run_sweep(model(lambda dbm, channel: -10.1 if channel == lower else -10.0))
+    found = state.figures
+    assert found["sweep_iip3_dbm"] == found[f"sweep_iip3_{lower}_dbm"] == pytest.approx(-10.1)
+    # I against Q is 0.1 dB in both channels
+    assert found["sweep_error_db"] == found["sweep_error_i_db"] == found["sweep_error_q_db"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_local_slopes_of_the_span_by_hand(sign):
+    # Intercepts of -10, -10 - 0.08 s, -10 and -10 - 0.04 s at -28, -30, -32 and -34 dBm put the slopes from each
+    # drive to the next above at 3 - 0.04 s, 3 + 0.08 s and 3 - 0.08 s (the product runs 3 dBm - 2 IIP3)
+    offsets = {-30.0: -0.08, -34.0: -0.04}
+    state, _, _ = run_sweep(model(lambda dbm, channel: -10.0 + sign * offsets.get(dbm, 0.0)))
+    found = state.figures
+    assert (found["im3_slope_q_least"], found["im3_slope_q_most"]) == (pytest.approx(2.92), pytest.approx(3.08))
+    assert found["sweep_spread_i_db"] == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("slow", ["i", "q"])
+def test_each_channel_converges_on_its_own(slow):
+    # From -28 to -40 dBm one channel reads -10, -10, -9.86, -10.16, -10, -10 and -10, which spreads 0.30 dB until
+    # -40, and the other -10 but -10.05 at -34, within 0.16 dB of the first, so it converges over -34 to -28
+    offsets = {"slow": {-32.0: 0.14, -34.0: -0.16}, "fast": {-34.0: -0.05}}
+    state, rounds, _ = run_sweep(model(
+        lambda dbm, channel: -10.0 + offsets["slow" if channel == slow else "fast"].get(dbm, 0.0)))
+    found = state.figures
+    fast = "q" if slow == "i" else "i"
+    assert state.undecided is None
+    assert (found[f"span_{fast}_dbm"], found[f"span_{slow}_dbm"]) == (-34.0, -40.0)
+    assert found[f"sweep_iip3_{fast}_dbm"] == pytest.approx(-10.0125)
+    assert found[f"sweep_iip3_{slow}_dbm"] == pytest.approx(-10.04)
+    # I against Q at -32 and -34 dBm, 0.14 and 0.11 dB, each in its own channel's span
+    assert (found[f"sweep_error_{fast}_db"], found[f"sweep_error_{slow}_db"]) == (pytest.approx(0.14), pytest.approx(0.11))
+    # The union of both spans runs at half the step
+    assert rounds[-1] == ((), (-28.0, -30.0, -32.0, -34.0, -36.0, -38.0, -40.0))
+
+
+def test_lowest_drive_without_convergence_is_undecided():
+    # Below -30 dBm the intercept falls 0.1 dB per dB, 0.6 dB over every 6 dB
+    state, rounds, _ = run_sweep(model(lambda dbm, channel: -10.0 if dbm >= -30 else -10.0 - 0.1 * (-30 - dbm)))
+    assert rounds[-1] == ((-60.0,), ())
+    assert "of I still moves 0.600 dB over the last 6 dB at the lowest drive, -60 dBm" in state.undecided
+    # The best reading is the last span, -60 to -54 dBm, whose mean sits 27 dB x 0.1 below -10 dBm
+    found = state.figures
+    assert found["span_q_dbm"] == found["lowest_drive_dbm"] == -60.0
+    assert found["sweep_iip3_q_dbm"] == pytest.approx(-12.7)
+
+
+def test_sweep_needs_a_full_span():
+    # A lowest drive of -32 dBm leaves -32 to -28, short of the 6 dB span below compression at -26
+    state, _, _ = run_sweep(model(), lowest=-32.0)
+    assert "at the lowest drive, -32 dBm" in state.undecided
+    assert state.figures["span_i_dbm"] == -32.0
+
+
+def test_sweep_that_never_grows_as_the_cube_fails():
+    with pytest.raises(rxpost.RxPostError, match="no drive from -24 to -60 dBm grows as the cube"):
+        run_sweep(model(lambda dbm, channel: -10.0 - 0.2 * (dbm + 30)))
+
+
+@pytest.mark.parametrize("apart", [0.14, 0.16, 1.0])
+def test_channels_apart_above_compression_read_no_floor(apart):
+    # Every drive leaves by its slope of 3.4, and Q sits apart from I from -36 dBm down. Above compression the
+    # channels and windows part for reasons of their own, so the sweep goes on down to -60 dBm and finds no cube.
+    def intercept(dbm, channel):
+        return -10.0 - 0.2 * (dbm + 30) + (apart if dbm <= -36 and channel == "q" else 0.0)
+    with pytest.raises(rxpost.RxPostError, match="no drive from -24 to -60 dBm grows as the cube"):
+        run_sweep(model(intercept))
+
+
+def test_sweep_refuses_a_drive_read_twice_or_only_at_half_the_step():
+    with pytest.raises(rxpost.RxPostError, match="-30 dBm was read twice"):
+        rxpost.assess_sweep([reading(-30.0), reading(-30.0)], [], TOP, LOWEST)
+    with pytest.raises(rxpost.RxPostError, match="-32 dBm ran at half the step but not"):
+        rxpost.assess_sweep([reading(-30.0)], [reading(-32.0)], TOP, LOWEST)
+
+
+# Sweeps on two-tone records, without the LO ripple, which would set a floor near -46 dBm
+
+def record_sweep(make):
+    return run_sweep(lambda dbm, fine: rxpost.read_drive(make(dbm, fine), dbm, SWEEP_WINDOWS, flat_gain(30.0)))
+
+
 def test_sweep_of_a_cubic_rises_three_db_per_db():
+    # a1 = 3 and a3 = 400 put IIP3 at -10 dBm. A cubic of a1's sign lifts the blocker, so no drive leaves.
     rng = np.random.default_rng(8)
-    found = rxpost.sweep([(dbm, tones_record(rng, dbm=dbm)) for dbm in (-36.0, -33.0, -30.0)], flat_gain(), *TONES_WINDOW)
-    # The ripple moves the fitted decay and with it the 38 uV product at -36 dBm by about 1.5 uV
-    assert (found["im3_slope_i"], found["im3_slope_q"]) == (pytest.approx(3.0, abs=0.1), pytest.approx(3.0, abs=0.1))
-    assert not found["compressed"] and found["compression_dbm"] == -30.0
-    assert found["sweep_iip3_dbm"] == pytest.approx(hand_iip3(3.0, 400.0), abs=0.3)
-    rxpost.check_drive(found, -36.0)
-    with pytest.raises(rxpost.RxPostError, match="CI drive of -35.5 dBm lies above -36 dBm"):
-        rxpost.check_drive(found, -35.5)
+    state, _, coarse = run_sweep(lambda dbm, fine: rxpost.read_drive(
+        tones_record(rng, dbm=dbm, stop=SWEEP_STOP, ripple_level=0.0), dbm, SWEEP_WINDOWS, flat_gain()))
+    found = state.figures
+    assert state.undecided is None and not found["compressed"] and found["span_i_dbm"] == -30.0
+    assert (found["im3_slope_i_least"], found["im3_slope_q_most"]) == (pytest.approx(3.0, abs=0.01),) * 2
+    assert found["sweep_iip3_dbm"] == pytest.approx(hand_iip3(3.0, 400.0), abs=0.01)
+    assert coarse[-24.0].blocker("i") - coarse[-30.0].blocker("i") > 6.5
 
 
 def test_sweep_of_a_linear_spur_fails():
     rng = np.random.default_rng(9)
-    sweep = [(dbm, tones_record(rng, dbm=dbm, cubic={"i": 0.0, "q": 0.0}, spur=0.03)) for dbm in (-36.0, -33.0, -30.0)]
-    found = rxpost.sweep(sweep, flat_gain(), *TONES_WINDOW)
-    assert (found["im3_slope_i"], found["im3_slope_q"]) == (pytest.approx(1.0, abs=0.1), pytest.approx(1.0, abs=0.1))
-    with pytest.raises(rxpost.RxPostError, match="not the third-order product"):
-        rxpost.check_drive(found, -40.0)
+    with pytest.raises(rxpost.RxPostError, match="grows as the cube"):
+        record_sweep(lambda dbm, fine: tones_record(rng, dbm=dbm, cubic={"i": 0.0, "q": 0.0}, spur=0.03, stop=SWEEP_STOP,
+                                                    ripple_level=0.0))
 
 
-def test_sweep_needs_three_drives():
-    with pytest.raises(rxpost.RxPostError, match="3 distinct drives"):
-        rxpost.sweep([(-30.0, tones_record(np.random.default_rng(10))), (-33.0, tones_record(np.random.default_rng(10)))],
-                     flat_gain(), *TONES_WINDOW)
+# With a1 = 30, a3 = -4000 puts IIP3 at -10 dBm, and the other channel's a3, 0.1 dB stronger, at -10.1 dBm. A fifth-order
+# term of a3's sign, 800 times a3, lifts the product above the cube past a knee: each drive's intercept reads 0.05 dB
+# below the cube's at -44 dBm, 0.2 dB at -38 and 3.6 dB at -24, and the product's slope passes 3.1 near -37 dBm.
+# The blocker falls 0.1 dB near -34 dBm.
+CUBIC_KNEE = -4000.0
 
 
-# A compressive cubic: each blocker's output falls 1 dB when (9/4) |a3| A^2 = 0.109 a1. With a1 = 30 that is A = 6.0 mV
-# for a3 = -40000 (-34.4 dBm) and 12 mV for a3 = -10000 (-28.4 dBm), while the product grows as the cube of the drive
-CUBICS = {"i": -40000.0, "q": -10000.0}
-SWEEP = tuple(float(dbm) for dbm in range(-44, -21, 2))
-
-
-@pytest.fixture(scope="module")
-def compressing():
-    rng = np.random.default_rng(13)
-    swapped = dict(zip("iq", list(CUBICS.values())[::-1]))
-    return {order: [(dbm, tones_record(rng, dbm=dbm, linear=30.0, cubic=swapped if order else CUBICS)) for dbm in SWEEP]
-            for order in (0, 1)}
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_sweep_finds_the_lowest_compression_in_either_channel(compressing, order):
-    found = rxpost.sweep(compressing[order], flat_gain(30.0), *TONES_WINDOW)
-    assert found["compressed"] and found["compression_dbm"] == -34.0 and found["clean_top_dbm"] == -40.0
-    assert (found["im3_slope_i"], found["im3_slope_q"]) == (pytest.approx(3.0, abs=0.1), pytest.approx(3.0, abs=0.1))
-    # a3 = -40000 puts IIP3 at -20 dBm, the lower of the two channels
-    assert found["sweep_iip3_dbm"] == pytest.approx(hand_iip3(30.0, 40000.0), abs=0.2)
-    rxpost.check_drive(found, -40.0)
-    with pytest.raises(rxpost.RxPostError, match="CI drive of -39 dBm lies above -40 dBm"):
-        rxpost.check_drive(found, -39.0)
-
-
-@pytest.mark.parametrize("shift, refused", [(1.1, True), (0.9, False), (-0.9, False), (-1.1, True)])
-def test_intercept_at_the_ci_drive_just_past_its_agreement(compressing, shift, refused):
-    found = rxpost.sweep(compressing[0], flat_gain(30.0), *TONES_WINDOW, drive=-40.0)
-    assert found["drive_iip3_dbm"] == pytest.approx(hand_iip3(30.0, 40000.0), abs=0.2)
-    moved = found | {"drive_iip3_dbm": found["sweep_iip3_dbm"] + shift}
-    if refused:
-        with pytest.raises(rxpost.RxPostError, match=re.escape(f"lies {shift:+.2f} dB from the sweep's")):
-            rxpost.check_drive(moved, -40.0)
-    else:
-        rxpost.check_drive(moved, -40.0)
-
-
-# The same cubic with a fifth-order term of a3's sign, 800 times a3, puts the product above the cube past a knee: each
-# drive's intercept reads 0.1 dB below the cube's at -44 dBm and 4.9 dB below it at -22 dBm
-QUINTICS = {channel: 800.0 * value for channel, value in CUBICS.items()}
-
-
-@pytest.fixture(scope="module")
-def kneeing():
+@pytest.fixture(scope="module", params=["i", "q"])
+def kneeing(request):
     rng = np.random.default_rng(14)
-    return [(dbm, tones_record(rng, dbm=dbm, linear=30.0, cubic=CUBICS, quintic=QUINTICS)) for dbm in SWEEP]
+    cubic = {channel: CUBIC_KNEE * (10 ** 0.01 if channel == request.param else 1.0) for channel in rxpost.CHANNELS}
+    quintic = {channel: 800 * value for channel, value in cubic.items()}
+    state, rounds, coarse = record_sweep(lambda dbm, fine: tones_record(
+        rng, dbm=dbm, linear=30.0, cubic=cubic, quintic=quintic, stop=SWEEP_STOP, ripple_level=0.0))
+    return request.param, state, rounds, coarse
 
 
 def test_sweep_reads_slope_and_intercept_below_the_knee_only(kneeing):
-    found = rxpost.sweep(kneeing, flat_gain(30.0), *TONES_WINDOW)
-    assert found["compression_dbm"] == -34.0 and found["clean_top_dbm"] == -40.0
-    assert found["im3_slope_i"] == pytest.approx(3.0, abs=0.05)
-    assert found["sweep_iip3_dbm"] == pytest.approx(hand_iip3(30.0, 40000.0), abs=0.15)
-    # Every drive taken in would read the slope near 3.4 and the intercept 1.3 dB low
-    drives = np.array([dbm for dbm, _ in kneeing])
-    products = [rxpost.im3_amplitudes(source, *TONES_WINDOW)["i"]["product"] for _, source in kneeing]
-    assert np.polyfit(drives, 20 * np.log10(products), 1)[0] > 3.3
-    assert np.mean([rxpost.iip3(product, 30.0, dbm) for product, dbm in zip(products, drives)]) < hand_iip3(30.0, 40000.0) - 1
+    lower, state, rounds, coarse = kneeing
+    found = state.figures
+    assert state.undecided is None
+    assert found["compression_dbm"] == -37.0 and found["clean_top_dbm"] == -38.0 and found["span_i_dbm"] == -44.0
+    assert found["im3_slope_i_most"] == pytest.approx(3.08, abs=0.01)
+    assert found["sweep_iip3_dbm"] == found[f"sweep_iip3_{lower}_dbm"]
+    # The span's mean lies 0.12 dB under the cube's intercept
+    assert found["sweep_iip3_dbm"] == pytest.approx(hand_iip3(30.0, 4000.0) - 0.1 - 0.12, abs=0.01)
+    assert found["sweep_error_db"] == pytest.approx(0.1, abs=0.005)
+    assert rounds[-1] == ((), (-38.0, -40.0, -42.0, -44.0))
+    # Taking in every drive would read the intercept 0.7 dB lower and more
+    other = "q" if lower == "i" else "i"
+    assert np.mean([drive.intercept(other) for drive in coarse.values()]) < found[f"sweep_iip3_{other}_dbm"] - 0.7
 
 
-def test_ci_drive_off_the_sweep_fails(compressing):
-    with pytest.raises(rxpost.RxPostError, match="no point at the CI drive of -41 dBm"):
-        rxpost.sweep(compressing[0], flat_gain(30.0), *TONES_WINDOW, drive=-41.0)
+def test_read_drive_reads_each_window(kneeing):
+    # A fresh record of the lowest drive read window by window agrees with intercepts over each window
+    record = tones_record(np.random.default_rng(15), dbm=-44.0, linear=30.0, cubic=dict.fromkeys("iq", CUBIC_KNEE),
+                          stop=SWEEP_STOP, ripple_level=0.0)
+    drive = rxpost.read_drive(record, -44.0, SWEEP_WINDOWS, flat_gain(30.0))
+    for index, window in enumerate(SWEEP_WINDOWS):
+        found = rxpost.intercepts(record, *window, flat_gain(30.0), dbm=-44.0)
+        assert drive.intercepts["q"][index] == found["iip3_q_dbm"]
+    assert drive.intercept("i") == pytest.approx(hand_iip3(30.0, 4000.0), abs=0.01)
+    amplitudes = rxpost.im3_amplitudes(record, *SWEEP_WINDOWS[1])["i"]
+    assert drive.products["i"][1] == pytest.approx(20 * math.log10(amplitudes["product"]), abs=1e-12)
+    assert drive.blockers["i"][1] == pytest.approx(20 * math.log10(amplitudes["tones"][0]), abs=1e-12)
 
 
-def test_sweep_too_high_to_leave_clean_drives_fails(compressing):
-    with pytest.raises(rxpost.RxPostError, match="sweep lower"):
-        rxpost.sweep([point for point in compressing[0] if point[0] >= -38], flat_gain(30.0), *TONES_WINDOW)
+@pytest.fixture(scope="module")
+def sweep_record(tmp_path_factory):
+    path = tmp_path_factory.mktemp("sweep") / "tones.dat"
+    record = tones_record(np.random.default_rng(16), dbm=-40.0, linear=30.0, cubic=dict.fromkeys("iq", CUBIC_KNEE),
+                          stop=SWEEP_STOP, ripple_level=0.0)
+    return write(path, record[::4]), record
+
+
+def test_read_drive_of_a_missing_record_fails(sweep_record):
+    path, _ = sweep_record
+    with pytest.raises(rxpost.RxPostError, match="no such waveform file"):
+        rxpost.read_drive(path.parent / "absent.dat", -40.0, SWEEP_WINDOWS, flat_gain(30.0))
+
+
+def test_read_drive_of_a_garbled_record_fails(sweep_record):
+    path, record = sweep_record
+    garbled = write(path.parent / "garbled.dat", record[::4], garble=900)
+    with pytest.raises(rxpost.RxPostError, match="not a row of numbers"):
+        rxpost.read_drive(garbled, -40.0, SWEEP_WINDOWS, flat_gain(30.0))
+
+
+def test_read_drive_short_of_its_second_window_fails(sweep_record):
+    path, record = sweep_record
+    short = write(path.parent / "short.dat", record[record[:, 0] < 0.9e-6][::4])
+    with pytest.raises(rxpost.RxPostError, match=r"short\.dat over 0\.55 to 1\.05 us: .*does not cover"):
+        rxpost.read_drive(short, -40.0, SWEEP_WINDOWS, flat_gain(30.0))
+    with pytest.raises(rxpost.RxPostError, match="no window"):
+        rxpost.read_drive(path, -40.0, [], flat_gain(30.0))
+
+
+def test_read_drive_without_its_blocker_fails(sweep_record):
+    record = tones_record(np.random.default_rng(17), linear=0.0, cubic={"i": 0.0, "q": 0.0}, spur=0.01, stop=SWEEP_STOP)
+    with pytest.raises(rxpost.RxPostError, match="no tone at 10 MHz"):
+        rxpost.read_drive(record, -30.0, SWEEP_WINDOWS, flat_gain())
+
+
+# CHECKS OF THE SWEEP
+
+def checked(**changes):
+    """Figures of a sweep that pass: compression at -28 dBm, the CI drive at -34, I at -10 and Q at -10.1 dBm, each
+    with an error of 0.1 dB, and the CI figures 0.2 dB above them."""
+    return {"compression_dbm": -28.0, "ci_drive_dbm": -34.0, "sweep_iip3_i_dbm": -10.0, "sweep_iip3_q_dbm": -10.1,
+            "sweep_iip3_dbm": -10.1, "sweep_error_i_db": 0.1, "sweep_error_q_db": 0.1, "sweep_error_db": 0.1,
+            "ci_iip3_i_dbm": -9.8, "ci_iip3_q_dbm": -9.9, "ci_iip3_dbm": -9.9} | changes
+
+
+def test_check_passes_a_good_sweep():
+    assert rxpost.check_sweep(checked()) == checked()
+
+
+@pytest.mark.parametrize("compression, refused", [(-28.0, False), (-28.01, True)])
+def test_ci_drive_just_past_its_backoff(compression, refused):
+    if refused:
+        with pytest.raises(rxpost.RxPostError, match="CI drive of -34 dBm lies above -34.01 dBm, 6 dB below compression"):
+            rxpost.check_sweep(checked(compression_dbm=compression))
+    else:
+        rxpost.check_sweep(checked(compression_dbm=compression))
+
+
+@pytest.mark.parametrize("suffix, label", [("_i", "I"), ("_q", "Q"), ("", "the lower channel")])
+@pytest.mark.parametrize("apart, error, refused", [
+    (0.39, 0.1, False), (0.41, 0.1, True), (-0.39, 0.1, False), (-0.41, 0.1, True), (0.2, 0.29, False), (0.2, 0.31, True)])
+def test_intercept_at_the_ci_drive_just_past_its_agreement(suffix, label, apart, error, refused):
+    # |CI - intercept| + error, 0.49 or 0.51 dB against 0.5
+    figures = checked(**{f"ci_iip3{suffix}_dbm": checked()[f"sweep_iip3{suffix}_dbm"] + apart,
+                         f"sweep_error{suffix}_db": error})
+    if refused:
+        with pytest.raises(rxpost.RxPostError, match=re.escape(f"CI figure of {label}, ") + r"\S+ dBm, lies "
+                           + re.escape(f"{apart:+.2f} dB from the intercept")):
+            rxpost.check_sweep(figures)
+    else:
+        rxpost.check_sweep(figures)
+
+
+@pytest.mark.parametrize("name", rxpost.CHECKED)
+def test_check_without_a_figure_fails(name):
+    figures = checked()
+    del figures[name]
+    with pytest.raises(rxpost.RxPostError, match=f"no finite {name}"):
+        rxpost.check_sweep(figures)
+    with pytest.raises(rxpost.RxPostError, match=f"no finite {name}"):
+        rxpost.check_sweep(checked(**{name: math.nan}))
 
 
 # FORMULAS BY HAND

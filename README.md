@@ -147,6 +147,8 @@ tests/test_benches.py reads these lines back from the rx decks of specs/zigbee.t
 
 At t = 0 the pulse sources hold all four LO ports at 0 V, where the trapezoids start with LOIN and LOQN high, so the rx bench's operating point, which sizes the noise sources, now has every switch off. The switches are sized on in either case. Of the other 56 sources of the hand point at tt only the IN and QN common-gate devices moved, by 1.3% in density. The LTI circuit of `lulgm noise-check` has no switch left to drive, so its transient holds the LO ports at 0 V. With pulse sources its 177 us baseband record was still running after 16 CPU-minutes in a test run, against about 70 CPU-s with the trapezoids, since every LO edge is a breakpoint.
 
+Each edge of LOIP falls at the time of an edge of LOIN, and each of LOQP at one of LOQN. From about 0.95 us on, rounding parts such a pair of breakpoints by a hair, and ngspice then steps 1 fs between them, 1,971 times up to 2.3 us in a quiet two-tone run of the mended point at tt. Each cluster of those steps left a step of 3 to 16 uV on the differential baseband outputs, at 0.95 and again at 1.95 us, and the 2 MHz bin of the window from 0.8 to 1.3 us read -107 to -122 dB(V) with no tone at all, against -151 to -175 dB(V) from 0.3 to 0.8 us. That is the level of the IM3 product at -50 dBm at tt, and halving the step to 1.25 ps left it where it was. The rx decks therefore carry `.option method=gear minbreak=1e-13`, which merges breakpoints closer than 0.1 ps. The same quiet run to 1.15 us with the merge took no step under 1 fs, its outputs from 1.05 to 1.15 us read within 0.0001 uV of those from 0.5 to 0.9 us, and up to 0.95 us it took the same time points as before. Writing LOIN and LOQN as the complements of LOIP and LOQP did as well but would start two switches on at t = 0. These were one-off runs of copies of the sweep's two-tone deck at -200 dBm, on the design and code of the commit that brought the merge. tests/test_benches.py runs the four LO sources alone from 0.9 to 1 us and finds a step under 1e-14 s without the merge and none under 1e-13 s with the rx decks' option line.
+
 ### Which form each bench takes
 
 One-off runs of the signed-off point on the schematic with the code of commit 826643d, each bench written in both forms, at its own step and at half that step as the reference. CPU time is one ngspice run while other runs loaded the machine.
@@ -180,7 +182,7 @@ The rx bench gives the DSB noise figure, the out-of-band IIP3 and SFDR. It is a 
 - writes $SIGNOFF_NETLIST out flat and finds every noisy device: each MOS, each rppd and each plain resistor. A switch is the nmos whose gate is on an LO port, an RF device is one on the LNTA outputs, their gates or RFIN, and every other is a baseband device. A device kind that it does not know, a noisy device without its one source in the written copy, an unreadable netlist or an ngspice error ends the run with exit code 1;
 - runs an operating point of the noise run at t = 0 and sizes each source by .noise of an isolated copy of its device at that point. RF devices and the 50 ohm source (at 290 K) take their mean density over the specification's band, 2.40 to 2.48 GHz, the others over the noise band, 1 to 3 MHz. A switch is sized on, with its gate at VDD, whatever its LO at t = 0;
 - writes a copy with one trrandom source for each: a series voltage with each switch, a current across every other device (a trrandom voltage into a unit transconductance), held 10 ps per sample under the seed of $SIGNOFF_SEED;
-- runs three decks that `lulgm netlist` writes with pulse LO sources, benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz and at fLO - 1, 2 and 3 MHz, -60 dBm each, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -34 dBm) and benches/rx_noise.sp (the noisy copy, no tone), and a quiet run, the noise deck on the netlist under test with neither tones nor noise. It prints the CPU time of each.
+- runs three decks that `lulgm netlist` writes with pulse LO sources, benches/rx_gain.sp (tones at fLO + 1, 2 and 3 MHz and at fLO - 1, 2 and 3 MHz, -60 dBm each, no noise), benches/rx_tones.sp (fLO + 10 and 22 MHz, -44 dBm each, read from 0.3 us at 2.5 ps) and benches/rx_noise.sp (the noisy copy, no tone), and a quiet run, the noise deck on the netlist under test with neither tones nor noise. It prints the CPU time of each.
 
 | figure | how |
 |---|---|
@@ -210,9 +212,17 @@ With trapezoids the 1 MHz point refused its window, and a quiet run at 5 ps to 2
 
 A tone above the LO and one below it land on the same baseband frequency, so the gain run alone cannot tell them apart in one channel. The Q path is the I path with its LO a quarter period later, so an upper-sideband tone reaches Q 90 degrees ahead of I and a lower one 90 degrees behind, and I - jQ and I + jQ part the two sidebands. That holds while I and Q match, as they do with no mismatch drawn, which is how the rx bench runs.
 
-`make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources and the same with trnoise sources, after `make rx-sweep`. `make rx-sweep` runs the IIP3 sweep at tt, ss_hot and ff_cold: the gain run and the two-tone run at every drive from -44 to -24 dBm in 2 dB steps, at half the plan's step (2.5 ps), since with pulse sources at 5 ps the intercept at -50 dBm read near -16.5 dBm against -11.6 dBm at 2.5 ps. The TIA output compresses at the lowest drive at which the 10 MHz blocker at the output falls 1 dB below its small-signal line. The sweep reads the product's slope and the mean of the points' intercepts over the drives at least 6 dB below that, and fails unless the slope lies within 2.7 to 3.3 dB/dB, the CI drive lies in that region, and the intercept at the CI drive lies within 1 dB of the sweep's. It prints its figures before it checks, so a refused sweep still shows them.
+`make rx-full` runs the full form at tt: ten 6 us records under ten seeds with trrandom sources and the same with trnoise sources, after `make rx-sweep`.
 
-`make rx-sweep` on the signed-off point, on the schematic, with the code of commit faae7da (trapezoids at 5 ps) and of commit 826643d (pulse sources at 2.5 ps, about 1,600 CPU-s a corner):
+`make rx-sweep` runs the IIP3 sweep at tt, ss_hot and ff_cold, which takes the out-of-band IIP3 as the small-signal intercept of each channel:
+
+- Each two-tone run holds two windows of the plan's length after its settle, and it and the gain run take the plan's two-tone step (2.5 ps). Each window is read with the CI's joint fit, and a drive's intercept is the mean of its two windows.
+- From -24 dBm the sweep steps down 2 dB until it finds a clean drive. A drive leaves where the product's slope from the drive below it leaves 3 +- 0.1 dB per dB, or where the 10 MHz blocker at the output lies 0.1 dB below its line through the lowest drive, in either channel. Compression is the lowest drive of the unbroken run that leaves from -24 dBm down, found on a 1 dB grid by filling in 1 dB drives between the last clean drive and the first that leaves.
+- Below compression the sweep steps down 2 dB until each channel's intercept moves less than 0.3 dB over the last 6 dB, each channel on its own. Every drive of that span runs again at 1.25 ps. A drive's error is the worst of the intercept's move on halving the step, I against Q and one window against the other, and a channel's figure is the mean over its span with the worst error there.
+- A drive whose error passes 0.15 dB before its channel converges marks the simulator's floor. That floor, or -60 dBm without convergence, leaves the figure undecided, and the sweep then prints its best reading with its error and exits non-zero.
+- Beside the sweep it runs the CI's own gain and two-tone runs at the plan's drive and step. It prints its figures before it checks, and fails unless the CI drive lies at least 6 dB below compression and the CI figure lies within 0.5 dB of the intercept once the intercept's error is added, in I, in Q and in the lower of the two.
+
+`make rx-sweep` on the point before the mend below, on the schematic, with the sweep of commit faae7da (trapezoids at 5 ps) and of commit 826643d (pulse sources at 2.5 ps, about 1,600 CPU-s a corner), which read compression where the blocker fell 1 dB below its line and averaged the intercept over every drive 6 dB below that:
 
 | corner | compression | slope I, Q in dB/dB, -44 to -32 dBm | sweep's IIP3 | IIP3 at -34 dBm | IIP3 at -44 dBm, I and Q |
 |---|---|---|---|---|---|
@@ -225,7 +235,7 @@ A tone above the LO and one below it land on the same baseband frequency, so the
 
 On pulse sources I and Q agree within 0.14 dB at every drive from -44 to -32 dBm. The small-signal intercept at ff_cold is about -11.5 dBm, 0.5 dB above the row, where the CI figure at -34 dBm, -10.90 dBm in the two-core run of 826643d, reads it 0.5 to 0.7 dB high.
 
-An earlier sweep from -46 dBm, with the code of commit faae7da but for its first drive put the product in I at tt at -98.4 and -96.5 dB(V) at -46 and -44 dBm, where the cube from -40 dBm gives -100.7 and -94.7, so the lowest drives scatter by about 2 dB about the cube near the simulator's own floor. Its slopes from -46 dBm lay within 0.27 dB/dB of those above, and the sweep now starts at -44 dBm. At ff_cold the intercept falls from -10.4 dBm at -32 dBm to -12.0 dBm at -44 dBm, so the product grows more slowly than the cube, and the row's -12 dBm is close at low drive. The CI drive moved from -30 to -34 dBm, 8 dB below compression.
+At ff_cold the intercept fell from -10.4 dBm at -32 dBm to -12.0 dBm at -44 dBm, so the product grew more slowly than the cube and the row's -12 dBm lay close at small drive. That led to the sweep above and to the mend below.
 
 With tones on both sides of the LO, a one-off gain run of the hand point at tt put the lower sideband's power gain 4.5, 8.9 and 13.1% above the upper's at 1, 2 and 3 MHz. A second run with the lower tones alone read the lower sideband's power gain in I within 0.3% of the parted figure at each tone. Both ran with the rxpost.gains of commit faae7da.
 
@@ -241,6 +251,39 @@ The two-core `.ci/run` of commits bf614ce and 826643d (see CI) gave these figure
 
 NF moved by 0.06 to 0.14 dB, well inside its error, and IIP3 by 0.05 to 0.20 dB. The other rows of the sign-off stage, conv at three corners, the 40-sample I/Q mismatch sigma of 0.108 dB, s11, supply and startup, ran the same decks and read the same figures to the last digit printed. The CI's IIP3 at ff_cold reads the small-signal intercept of the sweep above 0.5 to 0.7 dB high. The model reads NF 1.6 to 2.7 dB low and IIP3 3.2 to 6.1 dB high (`.ci/run` of commit 4ebb901 beside the model of that commit), since equations 13 and 14 leave out the switches.
 
+### The IIP3 at small drive
+
+On the point before the mend the small-signal intercept at ff_cold lay about 0.5 dB above the -12 dBm row. One-off runs of the two-tone deck at ff_cold, -44 dBm and 2.5 ps read the product at three nodes of the I path, each referred to the input through that node's own gain at 2 MHz:
+
+| node | point before the mend | mended point |
+|---|---|---|
+| LNTA output, OUTI | -4.94 dBm | -2.34 dBm |
+| TIA input, XIP - XIN | -7.68 dBm | -5.13 dBm |
+| TIA output, IOUTP - IOUTN | -11.55 dBm | -9.37 dBm |
+
+The product grows at every stage, and most in the common-gate TIA: if the stages' products add in phase, the TIA alone reads about -9.3 dBm. These runs read one window from 0.3 to 1.3 us before the breakpoints were merged (see LO sources), which moved ff_cold's intercept at -44 dBm by about 0.2 dB, against 2.2 to 3.9 dB between nodes.
+
+The mend takes C1 from 10 to 20 units a channel and CM from 20 to 15 units a node, so the array keeps its 100 units and its area. The blockers at 10 and 22 MHz then see more capacitance across the TIA input, and Cd = CM + 2 C1 rises from 40 to 55 units. The joint fit at -44 dBm and 2.5 ps, before the mend in the sweep of commit 826643d and after it in the CI form's runs below:
+
+| C1, CM units | tt, I and Q | ss_hot | ff_cold |
+|---|---|---|---|
+| 10 and 20, the point before | -6.63, -6.69 dBm | -7.51, -7.61 dBm | -11.57, -11.43 dBm |
+| 20 and 15, committed | -4.69, -4.65 dBm | -7.65, -7.63 dBm | -9.46, -9.46 dBm |
+
+A probe with C1 of 30 and CM of 10 read I and Q apart and was dropped, and 30 CM units a node, 1.4 dB better at ff_cold, would take the area past its row. `signoff sim` on the mended schematic with the CI form of that time (-34 dBm at 5 ps) read gain 33.46, 31.03 and 35.25 dB, NF 4.24, 5.27 and 3.95 dB, s11 -12.11, -17.26 and -9.22 dB (-9.47, -12.47 and -7.43 dB with the pad), idd 0.9166, 0.8893 and 0.9146 mA at tt, ss_hot and ff_cold, and a 40-sample I/Q sigma of 0.110 dB, so no row lost its margin.
+
+`lulgm rx --sweep` at each corner on the mended schematic, with the code of the commit that brought the breakpoint merge but for the plan's CI drive, then still -40 dBm read from 50 ns (build/rx_sweep_fix):
+
+| corner | compression | span | slope I, Q | intercept I, Q | error | CPU-s |
+|---|---|---|---|---|---|---|
+| tt | none from -24 to -60 dBm | | 2.51 to 3.07 from -32 to -48 dBm | undecided | | 6,049 |
+| ss_hot | -33 dBm | -34 to -40 dBm | 2.93 to 3.00, 2.93 to 3.03 | -7.54, -7.53 dBm | 0.09 dB | 6,083 |
+| ff_cold | -38 dBm | -40 to -46 dBm | 2.95 to 3.05, 2.95 to 3.05 | -9.41, -9.41 dBm | 0.14 dB | 6,944 |
+
+At ss_hot and ff_cold each channel converged within 0.11 dB over its span, and the worst error came from halving the step. ff_cold meets the row with 2.6 dB to spare. At tt no drive from -24 dBm down grows within 3 +- 0.1 dB per dB in both channels, so the sweep finds no clean drive, ends with an error at -60 dBm and prints no figure. One-off runs of the tt decks at 1.25 ps moved the intercept by 0.12 dB at -40 dBm, 0.14 dB at -44 and 0.36 dB in Q at -48, so the step's floor sets the slope there. The tt intercept reads -4.41, -4.54 and -4.70 to -4.87 dBm at 1.25 ps from -40 to -48 dBm, 7 dB clear of the row, but the sweep does not decide it, and signoff/pending holds that.
+
+The CI form came from these figures. Compression at -38 dBm at ff_cold puts the drive at -44 dBm. A window from 50 ns read the intercept at -40 dBm 0.8, 0.2 and 0.2 dB above one from 0.3 us at tt, ss_hot and ff_cold, and the two windows of the sweep from 0.3 us agreed within 0.001 dB, so the CI's window opens at 0.3 us. In one-off runs of the CI form from 50 ns on the mended point, the drives of -38, -40 and -42 dBm at 2.5 ps agreed within 0.06 dB at ss_hot and ff_cold, where 5 ps read up to 0.32 dB lower. The CI form, -44 dBm from 0.3 to 0.8 us at 2.5 ps, read -4.69 and -4.65 dBm at tt, -7.65 and -7.63 dBm at ss_hot and -9.46 and -9.46 dBm at ff_cold (one-off runs of that deck through the CI's own gain run), 0.20 dB from the intercept at ss_hot and 0.19 dB at ff_cold with the intercept's error counted. It costs more than the 71 CPU-s a corner of the earlier tones run at 5 ps. The plan names the lever that pays for it, the quiet run's 6 CPU-minutes, but the two-core CI below stays inside 60 minutes without it, so the quiet run stays.
+
 ## Input match
 
 The bondwire in series and the capacitance at RFIN form the match, so RFIN may hold at most about 0.6 pF with the LO running. The first point held 0.86 to 0.91 pF and read S11 of -4.8 dB at tt. designs/rxfe.toml is now the second hand-chosen point:
@@ -252,6 +295,7 @@ The bondwire in series and the capacitance at RFIN form the match, so RFIN may h
 | LNTA mirror diode, LNTA replica | 5 and 5 um | 3.33 and 4 um | the same current and the replica's current density |
 | RL unit | 14 um | 13.5 um | common-gate headroom, which the higher LNTA output had cut to 44 mV |
 | C1, CM units | 8 and 12 | 10 and 20 | out-of-band IIP3, which the better match had cut to -12.7 dBm at ss_hot |
+| C1, CM units | 10 and 20 | 20 and 15 | out-of-band IIP3 at small drive, -11.5 dBm at ff_cold (The IIP3 at small drive) |
 | bondwire | 5.6 nH | 7.0 nH | best worst-case S11 of 5.6 to 7.5 nH |
 
 The two-core `.ci/run` of commit 4ebb901 read, at tt, ss_hot and ff_cold:
