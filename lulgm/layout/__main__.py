@@ -3,11 +3,12 @@ import sys
 from pathlib import Path
 
 from .baseband import build_baseband
+from .capacitor_arrays import build_capacitor_arrays
 from .export import write_gds
 from .lnta_pair import build_lnta_pair
 from .netlist import LayoutError
 
-CELLS = ("lnta_pair", "baseband")
+CELLS = ("lnta_pair", "baseband", "capacitor_arrays")
 PICTURE_SIZE = (1600, 1200)
 
 
@@ -25,9 +26,13 @@ def draw(argv):
         if args.cell == "lnta_pair":
             design, order, _ = build_lnta_pair(args.netlist, args.cache)
             rows, columns = [], f"columns {' '.join(order)}; "
-        else:
+        elif args.cell == "baseband":
             design, found, _ = build_baseband(args.netlist, args.cache)
             rows, columns = [f"{name}: {' '.join(order)}" for name, order in found.items()], ""
+        else:
+            design, found, _ = build_capacitor_arrays(args.netlist, args.cache)
+            rows = [f"{name} row {index + 1}: {row}" for name, order in found.items() for index, row in enumerate(order)]
+            columns = ""
         box = write_gds(design, output, flatten=not args.hierarchy)
     except LayoutError as error:
         print(f"lulgm.layout: {error}", file=sys.stderr)

@@ -9,6 +9,10 @@ from .netlist import LayoutError
 VIAS = {
     "via1": [("Via1", 95, 95), ("Metal1", 105, 145), ("Metal2", 145, 105)],
     "via2": [("Via2", 95, 95), ("Metal2", 145, 105), ("Metal3", 105, 145)],
+    "via3": [("Via3", 95, 95), ("Metal3", 145, 145), ("Metal4", 145, 145)],
+    "via4": [("Via4", 95, 95), ("Metal4", 145, 145), ("Metal5", 145, 145)],
+    # TV1.c and TV1.d, with the TopMetal1 pad at the TM1.a width
+    "topvia1": [("TopVia1", 210, 210), ("Metal5", 310, 310), ("TopMetal1", 820, 820)],
 }
 
 

@@ -30,6 +30,14 @@ LAYERS = {
     ("Metal3", "pin"): (30, 2),
     ("Metal3", "text"): (30, 25),
     ("NWell", "drawing"): (31, 0),
+    ("Via3", "drawing"): (49, 0),
+    ("Metal4", "drawing"): (50, 0),
+    ("Metal4", "pin"): (50, 2),
+    ("Metal4", "text"): (50, 25),
+    ("Via4", "drawing"): (66, 0),
+    ("Metal5", "drawing"): (67, 0),
+    ("TopVia1", "drawing"): (125, 0),
+    ("TopMetal1", "drawing"): (126, 0),
 }
 
 
@@ -135,6 +143,12 @@ class PcellTemplate(NativeInstanceTemplate):
             fingers = sorted({tuple(box) for box in self.boxes("5/0")})
             for index, box in enumerate(fingers):
                 pins[f"g{index}"] = Pin(xy=np.array(box).reshape(2, 2), layer=["GatPoly", "drawing"], netname=f"g{index}")
+        elif self.pcell == "cmim":
+            for name, layer, number in (("bottom", "Metal5", "67/0"), ("top", "TopMetal1", "126/0")):
+                plates = self.boxes(number)
+                if len(plates) != 1:
+                    raise LayoutError(f"the {self.pcell} PCell has {len(plates)} {layer} plates; expected one")
+                pins[name] = Pin(xy=plates[0].reshape(2, 2), layer=[layer, "drawing"], netname=name)
         else:
             metal = sorted(self.boxes("8/0"), key=lambda box: (box[1], box[0]))
             names = ["minus", "plus"] if self.pcell == "rppd" else ["tap"]
