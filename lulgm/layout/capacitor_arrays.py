@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import kit
-from .lnta_pair import Drawing, microns, natural, rect, via_template
+from .lnta_pair import VIA1, VIA2, Drawing, microns, natural, rect, via_template
 from .netlist import LayoutError, read_subcircuit
 
 CELL = "capacitor_arrays"
@@ -30,6 +30,7 @@ BUS_PITCH = 2000
 ROW_CLEARANCE = 2000      # lowest bus to the plates of the next row
 SPINE_PITCH = 2000        # Metal3 spines left of the arrays
 SPINE_MARGIN = 3000
+TAP = ("ptap1", {"w": "1u", "l": "2u"})
 
 VIA3 = via_template("via3", 95)
 VIA4 = via_template("via4", 95)
@@ -212,6 +213,19 @@ def build_capacitor_arrays(netlist, cache):
         ys = [y for y, _ in found]
         drawing.add(rect([[x - half, min(ys) - half], [x + half, max(ys) + half]], "Metal3"))
         drawing.label(net, [[x - half, max(ys) - half], [x + half, max(ys) + half]], "Metal3")
+
+    # Substrate tie
+    # One ptap1 under the VSS spine, so that the extraction finds the substrate on VSS
+    tap = kit.templates([TAP], cache)[kit.variant_key(*TAP)]
+    x = spine_x["VSS"]
+    y = min(y for y, _ in buses["VSS"])
+    instance = tap.generate(name="XTAP")
+    activ = tap.pins()["activ"].xy
+    instance.xy = np.array([int(x - activ[:, 0].mean()), int(y - activ[:, 1].mean())])
+    drawing.add(instance)
+    for template in (VIA1, VIA2):
+        via(template, x, y)
+    drawing.add(rect([[x - 300, y - 300], [x + 300, y + 300]], "Metal2"))
     left = min(spine_x.values()) - half
     box = (left, y_top, right, 0)
     return drawing.design, {group: [" ".join(row) for row in rows] for group, rows in orders.items()}, box
