@@ -3,11 +3,12 @@ import sys
 from pathlib import Path
 
 from .baseband import build_baseband
+from .bias import build_bias
 from .export import write_gds
 from .lnta_pair import build_lnta_pair
 from .netlist import LayoutError
 
-CELLS = ("lnta_pair", "baseband")
+CELLS = ("lnta_pair", "baseband", "bias")
 PICTURE_SIZE = (1600, 1200)
 
 
@@ -26,7 +27,8 @@ def draw(argv):
             design, order, _ = build_lnta_pair(args.netlist, args.cache)
             rows, columns = [], f"columns {' '.join(order)}; "
         else:
-            design, found, _ = build_baseband(args.netlist, args.cache)
+            build = build_baseband if args.cell == "baseband" else build_bias
+            design, found, _ = build(args.netlist, args.cache)
             rows, columns = [f"{name}: {' '.join(order)}" for name, order in found.items()], ""
         box = write_gds(design, output, flatten=not args.hierarchy)
     except LayoutError as error:
