@@ -1,7 +1,7 @@
 # LAYOUT
 LAYOUT_SOURCES := $(filter-out lulgm/layout/guard_ring.py,$(wildcard lulgm/layout/*.py))
 # Cells drawn so far, each a build/gds/CELL.gds
-DRAWN_CELLS := lnta_pair baseband
+DRAWN_CELLS := lnta_pair baseband bias
 
 build/gds/lnta_pair.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
 	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice -o $@ --cache build/layout/templates.json
@@ -9,6 +9,9 @@ build/gds/lnta_pair.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
 # Its own template cache, so that both cells may be drawn at once
 build/gds/baseband.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
 	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice --cell baseband -o $@ --cache build/layout/baseband_templates.json
+
+build/gds/bias.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
+	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice --cell bias -o $@ --cache build/layout/bias_templates.json
 
 build/pictures/%.png: build/gds/%.gds lulgm/layout/__main__.py $(VENV)/installed
 	PDK=ihp-sg13g2 $(PY) -m lulgm.layout picture $< -o $@
@@ -20,4 +23,7 @@ layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN_CELLS))) \
 build/pex/baseband.spice: build/gds/baseband.gds lulgm/pex.py .venv-kpex/bin/kpex
 	$(PY) -m lulgm.pex baseband
 
-pex: build/pex/baseband.spice
+build/pex/bias.spice: build/gds/bias.gds lulgm/pex.py .venv-kpex/bin/kpex
+	$(PY) -m lulgm.pex bias
+
+pex: build/pex/baseband.spice build/pex/bias.spice
