@@ -258,17 +258,36 @@ def baseband_extracted(tmp_path_factory):
 # Each device group by its model and nets, which the schematic's instance names must agree with
 GROUPS = {
     "lnta_pair": {
-        "MN1": lambda model, nodes: model == "sg13_lv_nmos" and "OUTI" in (nodes[0], nodes[2]),
-        "MP1": lambda model, nodes: model == "sg13_lv_pmos" and "OUTI" in (nodes[0], nodes[2]),
-        "MN2": lambda model, nodes: model == "sg13_lv_nmos" and "OUTQ" in (nodes[0], nodes[2]),
-        "MP2": lambda model, nodes: model == "sg13_lv_pmos" and "OUTQ" in (nodes[0], nodes[2]),
-        "RF": lambda model, nodes: model == "rppd",
+        "MN1": lambda model, nodes, size: model == "sg13_lv_nmos" and "OUTI" in (nodes[0], nodes[2]),
+        "MP1": lambda model, nodes, size: model == "sg13_lv_pmos" and "OUTI" in (nodes[0], nodes[2]),
+        "MN2": lambda model, nodes, size: model == "sg13_lv_nmos" and "OUTQ" in (nodes[0], nodes[2]),
+        "MP2": lambda model, nodes, size: model == "sg13_lv_pmos" and "OUTQ" in (nodes[0], nodes[2]),
+        "RF": lambda model, nodes, size: model == "rppd",
     },
     "baseband": {
-        "MS": lambda model, nodes: model == "sg13_lv_nmos" and nodes[1].startswith("LO"),
-        "MCG": lambda model, nodes: model == "sg13_lv_nmos" and nodes[1] == "VCG",
-        "MB": lambda model, nodes: model == "sg13_lv_nmos" and nodes[1] == "VBN",
-        "RL": lambda model, nodes: model == "rppd",
+        "MS": lambda model, nodes, size: model == "sg13_lv_nmos" and nodes[1].startswith("LO"),
+        "MCG": lambda model, nodes, size: model == "sg13_lv_nmos" and nodes[1] == "VCG",
+        "MB": lambda model, nodes, size: model == "sg13_lv_nmos" and nodes[1] == "VBN",
+        "RL": lambda model, nodes, size: model == "rppd",
+    },
+    # Its inner nets carry no labels, so sizes in um and the diodes tell its devices apart
+    "bias": {
+        "MR1": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (20, 1),
+        "MR2": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (80, 1),
+        "RS": lambda model, nodes, size: model == "rppd",
+        "MR3": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (16, 0.5) and nodes[0] == nodes[1],
+        "MR4": lambda model, nodes, size: (model == "sg13_lv_pmos" and size == (16, 0.5)
+                                           and nodes[0] not in (nodes[1], "VBN")),
+        "MRS": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (16, 0.5) and nodes[0] == "VBN",
+        "MSU1": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (0.3, 20),
+        "MSU2": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (4, 0.5),
+        "MSU3": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (1, 0.5),
+        "MBD": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (2, 2),
+        "MBF": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (3.1, 2),
+        "MPB": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (3.33, 0.13),
+        "MRF": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (28, 0.5),
+        "MRC": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (18, 0.26),
+        "MRL": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (4, 0.13),
     },
 }
 
@@ -279,7 +298,9 @@ def group_counts(text, cell, where):
     for element in found[cell].elements:
         if element.letter != "X":
             continue
-        groups = [group for group, member in GROUPS[cell].items() if member(element.model.lower(), element.nodes)]
+        size = tuple(round(element.number(key) * 1e6, 4) for key in ("w", "l"))
+        groups = [group for group, member in GROUPS[cell].items()
+                  if member(element.model.lower(), element.nodes, size)]
         assert len(groups) == 1, f"{where}: {element.name} {' '.join(element.nodes)} falls in {groups}"
         counts[groups[0]] += 1
         if where == "the schematic":
@@ -287,7 +308,14 @@ def group_counts(text, cell, where):
     return counts
 
 
-@pytest.mark.parametrize("cell", ["lnta_pair", "baseband"])
+@pytest.fixture(scope="module")
+def bias_extracted(tmp_path_factory):
+    from lulgm.layout.bias import build_bias
+
+    return extract_drawn("bias", build_bias, tmp_path_factory)
+
+
+@pytest.mark.parametrize("cell", ["lnta_pair", "baseband", "bias"])
 def test_extraction_keeps_every_instance_of_every_group(cell, request):
     merged, _ = request.getfixturevalue(f"{cell}_extracted")
     merged = merged[0] if isinstance(merged, tuple) else merged
