@@ -1,14 +1,17 @@
 # LAYOUT
 LAYOUT_SOURCES := $(filter-out lulgm/layout/guard_ring.py,$(wildcard lulgm/layout/*.py))
 # Cells drawn so far, each a build/gds/CELL.gds
-DRAWN_CELLS := lnta_pair baseband capacitor_arrays
+DRAWN_CELLS := lnta_pair baseband bias capacitor_arrays
 
 build/gds/lnta_pair.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
 	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice -o $@ --cache build/layout/templates.json
 
-# Its own template cache, so that both cells may be drawn at once
+# Each cell its own template cache, so that the cells may be drawn at once
 build/gds/baseband.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
 	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice --cell baseband -o $@ --cache build/layout/baseband_templates.json
+
+build/gds/bias.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
+	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice --cell bias -o $@ --cache build/layout/bias_templates.json
 
 build/gds/capacitor_arrays.gds: netlist/rxfe.spice $(LAYOUT_SOURCES) $(VENV)/installed
 	PDK=ihp-sg13g2 $(PY) -m lulgm.layout netlist/rxfe.spice --cell capacitor_arrays -o $@ --cache build/layout/capacitor_arrays_templates.json
@@ -23,7 +26,10 @@ layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN_CELLS))) \
 build/pex/baseband.spice: build/gds/baseband.gds lulgm/pex.py .venv-kpex/bin/kpex
 	$(PY) -m lulgm.pex baseband
 
+build/pex/bias.spice: build/gds/bias.gds lulgm/pex.py .venv-kpex/bin/kpex
+	$(PY) -m lulgm.pex bias
+
 build/pex/capacitor_arrays.spice: build/gds/capacitor_arrays.gds lulgm/pex.py .venv-kpex/bin/kpex
 	$(PY) -m lulgm.pex capacitor_arrays
 
-pex: build/pex/baseband.spice build/pex/capacitor_arrays.spice
+pex: build/pex/baseband.spice build/pex/bias.spice build/pex/capacitor_arrays.spice

@@ -3,12 +3,13 @@ import sys
 from pathlib import Path
 
 from .baseband import build_baseband
+from .bias import build_bias
 from .capacitor_arrays import build_capacitor_arrays
 from .export import write_gds
 from .lnta_pair import build_lnta_pair
 from .netlist import LayoutError
 
-CELLS = ("lnta_pair", "baseband", "capacitor_arrays")
+CELLS = ("lnta_pair", "baseband", "bias", "capacitor_arrays")
 PICTURE_SIZE = (1600, 1200)
 
 
@@ -26,8 +27,9 @@ def draw(argv):
         if args.cell == "lnta_pair":
             design, order, _ = build_lnta_pair(args.netlist, args.cache)
             rows, columns = [], f"columns {' '.join(order)}; "
-        elif args.cell == "baseband":
-            design, found, _ = build_baseband(args.netlist, args.cache)
+        elif args.cell in ("baseband", "bias"):
+            build = build_baseband if args.cell == "baseband" else build_bias
+            design, found, _ = build(args.netlist, args.cache)
             rows, columns = [f"{name}: {' '.join(order)}" for name, order in found.items()], ""
         else:
             design, found, _ = build_capacitor_arrays(args.netlist, args.cache)
