@@ -237,8 +237,8 @@ Findings of the review of the out-of-band IIP3 definition
    * - X4
      - A CI figure within 0.5 dB of the intercept needs a finer step, and the budget named no room for it.
      - medium
-     - Measured before choosing. On the mended point the CI form from 50 ns at 2.5 ps agreed within 0.06 dB from -38 to -42 dBm where 5 ps read up to 0.32 dB low, and a window from 0.3 us read the intercept at -40 dBm 0.2 to 0.8 dB lower than one from 50 ns. The CI form is -44 dBm from 0.3 to 0.8 us at 2.5 ps. It lies 0.20 and 0.19 dB from the intercept at ss_hot and ff_cold, error counted. The lever that would pay for it is the quiet run, 6 CPU-minutes, which the two-core run did not need.
-     - The sweeps and one-off CI-form runs, README (The IIP3 at small drive). The two-core `.ci/run` in the README (CI).
+     - Measured before choosing. On the mended point the CI form from 50 ns at 2.5 ps agreed within 0.06 dB from -38 to -42 dBm where 5 ps read up to 0.32 dB low, and a window from 0.3 us read the intercept at -40 dBm 0.2 to 0.8 dB lower than one from 50 ns. The CI form is -44 dBm from 0.3 to 0.8 us at 2.5 ps. It lies 0.20 and 0.19 dB from the intercept at ss_hot and ff_cold, error counted. It costs 6.5 CPU-minutes more over three corners, and the two-core run of commit ab00de9 ended 22 s past 60 minutes. The lever is the quiet run, 6.5 CPU-minutes, whose window check a test on the committed decks could take over. It is not pulled yet.
+     - The sweeps and one-off CI-form runs, README (The IIP3 at small drive). The two-core `.ci/run` in the README (CI), and lulgm:ci:two_cores on signoff/pending.
    * - X5
      - A 1 dB fall of the blocker marked compression at -26 dBm at every corner while ss_hot's slope read 3.15 dB per dB at -32 dBm, so a lower compression would pass unseen.
      - medium

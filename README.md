@@ -30,15 +30,17 @@ We need these tools on PATH: `signoff` (the sign-off command), ngspice 45, KLayo
 
 `.ci/run` installs what it uses, runs `make test`, `make build` (netlist, benches, the layout, picture and extraction of each drawn cell, and the guard-ring rule) and `make signoff`, and prints signoff/pending. It ends with the wall time and the CPU time (user and system, children included) of each stage, the layout and the extraction of each drawn cell as stages of their own. signoff runs the DRC once over a GDS that holds every drawn cell and LVS cell by cell, and its report gives each check's wall time only, so .ci/run prints those times for drc, lvs and pex with the cells that each covered. signoff and lulgm start as many ngspice runs at once as the cores they may use, so `taskset` or a two-core machine sets both. In the two-core run below, a sample every five seconds over the last 24 minutes of the sign-off stage never found more than two ngspice runs in the CI's folder.
 
-`taskset -c 0,1 .ci/run` on clean clones with an empty HOME, while other runs used the machine's other cores, each ended SIGNOFF OPEN with exit code 0. Commit bf614ce had trapezoid LO sources in every bench, commit 826643d pulse sources in the rx decks, and commit 2121dca adds the drawn baseband cell, the guard-ring rule and its planted fault:
+`taskset -c 0,1 .ci/run` on clean clones with an empty HOME, while other runs used the machine's other cores, each ended SIGNOFF OPEN with exit code 0. Commit 826643d had pulse sources in the rx decks, commit 2121dca adds the drawn baseband cell, the guard-ring rule and its planted fault, and commit ab00de9 the mended capacitors and the CI's two-tone run at -44 dBm from 0.3 us at 2.5 ps:
 
-| stage | bf614ce, wall s | bf614ce, CPU-min | 826643d, wall s | 826643d, CPU-min | 2121dca, wall s | 2121dca, CPU-min |
+| stage | 826643d, wall s | 826643d, CPU-min | 2121dca, wall s | 2121dca, CPU-min | ab00de9, wall s | ab00de9, CPU-min |
 |---|---|---|---|---|---|---|
-| environments | 39 | 0.6 | 31 | 0.5 | 30 | 0.5 |
-| tests | 276 | 6.4 | 230 | 5.5 | 272 | 6.3 |
-| netlist, layout, extraction and the guard-ring rule | 26 | 0.5 | 23 | 0.4 | 48 | 0.8 |
-| signoff | 2722 | 88.7 | 2879 | 93.6 | 2758 | 89.9 |
-| total | 3063 | 96.2 | 3163 | 100.0 | 3109 | 97.5 |
+| environments | 31 | 0.5 | 30 | 0.5 | 41 | 0.7 |
+| tests | 230 | 5.5 | 272 | 6.3 | 374 | 8.6 |
+| netlist, layout, extraction and the guard-ring rule | 23 | 0.4 | 48 | 0.8 | 57 | 1.0 |
+| signoff | 2879 | 93.6 | 2758 | 89.9 | 3150 | 102.9 |
+| total | 3163 | 100.0 | 3109 | 97.5 | 3622 | 113.2 |
+
+ab00de9 ended 22 s past the 60 minutes. Its rx bench took 38.6 CPU-minutes at the three corners, 8.4 more than at 826643d, of which the two-tone runs at 2.5 ps from 0.3 us make 6.5 (185 to 211 CPU-s a corner against 71 to 77). The tests took 2.3 CPU-minutes more than at 2121dca, while the full suite and two layout runs shared the machine's other cores, so part of the rise is the load. lulgm:ci:two_cores holds the figure. On the mended schematic its sign-off read gain 31.03 to 35.25 dB, lowest at ss_hot, NF 5.37 to 6.93 dB, highest at ss_hot with an error near 1.8 dB, IIP3 -9.46 dBm at ff_cold to -4.69 dBm at tt, SFDR 60.1 dB at worst, idd 0.889 to 0.917 mA, the worst S11 -9.22 dB, start-up ratios 1.0000 to 1.0004, and a 40-sample I/Q sigma of 0.110 dB. Commit 3ca7d01, which adds the bias and capacitor_arrays cells, ran `.ci/run` on four cores only (`taskset -c 2,3,4,5`, clean clone, empty HOME). It ended SIGNOFF OPEN with exit code 0 in 2300 s and 122.3 CPU-minutes, signoff's DRC over the four cells took 82 s and its LVS and pex checks 1 s each, and the extraction of bias and of capacitor_arrays 12 and 15 CPU-s. Its two-core time is not measured.
 
 The rx bench took 28.2 CPU-minutes at the three corners on bf614ce and 30.2 on 826643d. On 2121dca the layout of each cell took 1 CPU-s, the extraction of lnta_pair and of baseband 22 CPU-s each, and the guard-ring rule on both cells under 1 CPU-s. signoff's DRC over both cells took 75 s of wall time against 73 s over lnta_pair alone at 826643d, LVS 1 s and its pex check 1 s, and the fault group 171 s against 156 s, since the new fault adds a layout build and the rule. The baseband cell and its fault therefore add about 1 CPU-minute, inside the run-to-run spread of the sign-off stage.
 
@@ -282,7 +284,7 @@ A probe with C1 of 30 and CM of 10 read I and Q apart and was dropped, and 30 CM
 
 At ss_hot and ff_cold each channel converged within 0.11 dB over its span, and the worst error came from halving the step. ff_cold meets the row with 2.6 dB to spare. At tt no drive from -24 dBm down grows within 3 +- 0.1 dB per dB in both channels, so the sweep finds no clean drive, ends with an error at -60 dBm and prints no figure. One-off runs of the tt decks at 1.25 ps moved the intercept by 0.12 dB at -40 dBm, 0.14 dB at -44 and 0.36 dB in Q at -48, so the step's floor sets the slope there. The tt intercept reads -4.41, -4.54 and -4.70 to -4.87 dBm at 1.25 ps from -40 to -48 dBm, 7 dB clear of the row, but the sweep does not decide it, and signoff/pending holds that.
 
-The CI form came from these figures. Compression at -38 dBm at ff_cold puts the drive at -44 dBm. A window from 50 ns read the intercept at -40 dBm 0.8, 0.2 and 0.2 dB above one from 0.3 us at tt, ss_hot and ff_cold, and the two windows of the sweep from 0.3 us agreed within 0.001 dB, so the CI's window opens at 0.3 us. In one-off runs of the CI form from 50 ns on the mended point, the drives of -38, -40 and -42 dBm at 2.5 ps agreed within 0.06 dB at ss_hot and ff_cold, where 5 ps read up to 0.32 dB lower. The CI form, -44 dBm from 0.3 to 0.8 us at 2.5 ps, read -4.69 and -4.65 dBm at tt, -7.65 and -7.63 dBm at ss_hot and -9.46 and -9.46 dBm at ff_cold (one-off runs of that deck through the CI's own gain run), 0.20 dB from the intercept at ss_hot and 0.19 dB at ff_cold with the intercept's error counted. It costs more than the 71 CPU-s a corner of the earlier tones run at 5 ps. The plan names the lever that pays for it, the quiet run's 6 CPU-minutes, but the two-core CI below stays inside 60 minutes without it, so the quiet run stays.
+The CI form came from these figures. Compression at -38 dBm at ff_cold puts the drive at -44 dBm. A window from 50 ns read the intercept at -40 dBm 0.8, 0.2 and 0.2 dB above one from 0.3 us at tt, ss_hot and ff_cold, and the two windows of the sweep from 0.3 us agreed within 0.001 dB, so the CI's window opens at 0.3 us. In one-off runs of the CI form from 50 ns on the mended point, the drives of -38, -40 and -42 dBm at 2.5 ps agreed within 0.06 dB at ss_hot and ff_cold, where 5 ps read up to 0.32 dB lower. The CI form, -44 dBm from 0.3 to 0.8 us at 2.5 ps, read -4.69 and -4.65 dBm at tt, -7.65 and -7.63 dBm at ss_hot and -9.46 and -9.46 dBm at ff_cold (one-off runs of that deck through the CI's own gain run), 0.20 dB from the intercept at ss_hot and 0.19 dB at ff_cold with the intercept's error counted. In the two-core `.ci/run` of commit ab00de9 it took 185 to 211 CPU-s a corner against 71 to 77 for the earlier tones run at 5 ps, 6.5 CPU-minutes more over three corners, and the whole run ended 22 s past 60 minutes (see CI). The lever that the plan names for it, the quiet run's 6.5 CPU-minutes, which a test on the committed decks could take over, is not pulled yet, and signoff/pending holds lulgm:ci:two_cores.
 
 ## Input match
 
