@@ -17,11 +17,8 @@ SWEEP_TOP_DBM = -24.0
 SWEEP_LOWEST_DBM = -60.0
 # Each drive of a converged span runs again at this fraction of the sweep's step
 FINE_STEP_FRACTION = 0.5
-# Two-tone windows of the plan's length, one after another from this time at the earliest. On the point with C1 of
-# 20 units a window from 50 ns read the intercept at -30 dBm at tt 0.15 dB above one from 0.3 us, where later windows
-# agreed within 0.01 dB.
+# Two-tone windows of the plan's length, one after another from the plan's settle
 SWEEP_WINDOWS = 2
-SWEEP_SETTLE = 0.3e-6
 
 
 class RxError(RuntimeError):
@@ -314,7 +311,7 @@ def run(arguments):
 def sweep(arguments, plan, folder, out):
     """The IIP3 sweep, run round by round as rxpost.assess_sweep asks, with the CI's own two-tone run beside it."""
     tones = plan.rx_tones
-    opening = max(tones.settle, SWEEP_SETTLE)
+    opening = tones.settle
     windows = [(opening + index * tones.window, opening + (index + 1) * tones.window) for index in range(SWEEP_WINDOWS)]
     step = tones.step
     fine_step = step * FINE_STEP_FRACTION

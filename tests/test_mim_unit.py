@@ -19,9 +19,7 @@ def draw_unit(gds, wire_layer):
     from lulgm.layout import kit
 
     db = kit.load_library()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = kit.new_layout()
     top = layout.create_cell(CELL)
     unit = layout.create_cell("cmim", "SG13_dev", {"w": "20u", "l": "20u"})
     tap = layout.create_cell("ptap1", "SG13_dev", {})
