@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 from . import reader, spice
@@ -333,6 +334,51 @@ def run_kpex(flat_gds, cell, run_dir, raw_netlist):
         raise PexError(f"kpex wrote no netlist for {cell}, log {log}")
 
 
+# INSTANCE COUNTS
+
+def instance_sizes(text, cell, where):
+    """How many instances of each model, W and L in um the cell holds, its subcircuits flattened."""
+    try:
+        found, _ = reader.read(text, where)
+    except NetlistError as error:
+        raise PexError(str(error)) from None
+    counts = Counter()
+
+    def walk(name, depth):
+        if name not in found:
+            raise PexError(f"no subcircuit {name} in {where}")
+        if depth > 20:
+            raise PexError(f"{where}: subcircuit {name} calls itself")
+        for element in found[name].elements:
+            if element.letter != "X":
+                continue
+            model = element.model.lower()
+            if model in found:
+                walk(model, depth + 1)
+            elif "w" not in element.params and "l" not in element.params:
+                raise PexError(f"{element.name} calls {element.model}, no subcircuit of {where} and no sized device")
+            elif model not in TIE_MODELS:
+                try:
+                    size = tuple(round(element.number(key) * 1e6, 3) for key in ("w", "l"))
+                except NetlistError as error:
+                    raise PexError(str(error)) from None
+                counts[(model, *size)] += 1
+
+    walk(cell.lower(), 0)
+    return counts
+
+
+def check_instances(schematic, extracted, cell):
+    """Every model and size keeps its instance count through the extraction and the finger merge."""
+    drawn = instance_sizes(schematic, cell, "the schematic")
+    found = instance_sizes(extracted, cell, "the extracted netlist")
+    wrong = [f"{model} w={w:g}u l={l:g}u: {found[key]} extracted against {drawn[key]}"
+             for key in sorted(set(drawn) | set(found)) for model, w, l in [key] if drawn[key] != found[key]]
+    if wrong:
+        raise PexError(f"{cell}: instance counts differ from the schematic's: " + "; ".join(wrong))
+    return drawn
+
+
 def extract(cell, gds, schematic, out_dir):
     out_dir = Path(out_dir)
     netlist = out_dir / f"{cell}.spice"
@@ -351,6 +397,7 @@ def extract(cell, gds, schematic, out_dir):
     (out_dir / f"{cell}_fingers.spice").write_text(f"* {cell}, extracted by klayout-pex 2.5D, one device per finger\n" + fingers)
     diffusion = diffusions(run_dir / f"{flat_gds.stem}__{cell}" / f"{cell}.lvsdb.gz", flat_gds, cell)
     text, farads = clean(raw, cell, ports, diffusion)
+    check_instances(Path(schematic).read_text(), text, cell)
     netlist.write_text(f"* {cell}, extracted by klayout-pex 2.5D, capacitance only, fingers merged\n" + text)
     return netlist, farads
 

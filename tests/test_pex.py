@@ -323,3 +323,47 @@ def test_extraction_keeps_every_instance_of_every_group(cell, request):
     extracted = group_counts(merged.read_text(), cell, str(merged))
     assert all(schematic.values()), schematic
     assert extracted == schematic
+
+
+# INSTANCE COUNTS
+
+PAIR = """.subckt half A B VSS
+XM1 A B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XM2 A B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+.ends half
+.subckt top A B C VSS
+X1 A B VSS half
+XC1 A C cap_cmim w=20u l=20u
+XT1 VSS VSS ptap1 w=1u l=1u
+.ends top
+"""
+
+
+def flat(*lines):
+    return ".subckt top A B C VSS\n" + "\n".join(lines) + "\n.ends top\n"
+
+
+NMOS = "X{} A B VSS VSS sg13_lv_nmos w=2e-06 l=1.3e-07 ng=1"
+CMIM = "X9 A C cap_cmim w=2e-05 l=2e-05"
+
+
+def test_instances_are_counted_through_the_hierarchy():
+    counts = pex.check_instances(PAIR, flat(NMOS.format(1), NMOS.format(2), CMIM), "top")
+    assert counts == {("sg13_lv_nmos", 2.0, 0.13): 2, ("cap_cmim", 20.0, 20.0): 1}
+
+
+@pytest.mark.parametrize("lines, message", [
+    ((NMOS.format(1), CMIM), "sg13_lv_nmos w=2u l=0.13u: 1 extracted against 2"),
+    ((NMOS.format(1), NMOS.format(2), NMOS.format(3), CMIM), "sg13_lv_nmos w=2u l=0.13u: 3 extracted against 2"),
+    ((NMOS.format(1), NMOS.format(2)), "cap_cmim w=20u l=20u: 0 extracted against 1"),
+    ((NMOS.format(1), NMOS.format(2).replace("w=2e-06", "w=2.1e-06"), CMIM), "w=2.1u l=0.13u: 1 extracted against 0"),
+    ((NMOS.format(1), NMOS.format(2).replace("w=2e-06", "w=two"), CMIM), "w = 'two' is no SPICE number"),
+])
+def test_a_lost_extra_or_resized_instance_is_named(lines, message):
+    with pytest.raises(pex.PexError, match=re.escape(message)):
+        pex.check_instances(PAIR, flat(*lines), "top")
+
+
+def test_missing_subcircuit_is_named():
+    with pytest.raises(pex.PexError, match="X1 calls half, no subcircuit of the schematic and no sized device"):
+        pex.check_instances(PAIR.split(".ends half\n")[1], flat(CMIM), "top")

@@ -8,8 +8,9 @@ from .capacitor_arrays import build_capacitor_arrays
 from .export import write_gds
 from .lnta_pair import build_lnta_pair
 from .netlist import LayoutError
+from .rxfe import write_rxfe
 
-CELLS = ("lnta_pair", "baseband", "bias", "capacitor_arrays")
+CELLS = ("lnta_pair", "baseband", "bias", "capacitor_arrays", "rxfe")
 PICTURE_SIZE = (1600, 1200)
 
 
@@ -21,9 +22,19 @@ def draw(argv):
     parser.add_argument("-o", "--output", help="default build/gds/CELL.gds")
     parser.add_argument("--cache", default="build/layout/templates.json", help="probed PCell shapes")
     parser.add_argument("--hierarchy", action="store_true", help="keep the PCells as subcells")
+    parser.add_argument("--cells", default="build/gds", help="folder of the drawn cells that rxfe places")
     args = parser.parse_args(argv)
     output = args.output or f"build/gds/{args.cell}.gds"
     try:
+        if args.cell == "rxfe":
+            box, summary = write_rxfe(args.netlist, args.cache, args.cells, output)
+            for name, placed in summary.items():
+                if name != "resistors":
+                    print(f"{name}: {placed.width() / 1000:g} x {placed.height() / 1000:g} um "
+                          f"at ({placed.left / 1000:g}, {placed.bottom / 1000:g})")
+            print(f"{output}: {box.width() / 1000:g} x {box.height() / 1000:g} um, "
+                  f"{box.width() * box.height() / 1e6:.0f} um2")
+            return 0
         if args.cell == "lnta_pair":
             design, order, _ = build_lnta_pair(args.netlist, args.cache)
             rows, columns = [], f"columns {' '.join(order)}; "
@@ -32,7 +43,7 @@ def draw(argv):
             design, found, _ = build(args.netlist, args.cache)
             rows, columns = [f"{name}: {' '.join(order)}" for name, order in found.items()], ""
         else:
-            design, found, _ = build_capacitor_arrays(args.netlist, args.cache)
+            design, found, _, _ = build_capacitor_arrays(args.netlist, args.cache)
             rows = [f"{name} row {index + 1}: {row}" for name, order in found.items() for index, row in enumerate(order)]
             columns = ""
         box = write_gds(design, output, flatten=not args.hierarchy)

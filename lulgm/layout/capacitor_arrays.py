@@ -19,17 +19,20 @@ GROUPS = {
 RF_NETS = ("RFIN", "GNI", "GNQ", "PGI", "PGQ")
 
 # Rules of thumb in nm, all above the kit's minimum
-PLATE_SPACE = 2000        # Metal5 plates of neighbouring units, Mn.f
-STUB_WIDTH = 1000         # Metal5 stubs and Metal4 buses
+PLATE_SPACE = 2000        # Metal5 plates of neighbouring units, room for a Metal5 riser between them
+ISLAND_BAND = 3300        # plate edge to the next row's plate, past the TopVia1 islands and TM1.b
 TOP_STUB_WIDTH = 2000     # TopMetal1 from the top plate, TM1.a
-TOP_STUB_X = 5000         # stubs from the unit's left edge
-BOTTOM_STUB_X = 16000
-VIA_DROP = 1910           # bottom plate edge to the TopVia1 beside it
-BUS_OFFSET = 3500         # bottom plate edge to the first bus
-BUS_PITCH = 2000
-ROW_CLEARANCE = 2000      # lowest bus to the plates of the next row
-SPINE_PITCH = 2000        # Metal3 spines left of the arrays
-SPINE_MARGIN = 3000
+TOP_STUB_X = 18000        # stub from the plate's left edge
+VIA_DROP = 1910           # plate edge to the TopVia1 beside it
+RISER_WIDTH = 400         # Metal5 from an island to its bus
+BUS_WIDTH = 600           # Metal4 buses under the plates
+BUS_MARGIN = 1500         # plate edge to its outermost bus
+BOTTOM_VIA_X = 300        # Via4 to the bottom plate, in the plate's margin outside the MIM
+RF_CLEARANCE = 12000      # RF plates to the first C1 plate, where the mixer switches lie uncovered
+SPINE_PITCH = 1500        # Metal3 spines left of the arrays
+SPINE_WIDTH = 600
+SPINE_MARGIN = 2000
+PIN_LENGTH = 1000
 TAP = ("ptap1", {"w": "1u", "l": "2u"})
 
 VIA3 = via_template("via3", 95)
@@ -138,8 +141,31 @@ def centroids(rows):
 
 
 # GENERATOR
+def row_plan(orders, unit_height):
+    """Each row's group, classes and plate bottom, from the RF row up; the RF row's islands lie above it."""
+    plan, y = [], 0
+    for group in ("RF", "C1", "CM"):
+        for row in orders[group]:
+            plan.append((group, row, y))
+            y += unit_height + ISLAND_BAND
+        if group == "RF":
+            y += RF_CLEARANCE - ISLAND_BAND
+    return plan
+
+
+def bus_heights(nets, plate_low, unit_height):
+    """Metal4 bus heights under a row's plates, one a net, spread over the plate."""
+    if len(nets) == 1:
+        return {nets[0]: plate_low + unit_height // 2}
+    pitch = (unit_height - 2 * BUS_MARGIN) // (len(nets) - 1) // 10 * 10
+    if pitch < 2 * BUS_WIDTH:
+        raise LayoutError(f"{len(nets)} buses do not fit under a {unit_height / 1000:g} um plate")
+    return {net: plate_low + BUS_MARGIN + index * pitch for index, net in enumerate(nets)}
+
+
 def build_capacitor_arrays(netlist, cache):
-    """The laygo2 design of capacitor_arrays, each array's rows of classes and its bounding box in nm."""
+    """The laygo2 design of capacitor_arrays, each array's rows of classes, its bounding box in nm
+    and the geometry the top cell joins: {"buses": {net: [y, ...]}, "spines": {net: x}, "rows": [...]}."""
     kinds, params = devices(netlist)
     template = kit.templates([("cmim", params)], cache)[kit.variant_key("cmim", params)]
     plate = template.shapes["layers"]
@@ -154,71 +180,83 @@ def build_capacitor_arrays(netlist, cache):
     orders = {"RF": [[name for name, members in kinds["RF"].items() for _ in members]],
               "C1": centroid_grid({name: len(members) for name, members in kinds["C1"].items()}),
               "CM": centroid_grid({name: len(members) for name, members in kinds["CM"].items()})}
-    spine_x = {net: -SPINE_MARGIN - index * SPINE_PITCH for index, net in enumerate(PORTS)}
+    plan = row_plan(orders, unit_height)
+    rows_of = {}
+    for group, _, _ in plan:
+        for net in {net for pair in GROUPS[group].values() for net in pair}:
+            rows_of.setdefault(net, set()).add(group)
+    # Nets of more than one array get a Metal3 spine, the rest end in a labelled Metal4 pin
+    spined = [net for net in PORTS if len(rows_of.get(net, ())) > 1]
+    spine_x = {net: -SPINE_MARGIN - index * SPINE_PITCH for index, net in enumerate(spined)}
     drawing = Drawing(CELL)
     buses = {}
     right = 0
-    y_top = 0
 
     def via(template, x, y):
         instance = template.generate()
         instance.xy = np.array([x, y])
         drawing.add(instance)
 
-    for group in ("RF", "C1", "CM"):
-        queues = {name: list(members) for name, members in kinds[group].items()}
+    queues = {group: {name: list(members) for name, members in kinds[group].items()} for group in kinds}
+    for group, row, plate_low in plan:
         nets = sorted({net for pair in GROUPS[group].values() for net in pair}, key=PORTS.index)
-        for row in orders[group]:
-            # Unit origin, so that its Metal5 plate's top edge sits at y_top
-            origin_y = int(y_top - bottom[3])
-            plate_low = y_top - unit_height
-            bus_y = {net: plate_low - BUS_OFFSET - index * BUS_PITCH for index, net in enumerate(nets)}
-            row_right = 0
-            for column, name in enumerate(row):
-                left = column * pitch
-                if name == EMPTY:
-                    continue
-                device = queues[name].pop(0)
-                instance = template.generate(name=device.name)
-                instance.xy = np.array([int(left - bottom[0]), origin_y])
-                drawing.add(instance)
-                top_net, bottom_net = GROUPS[group][name]
-                # Top plate: TopMetal1 down past the bottom plate, TopVia1, then Metal5 to its bus
-                x = left + TOP_STUB_X
-                via_y = plate_low - VIA_DROP
-                drawing.add(rect([[x - TOP_STUB_WIDTH // 2, via_y - 820], [x + TOP_STUB_WIDTH // 2, origin_y + top[1] + 1000]],
-                                 "TopMetal1"))
-                via(TOPVIA1, x, via_y)
-                drawing.add(rect([[x - STUB_WIDTH // 2, bus_y[top_net] - STUB_WIDTH // 2], [x + STUB_WIDTH // 2, via_y]],
-                                 "Metal5"))
-                via(VIA4, x, bus_y[top_net])
-                # Bottom plate: Metal5 straight to its bus
-                x = left + BOTTOM_STUB_X
-                drawing.add(rect([[x - STUB_WIDTH // 2, bus_y[bottom_net] - STUB_WIDTH // 2], [x + STUB_WIDTH // 2, plate_low + 500]],
-                                 "Metal5"))
-                via(VIA4, x, bus_y[bottom_net])
-                row_right = max(row_right, left + BOTTOM_STUB_X + STUB_WIDTH)
-            right = max(right, row_right)
-            for net, y in bus_y.items():
-                buses.setdefault(net, []).append((y, row_right))
-            y_top = min(bus_y.values()) - STUB_WIDTH // 2 - ROW_CLEARANCE
+        bus_y = bus_heights(nets, plate_low, unit_height)
+        plate_high = plate_low + unit_height
+        # The RF row's islands lie above it, towards the open band; every other row's lie below
+        sense = 1 if group == "RF" else -1
+        edge = plate_high if sense > 0 else plate_low
+        via_y = edge + sense * VIA_DROP
+        origin_y = int(plate_low - bottom[1])
+        for column, name in enumerate(row):
+            left = column * pitch
+            if name == EMPTY:
+                continue
+            device = queues[group][name].pop(0)
+            instance = template.generate(name=device.name)
+            instance.xy = np.array([int(left - bottom[0]), origin_y])
+            drawing.add(instance)
+            top_net, bottom_net = GROUPS[group][name]
+            # Top plate: TopMetal1 past the plate edge, TopVia1 to an island, a riser up the gap to its bus
+            x = left + TOP_STUB_X
+            plate_end = origin_y + (top[3] - 1000 if sense > 0 else top[1] + 1000)
+            pad_end = via_y + sense * 820
+            drawing.add(rect([[x - TOP_STUB_WIDTH // 2, min(plate_end, pad_end)],
+                              [x + TOP_STUB_WIDTH // 2, max(plate_end, pad_end)]], "TopMetal1"))
+            via(TOPVIA1, x, via_y)
+            riser = left + unit_width + PLATE_SPACE // 2
+            half = RISER_WIDTH // 2
+            drawing.add(rect([[x, via_y - half], [riser + half, via_y + half]], "Metal5"))
+            drawing.add(rect([[riser - half, min(via_y, bus_y[top_net]) - half],
+                              [riser + half, max(via_y, bus_y[top_net]) + half]], "Metal5"))
+            via(VIA4, riser, bus_y[top_net])
+            # Bottom plate: Via4 straight down to its bus
+            via(VIA4, left + BOTTOM_VIA_X, bus_y[bottom_net])
+            right = max(right, riser + half)
+        for net, y in bus_y.items():
+            buses.setdefault(net, []).append(y)
 
     # Buses and spines
-    half = STUB_WIDTH // 2
-    for net, found in buses.items():
-        x = spine_x[net]
-        for y, end in found:
-            drawing.add(rect([[x - half, y - half], [end, y + half]], "Metal4"))
-            via(VIA3, x, y)
-        ys = [y for y, _ in found]
-        drawing.add(rect([[x - half, min(ys) - half], [x + half, max(ys) + half]], "Metal3"))
-        drawing.label(net, [[x - half, max(ys) - half], [x + half, max(ys) + half]], "Metal3")
+    half = BUS_WIDTH // 2
+    for net, heights in buses.items():
+        start = spine_x[net] - SPINE_WIDTH // 2 if net in spine_x else -SPINE_MARGIN - PIN_LENGTH
+        for y in heights:
+            drawing.add(rect([[start, y - half], [right, y + half]], "Metal4"))
+            if net in spine_x:
+                via(VIA3, spine_x[net], y)
+        if net in spine_x:
+            x = spine_x[net]
+            drawing.add(rect([[x - SPINE_WIDTH // 2, min(heights) - half], [x + SPINE_WIDTH // 2, max(heights) + half]],
+                             "Metal3"))
+            drawing.label(net, [[x - SPINE_WIDTH // 2, max(heights) - half], [x + SPINE_WIDTH // 2, max(heights) + half]],
+                          "Metal3")
+        else:
+            drawing.label(net, [[start, heights[0] - half], [start + PIN_LENGTH, heights[0] + half]], "Metal4")
 
     # Substrate tie
     # One ptap1 under the VSS spine, so that the extraction finds the substrate on VSS
     tap = kit.templates([TAP], cache)[kit.variant_key(*TAP)]
     x = spine_x["VSS"]
-    y = min(y for y, _ in buses["VSS"])
+    y = min(buses["VSS"])
     instance = tap.generate(name="XTAP")
     activ = tap.pins()["activ"].xy
     instance.xy = np.array([int(x - activ[:, 0].mean()), int(y - activ[:, 1].mean())])
@@ -226,6 +264,8 @@ def build_capacitor_arrays(netlist, cache):
     for template in (VIA1, VIA2):
         via(template, x, y)
     drawing.add(rect([[x - 300, y - 300], [x + 300, y + 300]], "Metal2"))
-    left = min(spine_x.values()) - half
-    box = (left, y_top, right, 0)
-    return drawing.design, {group: [" ".join(row) for row in rows] for group, rows in orders.items()}, box
+    left = min([*spine_x.values(), -SPINE_MARGIN - PIN_LENGTH]) - SPINE_WIDTH // 2
+    box = (left, 0, right, plan[-1][2] + unit_height)
+    geometry = {"buses": buses, "spines": spine_x, "pitch": pitch, "unit": (unit_width, unit_height),
+                "rows": [(group, " ".join(row), plate_low) for group, row, plate_low in plan]}
+    return drawing.design, {group: [" ".join(row) for row in rows] for group, rows in orders.items()}, box, geometry
