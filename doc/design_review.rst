@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan that has been taken up (W1, W2, W4, W5), one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1), and one per finding of the review of the out-of-band IIP3 definition (X1 to X5), with the IIP3 at small drive that it measured. Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan (W1 to W5), one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1), and one per finding of the review of the out-of-band IIP3 definition (X1 to X5), with the IIP3 at small drive that it measured. Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -132,6 +132,11 @@ Findings of the review of the layout plan
      - NF is a constraint of the optimiser at its worst condition as well as its objective, with the tool's margin of 1.5 dB, at most half the limit, so that no target passes zero. An out-of-reach message names the binding row's limit, the margin and the target. `lulgm run` ends with a verdict per row of the specification taken from ngspice at tt, with the prediction at tt beside it and the predicted worst with its condition in a column of its own, says that the verdict rests on tt alone, writes the table to verdict.txt and exits with code 3 where a binding row is missed. Its benches run at the specification's own LO and IF.
      - tests/test_optimise.py (the nf constraint at its worst corner, a specification with an nf row of 1 dB ending out of reach on nf, margins just past half the limit). tests/test_cli.py (a verdict at and just past each limit, the predicted worst in both orders, a row without an ngspice figure). The `lulgm run` runs on specs/zigbee.toml and specs/channel_2420.toml named in the README (The verdict).
 
+   * - W3
+     - Rings of dummy units around the CM and C1 arrays would add 62 units, 171 in all, about 83,000 um2 before routing and past the 80,000 um2 stretch row. The area table also set lnta_pair and the switches under the arrays, where the RF nodes would run under C1 and CM plates.
+     - medium
+     - The arrays carry no dummy units. The buses of each row run on Metal4 under its own plates, and each top plate reaches its bus through TopVia1 and a Metal5 riser in the gap beside it, so a row needs only the 3.3 um band of its TopVia1 islands. The RF and decoupling row covers lnta_pair, and a 12 um band above it leaves the switches and their LO tracks under no plate. C1 and CM cover the rest of the baseband row and the bias. The optimiser's area model counts the units of each array as the layout packs them.
+     - signoff's area figure for rxfe, 72,069 um2 (a dev run of signoff's lvs on the layout of commit 5e7ef2f). tests/test_rxfe_layout.py holds the area under 80,000 um2 and lnta_pair and the switches below the first C1 plate. The layout generator refuses a baseband row whose switches would reach under the first C1 plate.
    * - W4
      - One tt sweep cannot set the IIP3 drive for ss_hot: the common-gate device has about half the swing there, and the sweep of the second point at tt rose 4.33 dB per dB from -32 to -24 dBm, so the CI drive of -30 dBm sat 2 dB below where the blockers compress the TIA output, and the figure taken there was not a clean third-order intercept.
      - medium

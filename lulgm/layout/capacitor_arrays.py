@@ -189,7 +189,7 @@ def build_capacitor_arrays(netlist, cache):
     spined = [net for net in PORTS if len(rows_of.get(net, ())) > 1]
     spine_x = {net: -SPINE_MARGIN - index * SPINE_PITCH for index, net in enumerate(spined)}
     drawing = Drawing(CELL)
-    buses = {}
+    buses, ends = {}, {}
     right = 0
 
     def via(template, x, y):
@@ -207,6 +207,7 @@ def build_capacitor_arrays(netlist, cache):
         edge = plate_high if sense > 0 else plate_low
         via_y = edge + sense * VIA_DROP
         origin_y = int(plate_low - bottom[1])
+        row_right = 0
         for column, name in enumerate(row):
             left = column * pitch
             if name == EMPTY:
@@ -231,16 +232,18 @@ def build_capacitor_arrays(netlist, cache):
             via(VIA4, riser, bus_y[top_net])
             # Bottom plate: Via4 straight down to its bus
             via(VIA4, left + BOTTOM_VIA_X, bus_y[bottom_net])
-            right = max(right, riser + half)
+            row_right = max(row_right, riser + half)
+        right = max(right, row_right)
         for net, y in bus_y.items():
             buses.setdefault(net, []).append(y)
+            ends[(net, y)] = row_right
 
     # Buses and spines
     half = BUS_WIDTH // 2
     for net, heights in buses.items():
         start = spine_x[net] - SPINE_WIDTH // 2 if net in spine_x else -SPINE_MARGIN - PIN_LENGTH
         for y in heights:
-            drawing.add(rect([[start, y - half], [right, y + half]], "Metal4"))
+            drawing.add(rect([[start, y - half], [ends[(net, y)], y + half]], "Metal4"))
             if net in spine_x:
                 via(VIA3, spine_x[net], y)
         if net in spine_x:

@@ -125,20 +125,14 @@ class Placed:
     def own(self, net):
         return self.board.db.Region(self.track(net))
 
-    def moved(self, dx):
-        """The same cell dx further right, its shapes taken back off the board first."""
-        board, db = self.board, self.board.db
-        move = db.Trans(dx, 0)
-        for layer, region in self.regions.items():
-            board.fixed[layer] -= region
-            self.regions[layer] = region.transformed(move)
-            board.fixed[layer] += self.regions[layer]
-        for instance in board.top.each_inst():
-            if instance.cell.name == self.name:
-                instance.transform(move)
-        self.box = self.box.transformed(move)
-        self.tracks = {net: polygon.transformed(move) for net, polygon in self.tracks.items()}
-        return self
+
+def cell_width(path):
+    db = kit.load_library()
+    if not Path(path).is_file():
+        raise LayoutError(f"no layout at {path}; draw it first")
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout.top_cell().bbox().width()
 
 
 def build_rxfe(netlist, cache, gds_folder):
@@ -164,7 +158,6 @@ def build_rxfe(netlist, cache, gds_folder):
     board = Board(db, layout, top)
     _, _, array_box, geometry = build_capacitor_arrays(netlist, cache)
     folder = Path(gds_folder)
-    unit_width, unit_height = geometry["unit"]
 
     # PLACEMENT
     # Straps on the left, then the arrays' spines, then the cells under the arrays
@@ -178,9 +171,9 @@ def build_rxfe(netlist, cache, gds_folder):
     rows = geometry["rows"]
     first_c1 = next(low for group, _, low in rows if group == "C1") + array_y
     # The baseband row centred over the LNTA pair, so that the I and Q links are equal
-    baseband = Placed(board, "baseband", folder / "baseband.gds", 0, baseband_y)
-    shift = snap((lnta.box.left + lnta.box.right - baseband.box.left - baseband.box.right) // 2)
-    baseband = baseband.moved(shift)
+    baseband_x = snap((lnta.box.left + lnta.box.right - cell_width(folder / "baseband.gds")) // 2)
+    baseband = Placed(board, "baseband", folder / "baseband.gds", baseband_x, baseband_y)
+    # The sinks' gate track runs just above the switches and their LO tracks
     switch_top = baseband.track("VBN").bbox().bottom
     if switch_top > first_c1:
         raise LayoutError(f"the mixer switches reach {switch_top / 1000:g} um, under the first C1 plate at "

@@ -353,7 +353,7 @@ rxfe is written as a hierarchy of cells, each its own subcircuit of netlist/rxfe
 | baseband | the four switches, eight common-gate devices, four sinks and sixteen RL units | yes |
 | bias | the reference with its start-up, the mirrors and the replica stack | yes |
 | capacitor_arrays | CCN, CCP, CM, C1 and the decoupling | yes |
-| rxfe | the cells above, RB and RDC | no |
+| rxfe | the cells above, RB and RDC | yes |
 
 Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc with their sizes and nets, device by device (tests/test_netlist.py against tests/cases/rxfe_flat_f294dfc.spice). conv at tt read 33.6091 / 33.6087 dB in I and Q on the hierarchy and 33.6094 / 33.6082 dB on that flat netlist, a one-off run of benches/conv.sp on each with the code of commit 243ab22.
 
@@ -377,7 +377,18 @@ Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc
 - **lnta_pair** is 100.7 by 21.5 um. The I and Q devices alternate column by column between dummies, inside a closed p+ ring, and the pmos row sits in a closed n+ ring of its own.
 - **baseband** is 66.3 by 41.7 um. The switches stand along its bottom edge, mirrored about the vertical axis, each under its own sink, and one Metal3 lane a branch joins switch, sink and common-gate sources, so I and Q see mirror-image wiring. With one sink a branch no order is common-centroid, so the sinks follow the switches' mirror order. Dummies have every terminal on VSS, so LVS drops them. Every MOS instance has its own Activ region, so the finger merge below never joins two instances. One closed p+ ring holds every device.
 - **bias** is 47 by 63.6 um. The matched devices stand side by side between dummies, one PCell an instance, so their fingers do not interleave. Both pmos rows share one n-well in one closed n+ ring, and one closed p+ ring holds the cell. Metal1 runs from each contact strip to a Metal2 track above its row and from each gate strap to one below, and Metal3 lanes on the left join the rows.
-- **capacitor_arrays** is 236.3 by 456.1 um, 107,800 um2 against the 80,000 um2 that the specification's stretch row allows the whole of rxfe, so it is not yet the array that rxfe will hold. Each cmim unit's bottom plate is Metal5 and its top plate TopMetal1. Top plates drop through TopVia1 to Metal5 and join Metal4 buses in the gaps between rows, and Via3 takes each bus to one Metal3 spine a net on the left, where the ports are labelled. With 15 units a CM node no full grid gives the four nodes one centroid, so CM takes a 7 by 9 grid with the centre and two corners empty, and the four centroids coincide. No unit is a dummy. The RF and decoupling units sit in a row of their own above the arrays, so no RF net runs under a C1 or CM plate. A ptap1 under the VSS spine gives the extraction its substrate on VSS.
+- **capacitor_arrays** is 216.5 by 323.9 um. Each cmim unit's bottom plate is Metal5 and its top plate TopMetal1. The buses of each row run on Metal4 under that row's own plates, one a net. A bottom plate drops to its bus through one Via4 in the plate's margin outside the MIM. A top plate leaves through TopMetal1 over its plate's edge to a TopVia1 island in the 3.3 um band between rows, and a Metal5 riser in the 2 um gap beside the unit takes it to its bus. Nets of more than one array (XIP, XIN, XQP, XQN and VSS) join on Metal3 spines on the left, and the others end in a labelled Metal4 pin. With 15 units a CM node no full grid gives the four nodes one centroid, so CM takes a 7 by 9 grid with the centre and two corners empty, and the four centroids coincide. No unit is a dummy. The RF and decoupling row lies at the bottom with its islands above it, then a 12 um band with no plate, then C1 and CM. A ptap1 under the VSS spine gives the extraction its substrate on VSS.
+- **rxfe** is 221.5 by 325.4 um, 72,069 um2. The arrays cover the whole block. lnta_pair lies under the RF and decoupling row, so the RF nodes run under no C1 or CM plate, and the RF buses drop to its gate tracks. The baseband row stands centred over lnta_pair, so that the I and Q links from the LNTA outputs to the switches are equal, with its switches and LO tracks in the band under no plate and the rest under C1. The bias sits to the right of the baseband outputs, under C1, and its VBN, VCG and VBP run down on Metal3 to the RF row's buses, where the decoupling units and RB meet them. RB and RDC lie turned along the RF row to the right of lnta_pair. VSS and VDD run up the left edge as 2 um Metal3 straps, and every cell's supply track reaches them on Metal2.
+
+| port | edge | layer |
+|---|---|---|
+| RFIN | bottom | Metal3 |
+| IOUTP, IOUTN, QOUTP, QOUTN | top | Metal3 |
+| LOIP, LOIN | left | Metal2 |
+| LOQP, LOQN | right | Metal2 |
+| VDD, VSS | bottom of the left straps | Metal3 |
+
+RFIN rises from the bottom edge on Metal3 and the LO wires run along the baseband row on Metal2, so no LO wire runs beside RFIN. The generator, lulgm/layout/rxfe.py, reads the four cells' GDS files, finds each port's Metal2 track by its label, and draws every wire of the top cell through a board that refuses a wire closer than 0.22 um to any shape of another net or of a cell. tests/test_rxfe_layout.py holds the ports to their edges, the LO wires across RFIN, the area under the stretch row, lnta_pair and the switches below the first C1 plate and the guard rings, and fails a missing or wrong cell GDS, a missing port label, a wrong top netlist and a wire 5 nm inside the board's space.
 
 `make build` runs the guard-ring rule, `python -m lulgm.layout.guard_ring`, on every drawn cell and fails on any cell that fails it. Every nmos gate must lie in the hole of a closed ring of p+ substrate taps, and every pmos gate in the hole of a closed ring of n+ well taps in its own n-well. A ring counts only where it works:
 
