@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import model, tables
+from .layout import packing
 
 BOLTZMANN = 1.380649e-23
 SOURCE_OHMS = 50.0
@@ -19,6 +20,9 @@ RPPD_HEADS = 70.0
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 40e-18
 CMIM_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+# The grid search tries every shape, so its time grows as the square of the units. A count past this one, such as
+# a capacitance given in pF where farads are due, is refused rather than left to run for hours.
+AREA_UNITS = 1000
 
 
 class PredictError(ValueError):
@@ -75,6 +79,9 @@ class Sizes:
     feed_l: float
     feed_current: float
     replica_cg_w: float
+    decouple: float
+    cmim_w: float
+    cmim_l: float
 
 
 def bias(table, device, length, width, current, vds, vsb):
@@ -277,8 +284,31 @@ def margins(sizes, table, vdd, vout, nmos, pmos, cg, tia_current, spread):
 
 
 def area_um2(sizes):
-    """The plan's area estimate: capacitor area, transistor and resistor area, and 40% for routing."""
-    capacitors = (2 * (sizes.c1 + 2 * sizes.cm) + 2 * (sizes.ccn + sizes.ccp) + sizes.cin + 3 * 0.6e-12) / CMIM_AREA
-    devices = 8 * (sizes.nmos_w + sizes.pmos_w) + 8 * (sizes.switch_w + sizes.cg_w + sizes.sink_w)
-    resistors = 3 * (4 * rppd_length(sizes.rl, 1.0) + 2 * rppd_length(sizes.rf, 1.0)) + 3000
-    return 1.4 * (capacitors + devices + resistors)
+    """rxfe's area as the layout packs its capacitor units: the RF row, then the C1 and CM arrays in their
+    common-centroid grids, with the straps and spines to their left and the other cells under them."""
+    unit = tuple(size_of(sizes, name, "um", positive=True) for name in ("cmim_w", "cmim_l"))
+    one = cmim_farads(*unit)
+    units = {name: whole_units(name, size_of(sizes, name, "F"), one, least) for name, least in
+             (("c1", 1), ("cm", 1), ("ccn", 1), ("ccp", 1), ("decouple", 1), ("cin", 0))}
+    # The arrays draw no CIN, so its units are counted in the RF row, where its RFIN plates would go
+    rf_units = 2 * (units["ccn"] + units["ccp"]) + 3 * units["decouple"] + units["cin"]
+    width, height = packing.rxfe_size(unit, rf_units, units["c1"], units["cm"])
+    return width * height / 1e6
+
+
+def size_of(sizes, name, unit, positive=False):
+    value = getattr(sizes, name, None)
+    if value is None:
+        raise PredictError(f"area: the sizes give no {name}")
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0
+            or (positive and value == 0)):
+        raise PredictError(f"area: {name} = {value!r} is not a size in {unit}")
+    return float(value)
+
+
+def whole_units(name, farads, one, least):
+    """Units of one cap_cmim each, whole ones below the value as the sized design point writes them."""
+    if farads / one > AREA_UNITS:
+        raise PredictError(f"area: {name} = {farads:.4g} F is {farads / one:.4g} units, past the {AREA_UNITS} "
+                           "a class that the area model counts")
+    return max(least, math.floor(farads / one + 1e-9))

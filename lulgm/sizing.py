@@ -138,7 +138,8 @@ def sizes_of(point, found):
         rdc=resistance(point["lnta.rdc"], series=True), lbw=point.bench["lbw_nh"] * 1e-9,
         bias_current=found["supply"] - 2 * found["lnta"] - 4 * found["tia"],
         sink_w=total(point["tia.sink"]), sink_l=point["tia.sink"].l, feed_w=total(point["bias.replica_feed"]),
-        feed_l=point["bias.replica_feed"].l, feed_current=found["feed"], replica_cg_w=total(point["bias.replica_cg"]))
+        feed_l=point["bias.replica_feed"].l, feed_current=found["feed"], replica_cg_w=total(point["bias.replica_cg"]),
+        decouple=capacitance(point["bias.decouple"]), cmim_w=point["tia.c1"].w, cmim_l=point["tia.c1"].l)
 
 
 def reference(point_path, netlist, folder):
@@ -182,7 +183,8 @@ def size(variables, table, switch_worst, hand):
         base, nmos_w=nmos_w, pmos_w=nmos_w * SETTINGS["pmos_over_nmos"], lnta_current=current, rf=variables.rf,
         switch_w=switch_worst(node) / variables.rsw, cg_w=cg_w, tia_current=tia_current, rl=variables.rl, c1=variables.c1,
         cm=variables.cm, cin=0.0, lbw=variables.lbw, sink_w=base.sink_w * tia_current / base.tia_current,
-        replica_cg_w=base.replica_cg_w * (cg_w / base.cg_w) * (base.tia_current / tia_current))
+        replica_cg_w=base.replica_cg_w * (cg_w / base.cg_w) * (base.tia_current / tia_current),
+        cmim_w=SETTINGS["cap_unit_um"], cmim_l=SETTINGS["cap_unit_um"])
 
 
 # SIZES TO A DESIGN POINT

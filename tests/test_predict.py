@@ -67,7 +67,7 @@ SIZES = predict.Sizes(
     nmos_w=30.0, pmos_w=25.0, lnta_l=0.13, lnta_current=2e-3, rf=2000.0, switch_w=50.0, switch_l=0.13, cg_w=6.0,
     cg_l=0.26, tia_current=0.5e-3, rl=600.0, c1=60e-12, cm=40e-12, ccn=1.2e-12, ccp=0.6e-12, rb=20e3, cin=0.1e-12,
     rdc=20e3, lbw=7.4e-9, bias_current=0.3e-3, sink_w=2.5, sink_l=2.0, feed_w=3.0, feed_l=2.0, feed_current=20e-6,
-    replica_cg_w=16.0)
+    replica_cg_w=16.0, decouple=0.6e-12, cmim_w=20.0, cmim_l=20.0)
 # Devices by width, sid written as gamma x 4kT x gm at 27 C
 DEVICES = {
     30.0: dict(gm=20e-3, gds=1.0e-3, gmb=3e-3, gm3=-0.02, cgg=200e-15, cgd=60e-15, cdd=100e-15, go3=1e-3,

@@ -3,36 +3,21 @@ import numpy as np
 from . import kit
 from .lnta_pair import VIA1, VIA2, Drawing, microns, natural, rect, via_template
 from .netlist import LayoutError, read_subcircuit
+from .packing import (GROUPS, ISLAND_BAND, PIN_LENGTH, PLATE_SPACE, PORTS, RF_CLEARANCE, RISER_WIDTH, SPINE_MARGIN,
+                      SPINE_WIDTH, array_left, grid_shape, spines)
 
 CELL = "capacitor_arrays"
-PORTS = ["RFIN", "GNI", "GNQ", "PGI", "PGQ", "XIP", "XIN", "XQP", "XQN", "VCG", "VBN", "VBP", "VDD", "VSS"]
 MODEL = "cap_cmim"
 EMPTY = "."
-
-# Each group's classes by their (top plate, bottom plate) nets
-GROUPS = {
-    "C1": {"I": ("XIP", "XIN"), "Q": ("XQP", "XQN")},
-    "CM": {"IP": ("XIP", "VSS"), "IN": ("XIN", "VSS"), "QP": ("XQP", "VSS"), "QN": ("XQN", "VSS")},
-    "RF": {"CCNI": ("GNI", "RFIN"), "CCPI": ("PGI", "RFIN"), "CCNQ": ("GNQ", "RFIN"), "CCPQ": ("PGQ", "RFIN"),
-           "CDG": ("VCG", "VSS"), "CDN": ("VBN", "VSS"), "CDP": ("VDD", "VBP")},
-}
 RF_NETS = ("RFIN", "GNI", "GNQ", "PGI", "PGQ")
 
-# Rules of thumb in nm, all above the kit's minimum
-PLATE_SPACE = 2000        # Metal5 plates of neighbouring units, room for a Metal5 riser between them
-ISLAND_BAND = 3300        # plate edge to the next row's plate, past the TopVia1 islands and TM1.b
+# Rules of thumb in nm, all above the kit's minimum, beside those of packing
 TOP_STUB_WIDTH = 2000     # TopMetal1 from the top plate, TM1.a
 TOP_STUB_X = 18000        # stub from the plate's left edge
 VIA_DROP = 1910           # plate edge to the TopVia1 beside it
-RISER_WIDTH = 400         # Metal5 from an island to its bus
 BUS_WIDTH = 600           # Metal4 buses under the plates
 BUS_MARGIN = 1500         # plate edge to its outermost bus
 BOTTOM_VIA_X = 300        # Via4 to the bottom plate, in the plate's margin outside the MIM
-RF_CLEARANCE = 12000      # RF plates to the first C1 plate, where the mixer switches lie uncovered
-SPINE_PITCH = 1500        # Metal3 spines left of the arrays
-SPINE_WIDTH = 600
-SPINE_MARGIN = 2000
-PIN_LENGTH = 1000
 TAP = ("ptap1", {"w": "1u", "l": "2u"})
 
 VIA3 = via_template("via3", 95)
@@ -75,22 +60,6 @@ def devices(netlist):
 
 
 # ARRAY ORDERS
-def grid_shape(total, odd):
-    """Rows and columns, most nearly square; odd ones keep a centre slot, otherwise every slot is filled."""
-    shapes = []
-    for rows in range(1, total + 2):
-        for columns in range(rows, total + 2):
-            slots = rows * columns
-            if odd and rows % 2 and columns % 2 and slots > total and (slots - 1 - total) % 2 == 0:
-                shapes.append((slots, columns - rows, rows, columns))
-            elif not odd and slots == total and (rows % 2 == 0 or columns % 2 == 0):
-                shapes.append((slots, columns - rows, rows, columns))
-    if not shapes:
-        raise LayoutError(f"no grid holds {total} units in a common centroid")
-    _, _, rows, columns = min(shapes, key=lambda shape: (shape[1] + shape[0] - total, shape[0]))
-    return rows, columns
-
-
 def triples(count):
     """Sets of three offsets from the centre, each summing to zero, two for each scale."""
     found = []
@@ -181,13 +150,8 @@ def build_capacitor_arrays(netlist, cache):
               "C1": centroid_grid({name: len(members) for name, members in kinds["C1"].items()}),
               "CM": centroid_grid({name: len(members) for name, members in kinds["CM"].items()})}
     plan = row_plan(orders, unit_height)
-    rows_of = {}
-    for group, _, _ in plan:
-        for net in {net for pair in GROUPS[group].values() for net in pair}:
-            rows_of.setdefault(net, set()).add(group)
     # Nets of more than one array get a Metal3 spine, the rest end in a labelled Metal4 pin
-    spined = [net for net in PORTS if len(rows_of.get(net, ())) > 1]
-    spine_x = {net: -SPINE_MARGIN - index * SPINE_PITCH for index, net in enumerate(spined)}
+    spine_x = spines()
     drawing = Drawing(CELL)
     buses = {}
     right = 0
@@ -264,8 +228,7 @@ def build_capacitor_arrays(netlist, cache):
     for template in (VIA1, VIA2):
         via(template, x, y)
     drawing.add(rect([[x - 300, y - 300], [x + 300, y + 300]], "Metal2"))
-    left = min([*spine_x.values(), -SPINE_MARGIN - PIN_LENGTH]) - SPINE_WIDTH // 2
-    box = (left, 0, right, plan[-1][2] + unit_height)
+    box = (array_left(), 0, right, plan[-1][2] + unit_height)
     geometry = {"buses": buses, "spines": spine_x, "pitch": pitch, "unit": (unit_width, unit_height),
                 "rows": [(group, " ".join(row), plate_low) for group, row, plate_low in plan]}
     return drawing.design, {group: [" ".join(row) for row in rows] for group, rows in orders.items()}, box, geometry

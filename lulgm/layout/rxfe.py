@@ -5,6 +5,7 @@ from .capacitor_arrays import build_capacitor_arrays
 from .export import VIAS, layer_index
 from .lnta_pair import microns
 from .netlist import LayoutError, read_subcircuit
+from .packing import LNTA_Y, STRAP, STRAP_GAP
 
 CELL = "rxfe"
 PORTS = ["RFIN", "LOIP", "LOIN", "LOQP", "LOQN", "IOUTP", "IOUTN", "QOUTP", "QOUTN", "VDD", "VSS"]
@@ -16,8 +17,6 @@ LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50,
 # Rules of thumb in nm, all above the kit's minimum
 SPACE = 220               # between wires of two nets on one layer, M2.b to M4.b with a margin
 WIRE = 300                # Metal2 and Metal3 wires
-STRAP = 2000              # VDD and VSS straps
-STRAP_GAP = 600
 CELL_GAP = 1500           # between neighbouring cells
 RF_DROP_GAP = 2500        # lnta_pair's right edge to the first wire beside it
 OUTPUT_PITCH = 1500
@@ -172,7 +171,7 @@ def build_rxfe(netlist, cache, gds_folder):
     vdd_x = (STRAP + STRAP_GAP, 2 * STRAP + STRAP_GAP)
     array_x = vdd_x[1] + STRAP_GAP - array_box[0]
     lnta_x = array_x + 500
-    lnta = Placed(board, "lnta_pair", folder / "lnta_pair.gds", lnta_x, 1500)
+    lnta = Placed(board, "lnta_pair", folder / "lnta_pair.gds", lnta_x, LNTA_Y)
     array_y = lnta.box.bottom
     baseband_y = lnta.box.top + CELL_GAP
     rows = geometry["rows"]

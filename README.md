@@ -53,6 +53,14 @@ Since commit f27375e, whose sign-off stage took 56.1 CPU-minutes, that stage gai
 - **Variables.** The paper's: the LNTA gm (with the nmos gm/ID that turns it into a current), RF, Rsw, RTIA, RL, C1, CM and the bondwire. Rsw is the switch's on-resistance at its worst corner.
 - **Sizing.** The LNTA and the common-gate device come from the tt table, the switch from the table of its worst corner at the LNTA output voltage. The bias generator's feeds and replicas scale with the new currents, and the instance counts are the design reader's least ones.
 - **Prediction.** At each locked corner and crossing, with the currents spread over the corners as an operating point of the hand point's bias generator measured them. The paper's form sits beside a corrected one that solves each LNTA's gate, output and RFIN nodes with CCN, CCP, RF, the device capacitances and the translated mixer load of equation 1, and takes the common-gate input resistance with its ro and RL.
+- **Area.** `predict.area_um2` packs the capacitor units as capacitor_arrays and rxfe draw them. It takes the grid shapes, pitches, spines and straps from lulgm/layout/packing.py, which the layout reads too. The units of each group are the whole units below its capacitance, as the written point holds them. The RF row holds the CCN, CCP and decoupling units, and the C1 and CM arrays take their common-centroid grids above it. The width is the widest row's columns at plate plus 2 um, plus 12.7 um for the straps, the spines and the last riser. The height is lnta_pair's 1.5 um and each row at plate plus 3.3 um, with the 12 um RF clearance in place of one band and none above the top row. lnta_pair, baseband and bias lie under the arrays and add nothing.
+
+  | point | C1, CM grids | predicted | drawn |
+  |---|---|---|---|
+  | designs/rxfe.toml | 5 by 8, 7 by 9 | 221.5 by 325.4 um, 72,076 um2 | 221.5 by 325.37 um, 72,069 um2 |
+  | C1 25 and CM 16 a class | 5 by 11, 8 by 8 | 267.9 by 349.9 um, 93,738 um2 | 267.9 by 349.87 um, 93,730 um2 |
+
+  The area moves in steps as a grid changes shape, and it need not grow with the count. With the design point's C1, CM of 17 a class takes 7 by 11 and 87,175 um2, more than the 77,503 um2 of 18 in 8 by 9. One unit a class has no centroid of its own, so the layout refuses it, but the model still packs it in one row so that the optimiser sees an area at the least C1 and CM. bias would then stand above the arrays, and the model reads low. The arrays draw no CIN, so its units are counted in the RF row.
 - **Optimiser.** SLSQP from fixed starts and from the best trial of a seeded optuna TPE study, stored in SQLite under build/size unless `--storage` names another optuna storage. It minimises the worst predicted DSB NF (equation 12, 50% LO) and holds NF, gain, IIP3, current, headroom, the input match, the baseband settle time and area, each at its worst condition. NF is a constraint as well as the objective, because the model reads NF low (see The rx bench), so a specification whose NF row cannot be met ends out of reach rather than as a design.
 - **Margins.** The tool's own, printed with every result; they never change a row. A figure that cannot fall below zero keeps at most half its limit as margin, so no target passes zero (an idd row of 0.2 mA holds 0.1 mA, not -0.05 mA).
 
