@@ -388,6 +388,14 @@ Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc
 
 Each failure names the cell, the device by its position and the ring and place that failed. tests/test_guard_ring.py passes lnta_pair and baseband and fails a ring with a diffusion gap, without contacts, with a contact gap of 1.01 um, with a Metal1 break, with Metal1 on another net or on none, a device 0.1 um outside its ring, a pmos without an n+ ring, a missing, garbled or empty GDS and one without tap layers. The planted fault guard_ring_gap leaves out one side of baseband's ring, remakes only its layout and runs the rule as the fault's command, since signoff counts a failing build as a crash.
 
+Three planted faults damage the top cell rxfe. Each remakes only the layouts (`make build/gds/rxfe.gds`), since DRC and LVS read the GDS alone. The bridge and the close wire go straight into the top cell's shapes, because the Board's own 220 nm check would refuse them.
+
+| fault | damage | caught by |
+|---|---|---|
+| short_lo_i_lo_q | a Metal2 bridge joins the LOIN and LOQN tracks along the bottom of the baseband row | lvs, LOIN and LOQN shorted |
+| open_tia_output | the Via2 between the IOUTP escape and its Metal3 output wire is left out | lvs, IOUTP open |
+| cut_spacing | the IOUTN output wire stands 200 nm from IOUTP's, under the 0.21 um of M3.b | drc, M3.b |
+
 The two-core `.ci/run` of commit 2121dca passed DRC (no violation in the kit's full deck) and LVS for both cells, lnta_pair with 10 devices and 8 ports and baseband with 32 devices and 18 ports, and caught the four planted faults. signoff reported 2,163.5 um2 for lnta_pair and 2,774 um2 for baseband.
 
 `make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of lnta_pair, baseband and bias to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16; each of the 15 bias devices 1, told apart by size since the inner nets of bias carry no labels).
