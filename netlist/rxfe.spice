@@ -50,14 +50,20 @@ XRLQN_4 RLQN_3 QOUTN VSS rppd w=1u l=13.5u
 
 .subckt bias VBP VBN VCG VDD VSS
 XMR1_1 VBR VBR VSS VSS sg13_lv_nmos w=20u l=1u ng=4
-XMR2_1 P1 VBR NS VSS sg13_lv_nmos w=80u l=1u ng=16
+XMR2_1 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_2 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_3 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
+XMR2_4 P1 VBR NS VSS sg13_lv_nmos w=20u l=1u ng=4
 XRS_1 NS VSS VSS rppd w=0.5u l=17u
-XMR3_1 P1 P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
-XMR4_1 VBR P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMR3_1 P1 P1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XMR3_2 P1 P1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XMR4_1 VBR P1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XMR4_2 VBR P1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XMSU1_1 SX VSS VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
 XMSU2_1 SX VBR VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XMSU3_1 P1 SX VBR VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XMRS_1 VBN P1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMRS_1 VBN P1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XMRS_2 VBN P1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XMBD_1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBF_1 VBP VBN VSS VSS sg13_lv_nmos w=3.1u l=2u ng=1
 XMPB_1 VBP VBP VDD VDD sg13_lv_pmos w=3.33u l=0.13u ng=1

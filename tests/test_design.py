@@ -18,6 +18,18 @@ def test_default_point_reads():
     assert design.GROUPS["tia"]["cg"][1] == 2 and design.GROUPS["tia"]["rl"][1] == 4
 
 
+def test_split_bias_devices_keep_their_sizes_in_total():
+    point = design.parse(POINT)
+
+    def total(name):
+        device = point[f"bias.{name}"]
+        return device.w * device.count, device.l, device.ng * device.count
+
+    assert {name: total(name) for name in ("reference", "degenerated", "mirror", "replica_feed")} == {
+        "reference": (20, 1, 4), "degenerated": (80, 1, 16), "mirror": (16, 0.5, 4), "replica_feed": (28, 0.5, 7)}
+    assert point["bias.degenerated"].count == 4 and point["bias.mirror"].count == 2
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("[mixer]", "[mixes]"), "group \\[mixer\\] is missing"),
     (lambda text: re.sub(r"(?m)^rf = .*\n", "", text), "has no rf"),
@@ -78,6 +90,10 @@ def test_netlist_has_no_multiplier_and_names_its_generator(tmp_path):
     count = design.parse(POINT)["lnta.nmos"].count
     assert len(re.findall(r"(?m)^XMN1_\d+ OUTI GNI VSS VSS sg13_lv_nmos", lnta[2])) == count
     assert len(re.findall(r"(?m)^XMN2_\d+ OUTQ GNQ VSS VSS sg13_lv_nmos", lnta[2])) == count
+    bias = re.search(r"(?ms)^\.subckt bias .*?$(.*?)^\.ends", text)[1]
+    for device, name in (("MR1", "reference"), ("MR2", "degenerated"), ("MR3", "mirror"), ("MRS", "mirror")):
+        units = re.findall(rf"(?m)^X{device}_(\d+) ", bias)
+        assert units == [str(k) for k in range(1, design.parse(POINT)[f"bias.{name}"].count + 1)]
     for bench in netlist.BENCHES:
         title = (tmp_path / "benches" / f"{bench}.sp").read_text().split("\n")[0]
         assert title.startswith(f"* {bench.split('_')[0]} ") and ", written by lulgm netlist from " in title

@@ -37,7 +37,7 @@ def extracted_style(text):
 def test_schematic_devices_and_roles():
     block = noise_sources.classify(noise_sources.flatten(schematic()))
     roles = {device.name: device.role for device in block.noisy}
-    assert len(block.noisy) == 60
+    assert len(block.noisy) == 66
     assert [name for name, role in roles.items() if role == "switch"] == ["XBASEBAND__XMSIP_1", "XBASEBAND__XMSIN_1", "XBASEBAND__XMSQP_1", "XBASEBAND__XMSQN_1"]
     assert roles["XLNTA__XMN1_1"] == roles["XLNTA__XMP2_2"] == roles["XLNTA__XRF1_1"] == "rf"
     assert roles["XRDC_1"] == roles["XRBI_1"] == "rf"
@@ -55,7 +55,7 @@ def test_extracted_style_copy_finds_every_device():
     # The extracted cell is the one that ngspice reads, being first
     assert any(device.name.startswith("X") and device.params.get("b") == "0" for device in extracted.noisy)
     noisy = noise_sources.insert(extracted, densities_of(extracted))
-    assert len(noise_sources.verify(noisy).noisy) == 60
+    assert len(noise_sources.verify(noisy).noisy) == 66
 
 
 def test_first_definition_wins():
@@ -101,7 +101,7 @@ def test_a_missing_lo_switch_stops():
 def test_every_noisy_device_gets_its_source():
     block = noise_sources.classify(noise_sources.flatten(schematic()))
     text = noise_sources.insert(block, densities_of(block))
-    assert len(re.findall(r"(?m)^GNS__", text)) == len(re.findall(r"(?m)^VNC__", text)) == 56
+    assert len(re.findall(r"(?m)^GNS__", text)) == len(re.findall(r"(?m)^VNC__", text)) == 62
     assert len(re.findall(r"(?m)^VNS__", text)) == 4
     assert "GNS__XLNTA__XMN1_1 OUTI VSS XLNTA__XMN1_1__NC 0 1" in text
     assert "VNC__XLNTA__XMN1_1 XLNTA__XMN1_1__NC 0 dc 0 trrandom(2 1e-11 0 " in text

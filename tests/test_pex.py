@@ -272,13 +272,13 @@ GROUPS = {
     },
     # Its inner nets carry no labels, so sizes in um and the diodes tell its devices apart
     "bias": {
-        "MR1": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (20, 1),
-        "MR2": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (80, 1),
+        "MR1": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (20, 1) and nodes[0] == nodes[1],
+        "MR2": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (20, 1) and nodes[0] != nodes[1],
         "RS": lambda model, nodes, size: model == "rppd",
-        "MR3": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (16, 0.5) and nodes[0] == nodes[1],
-        "MR4": lambda model, nodes, size: (model == "sg13_lv_pmos" and size == (16, 0.5)
+        "MR3": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (8, 0.5) and nodes[0] == nodes[1],
+        "MR4": lambda model, nodes, size: (model == "sg13_lv_pmos" and size == (8, 0.5)
                                            and nodes[0] not in (nodes[1], "VBN")),
-        "MRS": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (16, 0.5) and nodes[0] == "VBN",
+        "MRS": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (8, 0.5) and nodes[0] == "VBN",
         "MSU1": lambda model, nodes, size: model == "sg13_lv_pmos" and size == (0.3, 20),
         "MSU2": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (4, 0.5),
         "MSU3": lambda model, nodes, size: model == "sg13_lv_nmos" and size == (1, 0.5),
@@ -323,6 +323,12 @@ def test_extraction_keeps_every_instance_of_every_group(cell, request):
     extracted = group_counts(merged.read_text(), cell, str(merged))
     assert all(schematic.values()), schematic
     assert extracted == schematic
+
+
+def test_bias_units_are_extracted_one_by_one(bias_extracted):
+    merged, _ = bias_extracted
+    extracted = group_counts(merged.read_text(), "bias", str(merged))
+    assert extracted == {group: {"MR2": 4, "MR3": 2, "MR4": 2, "MRS": 2}.get(group, 1) for group in GROUPS["bias"]}
 
 
 # INSTANCE COUNTS

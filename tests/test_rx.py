@@ -88,11 +88,11 @@ def test_every_device_of_an_extracted_style_copy_is_sized(tmp_path):
     header = rx.corner_header(corner, tmp_path / "header")
     block, noisy_path, source_density, _ = rx.prepare(copy, header, tmp_path, corner.vdd, corner.temp)
     assert copy.read_text() == before
-    assert len(block.noisy) == 60
+    assert len(block.noisy) == 66
     assert source_density == pytest.approx(4 * noise_sources.BOLTZMANN * 290 * 50, rel=1e-3, abs=0)
     table = {line.split()[0]: float(line.split()[2]) for line in (tmp_path / "sources.txt").read_text().splitlines()}
-    assert all(value > 0 for value in table.values()) and len(table) == 61
-    assert len(noise_sources.verify(noisy_path.read_text()).noisy) == 60
+    assert all(value > 0 for value in table.values()) and len(table) == 67
+    assert len(noise_sources.verify(noisy_path.read_text()).noisy) == 66
 
 
 def test_noise_run_repeats_under_one_seed(tmp_path):

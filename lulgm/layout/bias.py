@@ -15,29 +15,34 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 
 # Nodes of every device the layout draws, d g s b for a MOS and plus minus bulk for the resistor
-EXPECTED = {
-    "XMR1_1": ("sg13_lv_nmos", ("VBR", "VBR", "VSS", "VSS")),
-    "XMR2_1": ("sg13_lv_nmos", ("P1", "VBR", "NS", "VSS")),
-    "XRS_1": ("rppd", ("NS", "VSS", "VSS")),
-    "XMR3_1": ("sg13_lv_pmos", ("P1", "P1", "VDD", "VDD")),
-    "XMR4_1": ("sg13_lv_pmos", ("VBR", "P1", "VDD", "VDD")),
-    "XMSU1_1": ("sg13_lv_pmos", ("SX", "VSS", "VDD", "VDD")),
-    "XMSU2_1": ("sg13_lv_nmos", ("SX", "VBR", "VSS", "VSS")),
-    "XMSU3_1": ("sg13_lv_nmos", ("P1", "SX", "VBR", "VSS")),
-    "XMRS_1": ("sg13_lv_pmos", ("VBN", "P1", "VDD", "VDD")),
-    "XMBD_1": ("sg13_lv_nmos", ("VBN", "VBN", "VSS", "VSS")),
-    "XMBF_1": ("sg13_lv_nmos", ("VBP", "VBN", "VSS", "VSS")),
-    "XMPB_1": ("sg13_lv_pmos", ("VBP", "VBP", "VDD", "VDD")),
-    "XMRF_1": ("sg13_lv_pmos", ("VCG", "P1", "VDD", "VDD")),
-    "XMRC_1": ("sg13_lv_nmos", ("VCG", "VCG", "VCMR", "VSS")),
-    "XMRL_1": ("sg13_lv_nmos", ("VCMR", "VCMR", "VSS", "VSS")),
+NODES = {
+    "MR1": ("sg13_lv_nmos", ("VBR", "VBR", "VSS", "VSS")),
+    "MR2": ("sg13_lv_nmos", ("P1", "VBR", "NS", "VSS")),
+    "RS": ("rppd", ("NS", "VSS", "VSS")),
+    "MR3": ("sg13_lv_pmos", ("P1", "P1", "VDD", "VDD")),
+    "MR4": ("sg13_lv_pmos", ("VBR", "P1", "VDD", "VDD")),
+    "MSU1": ("sg13_lv_pmos", ("SX", "VSS", "VDD", "VDD")),
+    "MSU2": ("sg13_lv_nmos", ("SX", "VBR", "VSS", "VSS")),
+    "MSU3": ("sg13_lv_nmos", ("P1", "SX", "VBR", "VSS")),
+    "MRS": ("sg13_lv_pmos", ("VBN", "P1", "VDD", "VDD")),
+    "MBD": ("sg13_lv_nmos", ("VBN", "VBN", "VSS", "VSS")),
+    "MBF": ("sg13_lv_nmos", ("VBP", "VBN", "VSS", "VSS")),
+    "MPB": ("sg13_lv_pmos", ("VBP", "VBP", "VDD", "VDD")),
+    "MRF": ("sg13_lv_pmos", ("VCG", "P1", "VDD", "VDD")),
+    "MRC": ("sg13_lv_nmos", ("VCG", "VCG", "VCMR", "VSS")),
+    "MRL": ("sg13_lv_nmos", ("VCMR", "VCMR", "VSS", "VSS")),
 }
+# Units of the devices that the matched rows interleave, the rest one instance each
+UNITS = {"MR2": 4, "MR3": 2, "MR4": 2, "MRS": 2}
+EXPECTED = {f"X{device}_{unit}": found for device, found in NODES.items()
+            for unit in range(1, UNITS.get(device, 1) + 1)}
 
-# Rows from the bottom, the matched ones between dummies
+# Rows from the bottom, the matched ones common-centroid between dummies. MRF has seven fingers, so it
+# takes the middle of the mirror row whole and the pairs of units stand mirrored about it.
 ROWS = [
-    ("reference", "nmos", [DUMMY, "XMR1_1", "XMR2_1", DUMMY]),
+    ("reference", "nmos", [DUMMY, "XMR2_1", "XMR2_2", "XMR1_1", "XMR2_3", "XMR2_4", DUMMY]),
     ("nmos", "nmos", ["XMSU2_1", "XMSU3_1", "XMBD_1", "XMBF_1", "XMRC_1", "XMRL_1", "XRS_1"]),
-    ("mirror", "pmos", [DUMMY, "XMRS_1", "XMR3_1", "XMR4_1", "XMRF_1", DUMMY]),
+    ("mirror", "pmos", [DUMMY, "XMRS_1", "XMR3_1", "XMR4_1", "XMRF_1", "XMR4_2", "XMR3_2", "XMRS_2", DUMMY]),
     ("pmos", "pmos", ["XMSU1_1", "XMPB_1"]),
 ]
 

@@ -355,7 +355,7 @@ rxfe is written as a hierarchy of cells, each its own subcircuit of netlist/rxfe
 | capacitor_arrays | CCN, CCP, CM, C1 and the decoupling | yes |
 | rxfe | the cells above, RB and RDC | no |
 
-Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc with their sizes and nets, device by device (tests/test_netlist.py against tests/cases/rxfe_flat_f294dfc.spice). conv at tt read 33.6091 / 33.6087 dB in I and Q on the hierarchy and 33.6094 / 33.6082 dB on that flat netlist, a one-off run of benches/conv.sp on each with the code of commit 243ab22.
+Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc with their sizes and nets, device by device (tests/test_netlist.py against tests/cases/rxfe_flat_f294dfc.spice). The matched bias devices have since been split into units, and tests/test_netlist.py holds each to that netlist's W, L and fingers in total. conv at tt read 33.6091 / 33.6087 dB in I and Q on the hierarchy and 33.6094 / 33.6082 dB on that flat netlist, a one-off run of benches/conv.sp on each with the code of commit 243ab22.
 
 `make layout` draws each cell into build/gds/CELL.gds and a picture of it into build/pictures/CELL.png. laygo2 places and routes on its grids, with our own templates around the kit's SG13_dev PCells (nmos, pmos, rppd, cmim, ptap1, ntap1). Our exporter writes the result through klayout.db, so the GDS holds the kit's own device geometry. Device sizes are read from netlist/rxfe.spice. laygo2 installed and runs here, so the klayout.db-only fallback is not in use. The generator prints each row's order:
 
@@ -366,9 +366,9 @@ Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc
 | baseband | sinks | D IP IN QN QP D |
 | baseband | common-gate devices | D IP IN QP QN QN QP IN IP D |
 | baseband | RL units | D IP IN QP QN QN QP IN IP IP IN QP QN QN QP IN IP D |
-| bias | reference | D MR1 MR2 D |
+| bias | reference | D MR2 MR2 MR1 MR2 MR2 D |
 | bias | other nmos | MSU2 MSU3 MBD MBF MRC MRL RS |
-| bias | mirror | D MRS MR3 MR4 MRF D |
+| bias | mirror | D MRS MR3 MR4 MRF MR4 MR3 MRS D |
 | bias | other pmos | MSU1 MPB |
 | capacitor_arrays | RF and decoupling row | CCNI CCNI CCPI CCNQ CCNQ CCPQ CDG CDN CDP |
 | capacitor_arrays | C1, 5 by 8 | I Q I Q I Q I Q, I Q I Q I Q I Q, Q I Q I I Q I Q, Q I Q I Q I Q I, Q I Q I Q I Q I |
@@ -376,7 +376,7 @@ Flattened, the hierarchy holds the devices of the flat netlist of commit f294dfc
 
 - **lnta_pair** is 100.7 by 21.5 um. The I and Q devices alternate column by column between dummies, inside a closed p+ ring, and the pmos row sits in a closed n+ ring of its own.
 - **baseband** is 66.3 by 41.7 um. The switches stand along its bottom edge, mirrored about the vertical axis, each under its own sink, and one Metal3 lane a branch joins switch, sink and common-gate sources, so I and Q see mirror-image wiring. With one sink a branch no order is common-centroid, so the sinks follow the switches' mirror order. Dummies have every terminal on VSS, so LVS drops them. Every MOS instance has its own Activ region, so the finger merge below never joins two instances. One closed p+ ring holds every device.
-- **bias** is 47 by 63.6 um. The matched devices stand side by side between dummies, one PCell an instance, so their fingers do not interleave. Both pmos rows share one n-well in one closed n+ ring, and one closed p+ ring holds the cell. Metal1 runs from each contact strip to a Metal2 track above its row and from each gate strap to one below, and Metal3 lanes on the left join the rows.
+- **bias** is 49.7 by 63.6 um. MR2 is four units of MR1's size, 20 um in four fingers, and MR3, MR4 and MRS are two units each of 8 um in two fingers, so the schematic keeps every device's W, L and fingers in total. Each unit is its own PCell with its own Activ region. The reference row puts MR1 between two MR2 units on each side, so the two share one centroid. MRF has seven fingers and no even split, so it takes the middle of the mirror row whole, with the units of MR4, MR3 and MRS mirrored about it. The four mirror devices then share one centroid too. With MRF at the row's end, a gradient along the row would have shifted the VCG feed current against the others. Dummies end both rows. Both pmos rows share one n-well in one closed n+ ring, and one closed p+ ring holds the cell. Metal1 runs from each contact strip to a Metal2 track above its row and from each gate strap to one below, and Metal3 lanes on the left join the rows.
 - **capacitor_arrays** is 236.3 by 456.1 um, 107,800 um2 against the 80,000 um2 that the specification's stretch row allows the whole of rxfe, so it is not yet the array that rxfe will hold. Each cmim unit's bottom plate is Metal5 and its top plate TopMetal1. Top plates drop through TopVia1 to Metal5 and join Metal4 buses in the gaps between rows, and Via3 takes each bus to one Metal3 spine a net on the left, where the ports are labelled. With 15 units a CM node no full grid gives the four nodes one centroid, so CM takes a 7 by 9 grid with the centre and two corners empty, and the four centroids coincide. No unit is a dummy. The RF and decoupling units sit in a row of their own above the arrays, so no RF net runs under a C1 or CM plate. A ptap1 under the VSS spine gives the extraction its substrate on VSS.
 
 `make build` runs the guard-ring rule, `python -m lulgm.layout.guard_ring`, on every drawn cell and fails on any cell that fails it. Every nmos gate must lie in the hole of a closed ring of p+ substrate taps, and every pmos gate in the hole of a closed ring of n+ well taps in its own n-well. A ring counts only where it works:
@@ -390,7 +390,7 @@ Each failure names the cell, the device by its position and the ring and place t
 
 The two-core `.ci/run` of commit 2121dca passed DRC (no violation in the kit's full deck) and LVS for both cells, lnta_pair with 10 devices and 8 ports and baseband with 32 devices and 18 ports, and caught the four planted faults. signoff reported 2,163.5 um2 for lnta_pair and 2,774 um2 for baseband.
 
-`make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of lnta_pair, baseband and bias to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16; each of the 15 bias devices 1, told apart by size since the inner nets of bias carry no labels).
+`make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of lnta_pair, baseband and bias to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16; bias MR2 4, MR3, MR4 and MRS 2 each and its 11 other devices 1, told apart by size and by which are diodes since the inner nets of bias carry no labels).
 
 One 20 by 20 um cmim unit with a Metal1 or Metal2 wire under its middle, extracted by kpex as `make pex` runs it, came back with 1.178 fF between its plates, 2.304 fF from the top plate to ground and 0.029 to 0.032 fF from the top plate to the wire, so the plate capacitance is not counted twice. tests/test_mim_unit.py holds the top plate's parasitics under a tenth of the unit's capacitance and fails on tests/cases/pex_mim_doubled.spice, whose top plate has 0.6 pF to ground. It reads kpex's own netlist, since the wire reaches no device and the cleaning of `make pex` refuses such a net.
 
