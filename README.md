@@ -417,7 +417,7 @@ Three planted faults damage the top cell rxfe. Each remakes only the layouts (`m
 
 The two-core `.ci/run` of commit 2121dca passed DRC (no violation in the kit's full deck) and LVS for both cells, lnta_pair with 10 devices and 8 ports and baseband with 32 devices and 18 ports, and caught the four planted faults. signoff reported 2,163.5 um2 for lnta_pair and 2,774 um2 for baseband.
 
-`make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of lnta_pair, baseband and bias to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16; bias MR2 4, MR3, MR4 and MRS 2 each and its 11 other devices 1, told apart by size and by which are diodes since the inner nets of bias carry no labels).
+`make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of lnta_pair, baseband and bias to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16; bias MR2 4, MR3, MR4 and MRS 2 each and its 11 other devices 1, told apart by size and by which are diodes since the inner nets of bias carry no labels). Every extraction also counts the instances of each model, W and L in the merged netlist against the schematic's, its subcircuits flattened, and fails the build where one differs, so rxfe (175 instances) and capacitor_arrays (109 cmim units) are held to theirs too. kpex takes about 4 CPU-minutes on rxfe, most of it in the 2.5D capacitance step over the arrays, against 12 to 22 CPU-s on each other cell.
 
 One 20 by 20 um cmim unit with a Metal1 or Metal2 wire under its middle, extracted by kpex as `make pex` runs it, came back with 1.178 fF between its plates, 2.304 fF from the top plate to ground and 0.029 to 0.032 fF from the top plate to the wire, so the plate capacitance is not counted twice. tests/test_mim_unit.py holds the top plate's parasitics under a tenth of the unit's capacitance and fails on tests/cases/pex_mim_doubled.spice, whose top plate has 0.6 pF to ground. It reads kpex's own netlist, since the wire reaches no device and the cleaning of `make pex` refuses such a net.
 
