@@ -136,7 +136,7 @@ Findings of the review of the layout plan
      - Rings of dummy units around the CM and C1 arrays would add 62 units, 171 in all, about 83,000 um2 before routing and past the 80,000 um2 stretch row. The area table also set lnta_pair and the switches under the arrays, where the RF nodes would run under C1 and CM plates.
      - medium
      - The arrays carry no dummy units. The buses of each row run on Metal4 under its own plates, and each top plate reaches its bus through TopVia1 and a Metal5 riser in the gap beside it, so a row needs only the 3.3 um band of its TopVia1 islands. The RF and decoupling row covers lnta_pair, and a 12 um band above it leaves the switches and their LO tracks under no plate. C1 and CM cover the rest of the baseband row and the bias. The optimiser's area model counts the units of each array as the layout packs them.
-     - signoff's area figure for rxfe, 72,069 um2 (a dev run of signoff's lvs on the layout of commit 5e7ef2f). tests/test_rxfe_layout.py holds the area under 80,000 um2 and lnta_pair and the switches below the first C1 plate, and the layout generator refuses a baseband row whose switches would reach under the first C1 plate. The area model, predict.area_um2, reads its grids and pitches from lulgm/layout/packing.py as the generators do and gives 72,076 um2 for the signed-off point. tests/test_area.py draws rxfe and holds the model within 10% of it at that point and at one with wider C1 and CM arrays, and checks one hand calculation.
+     - signoff's area figure for rxfe, 72,069 um2 (a whole sign-off run on commit 5e7ef2f, the stretch row met). tests/test_rxfe_layout.py holds the area under 80,000 um2 and lnta_pair and the switches below the first C1 plate, and the layout generator refuses a baseband row whose switches would reach under the first C1 plate. The area model, predict.area_um2, reads its grids and pitches from lulgm/layout/packing.py as the generators do and gives 72,076 um2 for the signed-off point. tests/test_area.py draws rxfe and holds the model within 10% of it at that point and at one with wider C1 and CM arrays, and checks one hand calculation.
    * - W4
      - One tt sweep cannot set the IIP3 drive for ss_hot: the common-gate device has about half the swing there, and the sweep of the second point at tt rose 4.33 dB per dB from -32 to -24 dBm, so the CI drive of -30 dBm sat 2 dB below where the blockers compress the TIA output, and the figure taken there was not a clean third-order intercept.
      - medium

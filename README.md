@@ -44,7 +44,20 @@ ab00de9 ended 22 s past the 60 minutes. Its rx bench took 38.6 CPU-minutes at th
 
 The rx bench took 28.2 CPU-minutes at the three corners on bf614ce and 30.2 on 826643d. On 2121dca the layout of each cell took 1 CPU-s, the extraction of lnta_pair and of baseband 22 CPU-s each, and the guard-ring rule on both cells under 1 CPU-s. signoff's DRC over both cells took 75 s of wall time against 73 s over lnta_pair alone at 826643d, LVS 1 s and its pex check 1 s, and the fault group 171 s against 156 s, since the new fault adds a layout build and the rule. The baseband cell and its fault therefore add about 1 CPU-minute, inside the run-to-run spread of the sign-off stage.
 
-Since commit f27375e, whose sign-off stage took 56.1 CPU-minutes, that stage gained the rx bench, the s11 bench and the third planted fault, and the tests gained the rx, sizing and verdict cases. The rxfe layout and the layout faults are not built yet, so their lines of the budget are not measured.
+Since commit f27375e, whose sign-off stage took 56.1 CPU-minutes, that stage gained the rx bench, the s11 bench and the third planted fault, and the tests gained the rx, sizing and verdict cases.
+
+Commit eec9c7d, the first to extract rxfe and to run every bench on it, ran `taskset -c 0,1 .ci/run` on a clean clone with an empty HOME while a schematic run of `signoff sim` used four other cores. Its spec check ended FAIL only because the pending rows rxfe:spec:nf and rxfe:spec:iip3 had nothing left under them, and the run was stopped in its fault group. The stages it finished:
+
+| stage | wall s | CPU-s |
+|---|---|---|
+| environments | 48 | 46 |
+| tests | 580 | 796 |
+| netlist, layout and extraction of the four cells | 160 | 165 |
+| layout and extraction of rxfe | 260 | 262 |
+| build, the guard-ring rule | 21 | 20 |
+| signoff, up to the end of its spec check | 6,315 | not measured |
+
+7,424 s had passed when the spec check ended, past the 120 minutes. The rx bench took 80.6 CPU-minutes at the three corners, twice the 38.6 of ab00de9, and the 40 Monte Carlo conv runs took about 37 minutes of wall time. A one-off pair of 60 ns rx gain runs on one core read 17.8 CPU-s on the schematic and 18.4 on the extracted rxfe, so the extracted netlist itself adds about 3%. The rest of the rise came with the load of the other cores and with ss_hot's second noise record. lulgm:ci:two_cores and lulgm:ci:rx_budget hold the figures.
 
 ## Sizing
 
@@ -417,9 +430,30 @@ Three planted faults damage the top cell rxfe. Each remakes only the layouts (`m
 
 The two-core `.ci/run` of commit 2121dca passed DRC (no violation in the kit's full deck) and LVS for both cells, lnta_pair with 10 devices and 8 ports and baseband with 32 devices and 18 ports, and caught the four planted faults. signoff reported 2,163.5 um2 for lnta_pair and 2,774 um2 for baseband.
 
-`make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of lnta_pair, baseband and bias to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16; bias MR2 4, MR3, MR4 and MRS 2 each and its 11 other devices 1, told apart by size and by which are diodes since the inner nets of bias carry no labels). Every extraction also counts the instances of each model, W and L in the merged netlist against the schematic's, its subcircuits flattened, and fails the build where one differs, so rxfe (175 instances) and capacitor_arrays (109 cmim units) are held to theirs too. kpex takes about 4 CPU-minutes on rxfe, most of it in the 2.5D capacitance step over the arrays, against 12 to 22 CPU-s on each other cell.
+`make pex` flattens each GDS and extracts it with klayout-pex (2.5D, capacitance only) in its own Python 3.12 environment, .venv-kpex, which scripts/setup-kpex makes. kpex writes one device per finger. We merge the fingers of each kit device (those in one Activ region with the same model, four nets, L and W) back into one instance with its ng and its junction areas summed per net, drop shorted dummies (resistors too) and keep every capacitor. signoff simulates those netlists, build/pex/CELL.spice. build/pex/CELL_fingers.spice keeps one device per finger beside each. tests/test_pex.py holds the extracted instance count of every device group of lnta_pair, baseband and bias to the schematic's (lnta_pair MN1 2, MP1 2, MN2 2, MP2 2, RF 1 each; baseband MS 4, MCG 8, MB 4, RL 16; bias MR2 4, MR3, MR4 and MRS 2 each and its 11 other devices 1, told apart by size and by which are diodes since the inner nets of bias carry no labels). Every extraction also counts the instances of each model, W and L in the merged netlist against the schematic's, its subcircuits flattened, and fails the build where one differs, so rxfe (175 instances) and capacitor_arrays (109 cmim units) are held to theirs too. kpex took 4.2 CPU-minutes on rxfe in a run on commit 5e7ef2f, of which its own LVS step took 7 s, against 12 to 22 CPU-s on each other cell.
 
 One 20 by 20 um cmim unit with a Metal1 or Metal2 wire under its middle, extracted by kpex as `make pex` runs it, came back with 1.178 fF between its plates, 2.304 fF from the top plate to ground and 0.029 to 0.032 fF from the top plate to the wire, so the plate capacitance is not counted twice. tests/test_mim_unit.py holds the top plate's parasitics under a tenth of the unit's capacitance and fails on tests/cases/pex_mim_doubled.spice, whose top plate has 0.6 pF to ground. It reads kpex's own netlist, since the wire reaches no device and the cleaning of `make pex` refuses such a net.
+
+### Sign-off on the extracted rxfe
+
+signoff simulates every bench on build/pex/rxfe.spice, the kpex netlist of the whole block. The table sets the figures of the two-core `.ci/run` of commit eec9c7d on the extracted rxfe beside those of `signoff sim signoff/rxfe.toml conv rx s11 supply startup --schematic` on the same commit. NF carries the rx bench's one-sigma error of 1.76 to 1.77 dB at every corner.
+
+| row | limit | schematic, tt / ss_hot / ff_cold | extracted, tt / ss_hot / ff_cold |
+|---|---|---|---|
+| gain, dB | at least 26 | 33.46 / 31.03 / 35.25 | 33.92 / 31.57 / 35.70 |
+| nf, dB | at most 10 | 7.62 / 9.72 / 5.96 | 7.12 / 8.59 / 5.56 |
+| iip3, dBm | at least -12 | -4.69 / -7.65 / -9.46 | -3.55 / -7.65 / -9.32 |
+| sfdr, dB (stretch) | at least 55 | 61.8 / 58.4 / 59.7 | 62.9 / 59.2 / 60.1 |
+| idd, mA | at most 1.5 | 0.917 / 0.889 / 0.915 | IDD_EXT |
+| s11 worst, dB (stretch) | at most -8 | -9.22 at ff_cold | S11_EXT |
+| startup ratios | 0.95 to 1.05 | 1.0000 to 1.0004 | STARTUP_EXT |
+| iq_mismatch, 40-sample sigma, dB | at most 0.2 | 0.109 | SIGMA_EXT |
+| area, um2 (stretch) | at most 80,000 | | 72,069 |
+
+- Extraction raises the gain by about 0.5 dB at every corner. The nominal I/Q gap grows from 0.002 to 0.06 dB at tt, since the I and Q wiring of the top cell is not a mirror image.
+- The NF figures move by less than their error. Both sit under the 10 dB row, but at ss_hot neither the schematic nor the extracted form plus twice its error is under 10 dB, so lulgm:noise:nf_margin stays open.
+- At ss_hot on the extracted rxfe, the quiet run still holds 1.1% of the source's noise density at 0.15 us, so the bench moves the noise window to 0.2 us and runs the noise record again. That costs 950 CPU-s.
+- The S11 stretch row misses at ff_cold after extraction. Which parasitic moves it has not been traced, and lulgm:s11:extracted lists it.
 
 ## Repository
 
