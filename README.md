@@ -55,9 +55,10 @@ Commit eec9c7d, the first to extract rxfe and to run every bench on it, ran `tas
 | netlist, layout and extraction of the four cells | 160 | 165 |
 | layout and extraction of rxfe | 260 | 262 |
 | build, the guard-ring rule | 21 | 20 |
-| signoff, up to the end of its spec check | 6,315 | not measured |
+| signoff's DRC, LVS and pex checks | 188 | not measured |
+| signoff's spec check | 6,064 | not measured |
 
-7,424 s had passed when the spec check ended, past the 120 minutes. The rx bench took 80.6 CPU-minutes at the three corners, twice the 38.6 of ab00de9, and the 40 Monte Carlo conv runs took about 37 minutes of wall time. A one-off pair of 60 ns rx gain runs on one core read 17.8 CPU-s on the schematic and 18.4 on the extracted rxfe, so the extracted netlist itself adds about 3%. The rest of the rise came with the load of the other cores and with ss_hot's second noise record. lulgm:ci:two_cores and lulgm:ci:rx_budget hold the figures.
+7,424 s had passed when the spec check ended, past the 120 minutes. The rx bench took 80.6 CPU-minutes at the three corners, twice the 38.6 of ab00de9, and the 40 Monte Carlo conv runs about 40 minutes of wall time. A one-off pair of 60 ns rx gain runs on one core read 17.8 CPU-s on the schematic and 18.4 on the extracted rxfe, so the extracted netlist itself adds about 3%. The rest of the rise came with the load of the other cores and with ss_hot's second noise record. lulgm:ci:two_cores and lulgm:ci:rx_budget hold the figures.
 
 ## Sizing
 
@@ -436,7 +437,7 @@ One 20 by 20 um cmim unit with a Metal1 or Metal2 wire under its middle, extract
 
 ### Sign-off on the extracted rxfe
 
-signoff simulates every bench on build/pex/rxfe.spice, the kpex netlist of the whole block. The table sets the figures of the two-core `.ci/run` of commit eec9c7d on the extracted rxfe beside those of `signoff sim signoff/rxfe.toml conv rx s11 supply startup --schematic` on the same commit. NF carries the rx bench's one-sigma error of 1.76 to 1.77 dB at every corner.
+signoff simulates every bench on build/pex/rxfe.spice, the kpex netlist of the whole block. The table sets the figures of the two-core `.ci/run` of commit eec9c7d on the extracted rxfe beside those of `signoff sim signoff/rxfe.toml conv rx s11 supply startup --schematic` on the same commit. NF carries the rx bench's one-sigma error of 1.76 to 1.77 dB at every corner. That run was stopped before signoff wrote its report, so the extracted sigma is the standard deviation of the 40 samples' iq_mismatch_db as their post logs printed it.
 
 | row | limit | schematic, tt / ss_hot / ff_cold | extracted, tt / ss_hot / ff_cold |
 |---|---|---|---|
@@ -444,10 +445,10 @@ signoff simulates every bench on build/pex/rxfe.spice, the kpex netlist of the w
 | nf, dB | at most 10 | 7.62 / 9.72 / 5.96 | 7.12 / 8.59 / 5.56 |
 | iip3, dBm | at least -12 | -4.69 / -7.65 / -9.46 | -3.55 / -7.65 / -9.32 |
 | sfdr, dB (stretch) | at least 55 | 61.8 / 58.4 / 59.7 | 62.9 / 59.2 / 60.1 |
-| idd, mA | at most 1.5 | 0.917 / 0.889 / 0.915 | IDD_EXT |
-| s11 worst, dB (stretch) | at most -8 | -9.22 at ff_cold | S11_EXT |
-| startup ratios | 0.95 to 1.05 | 1.0000 to 1.0004 | STARTUP_EXT |
-| iq_mismatch, 40-sample sigma, dB | at most 0.2 | 0.109 | SIGMA_EXT |
+| idd, mA | at most 1.5 | 0.917 / 0.889 / 0.915 | 0.917 / 0.890 / 0.915 |
+| s11 worst, dB (stretch) | at most -8 | -9.22 at ff_cold | -7.86 at ff_cold |
+| startup ratios | 0.95 to 1.05 | 1.0000 to 1.0004 | 1.0000 to 1.0004 |
+| iq_mismatch, 40-sample sigma, dB | at most 0.2 | 0.109 | 0.123 |
 | area, um2 (stretch) | at most 80,000 | | 72,069 |
 
 - Extraction raises the gain by about 0.5 dB at every corner. The nominal I/Q gap grows from 0.002 to 0.06 dB at tt, since the I and Q wiring of the top cell is not a mirror image.
