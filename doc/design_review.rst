@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan (W1 to W5), one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1), and one per finding of the review of the out-of-band IIP3 definition (X1 to X5), with the IIP3 at small drive that it measured. Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
+The block is rxfe: two self-biased inverter LNTAs on RFIN, four passive mixer switches fed dc-coupled, and four common-gate TIAs with C1 and CM, biased from one on-block reference. This table keeps one row per finding of the plan's design review (R1 to R12), one per case of its second review (S1 to S5) and one per finding of the review of the revised plan that has been taken up (V1 to V4), one per finding of the review of the layout plan (W1 to W5), one per mutation that survived the tests in the review of the third landing (M1 to M9), with the undecided verdict of that review (U1), one per finding of the review of the out-of-band IIP3 definition (X1 to X5), with the IIP3 at small drive that it measured, and one for the corner crossings (Y1). Each row says what we did and which test, bench or run covers it. Where that comes with a later part, the row says so and signoff/pending holds the item.
 
 Findings of the first review
 ----------------------------
@@ -254,6 +254,24 @@ Findings of the review of the out-of-band IIP3 definition
      - high
      - The product grows most in the common-gate TIA. C1 went from 10 to 20 units a channel and CM from 20 to 15 units a node, the same 100 units. The sweep reads -9.41 +- 0.14 dBm at ff_cold and -7.54 +- 0.09 dBm at ss_hot. At tt the step's floor comes before any clean drive, so the sweep does not decide it, and runs at 1.25 ps read -4.4 to -4.9 dBm from -40 to -48 dBm. The baseband cell holds none of the capacitors, so its layout did not change.
      - `lulgm rx --sweep` at three corners, README (The IIP3 at small drive). signoff/pending, lulgm:iip3:small_drive, for tt.
+
+Findings at the corner crossings
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The extracted rxfe fails iip3 and iq_mismatch at ss, -40 C, 1.14 V with wcs passives, a crossing that no sign-off corner reaches.
+     - high
+     - Not mended yet.
+     - signoff/pending, lulgm:study:crossings.
 
 Cases of the second review
 --------------------------

@@ -437,7 +437,7 @@ One 20 by 20 um cmim unit with a Metal1 or Metal2 wire under its middle, extract
 
 ### Sign-off on the extracted rxfe
 
-signoff simulates every bench on build/pex/rxfe.spice, the kpex netlist of the whole block. The table sets the figures of the two-core `.ci/run` of commit eec9c7d on the extracted rxfe beside those of `signoff sim signoff/rxfe.toml conv rx s11 supply startup --schematic` on the same commit. NF carries the rx bench's one-sigma error of 1.76 to 1.77 dB at every corner. That run was stopped before signoff wrote its report, so the extracted sigma is the standard deviation of the 40 samples' iq_mismatch_db as their post logs printed it.
+signoff simulates every bench on build/pex/rxfe.spice, the kpex netlist of the whole block. The table sets the figures of the two-core `.ci/run` of commit eec9c7d on the extracted rxfe beside those of `signoff sim signoff/rxfe.toml conv rx s11 supply startup --schematic` on the same commit. NF carries the rx bench's one-sigma error of 1.76 to 1.77 dB at every corner. That run was stopped before signoff wrote its report, so the extracted sigma is the standard deviation of the 40 samples' iq_mismatch_db as their post logs printed it. Every figure holds with 1 pF to ground on each of IOUTP, IOUTN, QOUTP and QOUTN, and since these outputs are the common-gate TIAs' RL loads, with a high impedance, a resistive load lowers the gain.
 
 | row | limit | schematic, tt / ss_hot / ff_cold | extracted, tt / ss_hot / ff_cold |
 |---|---|---|---|
@@ -451,6 +451,7 @@ signoff simulates every bench on build/pex/rxfe.spice, the kpex netlist of the w
 | iq_mismatch, 40-sample sigma, dB | at most 0.2 | 0.109 | 0.123 |
 | area, um2 (stretch) | at most 80,000 | | 72,069 |
 
+- The iip3 and iq_mismatch rows both fail on the extracted rxfe at ss, -40 C and 1.14 V with wcs passives, a crossing of the specification's ranges that no sign-off corner reaches. The corners pair slow with hot and fast with cold, and the 40 mismatch samples run at tt only. Neither row is mended there yet, and lulgm:study:crossings lists both.
 - Extraction raises the gain by about 0.5 dB at every corner. The nominal I/Q gap grows from 0.002 to 0.06 dB at tt, since the I and Q wiring of the top cell is not a mirror image.
 - The NF figures move by less than their error. Both sit under the 10 dB row, but at ss_hot neither the schematic nor the extracted form plus twice its error is under 10 dB, so lulgm:noise:nf_margin stays open.
 - At ss_hot on the extracted rxfe, the quiet run still holds 1.1% of the source's noise density at 0.15 us, so the bench moves the noise window to 0.2 us and runs the noise record again. That costs 950 CPU-s.
